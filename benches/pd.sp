@@ -1,0 +1,37 @@
+* nailna powered-down supply current, clock running
+* ==============================================================================
+* pd.sp  supply current with EN low
+* ==============================================================================
+
+* supplies, the bench's own cells on vddb, EN held low
+VDD     vdd   0     {vdd}
+VDDB    vddb  0     {vdd}
+VEN     en_s  0     0
+VRST    rst_s 0     {vdd}
+VCLK    clk_s 0     pulse({vdd} 0 5n 100p 100p 15.525n 31.25n)
+XBEN    en    en_s  vddb 0 sg13g2_buf_1
+XBRST   rst_n rst_s vddb 0 sg13g2_buf_1
+XICLK   clk   clk_s vddb 0 sg13g2_inv_1
+
+* quiet differential 50 ohm source
+Rsp     0     inp   50
+Rsn     0     inn   50
+
+Xdut    vdd 0 inp inn outp outn clk rst_n en ready nailna
+
+* mixer input
+CLP     outp  0     200f
+CLN     outn  0     200f
+
+.include ../ip/nailna.spice
+
+.control
+set num_threads=1
+save i(vdd)
+* average over four whole clock periods after the start-up transient
+tran 100p 500n
+meas tran i_avg avg i(vdd) from=375n to=500n
+let i_pd_ua = -1e6*i_avg
+print i_pd_ua
+.endc
+.end

@@ -1,0 +1,127 @@
+# ==============================================================================
+# wake.py  enable-to-ready time and gain after wake-up
+# ==============================================================================
+
+import os
+
+import numpy as np
+
+from meas.common import MeasError, db20, load_table, make_parser, report, require_rows
+from meas.common import run, run_dir, split_vectors, uniform_step
+
+FILE_PATTERN         = "wake_*.txt"
+READY_HOLDOFF        = 2e-9       # ready must still be low this long after en
+MIN_POINTS_PER_CYCLE = 4
+
+
+def rising_crossings(time, signal, level):
+    """Times where the signal rises through the level, linearly interpolated."""
+    below = signal < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def tone_amplitude(time, signal, freq, start, stop):
+    """Least-squares amplitude of one tone plus offset over [start, stop]."""
+    window = (time >= start) & (time <= stop)
+    phase = 2 * np.pi * freq * time[window]
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    weights, *_ = np.linalg.lstsq(basis, signal[window], rcond=None)
+    return float(np.hypot(weights[0], weights[1]))
+
+
+def scenario(path, name, vdd, freq, window):
+    table = load_table(path, 6)
+    require_rows(path, table, 16)
+    time, (enable, ready, output) = split_vectors(path, table, 2)
+    enable, ready, output = enable[:, 0], ready[:, 0], output[:, 0]
+    step = uniform_step(path, time)
+    if 1 / step < MIN_POINTS_PER_CYCLE * freq:
+        raise MeasError(f"scenario {name}: step {step * 1e12:.4g} ps is too coarse for {freq / 1e9:g} GHz")
+
+    # Enable and ready edges
+    level = vdd / 2
+    enable_edges = rising_crossings(time, enable, level)
+    if len(enable_edges) == 0:
+        raise MeasError(f"scenario {name}: en never rises through {level:.3g} V")
+    t_enable = enable_edges[-1]
+
+    if np.interp(t_enable + READY_HOLDOFF, time, ready) > level:
+        raise MeasError(f"scenario {name}: ready is already high 2 ns after en rises")
+    ready_edges = rising_crossings(time, ready, level)
+    ready_edges = ready_edges[ready_edges > t_enable]
+    if len(ready_edges) == 0:
+        raise MeasError(f"scenario {name}: ready never rises after en")
+    t_ready = ready_edges[0]
+
+    # Amplitude windows
+    if t_ready + window > time[-1]:
+        raise MeasError(f"scenario {name}: record ends less than {window * 1e9:g} ns after ready")
+    amplitude_ready = tone_amplitude(time, output, freq, t_ready, t_ready + window)
+    amplitude_final = tone_amplitude(time, output, freq, time[-1] - window, time[-1])
+    if amplitude_final <= 0:
+        raise MeasError(f"scenario {name}: no output at {freq / 1e9:g} GHz")
+
+    return t_ready - t_enable, amplitude_ready, amplitude_final
+
+
+def measure(argv=None):
+    parser = make_parser("Wake-up time and gain from wake_*.txt")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--vavail", type=float, required=True,
+                        help="available differential source amplitude of the tone, V peak")
+    parser.add_argument("--tone-ghz", type=float, default=5.0, help="tone frequency in GHz (default 5)")
+    parser.add_argument("--window-ns", type=float, default=1.0,
+                        help="amplitude fit window in ns (default 1)")
+    args = parser.parse_args(argv)
+    folder = run_dir(args)
+
+    vdd = args.vdd
+    if vdd is None:
+        text = os.environ.get("SIGNOFF_VDD")
+        if not text:
+            raise MeasError("no supply voltage, give --vdd or set SIGNOFF_VDD")
+        try:
+            vdd = float(text)
+        except ValueError:
+            raise MeasError(f"SIGNOFF_VDD is not a number: '{text}'") from None
+    if not vdd > 0:
+        raise MeasError(f"supply must be positive, got {vdd}")
+    if not args.vavail > 0:
+        raise MeasError(f"--vavail must be positive, got {args.vavail}")
+    freq = args.tone_ghz * 1e9
+    window = args.window_ns * 1e-9
+    if not freq > 0 or window * freq < 1:
+        raise MeasError("the fit window must hold at least one period of the tone")
+
+    paths = sorted(folder.glob(FILE_PATTERN))
+    if not paths:
+        raise MeasError(f"{folder}: no {FILE_PATTERN} files")
+
+    # Worst over scenarios
+    delays, steps, gains = [], [], []
+    for path in paths:
+        name = path.stem[len("wake_"):]
+        delay, amplitude_ready, amplitude_final = scenario(path, name, vdd, freq, window)
+        step_db = abs(float(db20(amplitude_ready / amplitude_final)))
+        gain_db = float(db20(amplitude_final / args.vavail))
+        print(f"scenario {name}: t_ready {delay * 1e9:.3f} ns, gain step {step_db:.3f} dB, "
+              f"gain {gain_db:.3f} dB")
+        delays.append(delay * 1e9)
+        steps.append(step_db)
+        gains.append(gain_db)
+
+    report({
+        "t_ready_ns":   max(delays),
+        "gain_step_db": max(steps),
+        "gain_on_db":   min(gains),
+    })
+
+
+def main(argv=None):
+    return run("meas.wake", measure, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
