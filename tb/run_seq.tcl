@@ -1,0 +1,103 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# run_seq.tcl  sequencer testbenches in Icarus, RTL or gate netlist
+# ==============================================================================
+
+proc fail {message} {
+  puts stderr "run_seq: $message"
+  exit 1
+}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+switch -- $argv {
+  ""       { set design rtl }
+  "-gates" { set design gates }
+  default  { fail "usage: tclsh tb/run_seq.tcl ?-gates?" }
+}
+
+# ------------------------------------------------------------------------------
+# Design sources
+# ------------------------------------------------------------------------------
+
+if {$design eq "rtl"} {
+  set sources [list rtl/nailna_seq.sv]
+} else {
+  if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    fail "PDK_ROOT is not set"
+  }
+  set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+  set sources [list build/seq/nailna_seq.v \
+                    [file join $models sg13g2_udp.v] \
+                    [file join $models sg13g2_stdcell.v]]
+}
+foreach path $sources {
+  if {![file readable $path]} {
+    fail "cannot read $path"
+  }
+}
+
+set work [file join build seq sim_$design]
+file mkdir $work
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+# Icarus cannot model the conditional specify paths of the kit's cell models
+# and says so once per path. Those lines are counted, not printed, because the
+# benches run with zero delays and do not use the paths.
+
+set benches {
+  nailna_seq_tb       failures
+  nailna_seq_reset_tb unknown_outputs
+}
+
+set broken 0
+foreach {bench figure} $benches {
+  set program [file join $work $bench.vvp]
+  file delete $program
+
+  set status [catch {exec iverilog -g2012 -o $program {*}$sources tb/$bench.sv 2>@1} output]
+  set ignored 0
+  foreach line [split $output \n] {
+    if {[string match "*sorry: ifnone with an edge-sensitive path is not supported*" $line]} {
+      incr ignored
+    } elseif {$line ne "" && $line ne "child process exited abnormally"} {
+      puts "$bench: $line"
+    }
+  }
+  if {$ignored > 0} {
+    puts "$bench: $ignored specify paths of the kit models ignored by Icarus"
+  }
+  if {$status != 0 || ![file exists $program]} {
+    puts stderr "run_seq: $bench did not compile"
+    incr broken
+    continue
+  }
+
+  set status [catch {exec vvp -n $program 2>@1} output]
+  set values {}
+  foreach line [split $output \n] {
+    if {[regexp "^$figure = (\\d+)\$" $line -> value]} {
+      lappend values $value
+    }
+    if {$line ne "" && $line ne "child process exited abnormally"} {
+      puts $line
+    }
+  }
+  if {[llength $values] != 1} {
+    puts stderr "run_seq: $bench printed [llength $values] '$figure' lines, expected one"
+    incr broken
+  } elseif {[lindex $values 0] != 0} {
+    puts stderr "run_seq: $bench reports $figure = [lindex $values 0]"
+    incr broken
+  } elseif {$status != 0} {
+    puts stderr "run_seq: $bench exited with an error"
+    incr broken
+  }
+}
+
+if {$broken > 0} {
+  exit 1
+}
