@@ -27,6 +27,9 @@ switch [llength $argv] {
   }
 }
 
+# A stale subcircuit is removed first, so a failed run leaves nothing behind.
+file delete $out_file
+
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
   fail "PDK_ROOT is not set"
 }

@@ -11,9 +11,15 @@ proc fail {message} {
 # Paths
 # ------------------------------------------------------------------------------
 
-set root    [file dirname [file dirname [file normalize [info script]]]]
-set out_dir [file join $root build seq]
-set rtl     [file join $root rtl nailna_seq.sv]
+set root         [file dirname [file dirname [file normalize [info script]]]]
+set out_dir      [file join $root build seq]
+set rtl          [file join $root rtl nailna_seq.sv]
+set verilog_file [file join $out_dir nailna_seq.v]
+set spice_file   [file join $out_dir nailna_seq_raw.spice]
+
+# Stale netlists are removed first, so a failed run leaves nothing behind
+# for the conversion to pick up.
+file delete $verilog_file $spice_file
 
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
   fail "PDK_ROOT is not set"
@@ -28,8 +34,8 @@ foreach path [list $rtl $liberty $models] {
   }
 }
 
-# abc writes its scratch files under TMPDIR and can hang when that points to a
-# slow or missing directory, so it is pinned to /tmp here as well.
+# abc can hang with some TMPDIR settings. TMPDIR=/tmp belongs on the Yosys
+# command line, and it is set here as well for the abc runs.
 set ::env(TMPDIR) /tmp
 
 file mkdir $out_dir
@@ -145,9 +151,6 @@ yosys stat -liberty $liberty
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
-
-set verilog_file [file join $out_dir nailna_seq.v]
-set spice_file   [file join $out_dir nailna_seq_raw.spice]
 
 yosys write_verilog -noattr -noexpr $verilog_file
 yosys write_spice $spice_file

@@ -58,30 +58,30 @@ C {lab_pin.sym} 920 -10 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 920 -40 0 1 {name=l24 lab=VSS}
 T {mirror of M5} 840 10 0 0 0.2 0.2 {}
 T {coupling capacitors and gate bias} 1140 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1180 -200 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1180 -200 0 0 {name=C1 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 -230 0 0 {name=l25 lab=GP}
 C {lab_pin.sym} 1180 -170 0 0 {name=l26 lab=INP}
-T {384 fF, ten times Cgs5 so the
-divider loses under 1 dB} 1200 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1180 -40 0 0 {name=C2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+T {864 fF, well above Cgs5 so the
+divider keeps M5 noise low} 1200 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1180 -40 0 0 {name=C2 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 -70 0 0 {name=l27 lab=GN}
 C {lab_pin.sym} 1180 -10 0 0 {name=l28 lab=INN}
 T {equal to C1} 1200 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1480 -200 0 0 {name=RG1 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1480 -230 0 0 {name=l29 lab=GP}
 C {lab_pin.sym} 1480 -170 0 0 {name=l30 lab=VBNC}
-T {10 kohm, corner 40 MHz with C1} 1500 -210 0 0 0.2 0.2 {}
+T {10 kohm, corner near 18 MHz with C1} 1500 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1480 -40 0 0 {name=RG2 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1480 -70 0 0 {name=l31 lab=GN}
 C {lab_pin.sym} 1480 -10 0 0 {name=l32 lab=VBNC}
 T {equal to RG1} 1500 -50 0 0 0.2 0.2 {}
 T {load resistors} 1740 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1780 -200 0 0 {name=RL1 w=4e-6 l=4.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1780 -200 0 0 {name=RL1 w=4e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1780 -230 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 1780 -170 0 0 {name=l34 lab=LP}
-T {280 ohm, sets R_eff near 250 ohm
-and the tank Q near 1} 1800 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1780 -40 0 0 {name=RL2 w=4e-6 l=4.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {390 ohm, sets R_eff near 330 ohm,
+tank Q near 1.2, load noise 5 %} 1800 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1780 -40 0 0 {name=RL2 w=4e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1780 -70 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 1780 -10 0 0 {name=l36 lab=LN}
 T {equal to RL1} 1800 -50 0 0 0.2 0.2 {}
