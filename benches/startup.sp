@@ -13,9 +13,9 @@ XBEN    en    en_s  vddb 0 sg13g2_buf_1
 XBRST   rst_n rst_s vddb 0 sg13g2_buf_1
 XICLK   clk   clk_s vddb 0 sg13g2_inv_1
 
-* quiet differential 50 ohm source
-Rsp     0     inp   50
-Rsn     0     inn   50
+* quiet differential 50 ohm source, floating like the signal benches' source
+Rsp     inp   src   50
+Rsn     inn   src   50
 
 Xdut    vdd 0 inp inn outp outn clk rst_n en ready nailna
 

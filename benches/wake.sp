@@ -7,7 +7,7 @@
 * Each scenario sets the enable edges t1 (rise), t2 (fall), t3 (rise again) and
 * the time of the last rise, tlast. Single bursts put t2 and t3 past the end.
 .param t1 = 71.5n  t2 = 5000n  t3 = 5001n  tlast = 71.5n
-.param tstop = {tlast + 650n}
+.param tstop = {tlast + 450n}
 
 * 5 GHz tone of 5 mV peak (2.5 mV available), gated on around ready and at the end
 .param tone = 5m
@@ -40,10 +40,16 @@ CLN     outn  0     200f
 set num_threads=1
 save en ready outp outn
 
+* Each run uses trapezoidal integration with trtol=1. Gear damps the 5 GHz tone
+* unless the step is held near 5 ps, and this keeps the tone's amplitude within
+* 0.1 dB of such a run at a sixth of its time. The option is set again after
+* every reset because reset drops trtol.
+
 * EN just ahead of a clock edge: shortest fast charge, worst for gain at ready
 alterparam t1=71.5n t2=5000n t3=5001n tlast=71.5n
 reset
-tran 5p 722n 0 5p
+option method=trap trtol=1
+tran 10p 521.5n 0 100p
 linearize en ready outp outn
 let vout = v(outp) - v(outn)
 wrdata wake_ahead.txt v(en) v(ready) vout
@@ -51,7 +57,8 @@ wrdata wake_ahead.txt v(en) v(ready) vout
 * EN just after a clock edge: longest count
 alterparam t1=73.5n t2=5000n t3=5001n tlast=73.5n
 reset
-tran 5p 724n 0 5p
+option method=trap trtol=1
+tran 10p 523.5n 0 100p
 linearize en ready outp outn
 let vout = v(outp) - v(outn)
 wrdata wake_after.txt v(en) v(ready) vout
@@ -59,7 +66,8 @@ wrdata wake_after.txt v(en) v(ready) vout
 * EN on the clock edge, inside the first flop's aperture
 alterparam t1=72.55n t2=5000n t3=5001n tlast=72.55n
 reset
-tran 5p 723n 0 5p
+option method=trap trtol=1
+tran 10p 522.55n 0 100p
 linearize en ready outp outn
 let vout = v(outp) - v(outn)
 wrdata wake_aperture.txt v(en) v(ready) vout
@@ -67,15 +75,17 @@ wrdata wake_aperture.txt v(en) v(ready) vout
 * EN 1 ns before the clock falls, where an AND clock gate would make an edge
 alterparam t1=87.2n t2=5000n t3=5001n tlast=87.2n
 reset
-tran 5p 738n 0 5p
+option method=trap trtol=1
+tran 10p 537.2n 0 100p
 linearize en ready outp outn
 let vout = v(outp) - v(outn)
 wrdata wake_falling.txt v(en) v(ready) vout
 
-* second burst, enabled again just ahead of an edge
-alterparam t1=71.5n t2=400n t3=446.5n tlast=446.5n
+* second burst, enabled again just ahead of an edge after 53 ns low
+alterparam t1=71.5n t2=300n t3=352.8n tlast=352.8n
 reset
-tran 5p 1097n 0 5p
+option method=trap trtol=1
+tran 10p 802.8n 0 100p
 linearize en ready outp outn
 let vout = v(outp) - v(outn)
 wrdata wake_burst.txt v(en) v(ready) vout
@@ -83,7 +93,8 @@ wrdata wake_burst.txt v(en) v(ready) vout
 * 10 ns EN low pulse between two edges in mid-count
 alterparam t1=71.5n t2=150n t3=160n tlast=160n
 reset
-tran 5p 810n 0 5p
+option method=trap trtol=1
+tran 10p 610n 0 100p
 linearize en ready outp outn
 let vout = v(outp) - v(outn)
 wrdata wake_pulse.txt v(en) v(ready) vout

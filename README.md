@@ -1,0 +1,77 @@
+# nailna
+
+nailna is a duty-cycled, noise-cancelling differential low-noise amplifier for the receive path of a UWB positioning tag, on IHP SG13G2 with sg13_lv devices only. It covers 3.5 to 7 GHz (UWB channels 2 and 5) from one supply of 1.08 to 1.32 V over -40 to 85 C, powers down between ranging bursts and raises READY within 300 ns of enable. Nothing is trimmed.
+
+The core is a differential cascode common-gate stage. A cross-coupled pair senses each input through an equal MIM capacitor and drives the opposite cascode node, so the channel noise of each input device reaches both outputs in common mode and cancels, while the signal adds. The ratio of the pair's gm to the input devices' gm + gmb is derived in `doc/derivation.md`. A constant-gm beta multiplier biases the core, source followers drive the 200 fF mixer input, and a small sequencer holds a bias fast charge after enable and raises READY seven clocks later.
+
+## 1. Block diagram
+
+```
+           VDD ──────┬──────────────────┬───────────────────────────────────
+               9 nH (Q 10) ∥ 390 ohm   9 nH (Q 10) ∥ 390 ohm
+                     │ LP               │ LN
+  INP ──┬──────► ┌────────────┐ ──────► ┌───────────┐ ──► OUTP ─┤├ 200 fF
+       10 nH     │  lna_core  │         │ sf_buffer │
+  INN ──┬──────► │ M1..M6     │ ──────► │           │ ──► OUTN ─┤├ 200 fF
+       10 nH     │ C1 C2      │         └───────────┘
+                 └────────────┘               ▲ VBSF, EN_A
+                   ▲ VBCG VBNC VCAS           │
+               ┌───┴──────────┐  _RAW  ┌──────┴──────┐
+               │   cgm_bias   │ ─────► │  pd_switch  │ ◄── EN_A, FC
+               └──────────────┘        └─────────────┘        ▲
+                       ▲ EN_A                                 │
+          CLK, RST_N, EN ──► nailna_seq ──────────────────────┴──► READY
+```
+
+The blocks are listed in the following table.
+
+| Block | Source | Contents |
+|---|---|---|
+| lna_core | `ip/lna_core.sch` | M1..M6, C1 C2 (cap_cmim), rppd loads and gate resistors, bias decoupling |
+| sf_buffer | `ip/sf_buffer.sch` | two NMOS followers, 3 mA sinks with an EN switch in series |
+| cgm_bias | `ip/cgm_bias.sch` | beta multiplier with rppd, start-up, diode replicas of M1, M5 and the sinks |
+| pd_switch | `ip/pd_switch.sch` | bias-line filters with fast-charge switches, power-down clamps, VCAS driver |
+| nailna_seq | `rtl/nailna_seq.sv` | clock gate on raw EN, reset synchroniser, counter, FC and READY |
+| ind_q10 | `ip/ind_q10.spice` | lumped inductor, series R for Q = 10 at 5 GHz |
+| nailna | `ip/nailna.spice` | top level: the blocks, four inductors, the sequencer as kit cells |
+
+The top-level ports are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | in | RF input, 50 ohm each, DC path to VSS through the chokes |
+| OUTP, OUTN | out | buffer output, loaded by the mixer's 200 fF per side |
+| EN | in | enable, asserted high, asynchronous |
+| CLK | in | 32 MHz reference clock, may run while powered down |
+| RST_N | in | reset, asserted low, asynchronous |
+| READY | out | asserted on the 7th rising CLK edge after EN, falls with EN |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+The inputs carry the chokes' DC drop (tens of millivolts) and must be driven through a floating or AC-coupled 50 ohm source, as the testbenches do. A source that is DC-coupled to VSS shifts the input bias.
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Set-up and use
+
+The project needs the tools of this machine image: ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Tcl, Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+The two commands below do the whole set-up on a fresh machine. The first runs the main job, the whole circuit at the typical corner, and prints its figures. The second runs the tests and the sign-off (it is what `.ci/run` calls, after installing the Debian packages it needs).
+
+    make venv run
+    make venv test
+
+`make test` builds the leaf netlists from the xschem schematics and the sequencer's gate netlist from the RTL, then runs the measurement tests (pytest, including the noise-figure known-answer deck), the sequencer's Icarus testbenches on the RTL and on the gate netlist, and `signoff run` on every configuration in `signoff/`, and prints the pending list.
+
+## 4. Repository
+
+| Folder | Contents |
+|---|---|
+| `ip/` | leaf schematics, the inductor model and the top level |
+| `rtl/`, `tb/`, `flow/` | the sequencer, its Icarus testbenches, its synthesis to kit cells |
+| `benches/` | ngspice testbenches, one per figure group |
+| `meas/` | measurement code (Python, scikit-rf) used after the benches |
+| `tests/` | tests of the measurement code |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | gm-ratio derivation, design review table, design failures |
