@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/ip/%.spice)
 BENCHES  := ac sp noise iip3 power pd wake startup
 CONFIGS  := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists seq venv run test pytest seq-test signoff pending clean
+.PHONY: all netlists seq venv run test pytest seq-test signoff pending opoint clean
 
 all: netlists seq
 
@@ -27,8 +27,8 @@ netlists: $(NETLISTS)
 build/ip/%.spice: ip/%.sch
 	@mkdir -p build/ip $(HOME)/.xschem
 	rm -f $@
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/ip $<
-	@grep -q '^\*\*\.subckt $* ' $@ || { echo "error: no .subckt $* in $@" >&2; exit 1; }
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/ip $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: no .subckt $* in $@" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Sequencer, synthesised to kit cells
@@ -88,3 +88,12 @@ pending:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Core operating point for the derivation, outside sign-off
+# ------------------------------------------------------------------------------
+
+opoint: all
+	@mkdir -p build/opoint
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/opoint/
+	cd build/opoint && ngspice -b ../../benches/opoint.sp | tee opoint.log | grep -v '^$$'

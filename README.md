@@ -51,7 +51,27 @@ The inputs carry the chokes' DC drop (tens of millivolts) and must be driven thr
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run of `signoff/nailna.toml` on the schematic (xschem netlists with estimated wire loads, the sequencer as kit standard cells), at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at typical. No layout is drawn yet, so no figure comes from an extracted layout, and none comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C).
+
+| Row | Specification | Typical | Worst | Worst at | Status |
+|---|---|---|---|---|---|
+| gain | Gain 3.5 to 7 GHz, at least 11 dB | 17.1 dB | 15.9 dB | ss_hot | met |
+| nf | Noise figure 3.5 to 7 GHz, at most 5.0 dB | 3.75 dB | 4.62 dB | ss_hot | met |
+| nf_mismatch | Noise figure, 20 mismatch samples at tt, at most 5.0 dB | 3.68 to 3.9 dB | 3.9 dB | tt sample 7 | met |
+| s11 | Sdd11 3.5 to 7 GHz, at most -7 dB | -14.9 dB | -13.1 dB | ss_cold | met |
+| iip3 | IIP3, tones at 5.0 and 5.1 GHz, at least -12 dBm | -0.399 dBm | -3.51 dBm | ss_cold | met |
+| k_min | Rollett K, 0.1 to 20 GHz, at least 1 | 100.0 | 79.8 | ff_hot | met |
+| delta_max | abs(Delta), 0.1 to 20 GHz, below 1 | 0.318 | 0.369 | ss_cold | met |
+| startup | Bias start-up on a supply ramp, at most 1000 ns | 324.4 ns | 416.9 ns | ss_cold | met |
+| power | Active supply power, tt only, at most 32 mW | 18.2 mW | 18.2 mW | tt | met |
+| ipd | Powered-down current, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.692 uA | ff_hot | met |
+| t_ready | Enable to READY, worst clock phase, at most 300 ns | 219.1 ns | 219.3 ns | ss_cold | met |
+| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.0169 dB | 0.0865 dB | ss_cold | met |
+| function | 5 GHz gain after READY, transient, at least 11 dB | 20.4 dB | 19.4 dB | ss_hot | met |
+| nf_stretch | Stretch: noise figure, worst corner, at most 4.0 dB | 3.75 dB | 4.62 dB | ss_hot | missed (stretch) |
+| ipd_stretch | Stretch: powered-down current, at most 0.5 uA | ff_hot only | 0.692 uA | ff_hot | missed (stretch) |
+
+Every transistor row is met on the schematic at every corner, function_tt (20.4 dB at tt) included. The two stretch rows are missed: the noise figure at ss_hot (4.62 dB against 4.0 dB) and the powered-down current at ff_hot (0.69 uA against 0.5 uA). The model, the sequencer's sign-off benches and its stock flow are not built yet, so their rows stand in `signoff/pending`, together with the drawn core and the planted faults.
 
 ## 3. Set-up and use
 

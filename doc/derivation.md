@@ -67,4 +67,13 @@ The sizes below come from DC sweeps of sg13_lv_nmos at L = 0.13 um, Vds = 0.5 V 
 | M3, M4 | W = 80 um, 32 fingers, 4.5 mA | low Vgs keeps M1 out of triode at ss_cold |
 | RL1, RL2 | rppd 4 x 6 um, 390 ohm | R near 330 ohm, so Av near 22 dB in the core and Rs / RL = 0.13 |
 
-The operating point of the schematic at the typical corner, with the replica bias fed at its design currents, gave gm1 = 16.3 mS, gmb1 = 2.0 mS, gm5 = 20.8 mS and Cgs5 = 29 fF (run `tt.sp` in the design scratch area; the numbers are the schematic's, not an extracted layout's). The measured ratio gm5 / G1 = 1.14 against 1 / α = 1.04 leaves the pair slightly over-cancelled, which lowers the noise of M5 relative to the signal at the cost of a small residue from M1. The noise contributions at the slow, hot corner (1.08 V, 85 C), listed by `.noise` at 3.5 GHz, put M5 and M6 at 44%, the source at 32%, the loads at 11% and M1 and M2 under 1%, so M1's noise is cancelled as derived.
+The operating point of the schematic at the typical corner (1.2 V, 27 C), with the bias from cgm_bias and pd_switch, is printed by `make opoint`. That run gave the values in the following table.
+
+| Quantity | Value |
+|---|---|
+| Id, gm, gmb of M1 | 1.99 mA, 17.1 mS, 2.09 mS (G1 = 19.2 mS) |
+| Id, gm of M5 | 2.49 mA, 22.1 mS |
+| Cgs5, Cgd5 | 29.8 fF, 0.6 fF (α = 0.96 with the 4 fF wire load) |
+| gm5 / G1 | 1.15, against 1 / α = 1.04 |
+
+The pair is slightly over-cancelled, which lowers the noise of M5 relative to the signal at the cost of a small residue from M1. The same run lists the output noise at 3.5 GHz by source. The source resistors give 43% of it and the cancelling pair 42%, the rppd loads 7%, the followers 2% and the cascodes 1%, while M1 and M2 give under 0.1%, so their noise is cancelled as derived.
