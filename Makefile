@@ -7,6 +7,7 @@ PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 
 PYTHON   := .venv/bin/python
+PYTHON3  ?= /usr/bin/python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES   := lna_core sf_buffer cgm_bias pd_switch
 NETLISTS := $(LEAVES:%=build/ip/%.spice)
@@ -54,7 +55,7 @@ seq-test: build/seq/nailna_seq.v
 venv: .venv/.installed
 
 .venv/.installed: requirements.txt
-	python3 -m venv .venv
+	$(PYTHON3) -m venv .venv
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
