@@ -17,3 +17,19 @@ The bench's own clock inverter and enable buffers were first fed from the IP's s
 ## 4. Supply voltage in the power bench
 
 The power bench first multiplied the supply current by the parameter vdd inside the control block, where ngspice cannot read a netlist parameter, and the run stopped with an error. The power is now averaged from the product of the supply current and v(vdd).
+
+## 5. Replica currents short of the core's
+
+The bias replicas were first fed 1/24, 1/32 and 1/16 of the core currents. They run with Vds = Vgs (0.61 to 0.82 V) while the core drains sit near 0.45 V, so at the same gate voltage the core devices drew less than their share and M1 settled near 1.8 mA instead of 2.0 mA. The feeds were raised to 94, 88 and 218 uA, which gives 2.0, 2.5 and 3.0 mA in the core at tt (0.43 mA for the whole bias).
+
+## 6. VBCG late at the end of the fast charge
+
+At ss, 1.08 V, -40 C, VBCG was still 5.4 mV short of its final value 94 ns after enable, because its 4 pF line is charged by a degenerated replica. A boost mirror now adds twice the VBCG feed while VBCG_RAW is below a sense threshold near 0.46 V, and is off in operation. The line is then within 0.83 mV at 94 ns at every corner (bias testbench with copies of the core devices as loads).
+
+## 7. Fast-charge switch resistance at the slow, cold corner
+
+The PMOS half of each fast-charge transmission gate first had its n-well at VDD. Near 0.6 V at ss, 1.08 V, -40 C, body effect tripled its resistance and VBCG fell behind. Each PMOS well is now tied to its _RAW node, so the layout needs a separate n-well for each switch.
+
+## 8. Wide single PMOS fingers
+
+A 48 um single-finger sg13_lv_pmos carried about 1% of the current of its 8-finger equivalent in the kit's PSP model. Every PMOS in the bias and power-down blocks uses fingers of 4 um or less.
