@@ -24,7 +24,7 @@ The bias replicas were first fed 1/24, 1/32 and 1/16 of the core currents. They 
 
 ## 6. VBCG late at the end of the fast charge
 
-At ss, 1.08 V, -40 C, VBCG was still 5.4 mV short of its final value 94 ns after enable, because its 4 pF line is charged by a degenerated replica. A boost mirror now adds twice the VBCG feed while VBCG_RAW is below a sense threshold near 0.46 V, and is off in operation. The line is then within 0.83 mV at 94 ns at every corner (bias testbench with copies of the core devices as loads).
+At ss, 1.08 V, -40 C, VBCG was still 5.4 mV short of its final value 94 ns after enable, because its 4 pF line is charged by a degenerated replica. A boost mirror now adds twice the VBCG feed while VBCG_RAW is below a sense threshold near 0.46 V, and is off in operation. The line is then within 0.83 mV at 94 ns at every corner, in a block testbench run outside the project with copies of the core devices as loads.
 
 ## 7. Fast-charge switch resistance at the slow, cold corner
 
