@@ -42,8 +42,8 @@ save en ready outp outn
 
 * Each run uses trapezoidal integration with trtol=1. Gear damps the 5 GHz tone
 * unless the step is held near 5 ps, and this keeps the tone's amplitude within
-* 0.1 dB of such a run at a sixth of its time. The option is set again after
-* every reset because reset drops trtol.
+* 0.1 dB of such a run at a sixth of its time. The option is repeated after
+* every reset so that each scenario is sure to run with it.
 
 * EN just ahead of a clock edge: shortest fast charge, worst for gain at ready
 alterparam t1=71.5n t2=5000n t3=5001n tlast=71.5n
