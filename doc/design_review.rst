@@ -124,3 +124,106 @@ inside pd_switch, but gave pd_switch only one port for each line, so no switch
 could span a series resistor. The filter resistors and their switches were
 therefore placed in pd_switch, which takes the unfiltered lines from cgm_bias
 on three more ports (VBCG_RAW, VBNC_RAW and VBSF_RAW). No other port changed.
+
+4. Review of the first landing
+------------------------------
+
+The landed whole circuit (schematic, five corners) was reviewed by a reviewer
+who had no part in it. Its figures were reproduced with separate decks before
+the findings below were written. Each finding is covered as the table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The RF-path transistors were simulated without gate, bulk and junction
+       resistance and without non-quasi-static charge. With the kit's RF MOS
+       the tt noise figure rose from 3.75 to 6.25 dB, mostly from the
+       cancelling pair's gate resistance (about 40 ohm per instance), whose
+       noise is not cancelled. Splitting in 8 still left 5.38 dB at ss_hot.
+     - blocks NF with real devices
+     - Every RF-path transistor is the kit's RF MOS (``sg13_lv_rf_nmos``),
+       split into separate instances as in the layout, and the core was
+       resized from a noise breakdown by device and mechanism (derivation,
+       section on the RF model).
+     - ``noise`` at every corner and over 20 mismatch samples, ``ac``, ``sp``
+       and ``wake``, on the extracted core in ``signoff/nailna.toml``
+   * - F2
+     - The IIP3 deck drove -31.0 dBm per tone and told its script -25 dBm, so
+       every IIP3 figure read 6.0 dB high (about -9.5 dBm true at ss_cold).
+     - overstated a row's margin by 6 dB
+     - The deck sets each tone from one parameter, the available power, and
+       writes that level beside its data, where ``meas.iip3`` reads it.
+     - ``tests/test_iip3.py``: a cubic stage with a closed-form IIP3, behind
+       the bench's source and load, read through ngspice within 0.2 dB
+   * - F3
+     - The leaf schematics were grids of devices joined only by labels, so
+       neither the signal path nor the cross-coupling could be seen.
+     - readability of the design record
+     - lna_core and sf_buffer are drawn with wires along the signal path and
+       the cross-coupling drawn crossing.
+     - ``make schematic-png`` and the schematic PNGs in ``doc/``
+   * - F4
+     - The power row is judged at tt only, while the landed circuit drew
+       30.1 mW at ff_hot.
+     - a figure a user needs is missing
+     - The datasheet gives the supply power at every corner.
+     - not covered yet: the datasheet is not written (``signoff/pending``,
+       key ``datasheet``)
+
+5. Review of the next two issues
+--------------------------------
+
+A reviewer who had no part in the plan read the requirements, the plan as
+revised after the first landing and the work planned next. Four findings were
+shown with a case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Splitting alone cannot close the noise figure. Fitted as F = F0 + a/n,
+       the 4- and 8-way splits give 5.16 dB at ss_hot with unlimited
+       splitting.
+     - blocks NF at ss_hot
+     - The RF noise was broken down by device and mechanism before sizing,
+       and the missing part was budgeted against named changes (derivation).
+     - ``noise`` at every corner with RF devices, extracted
+   * - P2
+     - A wake scenario that stops shortly after READY and compares READY with
+       the end of its own record reads a 0.87 dB shortfall with a 16 ns
+       recovery as 0.11 dB, so the row cannot fail.
+     - a row that cannot fail
+     - Every scenario is judged against that corner's steady state from the
+       one long scenario.
+     - ``tests/test_wake.py``: a short record with a 0.9 dB shortfall that
+       recovers slowly fails the row
+   * - P3
+     - Once lna_core is drawn, a fault patched into ``lna_core.sch`` alone
+       never reaches the extracted netlist that the rows simulate.
+     - a planted fault that cannot catch
+     - The circuit faults are planted in a leaf that stays a schematic
+       (``cgm_bias``).
+     - the start-up fault in ``signoff/nailna.toml``; the fault that must move
+       a figure of the model comes with the model and is not built yet
+   * - P4
+     - A model whose parameters are the core's and the buffer's 5 GHz gains
+       with their real loads equals the whole circuit's gain by construction,
+       so the agreement row cannot fail.
+     - a row that cannot fail
+     - The model will take operating-point gm, gmb and capacitances and the
+       components' values, and print its error at 3.5 and 7 GHz too.
+     - not covered yet: the model is not built (``signoff/pending``, key
+       ``model``)
