@@ -98,3 +98,35 @@ opoint: all
 	@mkdir -p build/opoint
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/opoint/
 	cd build/opoint && ngspice -b ../../benches/opoint.sp | tee opoint.log | grep -v '^$$'
+
+# ==============================================================================
+# Drawn core and buffer
+# ==============================================================================
+
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN      := lna_core sf_buffer
+LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
+PICTURES   := $(DRAWN:%=doc/%_layout.png)
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUTS)
+
+signoff: layout
+
+# Magic goes on at its prompt after a script error, so its input is closed and
+# the cells are checked for afterwards.
+$(LAYOUTS) &: layout/core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1
+	@for gds in $(LAYOUTS); do \
+	  [ -s $$gds ] || { grep -i -B2 -A2 error build/layout/magic.log >&2; echo "error: Magic did not write $$gds" >&2; exit 1; }; \
+	done
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUTS)
+
+layout-png: $(PICTURES)
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 800

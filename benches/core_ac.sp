@@ -1,0 +1,40 @@
+* lna_core alone, differential gain to the load nodes
+* ==============================================================================
+* core_ac.sp  core gain with bias lines from bench sources
+* ==============================================================================
+
+VDD     vdd     0       {vdd}
+
+* bias lines, each behind 10.4 kohm of rppd as the bias block's output
+VBCG    bcg_s   0       {vbcg}
+VBNC    bnc_s   0       {vbnc}
+XRBCG   bcg_s   vbcg    0   rppd w=0.5e-6 l=20e-6 m=1 b=0
+XRBNC   bnc_s   vbnc    0   rppd w=0.5e-6 l=20e-6 m=1 b=0
+XRCAS   vdd     vcas    0   rppd w=0.5e-6 l=20e-6 m=1 b=0
+
+* differential 50 ohm source, available voltage is half of vsrc
+Vsrc    sp      sn      dc 0 ac 1
+Rsp     sp      inp     50
+Rsn     sn      inn     50
+
+Xdut    inp inn lp ln vbcg vbnc vcas vdd 0 lna_core
+
+* input chokes and loads, as at the top level
+XLSP    inp     0       ind_q10 l=10n
+XLSN    inn     0       ind_q10 l=10n
+XLLP    vdd     lp      ind_q10 l=9n
+XLLN    vdd     ln      ind_q10 l=9n
+
+* buffer gates
+CLP     lp      0       40f
+CLN     ln      0       40f
+
+.control
+set num_threads=1
+save lp ln
+ac lin 100 1e9 10e9
+let gain = db(2*(v(lp)-v(ln)))
+meas ac gain_min_db min gain from=3.5e9 to=7e9
+meas ac gain_5g_db  find gain at=5e9
+.endc
+.end

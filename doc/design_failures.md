@@ -33,3 +33,15 @@ The PMOS half of each fast-charge transmission gate first had its n-well at VDD.
 ## 8. Wide single PMOS fingers
 
 A 48 um single-finger sg13_lv_pmos carried about 1% of the current of its 8-finger equivalent in the kit's PSP model. Every PMOS in the bias and power-down blocks uses fingers of 4 um or less.
+
+## 9. Estimated wire loads refused by LVS
+
+The first LVS of lna_core and sf_buffer stopped at once because the schematics hold the kit's cparasitic capacitors (XCW1 to XCW8 and XCW1 to XCW3), which LVS treats as ideal elements that no layout can match. The drawn leaves must lose them, since extraction gives the real wire loads. Until the schematics are changed, LVS was run against copies of the two netlists without the cparasitic lines, kept under build/layout/nowire.
+
+## 10. Capacitor arrays left open
+
+CD1, CD2 and CD3 are larger than the 30 um unit that the kit's cap_cmim generator draws, so each is drawn as a 2 by 2 array. The generator joins the units of a column only, and LVS found eight capacitors where the schematic has five, with the top plates of one column of each array open. A TopMetal1 bar now joins the columns along the top row of each array, and a Metal5 bar their bottom plates along the lower edge. When CD3 and CD2 were first placed 1 um below C1 and C2, the generator's TopMetal1 tabs, which stand 0.3 um beyond the plates, broke the 1.64 um TopMetal1 spacing (TM1.b); the gap is now 2.5 um.
+
+## 11. Shorts between vertical routes in lna_core
+
+Two shorts were found by LVS in the first drawings. The metal4 strap that joins the GP lines of the two cancelling rows was drawn 0.5 um from the VBCG riser, so the two 0.5 um wide lines touched. The VCAS line crossed the metal3 riser from LP to its load resistor on the left side. The VBCG riser now has its own column, and VCAS runs to its capacitor on the right side, where the riser from LN crosses nothing.
