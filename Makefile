@@ -63,10 +63,23 @@ venv: .venv/.installed
 # Main job: the whole circuit at typical
 # ------------------------------------------------------------------------------
 
+# Every bench runs at once in its own folder, without mismatch samples, and its
+# figures are printed as it ends. pipefail keeps a failing bench's exit status.
+RUN_DIR     := build/run
+RUN_JOBS    ?= 8
+RUN_TARGETS := $(BENCHES:%=run-%)
+
+.PHONY: $(RUN_TARGETS)
+
 run: all venv
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/nailna.toml $$bench --corner tt || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(RUN_TARGETS)
+
+$(RUN_TARGETS): SHELL := /bin/bash
+$(RUN_TARGETS): .SHELLFLAGS := -o pipefail -c
+$(RUN_TARGETS): run-%:
+	@mkdir -p $(RUN_DIR)
+	@signoff sim signoff/nailna.toml $* --corner tt --samples 0 -j 1 --out $(RUN_DIR)/$* 2>&1 \
+	  | tee $(RUN_DIR)/$*.log | sed -u '/^Not a sign-off/d'
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -98,3 +111,55 @@ opoint: all
 	@mkdir -p build/opoint
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/opoint/
 	cd build/opoint && ngspice -b ../../benches/opoint.sp | tee opoint.log | grep -v '^$$'
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+
+# Each group is one signoff sim with its own folder and log. A group that misses
+# a binding row or fails is listed and the target fails, but only after every group
+# has run and the table for the crossings document is in $(CROSS_DIR)/table.md.
+CROSS_CONFIG := flow/crossings.toml
+CROSS_DIR    := build/crossings
+CROSS_JOBS   ?= 2
+CROSS_SUPPLY := vdd=1.08,1.32
+CROSS_RC     := ss_rc_best,ff_rc_worst
+CROSS_SKEW   := sf_cold,sf_hot,fs_cold,fs_hot
+CROSS_SIM     = signoff sim $(CROSS_CONFIG) $(2) -j $(CROSS_JOBS) --out $(CROSS_DIR)/$(1) 2>&1 \
+                | tee $(CROSS_DIR)/$(1).log || echo $(1) >> $(CROSS_DIR)/failed
+
+.PHONY: crossings
+
+crossings: SHELL := /bin/bash
+crossings: .SHELLFLAGS := -o pipefail -c
+crossings: all venv
+	@rm -rf $(CROSS_DIR) && mkdir -p $(CROSS_DIR)
+	$(call CROSS_SIM,slow_cold,ac power startup pd --corner ss_cold --at $(CROSS_SUPPLY))
+	$(call CROSS_SIM,fast_hot_low,ac power startup pd --corner ff_hot --at vdd=1.08)
+	$(call CROSS_SIM,passives,ac power startup pd --corner $(CROSS_RC))
+	$(call CROSS_SIM,skew_startup,startup --corner $(CROSS_SKEW) --at vdd=1.08)
+	$(call CROSS_SIM,skew_pd,pd --corner $(CROSS_SKEW) --at vdd=1.32)
+	tclsh flow/crossings_table.tcl $(CROSS_DIR) > $(CROSS_DIR)/table.md
+	@echo "crossings: table in $(CROSS_DIR)/table.md"
+	@if [ -f $(CROSS_DIR)/failed ]; then echo "crossings: missed or failed in" $$(cat $(CROSS_DIR)/failed); exit 1; fi
+
+# ------------------------------------------------------------------------------
+# Schematic pictures for the docs
+# ------------------------------------------------------------------------------
+
+# xschem's own PNG export needs an X server and did not return under Xvfb, so
+# the schematic is printed as SVG without X and rasterised by rsvg-convert
+# (Debian librsvg2-bin).
+PICTURES := lna_core sf_buffer
+
+.PHONY: schematic-png
+
+schematic-png: $(PICTURES:%=doc/%.png)
+
+doc/%.png: ip/%.sch
+	@mkdir -p build/doc $(HOME)/.xschem
+	rm -f build/doc/$*.svg
+	xschem -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem print svg build/doc/$*.svg 1400 800; exit' $< < /dev/null
+	@test -s build/doc/$*.svg || { echo "error: xschem wrote no build/doc/$*.svg" >&2; exit 1; }
+	rsvg-convert -w 900 -b white build/doc/$*.svg -o $@

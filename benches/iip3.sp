@@ -3,8 +3,12 @@
 * iip3.sp  tones at 5.0 and 5.1 GHz, FFT in meas.iip3
 * ==============================================================================
 
-* tone level: each tone has -25 dBm available, 25.2 mV peak across 100 ohm
-.param tone = 25.15m
+* tone level, available power of each tone from the differential source
+* The deck writes pavail_dbm to level.txt, where meas.iip3 reads it.
+.param pavail_dbm = -25
+.param rsource    = 100
+.param tone       = {sqrt(8 * rsource * 1m * pow(10, pavail_dbm / 10))}
+.csparam pavail_dbm = {pavail_dbm}
 
 * supplies, the bench's own cells on vddb
 VDD     vdd   0     {vdd}
@@ -19,8 +23,8 @@ XICLK   clk   clk_s vddb 0 sg13g2_inv_1
 * two tones in series, differential 50 ohm source
 V5g0    sp    smid  dc 0 sin(0 {tone} 5.0e9)
 V5g1    smid  sn    dc 0 sin(0 {tone} 5.1e9)
-Rsp     sp    inp   50
-Rsn     sn    inn   50
+Rsp     sp    inp   {rsource / 2}
+Rsn     sn    inn   {rsource / 2}
 
 Xdut    vdd 0 inp inn outp outn clk rst_n en ready nailna
 
@@ -38,5 +42,6 @@ tran 2p 40n 20n 2p
 linearize outp outn
 let vout = v(outp) - v(outn)
 wrdata iip3.txt vout
+echo "pavail_dbm = $&pavail_dbm" > level.txt
 .endc
 .end

@@ -35,14 +35,16 @@ let i_final_ma = 1000*i_final
 
 * Every branch follows the reference, so the supply current is within 10% of
 * its final value when the reference is. A bias that never starts draws almost
-* nothing, so the measure below is refused rather than timed.
+* nothing and has no start to time, so it is given the record length, 2000 ns,
+* which fails the row.
 if i_final_ma < 5
   echo "bias did not start: supply current $&i_final_ma mA"
-  quit 1
+  let t_start_ns = 2000
+else
+  let threshold = 0*supply + 0.9e-3*i_final_ma
+  meas tran t_start when supply=threshold cross=last
+  let t_start_ns = 1e9*t_start
 end
-let threshold = 0*supply + 0.9e-3*i_final_ma
-meas tran t_start when supply=threshold cross=last
-let t_start_ns = 1e9*t_start
 print i_final_ma t_start_ns
 .endc
 .end

@@ -109,6 +109,35 @@ def uniform_step(path: Path, time: np.ndarray) -> float:
 
 
 # ------------------------------------------------------------------------------
+# Source level written by the deck
+# ------------------------------------------------------------------------------
+
+LEVEL_FILE = "level.txt"
+
+
+def read_level(folder: Path, name: str) -> float:
+    """The one value that the deck wrote to level.txt as 'name = number'."""
+    path = folder / LEVEL_FILE
+    if not path.is_file():
+        raise MeasError(f"{path}: file missing, the deck must write its source level")
+
+    lines = [line.strip() for line in path.read_text(encoding="utf-8", errors="replace").splitlines()]
+    lines = [line for line in lines if line]
+    if len(lines) != 1:
+        raise MeasError(f"{path}: {len(lines)} lines, expected one line '{name} = number'")
+    key, sign, text = lines[0].partition("=")
+    if not sign or key.strip() != name:
+        raise MeasError(f"{path}: expected '{name} = number', got '{lines[0][:60]}'")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasError(f"{path}: unreadable number in '{lines[0][:60]}'") from None
+    if not math.isfinite(value):
+        raise MeasError(f"{path}: {name} is not finite")
+    return value
+
+
+# ------------------------------------------------------------------------------
 # Frequency bands
 # ------------------------------------------------------------------------------
 

@@ -4,10 +4,11 @@
 
 import numpy as np
 
-from meas.common import MeasError, db20, load_table, make_parser, report, require_rows
+from meas.common import MeasError, db20, load_table, make_parser, read_level, report, require_rows
 from meas.common import run, run_dir, split_vectors, uniform_step
 
 FILE_NAME            = "iip3.txt"
+LEVEL_NAME           = "pavail_dbm"                 # available power of each tone
 TONE_LOW             = 5.0e9
 TONE_HIGH            = 5.1e9
 IM3_LOW              = 2 * TONE_LOW - TONE_HIGH     # 4.9 GHz
@@ -46,11 +47,11 @@ def tone_amplitudes(path, time, signal):
 
 
 def measure(argv=None):
-    parser = make_parser("Input IP3 from a two-tone transient in iip3.txt")
-    parser.add_argument("--pin-dbm", type=float, required=True,
-                        help="available power of each tone at the input, dBm")
+    parser = make_parser("Input IP3 from a two-tone transient in iip3.txt and the tone level in level.txt")
     args = parser.parse_args(argv)
-    path = run_dir(args) / FILE_NAME
+    folder = run_dir(args)
+    path = folder / FILE_NAME
+    pin_dbm = read_level(folder, LEVEL_NAME)
 
     table = load_table(path, 2)
     require_rows(path, table, 16)
@@ -63,9 +64,9 @@ def measure(argv=None):
 
     # Lower side against 5.0 GHz, upper side against 5.1 GHz
     level = {freq: float(db20(amplitude)) for freq, amplitude in amplitudes.items()}
-    lower = args.pin_dbm + (level[TONE_LOW] - level[IM3_LOW]) / 2
-    upper = args.pin_dbm + (level[TONE_HIGH] - level[IM3_HIGH]) / 2
-    print(f"iip3 lower side {lower:.3f} dBm, upper side {upper:.3f} dBm")
+    lower = pin_dbm + (level[TONE_LOW] - level[IM3_LOW]) / 2
+    upper = pin_dbm + (level[TONE_HIGH] - level[IM3_HIGH]) / 2
+    print(f"iip3 at {pin_dbm:g} dBm per tone: lower side {lower:.3f} dBm, upper side {upper:.3f} dBm")
     report({"iip3_dbm": min(lower, upper)})
 
 

@@ -6,10 +6,11 @@ import os
 
 import numpy as np
 
-from meas.common import MeasError, db20, load_table, make_parser, report, require_rows
+from meas.common import MeasError, db20, load_table, make_parser, read_level, report, require_rows
 from meas.common import run, run_dir, split_vectors, uniform_step
 
 FILE_PATTERN         = "wake_*.txt"
+LEVEL_NAME           = "vavail"   # available differential source amplitude, V peak
 READY_HOLDOFF        = 2e-9       # ready must still be low this long after en
 MIN_POINTS_PER_CYCLE = 4
 
@@ -60,17 +61,17 @@ def scenario(path, name, vdd, freq, window):
         raise MeasError(f"scenario {name}: record ends less than {window * 1e9:g} ns after ready")
     amplitude_ready = tone_amplitude(time, output, freq, t_ready, t_ready + window)
     amplitude_final = tone_amplitude(time, output, freq, time[-1] - window, time[-1])
-    if amplitude_final <= 0:
-        raise MeasError(f"scenario {name}: no output at {freq / 1e9:g} GHz")
 
-    return t_ready - t_enable, amplitude_ready, amplitude_final
+    return t_ready - t_enable, t_ready, amplitude_ready, amplitude_final, time[-1]
 
 
 def measure(argv=None):
-    parser = make_parser("Wake-up time and gain from wake_*.txt")
+    parser = make_parser("Wake-up time and gain from wake_*.txt and the tone level in level.txt")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--vavail", type=float, required=True,
-                        help="available differential source amplitude of the tone, V peak")
+    parser.add_argument("--reference", required=True,
+                        help="scenario that runs on to steady state, e.g. ahead for wake_ahead.txt")
+    parser.add_argument("--settle-ns", type=float, default=200.0,
+                        help="time the reference must run after ready, in ns (default 200)")
     parser.add_argument("--tone-ghz", type=float, default=5.0, help="tone frequency in GHz (default 5)")
     parser.add_argument("--window-ns", type=float, default=1.0,
                         help="amplitude fit window in ns (default 1)")
@@ -88,34 +89,49 @@ def measure(argv=None):
             raise MeasError(f"SIGNOFF_VDD is not a number: '{text}'") from None
     if not vdd > 0:
         raise MeasError(f"supply must be positive, got {vdd}")
-    if not args.vavail > 0:
-        raise MeasError(f"--vavail must be positive, got {args.vavail}")
     freq = args.tone_ghz * 1e9
     window = args.window_ns * 1e-9
     if not freq > 0 or window * freq < 1:
         raise MeasError("the fit window must hold at least one period of the tone")
+    if not args.settle_ns > 0:
+        raise MeasError(f"--settle-ns must be positive, got {args.settle_ns}")
 
     paths = sorted(folder.glob(FILE_PATTERN))
     if not paths:
         raise MeasError(f"{folder}: no {FILE_PATTERN} files")
+    names = [path.stem[len("wake_"):] for path in paths]
+    if args.reference not in names:
+        raise MeasError(f"{folder}: no wake_{args.reference}.txt for the reference scenario")
+    vavail = read_level(folder, LEVEL_NAME)
+    if not vavail > 0:
+        raise MeasError(f"{folder / 'level.txt'}: {LEVEL_NAME} must be positive, got {vavail}")
+
+    results = {name: scenario(path, name, vdd, freq, window) for path, name in zip(paths, names)}
+
+    # Steady state from the reference alone
+    # A short record's own end would hide a slow recovery after ready, so every
+    # scenario is judged against the reference's last window.
+    _, ready_at, _, amplitude_steady, end = results[args.reference]
+    if end - ready_at < args.settle_ns * 1e-9:
+        raise MeasError(f"scenario {args.reference}: reference ends {(end - ready_at) * 1e9:.4g} ns "
+                        f"after ready, at least {args.settle_ns:g} ns needed for steady state")
+    if amplitude_steady <= 0:
+        raise MeasError(f"scenario {args.reference}: no output at {freq / 1e9:g} GHz")
 
     # Worst over scenarios
-    delays, steps, gains = [], [], []
-    for path in paths:
-        name = path.stem[len("wake_"):]
-        delay, amplitude_ready, amplitude_final = scenario(path, name, vdd, freq, window)
-        step_db = abs(float(db20(amplitude_ready / amplitude_final)))
-        gain_db = float(db20(amplitude_final / args.vavail))
-        print(f"scenario {name}: t_ready {delay * 1e9:.3f} ns, gain step {step_db:.3f} dB, "
-              f"gain {gain_db:.3f} dB")
+    delays, steps = [], []
+    for name, (delay, _, amplitude_ready, _, _) in results.items():
+        step_db = abs(float(db20(amplitude_ready / amplitude_steady)))
+        print(f"scenario {name}: t_ready {delay * 1e9:.3f} ns, gain step {step_db:.3f} dB")
         delays.append(delay * 1e9)
         steps.append(step_db)
-        gains.append(gain_db)
+    gain_db = float(db20(amplitude_steady / vavail))
+    print(f"steady state from scenario {args.reference}: gain {gain_db:.3f} dB at {vavail:g} V available")
 
     report({
         "t_ready_ns":   max(delays),
         "gain_step_db": max(steps),
-        "gain_on_db":   min(gains),
+        "gain_on_db":   gain_db,
     })
 
 

@@ -1,0 +1,82 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# crossings_table.tcl  figure tables from the crossings run logs
+# ==============================================================================
+
+# usage: tclsh flow/crossings_table.tcl RUN_FOLDER > table.md
+# Reads RUN_FOLDER/*.log, the output of each signoff sim of make crossings.
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: crossings_table.tcl RUN_FOLDER"
+    exit 2
+}
+set folder [lindex $argv 0]
+set logs [lsort [glob -nocomplain -directory $folder *.log]]
+if {[llength $logs] == 0} {
+    puts stderr "crossings_table: no logs in $folder"
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Figure and row lines
+# ------------------------------------------------------------------------------
+
+set benches {}
+set verdicts {}
+foreach log $logs {
+    set run [file rootname [file tail $log]]
+    set handle [open $log]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^row } $line]} {
+            lappend verdicts "$run: $line"
+            continue
+        }
+        if {![regexp {^(\S+) ([^:]+): (\S+=.*)$} $line -> bench where figures]} {
+            continue
+        }
+        set values {}
+        foreach pair [split $figures ,] {
+            lassign [split [string trim $pair] =] name value
+            dict set values $name $value
+        }
+        if {![dict exists $benches $bench]} {
+            dict set benches $bench names [dict keys $values]
+            dict set benches $bench rows {}
+        }
+        dict with benches $bench {
+            lappend rows [list $run $where $values]
+        }
+    }
+    close $handle
+}
+if {[dict size $benches] == 0} {
+    puts stderr "crossings_table: no figures in the logs of $folder"
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Markdown
+# ------------------------------------------------------------------------------
+
+dict for {bench entry} $benches {
+    set names [dict get $entry names]
+    puts "Bench $bench, schematic:"
+    puts ""
+    puts "| Run | Corner | [join $names { | }] |"
+    puts "|---|---|[string repeat ---| [llength $names]]"
+    foreach row [dict get $entry rows] {
+        lassign $row run where values
+        set cells {}
+        foreach name $names {
+            lappend cells [expr {[dict exists $values $name] ? [dict get $values $name] : "-"}]
+        }
+        puts "| $run | $where | [join $cells { | }] |"
+    }
+    puts ""
+}
+
+puts "Rows judged in each run:"
+puts ""
+foreach verdict $verdicts {
+    puts "- $verdict"
+}

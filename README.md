@@ -59,19 +59,21 @@ The figures below come from the sign-off run of `signoff/nailna.toml` on the sch
 | nf | Noise figure 3.5 to 7 GHz, at most 5.0 dB | 3.75 dB | 4.62 dB | ss_hot | met |
 | nf_mismatch | Noise figure, 20 mismatch samples at tt, at most 5.0 dB | 3.68 to 3.9 dB | 3.9 dB | tt sample 7 | met |
 | s11 | Sdd11 3.5 to 7 GHz, at most -7 dB | -14.9 dB | -13.1 dB | ss_cold | met |
-| iip3 | IIP3, tones at 5.0 and 5.1 GHz, at least -12 dBm | -0.399 dBm | -3.51 dBm | ss_cold | met |
+| iip3 | IIP3, tones at 5.0 and 5.1 GHz, at least -12 dBm | -6.99 dBm | -9.98 dBm | ss_cold | met |
 | k_min | Rollett K, 0.1 to 20 GHz, at least 1 | 100.0 | 79.8 | ff_hot | met |
 | delta_max | abs(Delta), 0.1 to 20 GHz, below 1 | 0.318 | 0.369 | ss_cold | met |
 | startup | Bias start-up on a supply ramp, at most 1000 ns | 324.4 ns | 416.9 ns | ss_cold | met |
 | power | Active supply power, tt only, at most 32 mW | 18.2 mW | 18.2 mW | tt | met |
 | ipd | Powered-down current, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.692 uA | ff_hot | met |
 | t_ready | Enable to READY, worst clock phase, at most 300 ns | 219.1 ns | 219.3 ns | ss_cold | met |
-| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.0169 dB | 0.0865 dB | ss_cold | met |
+| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.0168 dB | 0.0850 dB | ss_cold | met |
 | function | 5 GHz gain after READY, transient, at least 11 dB | 20.4 dB | 19.4 dB | ss_hot | met |
 | nf_stretch | Stretch: noise figure, worst corner, at most 4.0 dB | 3.75 dB | 4.62 dB | ss_hot | missed (stretch) |
 | ipd_stretch | Stretch: powered-down current, at most 0.5 uA | ff_hot only | 0.692 uA | ff_hot | missed (stretch) |
 
-Every transistor row is met on the schematic at every corner, function_tt (20.4 dB at tt) included. The two stretch rows are missed: the noise figure at ss_hot (4.62 dB against 4.0 dB) and the powered-down current at ff_hot (0.69 uA against 0.5 uA). The model, the sequencer's sign-off benches and its stock flow are not built yet, so their rows stand in `signoff/pending`, together with the drawn core and the planted faults.
+The iip3, t_ready, ready_gain and function rows come from later runs of their two benches alone at the five corners (`signoff sim signoff/nailna.toml iip3` and `wake`, schematic), after the IIP3 bench's tone level was corrected (the earlier bench read 6 dB high) and the wake bench was shortened. The other rows are from the sign-off run.
+
+Every transistor row is met on the schematic at every corner, function_tt (20.4 dB at tt) included. The two stretch rows are missed: the noise figure at ss_hot (4.62 dB against 4.0 dB) and the powered-down current at ff_hot (0.69 uA against 0.5 uA). The model, the sequencer's sign-off benches and its stock flow are not built yet, so their rows stand in `signoff/pending`, together with the drawn core and the planted faults not yet built.
 
 ## 3. Set-up and use
 
@@ -81,6 +83,10 @@ The two commands below do the whole set-up on a fresh machine. The first runs th
 
     make venv run
     make venv test
+
+`make run` starts the eight benches at once (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples, and prints each bench's figures and rows as it ends. It fails if any bench fails or misses a row.
+
+Two targets stay outside CI. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
 
 `make test` builds the leaf netlists from the xschem schematics and the sequencer's gate netlist from the RTL, then runs the measurement tests (pytest, including the noise-figure known-answer deck), the sequencer's Icarus testbenches on the RTL and on the gate netlist, and `signoff run` on every configuration in `signoff/`, and prints the pending list.
 
@@ -92,6 +98,6 @@ The two commands below do the whole set-up on a fresh machine. The first runs th
 | `rtl/`, `tb/`, `flow/` | the sequencer, its Icarus testbenches, its synthesis to kit cells |
 | `benches/` | ngspice testbenches, one per figure group |
 | `meas/` | measurement code (Python, scikit-rf) used after the benches |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement code, their own test decks (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | gm-ratio derivation, design review table, design failures |
+| `doc/` | gm-ratio derivation, design review table, design failures, crossings, schematic pictures |

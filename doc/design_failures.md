@@ -33,3 +33,11 @@ The PMOS half of each fast-charge transmission gate first had its n-well at VDD.
 ## 8. Wide single PMOS fingers
 
 A 48 um single-finger sg13_lv_pmos carried about 1% of the current of its 8-finger equivalent in the kit's PSP model. Every PMOS in the bias and power-down blocks uses fingers of 4 um or less.
+
+## 9. IIP3 read 6 dB high
+
+The IIP3 bench drove each tone with 25.15 mV open circuit behind the 100 ohm differential source, which is -31.0 dBm available, while the measurement was told -25 dBm. Every IIP3 figure was therefore 6.0 dB high. The tone amplitude is now computed in the deck from one parameter, the available power per tone, and the deck writes that level beside its data for the measurement to read. A cubic stage of known intercept behind the bench's own source and load now reads within 0.2 dB. At tt and -25 dBm per tone the schematic reads -6.99 dBm, where the old bench printed -0.40 dBm.
+
+## 10. Wake scenarios that never ran
+
+The wake bench set each scenario's enable edges with one alterparam line holding several assignments, and ngspice 45 applies only the first of them. The second-burst and short-pulse scenarios therefore ran as a single burst enabled at 71.5 ns, and read exactly the figures of the first scenario (188.872 ns to READY at tt). Each parameter now has its own alterparam line, and a test rejects a bench line with more than one assignment. At tt the second burst then reads 188.8 ns to READY and the pulse 194.1 ns, both with a gain step under 0.02 dB.
