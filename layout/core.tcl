@@ -9,16 +9,16 @@
 # one instance, then l (um). A device's total w is instances * w.
 
 #                 inst  w      ng   l
-set mos(M12)    { 4     15.0   6    0.13 }
-set mos(M34)    { 4     25.0   10   0.13 }
-set mos(M56)    { 16    5.0    2    0.13 }
-set mos(MF)     { 4     15.0   4    0.13 }
-set mos(MS)     { 1     48.0   16   0.13 }
-set mos(MW)     { 1     48.0   16   0.13 }
+set mos(M12)    { 4     15.0   3    0.13 }
+set mos(M34)    { 4     25.0   3    0.13 }
+set mos(M56)    { 16    5.0    1    0.13 }
+set mos(MF)     { 4     22.5   3    0.13 }
+set mos(MS)     { 1     72.0   24   0.13 }
+set mos(MW)     { 1     72.0   24   0.13 }
 
 # Capacitors and resistors: w and l (um)
 #                 w      l
-set cap(C12)    { 34.0   34.0 }
+set cap(C12)    { 40.0   40.0 }
 set cap(CD1)    { 50.0   50.0 }
 set cap(CD2)    { 36.0   36.0 }
 set cap(CD3)    { 36.0   36.0 }
@@ -148,9 +148,10 @@ proc tracks_draw {} {
 # ------------------------------------------------------------------------------
 # Each entry of devices is {kind ng gate drain source}, kind device or dummy.
 # Sources go down to the tracks below (VSS last, over the substrate rail),
-# gates and drains up to the tracks above, in any order. The gate of each
-# device is taken from its outer side, away from the centre line, so that the
-# two halves of a row are drawn alike. Returns the row's top.
+# gates and drains up to the tracks above, in any order. A source given as
+# ROW.NET goes on down to that row's track instead of a new one. The gate of
+# each device is taken from its outer side, away from the centre line, so that
+# the two halves of a row are drawn alike. Returns the row's top.
 
 proc mos_row {row ybase wf l devices sources above} {
     global gap pitch track riser tracks
@@ -176,31 +177,47 @@ proc mos_row {row ybase wf l devices sources above} {
     set left [expr {-$span / 2.0}]
 
     # track heights
-    set yrow [expr {$ybase + 0.45 + ([llength $sources] - 1) * $pitch + 0.7}]
+    set keys [dict create]
+    set own {}
+    foreach net $sources {
+        if {[string match *.* $net]} {
+            dict set keys [lindex [split $net .] 1] $net
+        } else {
+            lappend own $net
+        }
+    }
+    set yrow [expr {$ybase + 0.45 + ([llength $own] - 1) * $pitch + 0.7}]
     set ynear [expr {$yrow - 0.7}]
     set i 0
-    foreach net $sources {
+    foreach net $own {
         track_new $row.$net $net [expr {$ynear - $i * $pitch}] [expr {$left - 0.5}] [expr {$left + $span + 0.5}]
+        dict set keys $net $row.$net
         incr i
     }
     set ytop [expr {$yrow + $height + 0.55}]
     set i 0
     foreach net $above {
         track_new $row.$net $net [expr {$ytop + $i * $pitch}] [expr {$left - 0.5}] [expr {$left + $span + 0.5}]
+        dict set keys $net $row.$net
         incr i
     }
 
     # substrate rail under the last source track, which is VSS
-    set vss [lindex $sources end]
+    set vss [lindex $own end]
     set yv [track_y $row.$vss]
     set x1 [expr {$left - 0.5}]
     set x2 [expr {$left + $span + 0.5}]
     rect psd  $x1 [expr {$yv - 0.2}] $x2 [expr {$yv + 0.2}]
     rect psc  [expr {$x1 + 0.12}] [expr {$yv - 0.08}] [expr {$x2 - 0.12}] [expr {$yv + 0.08}]
     rect metal1 [expr {$x1 + 0.05}] [expr {$yv - 0.15}] [expr {$x2 - 0.05}] [expr {$yv + 0.15}]
-    rect metal2 $x1 [expr {$yv - $track / 2}] $x2 [expr {$yv + $track / 2}]
-    rect via1 [expr {$x1 + 0.1}] [expr {$yv - 0.1}] [expr {$x2 - 0.1}] [expr {$yv + 0.1}]
-    rect via2 [expr {$x1 + 0.1}] [expr {$yv - 0.1}] [expr {$x2 - 0.1}] [expr {$yv + 0.1}]
+
+    # rail to its track at the two ends only, so that source risers to an
+    # older row's tracks can cross it on metal2
+    foreach xa [list $x1 [expr {$x2 - 0.8}]] {
+        rect metal2 $xa [expr {$yv - $track / 2}] [expr {$xa + 0.8}] [expr {$yv + $track / 2}]
+        rect via1 [expr {$xa + 0.1}] [expr {$yv - 0.1}] [expr {$xa + 0.7}] [expr {$yv + 0.1}]
+        rect via2 [expr {$xa + 0.1}] [expr {$yv - 0.1}] [expr {$xa + 0.7}] [expr {$yv + 0.1}]
+    }
 
     # devices
     foreach device $devices where $places {
@@ -216,14 +233,14 @@ proc mos_row {row ybase wf l devices sources above} {
             set k [expr {$right ? $ng - $j : $j}]
             if {$kind eq "device" && $k % 2 == 0} {
                 # drain: up over the gate bar
-                set yt [track_y $row.$drain]
+                set yt [track_y [dict get $keys $drain]]
                 rect via1 [expr {$xs - 0.1}] [expr {$wtop - 0.14}] [expr {$xs + 0.1}] [expr {$wtop + 0.06}]
                 rect metal2 [expr {$xs - $riser / 2}] [expr {$wtop - 0.19}] [expr {$xs + $riser / 2}] [expr {$yt + 0.15}]
                 pad via2 $xs $yt 0.2
             } else {
                 # source, or any strip of a dummy: down
                 set net [expr {$kind eq "device" ? $source : $vss}]
-                set yt [track_y $row.$net]
+                set yt [track_y [dict get $keys $net]]
                 rect via1 [expr {$xs - 0.1}] [expr {$yrow + 0.30}] [expr {$xs + 0.1}] [expr {$yrow + 0.50}]
                 rect metal2 [expr {$xs - $riser / 2}] [expr {$yrow + 0.55}] [expr {$xs + $riser / 2}] [expr {$yt - 0.15}]
                 pad via2 $xs $yt 0.2
@@ -249,7 +266,7 @@ proc mos_row {row ybase wf l devices sources above} {
             rect metal1 $xg [expr {$wtop + 0.32}] $xfirst [expr {$wtop + 0.48}]
         }
         set yg [expr {$wtop + 0.40}]
-        set yt [track_y $row.$gate]
+        set yt [track_y [dict get $keys $gate]]
         pad metal1 $xg $yg 0.3
         pad via1 $xg $yg 0.2
         rect metal2 [expr {$xg - $riser / 2}] [expr {$yg - 0.15}] [expr {$xg + $riser / 2}] [expr {$yt + 0.15}]
@@ -259,10 +276,12 @@ proc mos_row {row ybase wf l devices sources above} {
     return [expr {$ytop + ([llength $above] - 1) * $pitch + $track / 2}]
 }
 
-# Instances, finger width, fingers and length of a transistor group
+# Instances, finger width, fingers and length of a transistor group. The
+# finger width is rounded to 10 nm, since 25 um over 3 fingers is off the grid
+# that the generator draws on.
 proc group {name} {
     lassign $::mos($name) count w ng l
-    return [list $count [expr {$w / $ng}] $ng $l]
+    return [list $count [expr {round($w / $ng * 100.0) / 100.0}] $ng $l]
 }
 
 # Pair pattern ABBA ABBA ... with a dummy at each end
@@ -376,14 +395,16 @@ set tracks [dict create]
 # ------------------------------------------------------------------------------
 
 # The cancelling rows take turns in the order of their lines, so that GP and
-# GN, and XP and XN, see the same neighbours.
+# GN, and XP and XN, see the same neighbours. The gate lines run between XP
+# and XN to keep the cascode nodes apart, since their coupling adds to the
+# node capacitance twice in the differential mode.
 lassign [group M56] count finger ng l
 if {$count % $rows56} { error "M5 and M6 do not split evenly over $rows56 rows" }
 set y 0.0
 set keys56 {}
 for {set r 0} {$r < $rows56} {incr r} {
     set devices [pair_row [expr {$count / $rows56}] $ng {GP XN VSS} {GN XP VSS}]
-    set above [expr {$r % 2 ? {GN XN XP GP} : {GP XP XN GN}}]
+    set above [expr {$r % 2 ? {XN GN GP XP} : {XP GP GN XN}}]
     set y [expr {[mos_row c$r $y $finger $l $devices {VSS} $above] + 0.8}]
     lappend keys56 c$r
 }
@@ -394,15 +415,17 @@ set y [expr {[mos_row b $y $finger $l $devices {INP INN VSS} {XP VBCG XN}] + 0.8
 
 lassign [group M34] count finger ng l
 set devices [pair_row $count $ng {VCAS LP XP} {VCAS LN XN}]
-mos_row a $y $finger $l $devices {XN XP VSS} {LP VCAS LN}
+# the cascodes' sources reach down to the XP and XN lines of the input row,
+# which keeps those nodes to one line each between the two rows
+mos_row a $y $finger $l $devices {b.XN b.XP VSS} {LP VCAS LN}
 
 # ------------------------------------------------------------------------------
 # Straps between rows
 # ------------------------------------------------------------------------------
 
 set inner [expr {[row_span] + 1.0}]
-set keys_xp {b.XP a.XP}
-set keys_xn {b.XN a.XN}
+set keys_xp {b.XP}
+set keys_xn {b.XN}
 set keys_vss {b.VSS a.VSS}
 set keys_gp {}
 set keys_gn {}
@@ -413,9 +436,10 @@ foreach r $keys56 {
     lappend keys_gp $r.GP
     lappend keys_gn $r.GN
 }
-straps XP  $keys_xp  $inner [expr {$inner + $strap_pitch}]
-straps XN  $keys_xn  [expr {$inner + $strap_pitch}] $inner
-straps VSS $keys_vss [expr {$inner + 2 * $strap_pitch}]
+# a VSS strap between the XP and XN straps of each side, to cut their coupling
+straps XP  $keys_xp  $inner [expr {$inner + 2 * $strap_pitch}]
+straps XN  $keys_xn  [expr {$inner + 2 * $strap_pitch}] $inner
+straps VSS $keys_vss [expr {$inner + $strap_pitch}]
 if {[llength $keys_gp] > 1} {
     # the halves' gates join on their own side only
     set x [expr {$inner + 3 * $strap_pitch}]
@@ -428,7 +452,11 @@ if {[llength $keys_gp] > 1} {
     rect metal4 [expr {$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
     foreach key $keys_gn { track_reach $key $x; pad via3 $x [track_y $key] 0.2 }
 }
-set outer [expr {$inner + 5 * $strap_pitch}]
+
+# bias risers, mirrored, clear of CD1's plates over the rows
+lassign [mim_half [mim {*}$cap(CD1)]] h1x
+set xbias [expr {max($inner + 4 * $strap_pitch, $h1x + 1.5)}]
+set outer [expr {$xbias + $strap_pitch}]
 
 # ------------------------------------------------------------------------------
 # Gate resistors, input capacitors and loads, mirrored
@@ -526,10 +554,9 @@ set cd3 [mim {*}$cap(CD3)]
 lassign [mim_half $cd1] h1x h1y
 lassign [mim_half $cd2] h2x h2y
 lassign [mim_half $cd3] h3x h3y
-set xv [expr {$inner + 2 * $strap_pitch}]
-set xb [expr {-($inner + 4 * $strap_pitch)}]
-set xc [expr {$inner + 4 * $strap_pitch}]
-if {$h1x > $xc - 1.5} { error "CD1 reaches the VBCG and VCAS risers" }
+set xv [expr {$inner + $strap_pitch}]
+set xb [expr {-$xbias}]
+set xc $xbias
 
 set x1 0.0
 set y1 [expr {([track_y c0.VSS] + [track_y a.[lindex {LP LN} end]]) / 2.0}]

@@ -53,3 +53,11 @@ The IIP3 bench drove each tone with 25.15 mV open circuit behind the 100 ohm dif
 ## 13. Wake scenarios that never ran
 
 The wake bench set each scenario's enable edges with one alterparam line holding several assignments, and ngspice 45 applies only the first of them. The second-burst and short-pulse scenarios therefore ran as a single burst enabled at 71.5 ns, and read exactly the figures of the first scenario (188.872 ns to READY at tt). Each parameter now has its own alterparam line, and a test rejects a bench line with more than one assignment. At tt the second burst then reads 188.8 ns to READY and the pulse 194.1 ns, both with a gain step under 0.02 dB.
+
+## 14. Cascode finger width off the drawing grid
+
+With the RF structure of lna_core (M3 and M4 as four instances of 25 um in 3 fingers), layout/core.tcl stopped at its check of the generator's outline. A finger of 25 / 3 um is not on the grid, so the generator drew 8.33 um, and the cell came out 3.3 nm shorter than the check expected, beyond its 3 nm tolerance. The script now rounds every finger width to 10 nm before it asks the generator for a device, so the check compares like with like and keeps its 3 nm tolerance. LVS accepts the 24.99 um drawn against the 25 um of the schematic, within its 1%.
+
+## 15. CD1 over the bias risers
+
+The same change made the transistor rows narrower (3 fingers per instance in place of 6 and 10, and single fingers in M5 and M6), while CD1 stayed 53 um wide in Metal5. The VBCG and VCAS risers were placed from the width of the rows, so the via stack from the VBCG riser to CD1's top plate would have landed inside CD1's Metal5 bottom plate, which is VSS, and the script stopped. The two risers are now placed at the larger of the old column and 1.5 um outside CD1's plate, mirrored about the centre line, and the gate resistors, C1 and C2, the loads, CD2 and CD3 move out with them.
