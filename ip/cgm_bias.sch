@@ -121,18 +121,18 @@ C {lab_pin.sym} 220 1400 0 1 {name=l56 lab=VDD}
 T {16 units (16:4 of MC), 94 uA; the replica
 sits at Vds = Vgs, so it needs more
 than 2.0 mA/24 to give 2.0 mA in M1} 140 1505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1400 0 0 {name=MF2 l=0.35u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1400 0 0 {name=MF2 l=0.35u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1370 1 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 580 1430 3 0 {name=l58 lab=F2}
 C {lab_pin.sym} 540 1400 0 0 {name=l59 lab=VP}
 C {lab_pin.sym} 580 1400 0 1 {name=l60 lab=VDD}
-T {15 units, 88 uA, 2.5 mA in M5} 500 1505 0 0 0.2 0.2 {}
+T {30 units, 176 uA, so the VBNC line and C1, C2\nare charged within the fast-charge window} 500 1505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 1400 0 0 {name=MF3 l=0.35u w=74u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 1370 1 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 940 1430 3 0 {name=l62 lab=F3}
 C {lab_pin.sym} 900 1400 0 0 {name=l63 lab=VP}
 C {lab_pin.sym} 940 1400 0 1 {name=l64 lab=VDD}
-T {37 units, 218 uA, 3.0 mA in the sink} 860 1505 0 0 0.2 0.2 {}
+T {37 units, 218 uA, 5.1 mA in each sink at tt} 860 1505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1680 0 0 {name=MS1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1650 1 0 {name=l65 lab=F1}
 C {lab_pin.sym} 220 1710 3 0 {name=l66 lab=VBCG}
@@ -160,31 +160,32 @@ C {lab_pin.sym} 220 2070 1 0 {name=l77 lab=VBCG}
 C {lab_pin.sym} 220 2130 3 0 {name=l78 lab=RS1}
 C {lab_pin.sym} 180 2100 0 0 {name=l79 lab=VBCG}
 C {lab_pin.sym} 220 2100 0 1 {name=l80 lab=VSS}
-T {1/24 of M1 (1 of 24 fingers)} 140 2205 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 2100 0 0 {name=RR1 w=1e-6 l=2.647e-6 value=754 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1/24 of M1 by width} 140 2205 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 2100 0 0 {name=RR1 w=1e-6 l=2.384e-6 value=679 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 2070 1 0 {name=l81 lab=RS1}
 C {lab_pin.sym} 560 2130 3 0 {name=l82 lab=VSS}
-T {754 ohm = 24 x 31.4 ohm,
+T {679 ohm = 24 x 28.3 ohm,
 copies the choke drop} 500 2205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 2100 0 0 {name=MR2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 2100 0 0 {name=MR2 l=0.13u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 2070 1 0 {name=l83 lab=VBNC}
 C {lab_pin.sym} 940 2130 3 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 900 2100 0 0 {name=l85 lab=VBNC}
 C {lab_pin.sym} 940 2100 0 1 {name=l86 lab=VSS}
-T {1/32 of M5 (1 of 32 fingers)} 860 2205 0 0 0.2 0.2 {}
+T {3.8u against 80u of M5, so alpha gm5 Rs
+is near 1.2 at tt and 0.9 at ss_hot} 860 2205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2380 0 0 {name=MR3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2350 1 0 {name=l87 lab=VBSF}
 C {lab_pin.sym} 220 2410 3 0 {name=l88 lab=MID3}
 C {lab_pin.sym} 180 2380 0 0 {name=l89 lab=VBSF}
 C {lab_pin.sym} 220 2380 0 1 {name=l90 lab=VSS}
-T {1/16 of the follower sink
-(1 of 16 fingers)} 140 2485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2380 0 0 {name=MR3S l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/28 of the follower sink
+(1 of 28 fingers)} 140 2485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2380 0 0 {name=MR3S l=0.13u w=3.86u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 2350 1 0 {name=l91 lab=MID3}
 C {lab_pin.sym} 580 2410 3 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 540 2380 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 580 2380 0 1 {name=l94 lab=VSS}
-T {1/16 of the sink's EN switch,
+T {1/28 of the sink's EN switch by width,
 gate at VDD} 500 2485 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 920 2380 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 920 2350 1 0 {name=l95 lab=VBCG}

@@ -18,11 +18,11 @@ Xcore   INP INN LP LN VBCG VBNC VCAS VDD VSS lna_core
 Xbuf    LP LN OUTP OUTN VBSF EN_A VDD VSS sf_buffer
 
 * chokes resonate the input node near 5 GHz
-XLSP    INP VSS ind_q10 l=10n
-XLSN    INN VSS ind_q10 l=10n
+XLSP    INP VSS ind_q10 l=9.0n
+XLSN    INN VSS ind_q10 l=9.0n
 
 * loads
-XLLP    VDD LP  ind_q10 l=9n
-XLLN    VDD LN  ind_q10 l=9n
+XLLP    VDD LP  ind_q10 l=6.5n
+XLLN    VDD LN  ind_q10 l=6.5n
 
 .ends nailna

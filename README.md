@@ -8,12 +8,12 @@ The core is a differential cascode common-gate stage. A cross-coupled pair sense
 
 ```
            VDD ──────┬──────────────────┬───────────────────────────────────
-               9 nH (Q 10) ∥ 390 ohm   9 nH (Q 10) ∥ 390 ohm
+              6.5 nH (Q 10) ∥ 430 ohm  6.5 nH (Q 10) ∥ 430 ohm
                      │ LP               │ LN
   INP ──┬──────► ┌────────────┐ ──────► ┌───────────┐ ──► OUTP ─┤├ 200 fF
-       10 nH     │  lna_core  │         │ sf_buffer │
+        9 nH     │  lna_core  │         │ sf_buffer │
   INN ──┬──────► │ M1..M6     │ ──────► │           │ ──► OUTN ─┤├ 200 fF
-       10 nH     │ C1 C2      │         └───────────┘
+        9 nH     │ C1 C2      │         └───────────┘
                  └────────────┘               ▲ VBSF, EN_A
                    ▲ VBCG VBNC VCAS           │
                ┌───┴──────────┐  _RAW  ┌──────┴──────┐
@@ -27,8 +27,8 @@ The blocks are listed in the following table.
 
 | Block | Source | Contents |
 |---|---|---|
-| lna_core | `ip/lna_core.sch` | M1..M6, C1 C2 (cap_cmim), rppd loads and gate resistors, bias decoupling |
-| sf_buffer | `ip/sf_buffer.sch` | two NMOS followers, 3 mA sinks with an EN switch in series |
+| lna_core | `ip/lna_core.sch` | M1..M6 as RF MOS instances, C1 C2 (cap_cmim), rppd loads and gate resistors, bias decoupling |
+| sf_buffer | `ip/sf_buffer.sch` | two RF MOS followers, sinks with an EN switch in series |
 | cgm_bias | `ip/cgm_bias.sch` | beta multiplier with rppd, start-up, diode replicas of M1, M5 and the sinks |
 | pd_switch | `ip/pd_switch.sch` | bias-line filters with fast-charge switches, power-down clamps, VCAS driver |
 | nailna_seq | `rtl/nailna_seq.sv` | clock gate on raw EN, reset synchroniser, counter, FC and READY |

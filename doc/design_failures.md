@@ -33,3 +33,31 @@ The PMOS half of each fast-charge transmission gate first had its n-well at VDD.
 ## 8. Wide single PMOS fingers
 
 A 48 um single-finger sg13_lv_pmos carried about 1% of the current of its 8-finger equivalent in the kit's PSP model. Every PMOS in the bias and power-down blocks uses fingers of 4 um or less.
+
+## 9. Noise figure with the RF transistor model
+
+With the kit's RF MOS on the landed sizes, each RF device split into 8 instances, the noise figure at ss_hot read 5.31 dB at 7 GHz (schematic, noise bench, run s8 of the RF redesign), against the 5.0 dB limit. The cause was the cancelling pair, whose channel, induced gate, gate-resistance and substrate noise is not cancelled and took 58% of the amplifier's own noise, with the cascodes, loads and buffer rising towards 7 GHz. The breakdown and the changes that brought the figure to 4.71 dB are in the derivation, sections 7 and 8.
+
+## 10. Wide cancelling pair at a low current density
+
+M5 and M6 were widened to 160 um (16 instances of 10 um) at about the same current, to move them towards moderate inversion and lower their channel noise coefficient. The noise figure at ss_hot rose to 5.74 dB at 7 GHz (run f1). The drains of M5 and M6 load the cascode nodes, and their larger gate capacitance lowered α, so the extra capacitance outweighed the lower excess noise. The pair was kept at 80 um.
+
+## 11. Longer channel in the cancelling pair
+
+M5 and M6 were drawn with L = 0.2 um (replica scaled with them) to lower the short-channel excess noise. The noise figure at ss_hot read 5.55 dB at 7 GHz (run f4), and 5.52 dB with the current raised to 2.9 mA (run f5). The longer gate added capacitance at GP, which lowered α, and lowered gm at a given current. The pair was kept at L = 0.13 um.
+
+## 12. Cascodes narrowed to shrink the cascode node
+
+M3 and M4 were narrowed from 80 um to 60 um to lower the capacitance of XP and XN. The noise figure at ss_hot rose from 5.00 to 5.09 dB (run i5), because the higher Vgs of the cascode pushed M1 towards triode and lowered gm3. The cascodes were widened to 100 um instead, and the node capacitance was cut with odd finger counts.
+
+## 13. Cascode source and drain swapped
+
+The cascode's terminals were swapped, so that the smaller inner diffusions of its even finger count sat on XP. The noise figure at ss_hot read 4.91 dB against 4.90 dB unswapped (run k1s), and the swap was dropped in favour of an odd finger count.
+
+## 14. IIP3 at the slow, cold corner
+
+With the noise figure at 4.68 dB at ss_hot, IIP3 at ss_cold read -12.4 dBm (run D2, iip3 bench, tones at -31.0 dBm available), against the -12 dBm limit. The core alone, measured across LP and LN in the same run, gave -8.5 dBm, so the buffer set the figure. At ss_cold the follower sink sits near 0.26 V and the tones swing it into triode. Larger sinks alone gave -11.9 and -12.0 dBm (runs V2 and V3). The followers were widened to 4 x 30 um and the EN switches to 108 um, which lifts OUTP, and the load tank was retuned from 8 nH to 6.5 nH, which lowers the 5 GHz peak of the gain. IIP3 at ss_cold then read -10.6 dBm (run X2).
+
+## 15. Gain short at READY with large coupling capacitors
+
+With C1 and C2 at 40 x 40 um (2.4 pF each), the wake bench read a gain step of 0.53 dB at tt and 2.47 dB at ss_cold when READY rose (run final_wake, schematic), against the 0.5 dB limit. The VBNC line charges CD3 and, through RG1 and RG2, both coupling capacitors. Its 88 uA feed slewed 6.7 pF for most of the fast-charge window, and after FC fell the line filter in pd_switch left a time constant near 100 ns. A transient of the EN-ahead case at ss_cold showed GP 171 mV short when FC fell and 86 mV short at READY (run diag_wake). With C1 and C2 at 28 x 28 um, GP was 15 mV short at READY (run diag_A). With the feed doubled at 40 x 40 um, it was 39 mV short (run diag_B). The design now uses 28 x 28 um and a doubled VBNC feed (MF2 of 30 units, MR2 of 3.8 um), which costs 0.16 dB of noise figure at ss_hot (4.87 dB, run final2_fast).
