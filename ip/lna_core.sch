@@ -481,29 +481,3 @@ C {sg13g2_pr/cap_cmim.sym} 960 320 0 0 {name=CD3 model=cap_cmim w=36e-6 l=36e-6 
 C {lab_pin.sym} 960 290 0 0 {name=l69 lab=VBNC}
 C {lab_pin.sym} 960 350 0 0 {name=l70 lab=VSS}
 T {3.7 pF common-gate ground, 1.9 pF cascode ground, 1.9 pF gate-bias filter} 500 390 0 0 0.2 0.2 {}
-T {estimated wire loads} 1300 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1360 320 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1360 290 0 0 {name=l71 lab=INP}
-C {lab_pin.sym} 1360 350 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1480 320 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1480 290 0 0 {name=l73 lab=INN}
-C {lab_pin.sym} 1480 350 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 320 0 0 {name=CW3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1600 290 0 0 {name=l75 lab=XP}
-C {lab_pin.sym} 1600 350 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1720 320 0 0 {name=CW4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1720 290 0 0 {name=l77 lab=XN}
-C {lab_pin.sym} 1720 350 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1840 320 0 0 {name=CW5 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 1840 290 0 0 {name=l79 lab=LP}
-C {lab_pin.sym} 1840 350 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1960 320 0 0 {name=CW6 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 1960 290 0 0 {name=l81 lab=LN}
-C {lab_pin.sym} 1960 350 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2080 320 0 0 {name=CW7 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2080 290 0 0 {name=l83 lab=GP}
-C {lab_pin.sym} 2080 350 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 320 0 0 {name=CW8 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2200 290 0 0 {name=l85 lab=GN}
-C {lab_pin.sym} 2200 350 0 0 {name=l86 lab=VSS}
-T {input, cascode, output and gate routes, Metal2 to Metal4 over substrate} 1300 390 0 0 0.2 0.2 {}

@@ -115,13 +115,3 @@ T {MS1, MS2  sinks, 84u / 28
 28 times the VBSF replica} 800 -420 0 0 0.2 0.2 {}
 T {MW1, MW2  EN switches in series,
 so powered down each leg is two off devices} 800 -280 0 0 0.2 0.2 {}
-T {estimated wire loads} 1200 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 -640 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1260 -670 0 0 {name=l25 lab=OUTP}
-C {lab_pin.sym} 1260 -610 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1380 -640 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1380 -670 0 0 {name=l27 lab=OUTN}
-C {lab_pin.sym} 1380 -610 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 -640 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 -670 0 0 {name=l29 lab=VBSF}
-C {lab_pin.sym} 1500 -610 0 0 {name=l30 lab=VSS}

@@ -12,18 +12,18 @@
 set mos(M12)    { 4     15.0   3    0.13 }
 set mos(M34)    { 4     25.0   3    0.13 }
 set mos(M56)    { 16    5.0    1    0.13 }
-set mos(MF)     { 4     22.5   3    0.13 }
-set mos(MS)     { 1     72.0   24   0.13 }
-set mos(MW)     { 1     72.0   24   0.13 }
+set mos(MF)     { 4     30.0   4    0.13 }
+set mos(MS)     { 1     84.0   28   0.13 }
+set mos(MW)     { 1     108.0  36   0.13 }
 
 # Capacitors and resistors: w and l (um)
 #                 w      l
-set cap(C12)    { 40.0   40.0 }
+set cap(C12)    { 28.0   28.0 }
 set cap(CD1)    { 50.0   50.0 }
 set cap(CD2)    { 36.0   36.0 }
 set cap(CD3)    { 36.0   36.0 }
 set res(RG)     { 0.5    20.0 }
-set res(RL)     { 4.0    7.2  }
+set res(RL)     { 4.0    6.6  }
 
 # Rows that the cancelling pair is spread over
 set rows56          2
@@ -588,11 +588,11 @@ foreach side {-1 1} ylow [list $u3y_low $u2y_low] {
     pad via4 $xs $ylow 0.2
 }
 
-# VBNC along its line and down to CD3
+# VBNC along its line and on to CD3
 set xl [expr {-$xland}]
 track_reach vbnc $xl
 pad via3 $xl $yvbnc 0.2
-rect metal4 [expr {$xl - 0.25}] [expr {$u3y - 0.25}] [expr {$xl + 0.25}] [expr {$yvbnc + 0.25}]
+rect metal4 [expr {$xl - 0.25}] [expr {min($u3y, $yvbnc) - 0.25}] [expr {$xl + 0.25}] [expr {max($u3y, $yvbnc) + 0.25}]
 mim_top $xl $u3y $u3x $u3y
 
 # VBCG up the left to CD1's upper row
