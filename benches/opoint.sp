@@ -43,12 +43,14 @@ CLN     outn  0     200f
 .control
 set num_threads=1
 op
+echo "bias lines and core output"
+print v(xdut.vbcg) v(xdut.vbnc) v(xdut.vbsf) v(xdut.lp)
 echo "M1 ids gm gmb cgs"
-print @n.xdut.xcore.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xm1.nsg13_lv_nmos[gm] @n.xdut.xcore.xm1.nsg13_lv_nmos[gmb] @n.xdut.xcore.xm1.nsg13_lv_nmos[cgs]
+print @n.xdut.xcore.xm1a.nsg13_lv_nmos[ids] @n.xdut.xcore.xm1a.nsg13_lv_nmos[gm] @n.xdut.xcore.xm1a.nsg13_lv_nmos[gmb] @n.xdut.xcore.xm1a.nsg13_lv_nmos[cgs]
 echo "M5 ids gm cgs cgd"
-print @n.xdut.xcore.xm5.nsg13_lv_nmos[ids] @n.xdut.xcore.xm5.nsg13_lv_nmos[gm] @n.xdut.xcore.xm5.nsg13_lv_nmos[cgs] @n.xdut.xcore.xm5.nsg13_lv_nmos[cgd]
+print @n.xdut.xcore.xm5a.nsg13_lv_nmos[ids] @n.xdut.xcore.xm5a.nsg13_lv_nmos[gm] @n.xdut.xcore.xm5a.nsg13_lv_nmos[cgs] @n.xdut.xcore.xm5a.nsg13_lv_nmos[cgd]
 echo "follower ids, M1 vds vdsat"
-print @n.xdut.xbuf.xmf1.nsg13_lv_nmos[ids] @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
+print @n.xdut.xbuf.xmf1a.nsg13_lv_nmos[ids] @n.xdut.xcore.xm1a.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1a.nsg13_lv_nmos[vdss]
 
 * source at 290 K, as in the noise bench
 let source_dtemp = 16.85 - @rsp[temp]
@@ -57,6 +59,6 @@ alter @rsn[dtemp] = source_dtemp
 
 noise v(outp,outn) Vsrc lin 1 3.5e9 3.5e9 1
 echo "output noise at 3.5 GHz, V/rtHz"
-print onoise_rsp onoise_n.xdut.xcore.xm1.nsg13_lv_nmos onoise_n.xdut.xcore.xm5.nsg13_lv_nmos onoise_n.xdut.xcore.xrl1.nr1 onoise_n.xdut.xcore.xm3.nsg13_lv_nmos onoise_n.xdut.xbuf.xmf1.nsg13_lv_nmos onoise_spectrum
+print onoise_rsp onoise_n.xdut.xcore.xm1a.nsg13_lv_nmos onoise_n.xdut.xcore.xm5a.nsg13_lv_nmos onoise_n.xdut.xcore.xrl1.nr1 onoise_n.xdut.xcore.xm3a.nsg13_lv_nmos onoise_n.xdut.xbuf.xmf1a.nsg13_lv_nmos onoise_spectrum
 .endc
 .end
