@@ -34,6 +34,7 @@ The blocks are listed in the following table.
 | nailna_seq | `rtl/nailna_seq.sv` | clock gate on raw EN, reset synchroniser, counter, FC and READY |
 | ind_q10 | `ip/ind_q10.spice` | lumped inductor, series R for Q = 10 at 5 GHz |
 | nailna | `ip/nailna.spice` | top level: the blocks, four inductors, the sequencer as kit cells |
+| layout | `layout/core.tcl` | lna_core and sf_buffer drawn in Magic with the kit's device generators |
 
 The top-level ports are listed in the following table.
 
@@ -77,7 +78,7 @@ Every transistor row is met on the schematic at every corner, function_tt (20.4 
 
 ## 3. Set-up and use
 
-The project needs the tools of this machine image: ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, Tcl, Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs the tools of this machine image: ngspice 45, xschem, Magic, KLayout's Python module (`$PYTHON_EXE`), Yosys with read_slang, Icarus Verilog, Tcl, Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 The two commands below do the whole set-up on a fresh machine. The first runs the main job, the whole circuit at the typical corner, and prints its figures. The second runs the tests and the sign-off (it is what `.ci/run` calls, after installing the Debian packages it needs).
 
@@ -86,15 +87,16 @@ The two commands below do the whole set-up on a fresh machine. The first runs th
 
 `make run` starts the eight benches at once (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples, and prints each bench's figures and rows as it ends. It fails if any bench fails or misses a row.
 
-Two targets stay outside CI. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
+Three targets stay outside CI. `make layout-png` draws `doc/lna_core_layout.png` and `doc/sf_buffer_layout.png` from the layouts. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
 
-`make test` builds the leaf netlists from the xschem schematics and the sequencer's gate netlist from the RTL, then runs the measurement tests (pytest, including the noise-figure known-answer deck), the sequencer's Icarus testbenches on the RTL and on the gate netlist, and `signoff run` on every configuration in `signoff/`, and prints the pending list.
+`make test` builds the leaf netlists from the xschem schematics, the layouts of lna_core and sf_buffer from `layout/core.tcl` (`make layout`, headless Magic) and the sequencer's gate netlist from the RTL, then runs the measurement tests (pytest, including the noise-figure known-answer deck), the sequencer's Icarus testbenches on the RTL and on the gate netlist, and `signoff run` on every configuration in `signoff/`, and prints the pending list. `signoff/core.toml` holds the drawn leaves alone (DRC, LVS, extraction, a gain row on each and the planted layout fault), and `signoff/nailna.toml` the whole circuit, with those two leaves simulated from their extracted layouts.
 
 ## 4. Repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | leaf schematics, the inductor model and the top level |
+| `layout/` | the Magic script of the drawn core and buffer, the EXTBlock fix and the layout pictures' script |
 | `rtl/`, `tb/`, `flow/` | the sequencer, its Icarus testbenches, its synthesis to kit cells |
 | `benches/` | ngspice testbenches, one per figure group |
 | `meas/` | measurement code (Python, scikit-rf) used after the benches |
