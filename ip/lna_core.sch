@@ -23,7 +23,7 @@ C {lab_pin.sym} 100 380 0 1 {name=l4 lab=VSS}
 N 100 -1100 520 -1100 {lab=VDD}
 N 520 -1100 3020 -1100 {lab=VDD}
 N 3020 -1100 3350 -1100 {lab=VDD}
-C {sg13g2_pr/rppd.sym} 520 -1000 0 0 {name=RL1 w=4e-6 l=6.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -1000 0 0 {name=RL1 w=4e-6 l=5.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 520 -1030 520 -1100 {lab=VDD}
 N 520 -970 520 -900 {lab=LP}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 -840 0 0 {name=M3A l=0.13u w=25u ng=3 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 380 -510 0 0 {name=l14 lab=VBCG}
 N 720 -780 720 -720 {lab=XP}
 N 720 -720 720 -660 {lab=XP}
 N 720 -900 800 -900 {lab=LP}
-C {sg13g2_pr/rppd.sym} 3020 -1000 0 0 {name=RL2 w=4e-6 l=6.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3020 -1000 0 0 {name=RL2 w=4e-6 l=5.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 3020 -1030 3020 -1100 {lab=VDD}
 N 3020 -970 3020 -900 {lab=LN}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2900 -840 0 0 {name=M4A l=0.13u w=25u ng=3 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -452,7 +452,7 @@ N 2700 -150 2700 -120 {lab=GN}
 C {lab_pin.sym} 2800 -80 0 1 {name=l63 lab=GN}
 C {lab_pin.sym} 2700 -210 0 1 {name=l64 lab=VBNC}
 T {supply} 120 -1160 0 0 0.3 0.3 {}
-T {RL1, RL2  about 430 ohm, sets the tank Q
+T {RL1, RL2  about 380 ohm, sets the tank Q
 and with it the gain peak that IIP3 sees} 560 -1060 0 0 0.2 0.2 {}
 T {M3, M4  cascodes, 4 x 25u / 3
 odd fingers keep XP and XN small} 400 -960 0 0 0.2 0.2 {}

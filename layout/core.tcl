@@ -23,7 +23,7 @@ set cap(CD1)    { 50.0   50.0 }
 set cap(CD2)    { 36.0   36.0 }
 set cap(CD3)    { 36.0   36.0 }
 set res(RG)     { 0.5    20.0 }
-set res(RL)     { 4.0    6.6  }
+set res(RL)     { 4.0    5.8  }
 
 # Rows that the cancelling pair is spread over
 set rows56          2

@@ -139,7 +139,7 @@ The table below gives the sizes of the RF path as drawn in the schematics. The o
 | M3, M4 | 4 instances of 25 um, ng = 3 | 6.1 mA at tt; low Vgs keeps M1 at Vds 0.30 V against a Vdsat of 0.22 V at ss_hot |
 | M5, M6 | 16 instances of 5 um, ng = 1 | 40 / 16 ohm of gate resistance; 3.4 mA and 27.5 mS at tt, 2.5 mA and 21.0 mS at ss_hot |
 | C1, C2 | 28 x 28 um cap_cmim, 1.18 pF | α = 0.85 at tt and 0.87 at ss_hot, measured as v(GP) / v(INP) with the Miller part of Cgd5; 40 x 40 um read 0.16 dB better but left the gain 2.5 dB short at READY |
-| RL1, RL2 | rppd 4 x 6.6 um, about 430 ohm | load noise 0.17 at ss_hot, with the gain at 5 GHz low enough for IIP3 |
+| RL1, RL2 | rppd 4 x 5.8 um, about 380 ohm | the extracted core read IIP3 -12.08 dBm at ss_cold with 4 x 6.6 um (430 ohm); 5.8 um gives -10.65 dBm there at 0.04 dB of noise figure (4.84 dB at ss_hot, extracted) |
 | load inductors | 6.5 nH (Q 10) | tank centred near 5.3 GHz, so 7 GHz keeps 18 dB of core gain at ss_hot |
 | input chokes | 9 nH (Q 10) | Sdd11 below -13 dB at every corner |
 | MF1, MF2 | 4 instances of 30 um, ng = 4 | 5.1 mA at tt; the lower Vgs lifts OUTP, so the sink stays out of triode on the IIP3 tones |

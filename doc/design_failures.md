@@ -89,3 +89,7 @@ With the noise figure at 4.68 dB at ss_hot, IIP3 at ss_cold read -12.4 dBm (run 
 ## 22. Gain short at READY with large coupling capacitors
 
 With C1 and C2 at 40 x 40 um (2.4 pF each), the wake bench read a gain step of 0.53 dB at tt and 2.47 dB at ss_cold when READY rose (run final_wake, schematic), against the 0.5 dB limit. The VBNC line charges CD3 and, through RG1 and RG2, both coupling capacitors. Its 88 uA feed slewed 6.7 pF for most of the fast-charge window, and after FC fell the line filter in pd_switch left a time constant near 100 ns. A transient of the EN-ahead case at ss_cold showed GP 171 mV short when FC fell and 86 mV short at READY (run diag_wake). With C1 and C2 at 28 x 28 um, GP was 15 mV short at READY (run diag_A). With the feed doubled at 40 x 40 um, it was 39 mV short (run diag_B). The design now uses 28 x 28 um and a doubled VBNC feed (MF2 of 30 units, MR2 of 3.8 um), which costs 0.16 dB of noise figure at ss_hot (4.87 dB, run final2_fast).
+
+## 23. IIP3 at the slow, cold corner on the extracted core
+
+The first whole-circuit sign-off on the extracted core read an IIP3 of -12.08 dBm at ss_cold (tones at -25 dBm available), against the -12 dBm limit, while every other binding row held. The same bench at -31 and -37 dBm read -11.38 and -10.73 dBm, so the figure was not an artefact of the level. The load resistors were shortened from 4 x 6.6 um to 4 x 5.8 um (about 430 to 380 ohm), which lowers the 5 GHz gain peak by 0.8 dB. The extracted core then read -10.65 dBm at ss_cold and a noise figure of 4.84 dB at ss_hot, against 4.80 dB before (run rl58 of the integration, signoff sim of iip3, noise and ac at ss_cold and ss_hot).
