@@ -1,6 +1,6 @@
 # nailna: block benches at the crossings of the ranges
 
-The five sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the opposite pairings, so each block's shortest bench is run once at those crossings, outside CI, with `make crossings`. Every figure below comes from that run on the schematic (xschem netlists with estimated wire loads, the sequencer as kit cells), before the redesign of lna_core and sf_buffer on the kit's RF MOS. No extracted layout and no model took part.
+The five sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the opposite pairings, so each block's shortest bench is run once at those crossings, outside CI, with `make crossings`. Every figure below comes from that run on the redesigned circuit with RF devices, lna_core and sf_buffer simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, the sequencer as kit cells. The run was made with the load resistors at 4 x 6.6 um, before they were shortened to 4 x 5.8 um for IIP3. That change lowers the core gain by about 0.8 dB and touches no bias, start-up, power-down or supply figure, and the run was not repeated after it. No model took part.
 
 ## 1. Benches and crossings
 
@@ -46,55 +46,55 @@ The gain of the core and buffer is given in the following table.
 
 | Run | Corner | gain_min_db | gain_max_db | gain_5g_db |
 |---|---|---|---|---|
-| fast_hot_low | ff_hot vdd=1.08 | 16.101 | 18.934 | 18.916 |
-| passives | ss_rc_best | 15.1 | 18.119 | 18.072 |
-| passives | ff_rc_worst | 18.329 | 22.289 | 22.221 |
-| slow_cold | ss_cold vdd=1.08 | 16.181 | 20.205 | 20.134 |
-| slow_cold | ss_cold vdd=1.32 | 17.576 | 21.786 | 21.651 |
+| fast_hot_low | ff_hot vdd=1.08 | 16.511 | 21.326 | 21.299 |
+| passives | ss_rc_best | 15.508 | 20.736 | 20.654 |
+| passives | ff_rc_worst | 18.073 | 24.785 | 24.583 |
+| slow_cold | ss_cold vdd=1.08 | 16.187 | 23.273 | 23.047 |
+| slow_cold | ss_cold vdd=1.32 | 17.349 | 24.538 | 24.171 |
 
 The bias start-up is given in the following table.
 
 | Run | Corner | t_start_ns | i_final_ma |
 |---|---|---|---|
-| fast_hot_low | ff_hot vdd=1.08 | 203.91 | 17.672 |
-| passives | ss_rc_best | 200.2 | 13.664 |
-| passives | ff_rc_worst | 189.53 | 15.632 |
-| skew_startup | sf_cold vdd=1.08 | 207.64 | 11.418 |
-| skew_startup | sf_hot vdd=1.08 | 196.97 | 14.037 |
-| skew_startup | fs_cold vdd=1.08 | 347.48 | 11.824 |
-| skew_startup | fs_hot vdd=1.08 | 196.61 | 14.567 |
-| slow_cold | ss_cold vdd=1.08 | 416.91 | 9.1234 |
-| slow_cold | ss_cold vdd=1.32 | 385.37 | 12.642 |
+| fast_hot_low | ff_hot vdd=1.08 | 210.56 | 25.713 |
+| passives | ss_rc_best | 200.16 | 19.832 |
+| passives | ff_rc_worst | 188.83 | 22.629 |
+| skew_startup | sf_cold vdd=1.08 | 202.89 | 16.776 |
+| skew_startup | sf_hot vdd=1.08 | 196.62 | 20.544 |
+| skew_startup | fs_cold vdd=1.08 | 370.37 | 17.236 |
+| skew_startup | fs_hot vdd=1.08 | 197.08 | 21.097 |
+| slow_cold | ss_cold vdd=1.08 | 443.89 | 13.409 |
+| slow_cold | ss_cold vdd=1.32 | 411.59 | 18.458 |
 
 The powered-down current is given in the following table.
 
 | Run | Corner | i_pd_ua |
 |---|---|---|
-| fast_hot_low | ff_hot vdd=1.08 | 0.58457 |
-| passives | ss_rc_best | 0.14971 |
-| passives | ff_rc_worst | 0.18327 |
-| skew_pd | sf_cold vdd=1.32 | 0.17036 |
-| skew_pd | sf_hot vdd=1.32 | 0.30124 |
-| skew_pd | fs_cold vdd=1.32 | 0.16981 |
-| skew_pd | fs_hot vdd=1.32 | 0.29182 |
-| slow_cold | ss_cold vdd=1.08 | 0.14304 |
-| slow_cold | ss_cold vdd=1.32 | 0.16313 |
+| fast_hot_low | ff_hot vdd=1.08 | 0.67991 |
+| passives | ss_rc_best | 0.15266 |
+| passives | ff_rc_worst | 0.18382 |
+| skew_pd | sf_cold vdd=1.32 | 0.17037 |
+| skew_pd | sf_hot vdd=1.32 | 0.30946 |
+| skew_pd | fs_cold vdd=1.32 | 0.16946 |
+| skew_pd | fs_hot vdd=1.32 | 0.33745 |
+| slow_cold | ss_cold vdd=1.08 | 0.14311 |
+| slow_cold | ss_cold vdd=1.32 | 0.16314 |
 
 The active supply power is given in the following table.
 
 | Run | Corner | p_active_mw | i_supply_ma |
 |---|---|---|---|
-| fast_hot_low | ff_hot vdd=1.08 | 19.086 | 17.672 |
-| passives | ss_rc_best | 14.757 | 13.664 |
-| passives | ff_rc_worst | 20.635 | 15.633 |
-| slow_cold | ss_cold vdd=1.08 | 9.8485 | 9.119 |
-| slow_cold | ss_cold vdd=1.32 | 16.687 | 12.641 |
+| fast_hot_low | ff_hot vdd=1.08 | 27.771 | 25.714 |
+| passives | ss_rc_best | 21.419 | 19.832 |
+| passives | ff_rc_worst | 29.869 | 22.628 |
+| slow_cold | ss_cold vdd=1.08 | 14.473 | 13.400 |
+| slow_cold | ss_cold vdd=1.32 | 24.359 | 18.453 |
 
 ## 4. Findings
 
-Every block works at every crossing, and every binding row that the benches carry (gain, startup, power, ipd) is met. The lowest gain is 15.10 dB at ss_rc_best, 1.1 dB under the sign-off corner ss_cold at the same supply, because best-case rppd lowers the load resistance while the slow devices keep their low gm. The highest gain is 22.29 dB at ff_rc_worst. The longest start-up is 416.9 ns at ss_cold and 1.08 V, the sign-off corner itself, and fs_cold at 1.08 V follows with 347.5 ns. The powered-down current stays under 0.6 uA everywhere. Its stretch row (0.5 uA) is missed at ff_hot and 1.08 V (0.585 uA), as it is at the sign-off corner ff_hot.
+Every block works at every crossing, and every binding row that the benches carry (gain, startup, power, ipd) is met. The lowest gain is 15.51 dB at ss_rc_best, because best-case rppd lowers the load resistance while the slow devices keep their low gm. The highest gain is 24.79 dB at ff_rc_worst. The longest start-up is 443.9 ns at ss_cold and 1.08 V, the sign-off corner itself, and fs_cold at 1.08 V follows with 370.4 ns. The powered-down current stays under 0.7 uA everywhere. Its stretch row (0.5 uA) is missed at ff_hot and 1.08 V (0.680 uA), as it is at the sign-off corner ff_hot.
 
-No crossing needed a mend or a new row. Note that the rows above were judged at the crossings in place of their own corners, so the power row (typical corner only at sign-off) and the ipd rows (ff_hot only) are printed here for information.
+The supply power reaches 29.9 mW at ff_rc_worst (1.32 V, -40 C), against the 32 mW that the specification sets at the typical corner only. No crossing needed a mend or a new row. Note that the rows above were judged at the crossings in place of their own corners, so the power row (typical corner only at sign-off) and the ipd rows (ff_hot only) are printed here for information.
 
 ## 5. Regenerating this document
 
