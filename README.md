@@ -52,29 +52,27 @@ The inputs carry the chokes' DC drop (tens of millivolts) and must be driven thr
 
 ## 2. Results
 
-The figures below come from the sign-off run of `signoff/nailna.toml` on the schematic (xschem netlists with estimated wire loads, the sequencer as kit standard cells), at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at typical. No layout is drawn yet, so no figure comes from an extracted layout, and none comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C).
+The figures below come from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit 646eeaf, at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at typical. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the specification's limit.
 
-| Row | Specification | Typical | Worst | Worst at | Status |
-|---|---|---|---|---|---|
-| gain | Gain 3.5 to 7 GHz, at least 11 dB | 17.1 dB | 15.9 dB | ss_hot | met |
-| nf | Noise figure 3.5 to 7 GHz, at most 5.0 dB | 3.75 dB | 4.62 dB | ss_hot | met |
-| nf_mismatch | Noise figure, 20 mismatch samples at tt, at most 5.0 dB | 3.68 to 3.9 dB | 3.9 dB | tt sample 7 | met |
-| s11 | Sdd11 3.5 to 7 GHz, at most -7 dB | -14.9 dB | -13.1 dB | ss_cold | met |
-| iip3 | IIP3, tones at 5.0 and 5.1 GHz, at least -12 dBm | -6.99 dBm | -9.98 dBm | ss_cold | met |
-| k_min | Rollett K, 0.1 to 20 GHz, at least 1 | 100.0 | 79.8 | ff_hot | met |
-| delta_max | abs(Delta), 0.1 to 20 GHz, below 1 | 0.318 | 0.369 | ss_cold | met |
-| startup | Bias start-up on a supply ramp, at most 1000 ns | 324.4 ns | 416.9 ns | ss_cold | met |
-| power | Active supply power, tt only, at most 32 mW | 18.2 mW | 18.2 mW | tt | met |
-| ipd | Powered-down current, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.692 uA | ff_hot | met |
-| t_ready | Enable to READY, worst clock phase, at most 300 ns | 219.1 ns | 219.3 ns | ss_cold | met |
-| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.0168 dB | 0.0850 dB | ss_cold | met |
-| function | 5 GHz gain after READY, transient, at least 11 dB | 20.4 dB | 19.4 dB | ss_hot | met |
-| nf_stretch | Stretch: noise figure, worst corner, at most 4.0 dB | 3.75 dB | 4.62 dB | ss_hot | missed (stretch) |
-| ipd_stretch | Stretch: powered-down current, at most 0.5 uA | ff_hot only | 0.692 uA | ff_hot | missed (stretch) |
+| Row | Specification | Typical | Worst | Worst at | Margin | Status |
+|---|---|---|---|---|---|---|
+| gain | Gain 3.5 to 7 GHz, at least 11 dB | 16.7 dB | 15.6 dB | ss_hot | 4.6 dB | met, extracted |
+| nf | Noise figure 3.5 to 7 GHz, at most 5.0 dB | 4.02 dB | 4.84 dB | ss_hot | 0.16 dB | met, extracted |
+| nf_mismatch | Noise figure, 20 mismatch samples at tt, at most 5.0 dB | 4.01 to 4.10 dB | 4.10 dB | tt sample 7 | 0.90 dB | met, extracted |
+| s11 | Sdd11 3.5 to 7 GHz, at most -7 dB | -14.4 dB | -13.3 dB | ss_hot | 6.3 dB | met, extracted |
+| iip3 | IIP3, tones at 5.0 and 5.1 GHz, at least -12 dBm | -7.80 dBm | -10.65 dBm | ss_cold | 1.35 dB | met, extracted |
+| k_min | Rollett K, 0.1 to 20 GHz, at least 1 | 66.3 | 52.2 | ff_hot | 51.2 | met, extracted |
+| delta_max | abs(Delta), 0.1 to 20 GHz, below 1 | 0.359 | 0.407 | ss_cold | 0.59 | met, extracted |
+| startup | Bias start-up on a supply ramp, at most 1000 ns | 344 ns | 444 ns | ss_cold | 556 ns | met |
+| power | Active supply power, tt only, at most 32 mW | 26.5 mW | 26.5 mW | tt | 5.5 mW | met, extracted |
+| ipd | Powered-down current, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.791 uA | ff_hot | 4.2 uA | met, extracted |
+| t_ready | Enable to READY, worst clock phase, at most 300 ns | 219.1 ns | 219.3 ns | ss_cold | 80.7 ns | met, extracted |
+| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.030 dB | 0.097 dB | ss_cold | 0.40 dB | met, extracted |
+| function | 5 GHz gain after READY, transient, at least 11 dB | 21.8 dB | 21.1 dB | ss_hot | 10.1 dB | met, extracted |
+| nf_stretch | Stretch: noise figure, worst corner, at most 4.0 dB | 4.02 dB | 4.84 dB | ss_hot | -0.84 dB | missed (stretch) |
+| ipd_stretch | Stretch: powered-down current, at most 0.5 uA | ff_hot only | 0.791 uA | ff_hot | -0.29 uA | missed (stretch) |
 
-The iip3, t_ready, ready_gain and function rows come from later runs of their two benches alone at the five corners (`signoff sim signoff/nailna.toml iip3` and `wake`, schematic), after the IIP3 bench's tone level was corrected (the earlier bench read 6 dB high) and the wake bench was shortened. The other rows are from the sign-off run.
-
-Every transistor row is met on the schematic at every corner, function_tt (20.4 dB at tt) included. The two stretch rows are missed: the noise figure at ss_hot (4.62 dB against 4.0 dB) and the powered-down current at ff_hot (0.69 uA against 0.5 uA). The model, the sequencer's sign-off benches and its stock flow are not built yet, so their rows stand in `signoff/pending`, together with the drawn core and the planted faults not yet built.
+Every binding transistor row is met at every corner with the core extracted, function_tt (21.8 dB at tt) included. The noise figure is the tightest row, 0.16 dB inside the limit at ss_hot and 7 GHz, where the cancelling pair's own channel noise sets a floor near 4.5 dB (derivation, sections 6 to 8). The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 13,681 um2 and sf_buffer on 1,710 um2. The model, the sequencer's sign-off benches and its stock flow are not built yet, so their rows stand in `signoff/pending`, together with their two planted faults. The crossings of the ranges are recorded in `doc/crossings.md`.
 
 ## 3. Set-up and use
 
