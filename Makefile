@@ -195,3 +195,22 @@ doc/%.png: ip/%.sch
 	  --command 'xschem print svg build/doc/$*.svg 1400 800; exit' $< < /dev/null
 	@test -s build/doc/$*.svg || { echo "error: xschem wrote no build/doc/$*.svg" >&2; exit 1; }
 	rsvg-convert -w 900 -b white build/doc/$*.svg -o $@
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock flow, outside sign-off
+# ------------------------------------------------------------------------------
+
+# The script takes NUM_CORES from the environment, or up to 4 by itself.
+FLOW_DIR     := build/flow
+FLOW_PICTURE := $(FLOW_DIR)/reports/ihp-sg13g2/nailna_seq/base/final_all.webp.png
+
+.PHONY: flow flow-png
+
+flow:
+	tclsh flow/orfs_seq.tcl $(FLOW_DIR)
+
+# The flow draws its own picture of the routed block (a PNG despite the name)
+# when OpenROAD is built with its GUI.
+flow-png: flow
+	@test -s $(FLOW_PICTURE) || { echo "error: the flow drew no $(FLOW_PICTURE)" >&2; exit 1; }
+	cp $(FLOW_PICTURE) doc/nailna_seq_layout.png

@@ -72,11 +72,21 @@ The figures below come from the clean-clone CI run of `signoff run signoff/nailn
 | nf_stretch | Stretch: noise figure, worst corner, at most 4.0 dB | 4.02 dB | 4.84 dB | ss_hot | -0.84 dB | missed (stretch) |
 | ipd_stretch | Stretch: powered-down current, at most 0.5 uA | ff_hot only | 0.791 uA | ff_hot | -0.29 uA | missed (stretch) |
 
-Every binding transistor row is met at every corner with the core extracted, function_tt (21.8 dB at tt) included. The noise figure is the tightest row, 0.16 dB inside the limit at ss_hot and 7 GHz, where the cancelling pair's own channel noise sets a floor near 4.5 dB (derivation, sections 6 to 8). The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 13,681 um2 and sf_buffer on 1,710 um2. The model, the sequencer's sign-off benches and its stock flow are not built yet, so their rows stand in `signoff/pending`, together with their two planted faults. The crossings of the ranges are recorded in `doc/crossings.md`.
+Every binding transistor row is met at every corner with the core extracted, function_tt (21.8 dB at tt) included. The noise figure is the tightest row, 0.16 dB inside the limit at ss_hot and 7 GHz, where the cancelling pair's own channel noise sets a floor near 4.5 dB (derivation, sections 6 to 8). The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 13,681 um2 and sf_buffer on 1,710 um2. The model and the sequencer's sign-off benches are not built yet, so their rows stand in `signoff/pending`, together with their two planted faults. The crossings of the ranges are recorded in `doc/crossings.md`.
+
+The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (`signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
+
+| Row | Specification | Slow | Fast | Margin | Status |
+|---|---|---|---|---|---|
+| flow_setup | Worst setup slack, at least 0 ns | 16.89 ns | 17.90 ns | 16.89 ns | met |
+| flow_hold | Worst hold slack, at least 0 ns | 0.383 ns | 0.098 ns | 0.098 ns | met |
+| flow_drc | Violations after detailed routing, at most 0 | 0 | 0 | 0 | met |
+
+The routed block holds 43 cells (7 flops and 9 hold delay cells among them) on a 95 x 95 um die, whose size the platform's power grid sets, and is shown in `doc/nailna_seq_layout.png`. The flops are clocked through the clock gate on EN, which the constraints (`flow/nailna_seq.sdc`) carry as a generated clock, so the clock tree is built below the gate. The setup figure is set by the input-to-output paths through the clear, and the hold figure by the counter at the fast corner.
 
 ## 3. Set-up and use
 
-The project needs the tools of this machine image: ngspice 45, xschem, Magic, KLayout's Python module (`$PYTHON_EXE`), Yosys with read_slang, Icarus Verilog, Tcl, Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs the tools of this machine image: ngspice 45, xschem, Magic, KLayout's Python module (`$PYTHON_EXE`), Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Tcl, Python 3 with venv, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 The two commands below do the whole set-up on a fresh machine. The first runs the main job, the whole circuit at the typical corner, and prints its figures. The second runs the tests and the sign-off (it is what `.ci/run` calls, after installing the Debian packages it needs).
 
@@ -85,7 +95,7 @@ The two commands below do the whole set-up on a fresh machine. The first runs th
 
 `make run` starts the eight benches at once (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples, and prints each bench's figures and rows as it ends. It fails if any bench fails or misses a row.
 
-Three targets stay outside CI. `make layout-png` draws `doc/lna_core_layout.png` and `doc/sf_buffer_layout.png` from the layouts. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
+Some targets stay outside CI. `make flow` takes the sequencer through the stock flow in `build/flow` and prints its slacks and violations, as the flow bench does in sign-off, on `NUM_CORES` cores from the environment or on at most four. `make flow-png` then copies the flow's own picture of the routed block to `doc/nailna_seq_layout.png`. `make layout-png` draws `doc/lna_core_layout.png` and `doc/sf_buffer_layout.png` from the layouts. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
 
 `make test` builds the leaf netlists from the xschem schematics, the layouts of lna_core and sf_buffer from `layout/core.tcl` (`make layout`, headless Magic) and the sequencer's gate netlist from the RTL, then runs the measurement tests (pytest, including the noise-figure known-answer deck), the sequencer's Icarus testbenches on the RTL and on the gate netlist, and `signoff run` on every configuration in `signoff/`, and prints the pending list. `signoff/core.toml` holds the drawn leaves alone (DRC, LVS, extraction, a gain row on each and the planted layout fault), and `signoff/nailna.toml` the whole circuit, with those two leaves simulated from their extracted layouts.
 
@@ -95,7 +105,7 @@ Three targets stay outside CI. `make layout-png` draws `doc/lna_core_layout.png`
 |---|---|
 | `ip/` | leaf schematics, the inductor model and the top level |
 | `layout/` | the Magic script of the drawn core and buffer, the EXTBlock fix and the layout pictures' script |
-| `rtl/`, `tb/`, `flow/` | the sequencer, its Icarus testbenches, its synthesis to kit cells |
+| `rtl/`, `tb/`, `flow/` | the sequencer, its Icarus testbenches, its synthesis to kit cells, its stock-flow script and constraints |
 | `benches/` | ngspice testbenches, one per figure group |
 | `meas/` | measurement code (Python, scikit-rf) used after the benches |
 | `tests/` | tests of the measurement code, their own test decks (`tests/cases/`) and the planted faults (`tests/faults/`) |

@@ -93,3 +93,23 @@ With C1 and C2 at 40 x 40 um (2.4 pF each), the wake bench read a gain step of 0
 ## 23. IIP3 at the slow, cold corner on the extracted core
 
 The first whole-circuit sign-off on the extracted core read an IIP3 of -12.08 dBm at ss_cold (tones at -25 dBm available), against the -12 dBm limit, while every other binding row held. The same bench at -31 and -37 dBm read -11.38 and -10.73 dBm, so the figure was not an artefact of the level. The load resistors were shortened from 4 x 6.6 um to 4 x 5.8 um (about 430 to 380 ohm), which lowers the 5 GHz gain peak by 0.8 dB. The extracted core then read -10.65 dBm at ss_cold and a noise figure of 4.84 dB at ss_hot, against 4.80 dB before (run rl58 of the integration, signoff sim of iip3, noise and ac at ss_cold and ss_hot).
+
+## 24. Clock gate lost in the stock flow's synthesis settings
+
+The first run of the stock flow on the sequencer stopped in synthesis with "No such module: nailna_seq_clock_gate". SYNTH_KEEP_MODULES takes exact module names, and read_slang names each module after its instance (nailna_seq_clock_gate$nailna_seq.u_clock_gate). The flow now sets keep_hierarchy on the clock gate and the enable buffer in its canonicalize hook, by pattern, and the gate maps to one sg13g2_nand2b_1.
+
+## 25. Sequencer die too small for the platform's power grid
+
+With a 60 x 60 um die (25 um core), the floorplan stopped at the grid with PDN-0185, because the TopMetal straps (75.6 um pitch, 13.6 um offset) need a core about 54 um wide. A 56 um core, snapped to 52.9 um of rows, failed the same way. The cells also filled 93% of the small core. The die is now 95 x 95 um with a 60 um core, which the stock grid accepts, at 15% utilisation.
+
+## 26. Gating check on the clock gate's enable
+
+The first constraints bounded en into the clock gate's B pin with a max delay, and OpenSTA dropped it with STA-1551 ("not a valid endpoint"), because it infers no gating check on that cell. en's path into the gate therefore ends in no check. The constraint was removed, and the comment in the constraints states why the path needs none.
+
+## 27. Routing check read faults after extraction
+
+The first timing script ran drt's check_drc on 6_final.odb after extract_parasitics and read 86 violations (57 minimum-area on Metal2, 27 shorts on Metal3, 2 spacing), where the router had ended at 0. The same check on the same database without extraction read 0, and with extraction alone read 86, so extraction leaves the wires in a state that the checker misreads. The check now runs before extraction.
+
+## 28. Flow figures not read by signoff
+
+The first `signoff sim` of the flow bench (run try1) read no figure, because the script printed flow.setup_slack_ns and the like, while signoff expects the name without the bench's prefix and adds it itself. The script now prints setup_slack_ns, hold_slack_ns and route_violations, and the rows were met in run try2.
