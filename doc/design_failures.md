@@ -93,3 +93,23 @@ With C1 and C2 at 40 x 40 um (2.4 pF each), the wake bench read a gain step of 0
 ## 23. IIP3 at the slow, cold corner on the extracted core
 
 The first whole-circuit sign-off on the extracted core read an IIP3 of -12.08 dBm at ss_cold (tones at -25 dBm available), against the -12 dBm limit, while every other binding row held. The same bench at -31 and -37 dBm read -11.38 and -10.73 dBm, so the figure was not an artefact of the level. The load resistors were shortened from 4 x 6.6 um to 4 x 5.8 um (about 430 to 380 ohm), which lowers the 5 GHz gain peak by 0.8 dB. The extracted core then read -10.65 dBm at ss_cold and a noise figure of 4.84 dB at ss_hot, against 4.80 dB before (run rl58 of the integration, signoff sim of iip3, noise and ac at ss_cold and ss_hot).
+
+## 24. RF transistor capacitances from the operating point
+
+The model's device capacitances were first to come from the operating-point values of the kit's RF MOS (`cgs`, `cgd`, `cgb` and their overlap and junction parts). A standalone 5 um finger of M1 at the tt operating point summed to 3.9 fF of gate capacitance in those values, while a 100 MHz AC analysis of the same device read 5.8 fF. With `rfmode=1` the non-quasi-static model keeps most of the channel charge out of the operating-point capacitances. The model bench now reads each device's full capacitance matrix (drain, gate and source, bulk at ground) from a 100 MHz AC analysis of three copies, each driven on one terminal, and keeps gm, gmb and gds from the operating point, which the same AC analysis confirmed within 0.1%.
+
+## 25. Model run crashed in Icarus
+
+The first model run ended in a segmentation fault of vvp with no output. Icarus 13 crashes when a task writes an output argument into an array element, which the back substitution of the node equations did. The result now goes through two scalars and is then stored.
+
+## 26. Model gain 0.3 to 0.4 dB high with quasi-static devices
+
+With gm, gmb and gds from the operating point and the capacitances from 100 MHz, the model read 0.34 dB above the extracted circuit at 5 GHz at tt and 0.40 dB at ss_hot, and 0.30 dB at 7 GHz, inside the 0.5 dB limit but with little margin. The same bench with every device switched to `rfmode=0` agreed within 0.05 dB at all three frequencies, and with the standalone devices' own admittances at 3.5, 5 and 7 GHz in place of the quasi-static ones the model agreed within 0.01 dB. The cause is the real part of the RF MOS admittances, which grows with the square of frequency (gate resistance and non-quasi-static charge) by 0.1 to 2% of each entry at 5 GHz. These changes are amplified at the cascode node, whose current is the difference of two large terms, and at the tank near resonance. M3 gave 0.17 dB of the error and the followers 0.12 dB. Each device now carries a loss matrix, the change of the real part of its admittance between 100 MHz and 1 GHz divided by the change of the square of the angular frequency. Its coefficients stayed within 1% from 3.5 to 7 GHz, so no parameter is read in the band. The model then agreed within 0.01 dB at 5 GHz at every corner and within 0.04 dB at 3.5 and 7 GHz (*nailna: real-number model*, section 6).
+
+## 27. Wake-up time constant from the 63% point
+
+The bias settling was first fitted as a first-order lag whose time constant was the time from EN_A to 63% of the final core current, 37 ns with FC high at tt. The rise is S-shaped, a delay near 20 ns and then a tail of 17 ns, so by the model's own equations that fit put the gain 0.28 dB below its final value at READY (219 ns), where the wake bench reads a step of 0.03 dB. The model now has a delay and two tail time constants, each taken from the time between 63% and 86% of the final current, with FC held high and held low.
+
+## 28. Floating-net resistors in the extracted netlist
+
+The model bench's netlist reader first stopped on `Rfloat0 net_29_75_n11_19 0 1e15` in the extracted lna_core, a resistor that signoff adds to hold a floating net. The reader now accepts resistors as well as capacitors and subcircuit calls, and still rejects any other element.
