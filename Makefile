@@ -195,3 +195,15 @@ doc/%.png: ip/%.sch
 	  --command 'xschem print svg build/doc/$*.svg 1400 800; exit' $< < /dev/null
 	@test -s build/doc/$*.svg || { echo "error: xschem wrote no build/doc/$*.svg" >&2; exit 1; }
 	rsvg-convert -w 900 -b white build/doc/$*.svg -o $@
+
+# ------------------------------------------------------------------------------
+# Datasheet curves from sign-off output folders
+# ------------------------------------------------------------------------------
+
+# RUN holds one or more output folders of signoff sim --out or signoff run,
+# which together must hold the ac, noise, sp, iip3 and wake benches.
+.PHONY: datasheet-plots
+
+datasheet-plots: venv
+	@test -n "$(RUN)" || { echo "error: give RUN=<signoff output folder> [more folders]" >&2; exit 1; }
+	$(PYTHON) -m meas.plots --out doc $(RUN)

@@ -34,5 +34,6 @@ let gain = db(2*(v(outp)-v(outn)))
 meas ac gain_min_db min gain from=3.5e9 to=7e9
 meas ac gain_max_db max gain from=3.5e9 to=7e9
 meas ac gain_5g_db  find gain at=5e9
+wrdata ac.txt gain
 .endc
 .end

@@ -46,7 +46,7 @@ CLN     outn  0     200f
 
 .control
 set num_threads=1
-save en ready outp outn
+save en ready outp outn xdut.vbcg xdut.vbnc xdut.vbsf xdut.vcas xdut.fc
 echo "vavail = $&vavail" > level.txt
 
 * alterparam applies only the first assignment of its line in ngspice 45, so
@@ -71,6 +71,11 @@ alterparam tref=505.5n
 reset
 option method=trap trtol=1
 tran 10p 521.5n 0 1n
+
+* Bias lines and FC for the datasheet, at the solver's own steps. The name
+* stays outside wake_*.txt, which meas.wake reads as scenarios.
+wrdata bias_ahead.txt v(xdut.vbcg) v(xdut.vbnc) v(xdut.vbsf) v(xdut.vcas) v(xdut.fc)
+
 linearize en ready outp outn
 let vout = v(outp) - v(outn)
 wrdata wake_ahead.txt v(en) v(ready) vout

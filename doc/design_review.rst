@@ -174,8 +174,8 @@ the findings below were written. Each finding is covered as the table shows.
        30.1 mW at ff_hot.
      - a figure a user needs is missing
      - The datasheet gives the supply power at every corner.
-     - not covered yet: the datasheet is not written (``signoff/pending``,
-       key ``datasheet``)
+     - the datasheet, section 7 (power bench at the five corners, extracted
+       core)
 
 5. Review of the next two issues
 --------------------------------

@@ -2,6 +2,8 @@
 # sp.py  mixed-mode S-parameters, match and stability
 # ==============================================================================
 
+import os
+
 import numpy as np
 import skrf
 
@@ -9,7 +11,9 @@ from meas.common import MeasError, band_values, db20, inside, load_table, make_p
 from meas.common import report, require_cover, run, run_dir, split_vectors
 
 FILE_NAME       = "sp.txt"
-PORTS           = 4              # INP, INN, OUTP, OUTN
+TOUCHSTONE_NAME = "nailna.s4p"
+PORT_NAMES      = ["INP", "INN", "OUTP", "OUTN"]
+PORTS           = len(PORT_NAMES)
 Z0              = 50.0
 BAND            = (3.5e9, 7.0e9)
 SWEEP           = (0.1e9, 20.0e9)
@@ -38,6 +42,29 @@ def differential(freq, s):
     return network.s[:, :2, :2]
 
 
+# ------------------------------------------------------------------------------
+# Touchstone output
+# ------------------------------------------------------------------------------
+
+def single_ended_network(freq, s, corner=None):
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=Z0)
+    network.frequency.unit = "ghz"
+    network.port_names = list(PORT_NAMES)
+    lines = ["nailna single-ended S-parameters, 50 ohm ports, from the sp bench"]
+    if corner:
+        lines.append(f"corner {corner}")
+    network.comments = "\n".join(" " + line for line in lines)
+    return network
+
+
+def write_touchstone(path, freq, s, corner=None):
+    network = single_ended_network(freq, s, corner)
+    try:
+        network.write_touchstone(str(path), skrf_comment=False, form="ri")
+    except OSError as error:
+        raise MeasError(f"{path}: cannot write the Touchstone file ({error.strerror})") from None
+
+
 def rollett(sdd):
     s11, s12, s21, s22 = sdd[:, 0, 0], sdd[:, 0, 1], sdd[:, 1, 0], sdd[:, 1, 1]
     delta = s11 * s22 - s12 * s21
@@ -51,15 +78,17 @@ def rollett(sdd):
 
 
 def measure(argv=None):
-    parser = make_parser("Differential match, gain and stability from sp.txt")
+    parser = make_parser("Differential match, gain and stability from sp.txt, with nailna.s4p written beside it")
     args = parser.parse_args(argv)
-    path = run_dir(args) / FILE_NAME
+    folder = run_dir(args)
+    path = folder / FILE_NAME
 
     freq, s = read_sparameters(path)
     require_cover(path, freq, *SWEEP)
     count = int(np.count_nonzero(inside(freq, *BAND)))
     if count < MIN_BAND_POINTS:
         raise MeasError(f"{path}: {count} points in 3.5 to 7 GHz, at least {MIN_BAND_POINTS} needed")
+    write_touchstone(folder / TOUCHSTONE_NAME, freq, s, os.environ.get("SIGNOFF_CORNER"))
 
     sdd = differential(freq, s)
     k, delta = rollett(sdd)

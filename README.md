@@ -72,6 +72,8 @@ The figures below come from the clean-clone CI run of `signoff run signoff/nailn
 | nf_stretch | Stretch: noise figure, worst corner, at most 4.0 dB | 4.02 dB | 4.84 dB | ss_hot | -0.84 dB | missed (stretch) |
 | ipd_stretch | Stretch: powered-down current, at most 0.5 uA | ff_hot only | 0.791 uA | ff_hot | -0.29 uA | missed (stretch) |
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures as minimum, typical and maximum over the corners, with their curves, the supply power at every corner and the pins.
+
 Every binding transistor row is met at every corner with the core extracted, function_tt (21.8 dB at tt) included. The noise figure is the tightest row, 0.16 dB inside the limit at ss_hot and 7 GHz, where the cancelling pair's own channel noise sets a floor near 4.5 dB (derivation, sections 6 to 8). The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 13,681 um2 and sf_buffer on 1,710 um2. The model, the sequencer's sign-off benches and its stock flow are not built yet, so their rows stand in `signoff/pending`, together with their two planted faults. The crossings of the ranges are recorded in `doc/crossings.md`.
 
 ## 3. Set-up and use
@@ -85,7 +87,7 @@ The two commands below do the whole set-up on a fresh machine. The first runs th
 
 `make run` starts the eight benches at once (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples, and prints each bench's figures and rows as it ends. It fails if any bench fails or misses a row.
 
-Three targets stay outside CI. `make layout-png` draws `doc/lna_core_layout.png` and `doc/sf_buffer_layout.png` from the layouts. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
+Four targets stay outside CI. `make datasheet-plots RUN=<folders>` draws the datasheet's curves into `doc/` from the output folders of `signoff sim --out` or `signoff run` (the datasheet, section 12, gives the commands). `make layout-png` draws `doc/lna_core_layout.png` and `doc/sf_buffer_layout.png` from the layouts. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
 
 `make test` builds the leaf netlists from the xschem schematics, the layouts of lna_core and sf_buffer from `layout/core.tcl` (`make layout`, headless Magic) and the sequencer's gate netlist from the RTL, then runs the measurement tests (pytest, including the noise-figure known-answer deck), the sequencer's Icarus testbenches on the RTL and on the gate netlist, and `signoff run` on every configuration in `signoff/`, and prints the pending list. `signoff/core.toml` holds the drawn leaves alone (DRC, LVS, extraction, a gain row on each and the planted layout fault), and `signoff/nailna.toml` the whole circuit, with those two leaves simulated from their extracted layouts.
 
@@ -97,7 +99,7 @@ Three targets stay outside CI. `make layout-png` draws `doc/lna_core_layout.png`
 | `layout/` | the Magic script of the drawn core and buffer, the EXTBlock fix and the layout pictures' script |
 | `rtl/`, `tb/`, `flow/` | the sequencer, its Icarus testbenches, its synthesis to kit cells |
 | `benches/` | ngspice testbenches, one per figure group |
-| `meas/` | measurement code (Python, scikit-rf) used after the benches |
+| `meas/` | measurement code (Python, scikit-rf) used after the benches, and the datasheet's plots |
 | `tests/` | tests of the measurement code, their own test decks (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | gm-ratio derivation, design review table, design failures, crossings, schematic pictures |
+| `doc/` | datasheet and its curves, gm-ratio derivation, design review table, design failures, crossings, schematic and layout pictures |

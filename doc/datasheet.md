@@ -1,0 +1,248 @@
+# nailna datasheet
+
+## 1. Description
+
+nailna is a differential low-noise amplifier for the 3.5 to 7 GHz receive path of a UWB positioning tag (channels 2 and 5), built on IHP SG13G2 with sg13_lv devices only. Its core is a cascode common-gate stage with a cross-coupled noise-cancelling pair, biased by a constant-gm beta multiplier, and source followers drive the 200 fF input of the mixer. The amplifier is duty-cycled. It is powered down between ranging bursts, and after enable a small sequencer holds a bias fast charge and raises READY on the 7th clock edge. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, and nothing is trimmed.
+
+## 2. Features
+
+- Differential gain of at least 15.5 dB across 3.5 to 7 GHz at every corner, 21 to 22 dB at 5 GHz
+- Noise figure of 4.0 dB (tt) and at most 4.84 dB across the band at every corner, by noise cancelling of the input devices
+- Sdd11 below -13 dB across the band into 100 ohm differential
+- IIP3 of -7.8 dBm (tt) and at least -10.7 dBm at every corner
+- Unconditionally stable from 0.1 to 20 GHz (K above 50, |Delta| below 0.41)
+- 26.5 mW at 1.2 V and 27 C, 0.8 uA or less when powered down with the clock running
+- READY 188 to 250 ns after enable from a 32 MHz clock (189 to 219 ns simulated), with the gain within 0.1 dB of its final value when READY rises
+- Drawn core and buffer of 13,681 um2 and 1,710 um2
+
+## 3. Block diagram
+
+The block diagram below shows the signal path from the inputs to the buffered outputs, the bias and power-down blocks and the sequencer.
+
+```
+           VDD ──────┬──────────────────┬───────────────────────────────────
+              6.5 nH (Q 10) ∥ 380 ohm  6.5 nH (Q 10) ∥ 380 ohm
+                     │ LP               │ LN
+  INP ──┬──────► ┌────────────┐ ──────► ┌───────────┐ ──► OUTP ─┤├ 200 fF
+        9 nH     │  lna_core  │         │ sf_buffer │
+  INN ──┬──────► │ M1..M6     │ ──────► │           │ ──► OUTN ─┤├ 200 fF
+        9 nH     │ C1 C2      │         └───────────┘
+                 └────────────┘               ▲ VBSF, EN_A
+                   ▲ VBCG VBNC VCAS           │
+               ┌───┴──────────┐  _RAW  ┌──────┴──────┐
+               │   cgm_bias   │ ─────► │  pd_switch  │ ◄── EN_A, FC
+               └──────────────┘        └─────────────┘        ▲
+                       ▲ EN_A                                 │
+          CLK, RST_N, EN ──► nailna_seq ──────────────────────┴──► READY
+```
+
+The 9 nH chokes (Q 10) return the input devices' current from INP and INN to VSS and resonate the input node near 5 GHz. The load of each half is a 6.5 nH inductor with a 380 ohm rppd resistor in lna_core. cgm_bias makes the unfiltered bias lines, and pd_switch filters them, shorts the filters during the fast charge (FC high) and clamps every line when EN_A is low.
+
+## 4. Pins
+
+The ports of the top level (`nailna` in `ip/nailna.spice`) are listed in the following table, in the order of the subcircuit.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | supply of every block, the sequencer included |
+| VSS | supply | 0 V | ground and substrate |
+| INP | input | RF, DC 40 to 89 mV set by the choke | positive RF input, 50 ohm, DC path to VSS through a 9 nH choke |
+| INN | input | RF, DC 40 to 89 mV set by the choke | negative RF input, 50 ohm, DC path to VSS through a 9 nH choke |
+| OUTP | output | RF, DC 0.31 to 0.49 V | positive buffer output, for the mixer's 200 fF |
+| OUTN | output | RF, DC 0.31 to 0.49 V | negative buffer output, for the mixer's 200 fF |
+| CLK | input | CMOS, VSS to VDD | 32 MHz reference clock, may run while powered down |
+| RST_N | input | CMOS, VSS to VDD | reset, asserted low, asynchronous |
+| EN | input | CMOS, VSS to VDD | enable, asserted high, asynchronous |
+| READY | output | CMOS, VSS to VDD | asserted on the 7th rising CLK edge after EN rises, falls with EN |
+
+The DC levels of the RF pins are the operating points of run sheet-op (section 6.1) at tt, ss_cold and ff_hot, on the extracted core. The lowest values belong to ss_cold and the highest to ff_hot.
+
+## 5. Operating conditions
+
+The conditions under which every figure of this datasheet holds are given in the following table. The specification's five corners span them.
+
+| Condition | Value |
+|---|---|
+| Supply VDD | 1.08 to 1.32 V, 1.20 V typical |
+| Temperature | -40 to 85 C, 27 C typical |
+| Process | SG13G2 slow to fast MOS, worst-case to best-case resistors and capacitors |
+| Clock | 32 MHz (31.25 ns), about 50% duty cycle, CMOS levels |
+| Source | 100 ohm differential (50 ohm per side), AC-coupled or floating at 0 V DC |
+| Load | 200 fF from each output to VSS |
+
+The corners are listed in the following table.
+
+| Corner | MOS | VDD | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.20 V | 27 C | typical |
+| ss_cold | slow | 1.08 V | -40 C | worst case |
+| ss_hot | slow | 1.08 V | 85 C | worst case |
+| ff_cold | fast | 1.32 V | -40 C | best case |
+| ff_hot | fast | 1.32 V | 85 C | best case |
+
+## 6. Electrical characteristics
+
+Apart from the mismatch row, every figure in this section comes from `signoff sim` of `signoff/nailna.toml` at the five corners. In these runs lna_core and sf_buffer are simulated from their Magic-extracted layouts with capacitance only, every RF finger as its own device, while cgm_bias, pd_switch and the sequencer (as kit cells) stay schematics with estimated wire loads. These figures are labelled "extracted" below. Note that signoff labels every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this datasheet comes from a model.
+
+### 6.1 Runs
+
+The runs behind the figures are listed in the following table. Each was made on 2026-12-23 from the project's root, with the netlists and layouts of `make all layout`, and `DIR` is a run folder outside the repository.
+
+| Run | Command |
+|---|---|
+| sheet-ac | `signoff sim signoff/nailna.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out DIR/ac` |
+| sheet-noise | `signoff sim signoff/nailna.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out DIR/noise` |
+| sheet-sp | `signoff sim signoff/nailna.toml sp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out DIR/sp` |
+| sheet-iip3 | `signoff sim signoff/nailna.toml iip3 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out DIR/iip3` |
+| sheet-power | `signoff sim signoff/nailna.toml power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out DIR/power` |
+| sheet-pd | `signoff sim signoff/nailna.toml pd --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out DIR/pd` |
+| sheet-wake | `signoff sim signoff/nailna.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out DIR/wake` |
+| sheet-startup | `signoff sim signoff/nailna.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out DIR/startup` |
+| sheet-op | `ngspice -b` on copies of the tt, ss_cold and ff_hot decks of sheet-power, with EN held high and the transient replaced by an operating point |
+
+The mismatch figure was not run here. It comes from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit 646eeaf, whose figures the project's overview gives, and it is labelled "sign-off run in CI" below. The run sheet-noise was given no `--samples 0`, so it also drew the 20 fixed-seed mismatch samples at every corner, and its samples at tt read the same 4.01 to 4.10 dB.
+
+### 6.2 Characteristics
+
+The characteristics over the five corners are given in the following table. The typical value is that of tt, and the limit is the specification's. The minimum and maximum are taken over the five corners, and the corner named is where the figure is worst.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Worst at | Limit | Label | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| Gain, lowest in band | 3.5 to 7 GHz, output across 200 fF over available source voltage | 15.56 | 16.75 | 17.54 | dB | ss_hot | at least 11 | extracted | sheet-ac |
+| Gain, peak | 3.5 to 7 GHz, at 5.2 to 5.3 GHz | 21.36 | 22.07 | 22.35 | dB | | | extracted | sheet-ac |
+| Gain at 5 GHz | small signal | 21.25 | 21.93 | 22.18 | dB | | | extracted | sheet-ac |
+| Noise figure, highest in band | 3.5 to 7 GHz, source at 290 K | 3.31 | 4.02 | 4.84 | dB | ss_hot | at most 5.0 | extracted | sheet-noise |
+| Noise figure at 5 GHz | source at 290 K | 3.16 | 3.77 | 4.41 | dB | | | extracted | sheet-noise |
+| Noise figure with mismatch | tt, 20 fixed-seed samples, highest in band | 4.01 | | 4.10 | dB | tt, sample 7 | at most 5.0 | extracted | sign-off run in CI |
+| Sdd11, highest in band | 3.5 to 7 GHz, 100 ohm differential | -14.43 | -14.43 | -13.27 | dB | ss_hot | at most -7 | extracted | sheet-sp |
+| IIP3 | tones of -25 dBm at 5.0 and 5.1 GHz | -10.65 | -7.80 | -6.47 | dBm | ss_cold | at least -12 | extracted | sheet-iip3 |
+| Rollett K, lowest | 0.1 to 20 GHz, 50 ohm ports | 52.2 | 66.3 | 89.4 | | ff_hot | at least 1 | extracted | sheet-sp |
+| abs(Delta), highest | 0.1 to 20 GHz, 50 ohm ports | 0.335 | 0.359 | 0.407 | | ss_cold | below 1 | extracted | sheet-sp |
+| Supply power, active | clock running, after READY | 14.47 | 26.54 | 43.60 | mW | ff_hot | at most 32, at tt only | extracted | sheet-power |
+| Supply current, powered down | EN low, clock running | 0.143 | 0.162 | 0.791 | uA | ff_hot | at most 5, at ff_hot only | extracted | sheet-pd |
+| EN to READY | worst of six EN phases | 218.94 | 219.07 | 219.31 | ns | ss_cold | at most 300 | extracted | sheet-wake |
+| Gain step at READY | 5 GHz, against steady state, worst of six EN phases | 0.015 | 0.030 | 0.097 | dB | ss_cold | at most 0.5 | extracted | sheet-wake |
+| Gain at 5 GHz after READY | transient, 2.5 mV available | 21.12 | 21.80 | 22.05 | dB | ss_hot | at least 11 | extracted | sheet-wake |
+| Bias start-up | supply and EN ramped in 200 ns, to within 10% of final current | 184.8 | 344.5 | 443.9 | ns | ss_cold | at most 1000 | extracted | sheet-startup |
+
+The power and powered-down rows are judged at one corner each by the specification (tt and ff_hot), so their limits bind only there. The mismatch samples of sheet-noise at the other corners are outside the specification. At ss_hot they read 4.78 to 5.02 dB, and sample 7 is above 5.0 dB. At ff_cold, sample 11 stopped with "timestep too small" at its operating point and gave no figure.
+
+The gain, noise figure, Sdd11 and stability curves at the five corners are shown in the following figures (runs sheet-ac, sheet-noise and sheet-sp). The dashed line is the specification's limit, over the band where it applies.
+
+![Gain over frequency at the five corners](gain_corners.png)
+
+![Noise figure over frequency at the five corners](nf_corners.png)
+
+![Sdd11 over frequency at the five corners](sdd11_corners.png)
+
+The two-tone output spectrum at tt is shown below (run sheet-iip3, the last two 10 ns periods of the transient). With -25 dBm per tone, the third-order products at 4.9 and 5.2 GHz lie about 35 dB below the tones.
+
+![Two-tone output spectrum at tt](two_tone_tt.png)
+
+## 7. Supply power at every corner
+
+The specification states the active supply power at tt only. The power bench (EN high, clock running, averaged from 375 to 500 ns) was run at all five corners, and its figures are given in the following table (run sheet-power, extracted).
+
+| Corner | VDD | Temperature | Supply current | Supply power |
+|---|---|---|---|---|
+| tt | 1.20 V | 27 C | 22.11 mA | 26.54 mW |
+| ss_cold | 1.08 V | -40 C | 13.40 mA | 14.47 mW |
+| ss_hot | 1.08 V | 85 C | 16.77 mA | 18.11 mW |
+| ff_cold | 1.32 V | -40 C | 27.89 mA | 36.81 mW |
+| ff_hot | 1.32 V | 85 C | 33.03 mA | 43.60 mW |
+
+The current rises with temperature at both process corners, as a constant-gm bias does, and is highest at the fast corners, which pair fast transistors with best-case resistors and 1.32 V. The fast corners draw more than the 32 mW that the specification allows at tt, by 4.8 mW at ff_cold and 11.6 mW at ff_hot. A supply budget for the tag must take the ff_hot figure. The S-parameter bench, whose ports are AC-coupled, drew the same current at its operating point to within 0.02 mA at every corner (run sheet-sp, i_supply_ma).
+
+## 8. Power-down and wake-up
+
+With EN low, EN_A is low, the beta multiplier's gates are pulled to the rails, the replica feeds are open, every bias line is clamped and the follower sinks are switched off. The clock gate idles high while EN is low, so the sequencer's flops do not toggle on a running clock. The powered-down current is 0.14 to 0.79 uA over the corners (run sheet-pd).
+
+The wake-up sequence is listed in the following table, for a 32 MHz clock.
+
+| Step | Event | Time after EN rises |
+|---|---|---|
+| 1 | EN_A rises, the bias restarts, FC rises and shorts the bias-line filters | at once |
+| 2 | the reset synchroniser takes two gated clock edges | 1st and 2nd rising CLK edge |
+| 3 | FC falls, the filters are in circuit | 4th rising CLK edge, 94 to 125 ns |
+| 4 | READY rises | 7th rising CLK edge, 188 to 219 ns |
+| 5 | EN falls, FC and READY fall with it at once, EN_A clamps the bias | asynchronous |
+
+When EN rises on a clock edge, inside the first synchroniser flop's aperture, that edge may or may not be counted, and a synchroniser that resolves late can cost one more period. READY is therefore bounded at 188 to 250 ns after EN at 32 MHz, against the 300 ns limit. The wake bench runs six EN phases at every corner (EN just ahead of an edge, just after one, on one, 1 ns before the clock falls, a second burst after 53 ns low, and a 10 ns low pulse in mid-count), and its figures are given in the following table (run sheet-wake, extracted).
+
+| Corner | EN to READY, shortest | EN to READY, longest | Gain step at READY, worst | Gain at 5 GHz after READY |
+|---|---|---|---|---|
+| tt | 188.87 ns | 219.07 ns | 0.030 dB | 21.80 dB |
+| ss_cold | 189.11 ns | 219.31 ns | 0.097 dB | 21.89 dB |
+| ss_hot | 189.09 ns | 219.29 ns | 0.037 dB | 21.12 dB |
+| ff_cold | 188.74 ns | 218.94 ns | 0.015 dB | 22.05 dB |
+| ff_hot | 188.75 ns | 218.95 ns | 0.042 dB | 21.32 dB |
+
+The shortest time belongs to EN just ahead of an edge and the longest to EN on an edge, where the first edge was not counted at any corner. The largest gain step belongs to EN just ahead of an edge at ss_cold, where the fast charge is shortest.
+
+The wake-up at tt with EN just ahead of a clock edge is shown below (run sheet-wake). The upper panel shows EN, FC and READY, the middle panel the bias lines, and the lower panel the amplitude of the 5 GHz output. The tone is on from 244 to 266 ns, around READY, and again from 505.5 ns for the steady-state reference.
+
+![Wake-up at tt](wake_tt.png)
+
+## 9. Stability
+
+The amplifier is unconditionally stable between 50 ohm differential ports from 0.1 to 20 GHz at every corner, with the 200 fF loads in the circuit and the ports AC-coupled. The lowest K and the highest abs(Delta) are given in the following table (run sheet-sp, extracted).
+
+| Corner | K, lowest | abs(Delta), highest | Sdd21 at 5 GHz |
+|---|---|---|---|
+| tt | 66.3 | 0.359 | 18.10 dB |
+| ss_cold | 89.4 | 0.407 | 17.00 dB |
+| ss_hot | 61.5 | 0.398 | 16.53 dB |
+| ff_cold | 77.4 | 0.337 | 19.03 dB |
+| ff_hot | 52.2 | 0.335 | 18.38 dB |
+
+K is lowest at 4.9 to 5.0 GHz, near the gain peak, and abs(Delta) is highest at 20 GHz, the end of the sweep. Sdd21 is taken between 50 ohm ports and so differs from the gain of section 6, which is taken across the 200 fF load.
+
+![Rollett K and abs(Delta) over frequency at the five corners](stability_corners.png)
+
+## 10. Layout
+
+lna_core and sf_buffer are drawn in Magic with the kit's device generators (`layout/core.tcl`), and pass DRC and LVS in `signoff/core.toml`. The sizes in the following table are the bounding boxes of the GDS written by `make layout` on 2026-12-23.
+
+| Cell | Width | Height | Area |
+|---|---|---|---|
+| lna_core | 145.5 um | 94.03 um | 13,681 um2 |
+| sf_buffer | 54.46 um | 31.40 um | 1,710 um2 |
+
+cgm_bias, pd_switch and the four inductors have no layout in the project yet. The sequencer's layout comes from the kit's stock flow, whose script is not built yet (`signoff/pending`). The top level therefore has no layout and no area.
+
+![lna_core layout](lna_core_layout.png)
+
+![sf_buffer layout](sf_buffer_layout.png)
+
+## 11. Application notes
+
+### 11.1 Inputs
+
+Each input has a DC path to VSS through its 9 nH choke, which carries the source current of the input device and sits at 40 to 89 mV over the corners (62 mV at tt). The inputs must therefore be AC-coupled, or driven from a source that floats at 0 V DC, as the testbenches do. A source with its own DC path to VSS or to another level takes part of that current and shifts the bias of the input devices, and so the match, gain and noise figure. Such a source was not simulated.
+
+### 11.2 Clock
+
+The sequencer counts rising edges of CLK, so every wake-up time scales with the clock period T. FC falls 3 to 4 periods after EN, and READY rises 6 to 7 periods after EN, or up to 8 periods when EN rises inside the synchroniser's aperture. The limit of 300 ns to READY is therefore met for clock frequencies of 26.7 MHz and above (8 T at most 300 ns). A clock faster than 32 MHz shortens the fast charge and the settling before READY below the 94 and 188 ns that the bias lines were designed for, so the gain step at READY must then be simulated again. Only 32 MHz was simulated. The clock may run while the amplifier is powered down, and the powered-down current of section 8 was measured so.
+
+### 11.3 Load
+
+The followers are designed for the mixer's input of 200 fF from each output to VSS, and every figure of this datasheet was simulated with that load. No other load was simulated. The outputs sit at 0.31 to 0.49 V DC, so a load with a DC path must be AC-coupled.
+
+## 12. Making the figures
+
+The figures of sections 6 to 9 come from the runs of section 6.1. Every bench is run at the five corners with its own output folder, one bench at a time with at most two simulations at once. Each bench's curve is left in its folder, under `spec/BENCH/CORNER/`: `ac.txt` (gain), `noise.txt` (input-referred noise), `sp.txt` (single-ended S-parameters), `iip3.txt` (two-tone transient) and, for the wake bench, `wake_*.txt` and `bias_ahead.txt`.
+
+    make all layout venv
+    for bench in ac noise sp iip3 power pd wake startup; do
+      signoff sim signoff/nailna.toml $bench --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+        --samples 0 -j 2 --out DIR/$bench
+    done
+    make datasheet-plots RUN="DIR/ac DIR/noise DIR/sp DIR/iip3 DIR/wake"
+
+`make datasheet-plots` reads one or more output folders of `signoff sim --out` or of `signoff run` (`build/signoff/nailna`), and writes gain_corners.png, nf_corners.png, sdd11_corners.png, stability_corners.png, two_tone_tt.png and wake_tt.png into `doc/`. It stops with an error, and draws nothing, when any file that a picture needs is missing or unreadable. The layout pictures are made by `make layout-png`.
+
+The post script of the sp bench writes the four-port S-parameters of each corner as a Touchstone file, `spec/sp/CORNER/nailna.s4p` in the output folder. The file holds single-ended S-parameters at 50 ohm from 0.1 to 20 GHz, in real and imaginary form, with the ports in the order of the bench (1 INP, 2 INN, 3 OUTP, 4 OUTN), which its comment lines name. The Touchstone files and the curves are not kept in the repository.
+
+## 13. Real-number model and long records
+
+A real-number SystemVerilog model of gain, noise figure, power state and wake-up is planned, together with its long records: gain and noise figure across the band at many supply and temperature points, IIP3 across the band, and wake-up at many EN phases. These records will be made by make targets on the model. The model and those targets are not built yet (`signoff/pending`, key `model`), so this section holds no figure.
