@@ -197,6 +197,7 @@ doc/%.png: ip/%.sch
 	rsvg-convert -w 900 -b white build/doc/$*.svg -o $@
 
 # ------------------------------------------------------------------------------
+<<<<<<< HEAD
 # Sequencer through the stock flow, outside sign-off
 # ------------------------------------------------------------------------------
 
@@ -214,3 +215,15 @@ flow:
 flow-png: flow
 	@test -s $(FLOW_PICTURE) || { echo "error: the flow drew no $(FLOW_PICTURE)" >&2; exit 1; }
 	cp $(FLOW_PICTURE) doc/nailna_seq_layout.png
+=======
+# Datasheet curves from sign-off output folders
+# ------------------------------------------------------------------------------
+
+# RUN holds one or more output folders of signoff sim --out or signoff run,
+# which together must hold the ac, noise, sp, iip3 and wake benches.
+.PHONY: datasheet-plots
+
+datasheet-plots: venv
+	@test -n "$(RUN)" || { echo "error: give RUN=<signoff output folder> [more folders]" >&2; exit 1; }
+	$(PYTHON) -m meas.plots --out doc $(RUN)
+>>>>>>> sheet
