@@ -44,8 +44,8 @@ build/seq/nailna_seq.v build/seq/nailna_seq_raw.spice &: rtl/nailna_seq.sv flow/
 build/seq/nailna_seq.spice: build/seq/nailna_seq.v build/seq/nailna_seq_raw.spice flow/gates_to_spice.tcl
 	tclsh flow/gates_to_spice.tcl
 
+# The RTL runs in sign-off (bench seq); the gate netlist runs here.
 seq-test: build/seq/nailna_seq.v
-	tclsh tb/run_seq.tcl
 	tclsh tb/run_seq.tcl -gates
 
 # ------------------------------------------------------------------------------
@@ -195,3 +195,22 @@ doc/%.png: ip/%.sch
 	  --command 'xschem print svg build/doc/$*.svg 1400 800; exit' $< < /dev/null
 	@test -s build/doc/$*.svg || { echo "error: xschem wrote no build/doc/$*.svg" >&2; exit 1; }
 	rsvg-convert -w 900 -b white build/doc/$*.svg -o $@
+
+# ------------------------------------------------------------------------------
+# Long records on the model, outside CI
+# ------------------------------------------------------------------------------
+
+RECORD_DIR    := build/records
+MODEL_PARAMS  ?= model/nailna_params_tt.txt
+WAKE_PHASES   ?= 2000
+
+.PHONY: record-wake
+
+# The sequencer runs as RTL with zero delays, so the first flop's aperture is
+# not in this record; the wake bench covers it on transistors.
+record-wake: rtl/nailna_seq.sv model/nailna_model.sv tb/nailna_wake_phases_tb.sv
+	@mkdir -p $(RECORD_DIR)
+	iverilog -g2012 -o $(RECORD_DIR)/wake_phases.vvp $^
+	vvp -n $(RECORD_DIR)/wake_phases.vvp +phases=$(WAKE_PHASES) +nailna_params=$(abspath $(MODEL_PARAMS)) \
+	  > $(RECORD_DIR)/wake_phases.txt
+	@grep -E '^(phases|t_ready|gain_step|misses)' $(RECORD_DIR)/wake_phases.txt

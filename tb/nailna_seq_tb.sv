@@ -1,5 +1,5 @@
 // ==============================================================================
-// nailna_seq_tb.sv  self-checking testbench for the sequencer
+// nailna_seq_tb.sv  self-checking sequencer testbench around the model
 // ==============================================================================
 
 `timescale 1ns / 1ps
@@ -13,6 +13,8 @@ module nailna_seq_tb;
   localparam int  READY_EDGES = 7;
   localparam int  MAX_EDGES   = 15;
   localparam int  MAX_REPORTS = 20;
+  localparam real GAIN_STEP   = 0.5;
+  localparam real TONE_HZ     = 5.0e9;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -20,10 +22,16 @@ module nailna_seq_tb;
   wire  en_a;
   wire  fc;
   wire  ready;
+  real  freq_hz = TONE_HZ;
+  real  gain_db;
+  real  gain_final_db;
+  real  nf_db;
+  real  supply_ua;
 
-  int failures = 0;
-  int checks   = 0;
-  int wakes    = 0;
+  int failures    = 0;
+  int checks      = 0;
+  int wakes       = 0;
+  int gain_checks = 0;
 
   nailna_seq dut (
     .clk   (clk),
@@ -32,6 +40,16 @@ module nailna_seq_tb;
     .en_a  (en_a),
     .fc    (fc),
     .ready (ready)
+  );
+
+  nailna_model amplifier (
+    .en_a          (en_a),
+    .fc            (fc),
+    .freq_hz       (freq_hz),
+    .gain_db       (gain_db),
+    .gain_final_db (gain_final_db),
+    .nf_db         (nf_db),
+    .supply_ua     (supply_ua)
   );
 
   // Clock
@@ -96,6 +114,18 @@ module nailna_seq_tb;
   function automatic real distance(input real a, input real b);
     return (a > b) ? a - b : b - a;
   endfunction
+
+  // ----------------------------------------------------------------------------
+  // Gain at ready
+  // ----------------------------------------------------------------------------
+
+  always @(posedge ready) begin
+    #(SETTLE);
+    gain_checks++;
+    if (!(distance(gain_db, gain_final_db) <= GAIN_STEP))
+      fail($sformatf("model gain %0.3f dB at ready, %0.3f dB steady, more than %0.1f dB apart",
+                     gain_db, gain_final_db, GAIN_STEP));
+  end
 
   // ----------------------------------------------------------------------------
   // Stimulus helpers
@@ -232,12 +262,10 @@ module nailna_seq_tb;
     #(200.0);
     disable_for(3 * PERIOD);
 
-    if (checks == 0 || wakes == 0)
-      fail("no checks ran");
+    if (checks == 0 || wakes == 0 || gain_checks == 0)
+      $fatal(1, "%0d checks, %0d wakes and %0d gain checks ran", checks, wakes, gain_checks);
 
     $display("failures = %0d", failures);
-    if (failures > 0)
-      $fatal(1, "sequencer testbench failed");
     $finish;
   end
 

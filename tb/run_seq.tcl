@@ -2,6 +2,9 @@
 # ==============================================================================
 # run_seq.tcl  sequencer testbenches in Icarus, RTL or gate netlist
 # ==============================================================================
+# With -signoff the figures are printed for the seq bench and the script exits
+# 0 once both were read, so that signoff judges them. Without it, a figure
+# other than 0 fails the script.
 
 proc fail {message} {
   puts stderr "run_seq: $message"
@@ -11,15 +14,22 @@ proc fail {message} {
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-switch -- $argv {
-  ""       { set design rtl }
-  "-gates" { set design gates }
-  default  { fail "usage: tclsh tb/run_seq.tcl ?-gates?" }
+set design rtl
+set judge  1
+foreach argument $argv {
+  switch -- $argument {
+    "-gates"   { set design gates }
+    "-signoff" { set judge 0 }
+    default    { fail "usage: tclsh tb/run_seq.tcl ?-gates? ?-signoff?" }
+  }
 }
 
 # ------------------------------------------------------------------------------
-# Design sources
+# Design and model sources
 # ------------------------------------------------------------------------------
+
+set model_sources [list model/nailna_model.sv]
+set params        model/nailna_params_tt.txt
 
 if {$design eq "rtl"} {
   set sources [list rtl/nailna_seq.sv]
@@ -32,13 +42,17 @@ if {$design eq "rtl"} {
                     [file join $models sg13g2_udp.v] \
                     [file join $models sg13g2_stdcell.v]]
 }
-foreach path $sources {
+foreach path [concat $sources $model_sources [list $params]] {
   if {![file readable $path]} {
     fail "cannot read $path"
   }
 }
 
-set work [file join build seq sim_$design]
+if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+  set work [file join $::env(SIGNOFF_DIR) sim_$design]
+} else {
+  set work [file join build seq sim_$design]
+}
 file mkdir $work
 
 # ------------------------------------------------------------------------------
@@ -49,16 +63,23 @@ file mkdir $work
 # benches run with zero delays and do not use the paths.
 
 set benches {
-  nailna_seq_tb       failures
-  nailna_seq_reset_tb unknown_outputs
+  nailna_seq_tb       failures        model
+  nailna_seq_reset_tb unknown_outputs {}
 }
 
 set broken 0
-foreach {bench figure} $benches {
+foreach {bench figure uses} $benches {
   set program [file join $work $bench.vvp]
   file delete $program
 
-  set status [catch {exec iverilog -g2012 -o $program {*}$sources tb/$bench.sv 2>@1} output]
+  set bench_sources [concat $sources tb/$bench.sv]
+  set plusargs      {}
+  if {$uses eq "model"} {
+    lappend bench_sources {*}$model_sources
+    lappend plusargs +nailna_params=[file normalize $params]
+  }
+
+  set status [catch {exec iverilog -g2012 -o $program {*}$bench_sources 2>@1} output]
   set ignored 0
   foreach line [split $output \n] {
     if {[string match "*sorry: ifnone with an edge-sensitive path is not supported*" $line]} {
@@ -76,7 +97,7 @@ foreach {bench figure} $benches {
     continue
   }
 
-  set status [catch {exec vvp -n $program 2>@1} output]
+  set status [catch {exec vvp -n $program {*}$plusargs 2>@1} output]
   set values {}
   foreach line [split $output \n] {
     if {[regexp "^$figure = (\\d+)\$" $line -> value]} {
@@ -86,14 +107,14 @@ foreach {bench figure} $benches {
       puts $line
     }
   }
-  if {[llength $values] != 1} {
+  if {$status != 0} {
+    puts stderr "run_seq: $bench exited with an error"
+    incr broken
+  } elseif {[llength $values] != 1} {
     puts stderr "run_seq: $bench printed [llength $values] '$figure' lines, expected one"
     incr broken
-  } elseif {[lindex $values 0] != 0} {
+  } elseif {$judge && [lindex $values 0] != 0} {
     puts stderr "run_seq: $bench reports $figure = [lindex $values 0]"
-    incr broken
-  } elseif {$status != 0} {
-    puts stderr "run_seq: $bench exited with an error"
     incr broken
   }
 }
