@@ -214,3 +214,18 @@ record-wake: rtl/nailna_seq.sv model/nailna_model.sv tb/nailna_wake_phases_tb.sv
 	vvp -n $(RECORD_DIR)/wake_phases.vvp +phases=$(WAKE_PHASES) +nailna_params=$(abspath $(MODEL_PARAMS)) \
 	  > $(RECORD_DIR)/wake_phases.txt
 	@grep -E '^(phases|t_ready|gain_step|misses)' $(RECORD_DIR)/wake_phases.txt
+
+# Every corner at three supplies and three temperatures. The model bench runs
+# the block simulations at each point; the model then sweeps the band there.
+BAND_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+BAND_JOBS    ?= 4
+
+.PHONY: record-band
+
+record-band: all layout venv
+	@mkdir -p $(RECORD_DIR)
+	signoff sim signoff/nailna.toml model --corner $(BAND_CORNERS) \
+	  --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 -j $(BAND_JOBS) --out $(RECORD_DIR)/band \
+	  > $(RECORD_DIR)/band_sim.log 2>&1 || { tail -5 $(RECORD_DIR)/band_sim.log; exit 1; }
+	iverilog -g2012 -o $(RECORD_DIR)/band.vvp model/nailna_model.sv tb/nailna_band_tb.sv
+	tclsh tb/record_band.tcl $(RECORD_DIR)/band.vvp $(RECORD_DIR)/band | tee $(RECORD_DIR)/band.md
