@@ -217,6 +217,8 @@ record-wake: rtl/nailna_seq.sv model/nailna_model.sv tb/nailna_wake_phases_tb.sv
 
 # Every corner at three supplies and three temperatures. The model bench runs
 # the block simulations at each point; the model then sweeps the band there.
+# A missed model_agree row is part of the record, so signoff's exit status is
+# printed and the sweep goes on with every point that left its parameters.
 BAND_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
 BAND_JOBS    ?= 4
 
@@ -226,6 +228,7 @@ record-band: all layout venv
 	@mkdir -p $(RECORD_DIR)
 	signoff sim signoff/nailna.toml model --corner $(BAND_CORNERS) \
 	  --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 -j $(BAND_JOBS) --out $(RECORD_DIR)/band \
-	  > $(RECORD_DIR)/band_sim.log 2>&1 || { tail -5 $(RECORD_DIR)/band_sim.log; exit 1; }
+	  > $(RECORD_DIR)/band_sim.log 2>&1 || echo "record-band: signoff sim exited non-zero"
+	@grep '^row ' $(RECORD_DIR)/band_sim.log
 	iverilog -g2012 -o $(RECORD_DIR)/band.vvp model/nailna_model.sv tb/nailna_band_tb.sv
 	tclsh tb/record_band.tcl $(RECORD_DIR)/band.vvp $(RECORD_DIR)/band | tee $(RECORD_DIR)/band.md
