@@ -44,8 +44,8 @@ build/seq/nailna_seq.v build/seq/nailna_seq_raw.spice &: rtl/nailna_seq.sv flow/
 build/seq/nailna_seq.spice: build/seq/nailna_seq.v build/seq/nailna_seq_raw.spice flow/gates_to_spice.tcl
 	tclsh flow/gates_to_spice.tcl
 
+# The RTL runs in sign-off (bench seq); the gate netlist runs here.
 seq-test: build/seq/nailna_seq.v
-	tclsh tb/run_seq.tcl
 	tclsh tb/run_seq.tcl -gates
 
 # ------------------------------------------------------------------------------
@@ -197,7 +197,6 @@ doc/%.png: ip/%.sch
 	rsvg-convert -w 900 -b white build/doc/$*.svg -o $@
 
 # ------------------------------------------------------------------------------
-<<<<<<< HEAD
 # Sequencer through the stock flow, outside sign-off
 # ------------------------------------------------------------------------------
 
@@ -215,7 +214,8 @@ flow:
 flow-png: flow
 	@test -s $(FLOW_PICTURE) || { echo "error: the flow drew no $(FLOW_PICTURE)" >&2; exit 1; }
 	cp $(FLOW_PICTURE) doc/nailna_seq_layout.png
-=======
+
+# ------------------------------------------------------------------------------
 # Datasheet curves from sign-off output folders
 # ------------------------------------------------------------------------------
 
@@ -226,4 +226,40 @@ flow-png: flow
 datasheet-plots: venv
 	@test -n "$(RUN)" || { echo "error: give RUN=<signoff output folder> [more folders]" >&2; exit 1; }
 	$(PYTHON) -m meas.plots --out doc $(RUN)
->>>>>>> sheet
+
+# ------------------------------------------------------------------------------
+# Long records on the model, outside CI
+# ------------------------------------------------------------------------------
+
+RECORD_DIR    := build/records
+MODEL_PARAMS  ?= model/nailna_params_tt.txt
+WAKE_PHASES   ?= 2000
+
+.PHONY: record-wake
+
+# The sequencer runs as RTL with zero delays, so the first flop's aperture is
+# not in this record; the wake bench covers it on transistors.
+record-wake: rtl/nailna_seq.sv model/nailna_model.sv tb/nailna_wake_phases_tb.sv
+	@mkdir -p $(RECORD_DIR)
+	iverilog -g2012 -o $(RECORD_DIR)/wake_phases.vvp $^
+	vvp -n $(RECORD_DIR)/wake_phases.vvp +phases=$(WAKE_PHASES) +nailna_params=$(abspath $(MODEL_PARAMS)) \
+	  > $(RECORD_DIR)/wake_phases.txt
+	@grep -E '^(phases|t_ready|gain_step|misses)' $(RECORD_DIR)/wake_phases.txt
+
+# Every corner at three supplies and three temperatures. The model bench runs
+# the block simulations at each point; the model then sweeps the band there.
+# A missed model_agree row is part of the record, so signoff's exit status is
+# printed and the sweep goes on with every point that left its parameters.
+BAND_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+BAND_JOBS    ?= 4
+
+.PHONY: record-band
+
+record-band: all layout venv
+	@mkdir -p $(RECORD_DIR)
+	signoff sim signoff/nailna.toml model --corner $(BAND_CORNERS) \
+	  --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 -j $(BAND_JOBS) --out $(RECORD_DIR)/band \
+	  > $(RECORD_DIR)/band_sim.log 2>&1 || echo "record-band: signoff sim exited non-zero"
+	@grep '^row ' $(RECORD_DIR)/band_sim.log
+	iverilog -g2012 -o $(RECORD_DIR)/band.vvp model/nailna_model.sv tb/nailna_band_tb.sv
+	tclsh tb/record_band.tcl $(RECORD_DIR)/band.vvp $(RECORD_DIR)/band | tee $(RECORD_DIR)/band.md
