@@ -2,9 +2,10 @@
 # Makefile  nailna netlists, sequencer gates, tests and sign-off
 # ==============================================================================
 
-PDK_ROOT ?= /opt/pdk
-PDK      := ihp-sg13g2
-export PDK_ROOT PDK
+PDK_ROOT  ?= /opt/pdk
+PDK       := ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PDK FLOW_HOME
 
 PYTHON   := .venv/bin/python
 PYTHON3  ?= /usr/bin/python3
@@ -247,7 +248,8 @@ record-wake: rtl/nailna_seq.sv model/nailna_model.sv tb/nailna_wake_phases_tb.sv
 	@grep -E '^(phases|t_ready|gain_step|misses)' $(RECORD_DIR)/wake_phases.txt
 
 # Every corner at three supplies and three temperatures. The model bench runs
-# the block simulations at each point; the model then sweeps the band there.
+# the block simulations at each point; the model then sweeps gain, noise figure
+# and IIP3 across the band there.
 # A missed model_agree row is part of the record, so signoff's exit status is
 # printed and the sweep goes on with every point that left its parameters.
 BAND_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot

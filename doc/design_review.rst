@@ -216,14 +216,17 @@ shown with a case.
      - a planted fault that cannot catch
      - The circuit faults are planted in a leaf that stays a schematic
        (``cgm_bias``).
-     - the start-up fault in ``signoff/nailna.toml``; the fault that must move
-       a figure of the model comes with the model and is not built yet
+     - the start-up fault and the beta multiplier's resistor ten times too
+       long (``tests/faults/bias_resistor_decimal.patch``), caught by the gain
+       row at every corner in ``signoff/nailna.toml``
    * - P4
      - A model whose parameters are the core's and the buffer's 5 GHz gains
        with their real loads equals the whole circuit's gain by construction,
        so the agreement row cannot fail.
      - a row that cannot fail
-     - The model will take operating-point gm, gmb and capacitances and the
-       components' values, and print its error at 3.5 and 7 GHz too.
-     - not covered yet: the model is not built (``signoff/pending``, key
-       ``model``)
+     - The model takes operating-point gm, gmb and gds, the devices' 100 MHz
+       capacitance and loss matrices and the components' values, and the
+       model bench prints its error at 3.5 and 7 GHz too.
+     - ``tests/test_model.py``: a factor-of-2 slip between single-ended and
+       differential gain, patched into a copy of the model, moves its 5 GHz
+       gain 6.0 dB from the recorded reference and fails the comparison

@@ -358,6 +358,27 @@ foreach label {rl rg cc ll lc} {
 
 append control "ac lin 1 $loss_freq $loss_freq\n$loss_control"
 
+# Third-order terms. M1 is driven at its source, M3 at its drain and M5 and
+# the follower at their gates, each by a five-point DC sweep in 10 mV steps
+# about the bias, and the third derivative of the drain current comes from
+# central differences.
+set sweep_step 0.01
+foreach {role driven} {m1 s m3 d m5 g mf g} {
+  set net [lindex $terminals($role) [lsearch {d g s} $driven]]
+  set bias [dict get $voltage $net]
+  foreach {index count} [dict get $geometry $role] {
+    set name ${role}_${index}_$driven
+    append control "dc v${name}_$driven [number [expr {$bias - 2 * $sweep_step}]]"
+    append control " [number [expr {$bias + 2 * $sweep_step}]] $sweep_step\n"
+    append control "let id_$name = -i(v${name}_d)\n"
+    set key ${role}_${index}_a3
+    append control "let $key = (id_$name\[4\] - 2 * id_$name\[3\] + 2 * id_$name\[1\] - id_$name\[0\])"
+    append control " / (12 * $sweep_step^3)\n"
+    append control "echo \"$key = \$&$key\"\n"
+    lappend keys $key
+  }
+}
+
 set parts [run_deck devices "* nailna model bench, devices and parts, $corner
 .include $header
 .include $netlist
@@ -580,6 +601,9 @@ foreach role {m1 m3 m5 mf} {
   lappend params {*}[device_params $parts $geometry $role [list gm gmb gds sid {*}$matrix]]
 }
 lappend params {*}[device_params $parts $geometry m5 {rg}]
+foreach role {m1 m3 m5 mf} {
+  lappend params {*}[device_params $parts $geometry $role {a3}]
+}
 lappend params {*}[device_params $parts $geometry ms {gm gmb gds cdd sid}]
 lappend params {*}[device_params $parts $geometry mw {gds}]
 
@@ -667,7 +691,8 @@ if {[catch {exec iverilog -g2012 -o model_run.vvp {*}$sources >& iverilog.log}]}
 if {[catch {exec vvp -n model_run.vvp +nailna_params=nailna_params.txt >& model.log}]} {
   fail "the model run failed (log in [file join $dir model.log])"
 }
-set model_keys {ipd_ua settled_gap_db supply_ua gain_3g5_db nf_3g5_db gain_5g_db nf_5g_db gain_7g_db nf_7g_db}
+set model_keys {ipd_ua settled_gap_db supply_ua gain_3g5_db nf_3g5_db iip3_3g5_dbm gain_5g_db nf_5g_db iip3_5g_dbm
+                gain_7g_db nf_7g_db iip3_7g_dbm}
 if {[catch {read_figures model.log $model_keys} model]} {
   fail $model
 }
@@ -691,6 +716,9 @@ foreach {tag frequency} $frequencies {
 puts [format "nf_5g_db = %.4f" [dict get $model nf_5g_db]]
 puts [format "nf_3g5_db = %.4f" [dict get $model nf_3g5_db]]
 puts [format "nf_7g_db = %.4f" [dict get $model nf_7g_db]]
+puts [format "iip3_5g_dbm = %.3f" [dict get $model iip3_5g_dbm]]
+puts [format "iip3_3g5_dbm = %.3f" [dict get $model iip3_3g5_dbm]]
+puts [format "iip3_7g_dbm = %.3f" [dict get $model iip3_7g_dbm]]
 puts [format "supply_ma = %.4f" [expr {1e-3 * [dict get $model supply_ua]}]]
 puts [format "ipd_ua = %.4f" [dict get $model ipd_ua]]
 puts [format "tau_fc_ns = %.3f" $tau_fc]

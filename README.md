@@ -52,7 +52,7 @@ The inputs carry the chokes' DC drop (tens of millivolts) and must be driven thr
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit 646eeaf, at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at typical. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the specification's limit.
+The figures below come from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit 646eeaf, at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at typical. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the specification's limit.
 
 | Row | Specification | Typical | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,17 @@ The figures below come from the clean-clone CI run of `signoff run signoff/nailn
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures as minimum, typical and maximum over the corners, with their curves, the supply power at every corner and the pins.
 
-Every binding transistor row is met at every corner with the core extracted, function_tt (21.8 dB at tt) included. The noise figure is the tightest row, 0.16 dB inside the limit at ss_hot and 7 GHz, where the cancelling pair's own channel noise sets a floor near 4.5 dB (derivation, sections 6 to 8). The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 13,681 um2 and sf_buffer on 1,710 um2. The model and the sequencer's sign-off benches are not built yet, so their rows stand in `signoff/pending`, together with their two planted faults. The crossings of the ranges are recorded in `doc/crossings.md`.
+Every binding transistor row is met at every corner with the core extracted, function_tt (21.8 dB at tt) included. The noise figure is the tightest row, 0.16 dB inside the limit at ss_hot and 7 GHz, where the cancelling pair's own channel noise sets a floor near 4.5 dB (derivation, sections 6 to 8). The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 13,681 um2 and sf_buffer on 1,710 um2. The crossings of the ranges are recorded in `doc/crossings.md`.
+
+The real-number model (`model/nailna_model.sv`, described in `doc/model.md`) takes its parameters at each corner from block simulations of the same netlists (operating-point conductances and 100 MHz capacitance matrices of each RF device at its bias, the passives, the bias lines' settling) and computes the gain from them. The model bench compares its 5 GHz gain with a small-signal run of the whole circuit, extracted core included. The rows of the model and of the sequencer are listed in the following table, from the runs named in the last column.
+
+| Row | Specification | Worst | Worst at | Margin | Status | Run |
+|---|---|---|---|---|---|---|
+| model_agree | Model's 5 GHz gain against the transistors', at most 0.5 dB | 0.009 dB | ss_cold | 0.49 dB | met, model against extracted | `signoff sim signoff/nailna.toml model`, five corners |
+| seq_bench | Sequencer bench failures around the model, at most 0 | 0 | tt (no corner) | 0 | met, RTL and model | `signoff sim signoff/nailna.toml seq` |
+| seq_reset | Unknown outputs after reset, at most 0 | 0 | tt (no corner) | 0 | met, RTL | `signoff sim signoff/nailna.toml seq` |
+
+The errors at 3.5 and 7 GHz, which no row judges, are at most 0.004 and 0.032 dB. The four planted faults of the specification are `[[fault]]` entries: the start-up kicker on the wrong node (caught by startup) and the beta multiplier's resistor ten times too long (caught by gain at every corner, -5.6 to 4.3 dB), both in cgm_bias, which stays a schematic; a missing via on VBNC in the drawn core (caught by LVS in `signoff/core.toml`); and READY one clock early in the RTL (caught by seq_bench).
 
 The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (`signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
 
@@ -97,9 +107,9 @@ The two commands below do the whole set-up on a fresh machine. The first runs th
 
 `make run` starts the eight benches at once (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples, and prints each bench's figures and rows as it ends. It fails if any bench fails or misses a row.
 
-Some targets stay outside CI. `make datasheet-plots RUN=<folders>` draws the datasheet's curves into `doc/` from the output folders of `signoff sim --out` or `signoff run` (the datasheet, section 12, gives the commands). `make flow` takes the sequencer through the stock flow in `build/flow` and prints its slacks and violations, as the flow bench does in sign-off, on `NUM_CORES` cores from the environment or on at most four. `make flow-png` then copies the flow's own picture of the routed block to `doc/nailna_seq_layout.png`. `make layout-png` draws `doc/lna_core_layout.png` and `doc/sf_buffer_layout.png` from the layouts. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
+Some targets stay outside CI. `make record-wake` runs the sequencer RTL around the model at 2,000 EN phases, and `make record-band` runs the model bench at every corner, supply and temperature and sweeps the model's gain, noise figure and IIP3 across the band there; their results are recorded in the datasheet, section 13. `make datasheet-plots RUN=<folders>` draws the datasheet's curves into `doc/` from the output folders of `signoff sim --out` or `signoff run` (the datasheet, section 12, gives the commands). `make flow` takes the sequencer through the stock flow in `build/flow` and prints its slacks and violations, as the flow bench does in sign-off, on `NUM_CORES` cores from the environment or on at most four. `make flow-png` then copies the flow's own picture of the routed block to `doc/nailna_seq_layout.png`. `make layout-png` draws `doc/lna_core_layout.png` and `doc/sf_buffer_layout.png` from the layouts. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
 
-`make test` builds the leaf netlists from the xschem schematics, the layouts of lna_core and sf_buffer from `layout/core.tcl` (`make layout`, headless Magic) and the sequencer's gate netlist from the RTL, then runs the measurement tests (pytest, including the noise-figure known-answer deck), the sequencer's Icarus testbenches on the RTL and on the gate netlist, and `signoff run` on every configuration in `signoff/`, and prints the pending list. `signoff/core.toml` holds the drawn leaves alone (DRC, LVS, extraction, a gain row on each and the planted layout fault), and `signoff/nailna.toml` the whole circuit, with those two leaves simulated from their extracted layouts.
+`make test` builds the leaf netlists from the xschem schematics, the layouts of lna_core and sf_buffer from `layout/core.tcl` (`make layout`, headless Magic) and the sequencer's gate netlist from the RTL, then runs the measurement tests (pytest, including the noise-figure known-answer deck), the sequencer's Icarus testbenches on the gate netlist, and `signoff run` (whose seq bench runs them on the RTL around the model) on every configuration in `signoff/`, and prints the pending list. `signoff/core.toml` holds the drawn leaves alone (DRC, LVS, extraction, a gain row on each and the planted layout fault), and `signoff/nailna.toml` the whole circuit, with those two leaves simulated from their extracted layouts.
 
 ## 4. Repository
 
@@ -107,7 +117,8 @@ Some targets stay outside CI. `make datasheet-plots RUN=<folders>` draws the dat
 |---|---|
 | `ip/` | leaf schematics, the inductor model and the top level |
 | `layout/` | the Magic script of the drawn core and buffer, the EXTBlock fix and the layout pictures' script |
-| `rtl/`, `tb/`, `flow/` | the sequencer, its Icarus testbenches, its synthesis to kit cells, its stock-flow script and constraints |
+| `rtl/`, `tb/`, `flow/` | the sequencer, its Icarus testbenches and the model's records, its synthesis to kit cells, its stock-flow script and constraints |
+| `model/` | the real-number model and its bench |
 | `benches/` | ngspice testbenches, one per figure group |
 | `meas/` | measurement code (Python, scikit-rf) used after the benches, and the datasheet's plots |
 | `tests/` | tests of the measurement code, their own test decks (`tests/cases/`) and the planted faults (`tests/faults/`) |

@@ -82,7 +82,7 @@ The corners are listed in the following table.
 
 ## 6. Electrical characteristics
 
-Apart from the mismatch row, every figure in this section comes from `signoff sim` of `signoff/nailna.toml` at the five corners. In these runs lna_core and sf_buffer are simulated from their Magic-extracted layouts with capacitance only, every RF finger as its own device, while cgm_bias, pd_switch and the sequencer (as kit cells) stay schematics with estimated wire loads. These figures are labelled "extracted" below. Note that signoff labels every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this datasheet comes from a model.
+Apart from the mismatch row, every figure in this section comes from `signoff sim` of `signoff/nailna.toml` at the five corners. In these runs lna_core and sf_buffer are simulated from their Magic-extracted layouts with capacitance only, every RF finger as its own device, while cgm_bias, pd_switch and the sequencer (as kit cells) stay schematics with estimated wire loads. These figures are labelled "extracted" below. Note that signoff labels every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). Only section 13 holds figures of the real-number model, and they are labelled so.
 
 ### 6.1 Runs
 
@@ -208,11 +208,21 @@ lna_core and sf_buffer are drawn in Magic with the kit's device generators (`lay
 | lna_core | 145.5 um | 94.03 um | 13,681 um2 |
 | sf_buffer | 54.46 um | 31.40 um | 1,710 um2 |
 
-cgm_bias, pd_switch and the four inductors have no layout in the project yet. The sequencer's layout comes from the kit's stock flow, whose script is not built yet (`signoff/pending`). The top level therefore has no layout and no area.
+The sequencer is placed and routed by the kit's stock OpenROAD flow (`flow/orfs_seq.tcl`, bench flow) on a 95 x 95 um die, whose size the platform's power grid sets, with 43 cells (7 flops and 9 hold delay cells among them). Its timing on the final database, with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate, is given in the following table (run flow-try3, `signoff sim signoff/nailna.toml flow --corner tt` on 2026-12-23, routed layout).
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Worst setup slack | 16.89 ns | 17.90 ns | at least 0 ns |
+| Worst hold slack | 0.383 ns | 0.098 ns | at least 0 ns |
+| Violations after detailed routing | 0 | 0 | 0 |
+
+cgm_bias, pd_switch and the four inductors have no layout in the project yet, so the top level has no layout and no area.
 
 ![lna_core layout](lna_core_layout.png)
 
 ![sf_buffer layout](sf_buffer_layout.png)
+
+![nailna_seq routed by the stock flow](nailna_seq_layout.png)
 
 ## 11. Application notes
 
@@ -245,4 +255,26 @@ The post script of the sp bench writes the four-port S-parameters of each corner
 
 ## 13. Real-number model and long records
 
-A real-number SystemVerilog model of gain, noise figure, power state and wake-up is planned, together with its long records: gain and noise figure across the band at many supply and temperature points, IIP3 across the band, and wake-up at many EN phases. These records will be made by make targets on the model. The model and those targets are not built yet (`signoff/pending`, key `model`), so this section holds no figure.
+`model/nailna_model.sv` is a real-number SystemVerilog model of gain, noise figure, power state and wake-up, described with its equations in the model's own document. Its parameters are taken at each corner from simulations of the blocks by the model bench (operating-point conductances and 100 MHz capacitance and loss matrices of each RF device at its bias, the passives from the netlists, the bias lines' settling after EN), and never from a gain in the band. The bench compares the model's gain with a small-signal run of the whole circuit, extracted core included, at the same corner. Its figures are given in the following table (run model-corners, `signoff sim signoff/nailna.toml model --corner C -j 1` at each corner on 2026-12-23; the model_agree row is judged at 5 GHz).
+
+| Corner | Circuit, 5 GHz | Model, 5 GHz | Error, 3.5 GHz | Error, 5 GHz | Error, 7 GHz | Model NF, 5 / 7 GHz |
+|---|---|---|---|---|---|---|
+| tt | 21.926 dB | 21.933 dB | 0.003 dB | 0.008 dB | 0.022 dB | 3.74 / 3.99 dB |
+| ss_cold | 21.941 dB | 21.950 dB | 0.003 dB | 0.009 dB | 0.032 dB | 3.14 / 3.49 dB |
+| ss_hot | 21.254 dB | 21.260 dB | 0.003 dB | 0.006 dB | 0.029 dB | 4.37 / 4.79 dB |
+| ff_cold | 22.182 dB | 22.190 dB | 0.003 dB | 0.008 dB | 0.016 dB | 3.15 / 3.30 dB |
+| ff_hot | 21.562 dB | 21.568 dB | 0.003 dB | 0.006 dB | 0.016 dB | 4.38 / 4.57 dB |
+
+The model's noise figure leaves out induced gate noise, the substrate resistors and the bias lines, so it reads about 0.05 dB below the noise bench at 7 GHz. The planted slip of the beta multiplier's resistor (ten times too long) takes the transistors' lowest in-band gain to -5.6 to 4.3 dB over the corners, and the gain row catches it at every corner.
+
+The long records are made by make targets on the model, outside CI, and are listed in the following table with the command that made each.
+
+| Record | Command | Result | Label |
+|---|---|---|---|
+| Wake-up at 2,000 EN phases over one clock period, tt parameters | `make record-wake` | READY 187.5 to 218.8 ns after EN, largest gain step at READY 0.045 dB, no phase above 300 ns or 0.5 dB | model with sequencer RTL |
+| Gain and noise figure from 3.5 to 7 GHz (71 points), five corners at 1.08, 1.20 and 1.32 V and -40, 27 and 85 C | `make record-band` | 45 points, all with model_agree met (0.003 to 0.011 dB). Lowest in-band gain 15.56 dB and highest noise figure 4.79 dB, both at slow MOS, 85 C and 1.08 V; highest supply current 33.0 mA at fast MOS, 85 C and 1.32 V | model |
+| IIP3 from 3.5 to 7 GHz at the same points | `make record-band` | -12.5 to -37.4 dBm as the lowest in band at each point, 1.4 to 28 dB below the transistors' iip3 bench at the five corners, so a failed prediction (see below) | model |
+
+The records were made on 2026-12-23 (`make record-wake`, and `make record-band BAND_JOBS=8` in 5.4 minutes on 8 cores); their tables are left in `build/records/`, which is not kept in the repository. The model's IIP3 is a failed prediction. It carries the cubic terms of M1, M3, M5 and the followers one device at a time, and the circuit cancels much of them through terms the model leaves out, so the model reads well below the transistors (-37.1 against -9.3 dBm at ss_hot, 5 GHz). The iip3 bench on transistors (section 6) stays the IIP3 figure of this datasheet.
+
+The wake record runs the sequencer as RTL with zero delays, so EN inside the first flop's aperture is not in it; the wake bench covers that case on transistors (section 8).

@@ -133,3 +133,7 @@ The bias settling was first fitted as a first-order lag whose time constant was 
 ## 33. Floating-net resistors in the extracted netlist
 
 The model bench's netlist reader first stopped on `Rfloat0 net_29_75_n11_19 0 1e15` in the extracted lna_core, a resistor that signoff adds to hold a floating net. The reader now accepts resistors as well as capacitors and subcircuit calls, and still rejects any other element.
+
+## 34. Model IIP3 from the input pair alone
+
+The first IIP3 of the model took the cubic terms of M1 and M5 only and read +16.2 dBm at tt and 5 GHz, 24 dB above the iip3 bench's -7.8 dBm, because the distortion of the circuit does not come from the input pair. The cubic terms of M3 (against its drain) and of the followers were added, each carried to the output by the model's own transfer. The model then reads -15.0 dBm at tt, but 1.4 to 28 dB below the transistors over the corners (-37.1 dBm against -9.3 dBm at ss_hot), because the second-order interaction and the cross terms that the circuit cancels are not carried. The model's IIP3 stays a recorded figure, not a prediction, and the model document says so.

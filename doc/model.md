@@ -82,7 +82,15 @@ The gain and the supply current follow it:
 
 Taking the gain amplitude in proportion to the bias current is slower than gm grows in strong inversion, so the model errs towards a low gain during wake-up.
 
-## 5. Parameters
+## 5. Third-order intercept
+
+The model gives an input IP3 per tone (output iip3_dbm) from the cubic terms of four devices, each driven by its own node voltages at the fundamental: M1 by v(INP) at its source, M6 by -v(GP) at its gate, M3 by v(LP) at its drain and the follower by v(LP) - v(OUT) at its gate. Each term injects a 2f1 - f2 current of 3/4 a3 |v|^2 v into the node that its drain or source faces (XP, XP, LP and OUT), and the linear half circuit carries it to OUT:
+
+    v3(OUT) = Σ Z(OUT, k) i3,k,    Vs,IIP3^2 = |v1(OUT) / Vs| / |v3(OUT) / Vs^3|,    IIP3 = Vs,IIP3^2 / (4 Rs).
+
+The cubic coefficients a3 are third derivatives of the drain current (divided by 6) from five-point DC sweeps of each standalone device about its bias. The loads are linear, and neither the second-order interaction (a2 terms meeting through the circuit) nor the cross terms between a device's terminals are carried. Section 7 shows what that leaves out.
+
+## 6. Parameters
 
 The model bench (`tclsh model/model_bench.tcl`, the bench `model` of `signoff/nailna.toml`) derives every parameter at each corner from the netlists that signoff supplies, with lna_core and sf_buffer extracted from their layouts. No parameter comes from a gain in the band. The sources are listed in the following table.
 
@@ -96,13 +104,14 @@ The model bench (`tclsh model/model_bench.tcl`, the bench `model` of `signoff/na
 | LL, RLs, Lch, Rch | 100 MHz AC analysis of the top level's ind_q10 instances |
 | wiring | the extracted capacitors of lna_core and sf_buffer, folded into the half circuit |
 | Ipd | analog blocks powered down at their operating point, plus the sequencer in reset with the clock running (transient) |
+| a3 (cubic terms) | five-point DC sweeps in 10 mV steps of the same devices, M1 at its source, M3 at its drain, M5 and the follower at their gates |
 | td, τfc, τslow | transients of the analog blocks after EN_A, FC held high and held low, read from the core's supply current |
 
 The extracted netlist renumbers the devices, so their operating point cannot be read in place, and the standalone devices stand in for them. The RF model's operating-point capacitances leave out most of the non-quasi-static channel charge (a 5 um finger of M1 at tt reads 3.9 fF of gate capacitance there against 5.8 fF at 100 MHz), which is why the capacitance matrix is read from an AC analysis. Up to 7 GHz the capacitances stay within 0.3% and the loss coefficients within 1% of the readings.
 
 The wiring capacitors are folded as follows. A capacitor to a net held at AC ground counts to ground, one between a node and its own twin counts twice to ground, one between two P nodes (or two N nodes) couples them, and one between a P node and an N node couples the first node to the negative of the second. Each pair is the mean of its P and N copies. The delay and time constants are taken from the S-shaped rise of the core current: each τ is the time from 63% to 86% of the final current, and td places the 63% crossing where it was seen with FC high.
 
-## 6. Agreement with the circuit
+## 7. Agreement with the circuit
 
 The bench compares the model with the whole circuit's small-signal gain, computed in ngspice at 3.5, 5 and 7 GHz from the same netlists. The row model_agree of the specification judges the 5 GHz difference, and the differences at 3.5 and 7 GHz are printed. The figures below come from `signoff sim signoff/nailna.toml model --corner CORNER`, run once at each corner, with lna_core and sf_buffer extracted (Magic, capacitance only) and cgm_bias, pd_switch and the sequencer as schematics. Gains are in dB.
 
@@ -125,3 +134,15 @@ The model's other figures from the same runs are given in the following table. T
 | ff_hot | 4.42 | 4.38 | 4.57 | 33.03 | 0.790 | 12.6 | 13.2 | 73.5 |
 
 The bench takes about 40 s of one core at each corner. A factor of 2 between the single-ended and the differential output, planted in a copy of the model, moves the 5 GHz gain by 6.0 dB and fails the comparison (tests of the model).
+
+The model's IIP3 at 5 GHz is compared in the following table with the iip3 bench's two-tone transient on the transistors at the same corner (tones at 5.0 and 5.1 GHz, run sheet-iip3 of the datasheet). The model's figures come from `signoff sim signoff/nailna.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5`, run once on 2026-12-23.
+
+| Corner | Model IIP3, 5 GHz | Transistors, 5.0 and 5.1 GHz | Model minus transistors |
+|---|---|---|---|
+| tt | -14.99 dBm | -7.80 dBm | -7.2 dB |
+| ss_cold | -12.10 dBm | -10.65 dBm | -1.4 dB |
+| ss_hot | -37.14 dBm | -9.33 dBm | -27.8 dB |
+| ff_cold | -15.79 dBm | -6.47 dBm | -9.3 dB |
+| ff_hot | -19.14 dBm | -7.66 dBm | -11.5 dB |
+
+The model's IIP3 is not a usable prediction. It reads 1.4 to 28 dB below the transistors, and it is worst at ss_hot, where one device's cubic term taken alone at its bias is large while the whole circuit's distortion is not. The terms that section 5 leaves out (second-order interaction, cross terms, the devices' own feedback) evidently cancel much of the device-by-device cubic terms in the circuit. The iip3 bench on transistors stays the only IIP3 figure of the specification, and the model's figure is recorded, not used.
