@@ -52,7 +52,7 @@ The inputs carry the chokes' DC drop (tens of millivolts) and must be driven thr
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit 646eeaf, at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at typical. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the specification's limit.
+The figures below come from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit d842e3c (SIGNOFF PASS for `signoff/nailna.toml` and `signoff/core.toml`, 36.9 minutes on 8 cores, the last six of them shared with another run), which gave the same figures as the run at 646eeaf before it, at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at typical. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the specification's limit.
 
 | Row | Specification | Typical | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -76,17 +76,17 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures as mini
 
 Every binding transistor row is met at every corner with the core extracted, function_tt (21.8 dB at tt) included. The noise figure is the tightest row, 0.16 dB inside the limit at ss_hot and 7 GHz, where the cancelling pair's own channel noise sets a floor near 4.5 dB (derivation, sections 6 to 8). The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 13,681 um2 and sf_buffer on 1,710 um2. The crossings of the ranges are recorded in `doc/crossings.md`.
 
-The real-number model (`model/nailna_model.sv`, described in `doc/model.md`) takes its parameters at each corner from block simulations of the same netlists (operating-point conductances and 100 MHz capacitance matrices of each RF device at its bias, the passives, the bias lines' settling) and computes the gain from them. The model bench compares its 5 GHz gain with a small-signal run of the whole circuit, extracted core included. The rows of the model and of the sequencer are listed in the following table, from the runs named in the last column.
+The real-number model (`model/nailna_model.sv`, described in `doc/model.md`) takes its parameters at each corner from block simulations of the same netlists (operating-point conductances and 100 MHz capacitance matrices of each RF device at its bias, the passives, the bias lines' settling) and computes the gain from them. The model bench compares its 5 GHz gain with a small-signal run of the whole circuit, extracted core included. The rows of the model and of the sequencer are listed in the following table, from the same CI run.
 
-| Row | Specification | Worst | Worst at | Margin | Status | Run |
-|---|---|---|---|---|---|---|
-| model_agree | Model's 5 GHz gain against the transistors', at most 0.5 dB | 0.009 dB | ss_cold | 0.49 dB | met, model against extracted | `signoff sim signoff/nailna.toml model`, five corners |
-| seq_bench | Sequencer bench failures around the model, at most 0 | 0 | tt (no corner) | 0 | met, RTL and model | `signoff sim signoff/nailna.toml seq` |
-| seq_reset | Unknown outputs after reset, at most 0 | 0 | tt (no corner) | 0 | met, RTL | `signoff sim signoff/nailna.toml seq` |
+| Row | Specification | Worst | Worst at | Margin | Status |
+|---|---|---|---|---|---|
+| model_agree | Model's 5 GHz gain against the transistors', at most 0.5 dB | 0.009 dB | ss_cold | 0.49 dB | met, model against extracted |
+| seq_bench | Sequencer bench failures around the model, at most 0 | 0 | tt (no corner) | 0 | met, RTL and model |
+| seq_reset | Unknown outputs after reset, at most 0 | 0 | tt (no corner) | 0 | met, RTL |
 
 The errors at 3.5 and 7 GHz, which no row judges, are at most 0.004 and 0.032 dB. The four planted faults of the specification are `[[fault]]` entries: the start-up kicker on the wrong node (caught by startup) and the beta multiplier's resistor ten times too long (caught by gain at every corner, -5.6 to 4.3 dB), both in cgm_bias, which stays a schematic; a missing via on VBNC in the drawn core (caught by LVS in `signoff/core.toml`); and READY one clock early in the RTL (caught by seq_bench).
 
-The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (`signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
+The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (first in `signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s, and again with the same figures in the CI run at d842e3c) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
 
 | Row | Specification | Slow | Fast | Margin | Status |
 |---|---|---|---|---|---|
