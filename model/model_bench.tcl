@@ -392,6 +392,26 @@ $control.endc
 # Powered-down current and bias settling
 # ------------------------------------------------------------------------------
 
+# The analog blocks as the top level wires them, EN_A and FC driven by the
+# deck, with the core and its loads on their own supply net.
+proc analog_blocks {supply core_supply} {
+  global inductors
+  set choke [number [dict get $inductors choke]]
+  set load  [number [dict get $inductors load]]
+  return "Xbias   en_a vbcg_raw vbnc_raw vbsf_raw $supply 0 cgm_bias
+Xpd     en_a fc vbcg_raw vbnc_raw vbsf_raw vbcg vbnc vbsf vcas $supply 0 pd_switch
+Xcore   inp inn lp ln vbcg vbnc vcas $core_supply 0 lna_core
+Xbuf    lp ln outp outn vbsf en_a $supply 0 sf_buffer
+XLSP    inp   0     ind_q10 l=$choke
+XLSN    inn   0     ind_q10 l=$choke
+XLLP    $core_supply  lp    ind_q10 l=$load
+XLLN    $core_supply  ln    ind_q10 l=$load
+Rsp     inp   src   50
+Rsn     inn   src   50
+CLP     outp  0     200f
+CLN     outn  0     200f"
+}
+
 # Powered down, in two parts whose currents add: the analog blocks with EN_A
 # and FC low at their operating point, and the sequencer held in reset by EN
 # with the clock running, averaged over two clock periods after the first
@@ -406,18 +426,7 @@ VDDB    vddb  0     {vdd}
 VLOW    low_s 0     0
 XBEN    en_a  low_s vddb 0 sg13g2_buf_1
 XBFC    fc    low_s vddb 0 sg13g2_buf_1
-Xbias   en_a vbcg_raw vbnc_raw vbsf_raw vdda 0 cgm_bias
-Xpd     en_a fc vbcg_raw vbnc_raw vbsf_raw vbcg vbnc vbsf vcas vdda 0 pd_switch
-Xcore   inp inn lp ln vbcg vbnc vcas vdda 0 lna_core
-Xbuf    lp ln outp outn vbsf en_a vdda 0 sf_buffer
-XLSP    inp   0     ind_q10 l=[number [dict get $inductors choke]]
-XLSN    inn   0     ind_q10 l=[number [dict get $inductors choke]]
-XLLP    vdda  lp    ind_q10 l=[number [dict get $inductors load]]
-XLLN    vdda  ln    ind_q10 l=[number [dict get $inductors load]]
-Rsp     inp   src   50
-Rsn     inn   src   50
-CLP     outp  0     200f
-CLN     outn  0     200f
+[analog_blocks vdda vdda]
 .control
 set num_threads=1
 op
@@ -470,18 +479,7 @@ VEN     en_s  0     pwl(0 0 $settle_on 0 [expr {$settle_on + 100e-12}] {vdd})
 VFC     fc_s  0     pwl(0 0 $settle_on 0 [expr {$settle_on + 100e-12}] {fclevel})
 XBEN    en_a  en_s  vddb 0 sg13g2_buf_1
 XBFC    fc    fc_s  vddb 0 sg13g2_buf_1
-Xbias   en_a vbcg_raw vbnc_raw vbsf_raw vdd 0 cgm_bias
-Xpd     en_a fc vbcg_raw vbnc_raw vbsf_raw vbcg vbnc vbsf vcas vdd 0 pd_switch
-Xcore   inp inn lp ln vbcg vbnc vcas vddc 0 lna_core
-Xbuf    lp ln outp outn vbsf en_a vdd 0 sf_buffer
-XLSP    inp   0     ind_q10 l=[number [dict get $inductors choke]]
-XLSN    inn   0     ind_q10 l=[number [dict get $inductors choke]]
-XLLP    vddc  lp    ind_q10 l=[number [dict get $inductors load]]
-XLLN    vddc  ln    ind_q10 l=[number [dict get $inductors load]]
-Rsp     inp   src   50
-Rsn     inn   src   50
-CLP     outp  0     200f
-CLN     outn  0     200f
+[analog_blocks vdd vddc]
 .control
 set num_threads=1
 save i(vddc)
