@@ -86,7 +86,7 @@ $(RUN_TARGETS): run-%:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: pytest seq-test signoff pending
+test: pytest seq-test antenna signoff pending
 
 pytest: all venv
 	$(PYTHON) -m pytest -q tests
@@ -123,7 +123,7 @@ DRAWN      := lna_core sf_buffer
 LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 LAYOUT_PNG := $(DRAWN:%=doc/%_layout.png)
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png antenna
 
 layout: $(LAYOUTS)
 
@@ -140,10 +140,29 @@ $(LAYOUTS) &: layout/core.tcl layout/extblock.py
 	done
 	$(PYTHON_EXE) layout/extblock.py $(LAYOUTS)
 
+# signoff runs no antenna rules, so the kit's antenna deck runs here
+antenna: $(LAYOUTS)
+	tclsh layout/antenna.tcl build/antenna $(LAYOUTS)
+
 layout-png: $(LAYOUT_PNG)
 
 doc/%_layout.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ 800
+
+# ------------------------------------------------------------------------------
+# RF benches with wiring resistance, outside CI
+# ------------------------------------------------------------------------------
+
+# The sign-off rows stay on capacitance-only extraction. This record runs the
+# noise, ac and sp benches with resistance at tt and ss_hot and writes their
+# figures, misses too, into the datasheet's layout section.
+RC_DIR  := build/rc-record
+RC_JOBS ?= 4
+
+.PHONY: rc-record
+
+rc-record: all layout venv
+	tclsh flow/rc_record.tcl $(RC_DIR) doc/datasheet.md $(RC_JOBS)
 
 # ------------------------------------------------------------------------------
 # Block benches at the crossings of the ranges, outside CI

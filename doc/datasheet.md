@@ -216,6 +216,13 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow (`flow/orfs_
 | Worst hold slack | 0.383 ns | 0.098 ns | at least 0 ns |
 | Violations after detailed routing | 0 | 0 | 0 |
 
+### 10.1 Wiring resistance
+
+The sign-off rows are judged with capacitance-only extraction. The record below extracts the drawn leaves with wiring and via resistance as well and runs the RF benches on them.
+
+<!-- rc-record begin: written by flow/rc_record.tcl, do not edit -->
+<!-- rc-record end -->
+
 cgm_bias, pd_switch and the four inductors have no layout in the project yet, so the top level has no layout and no area.
 
 ![lna_core layout](lna_core_layout.png)
