@@ -177,7 +177,7 @@ CROSS_JOBS   ?= 2
 CROSS_SUPPLY := vdd=1.08,1.32
 CROSS_RC     := ss_rc_best,ff_rc_worst
 CROSS_SKEW   := sf_cold,sf_hot,fs_cold,fs_hot
-CROSS_SIM     = signoff sim $(CROSS_CONFIG) $(2) -j $(CROSS_JOBS) --out $(CROSS_DIR)/$(1) 2>&1 \
+CROSS_SIM     = signoff sim $(CROSS_CONFIG) $(2) --samples 0 -j $(CROSS_JOBS) --out $(CROSS_DIR)/$(1) 2>&1 \
                 | tee $(CROSS_DIR)/$(1).log || echo $(1) >> $(CROSS_DIR)/failed
 
 .PHONY: crossings
@@ -186,12 +186,12 @@ crossings: SHELL := /bin/bash
 crossings: .SHELLFLAGS := -o pipefail -c
 crossings: all venv
 	@rm -rf $(CROSS_DIR) && mkdir -p $(CROSS_DIR)
-	$(call CROSS_SIM,slow_cold,ac power startup pd --corner ss_cold --at $(CROSS_SUPPLY))
-	$(call CROSS_SIM,fast_hot_low,ac power startup pd --corner ff_hot --at vdd=1.08)
-	$(call CROSS_SIM,passives,ac power startup pd --corner $(CROSS_RC))
-	$(call CROSS_SIM,skew_startup,startup --corner $(CROSS_SKEW) --at vdd=1.08)
+	$(call CROSS_SIM,slow_cold,ac noise sp power startup pd --corner ss_cold --at $(CROSS_SUPPLY))
+	$(call CROSS_SIM,fast_hot_low,ac noise sp power startup pd --corner ff_hot --at vdd=1.08)
+	$(call CROSS_SIM,passives,ac noise sp power startup pd --corner $(CROSS_RC))
+	$(call CROSS_SIM,skew_low,noise startup --corner $(CROSS_SKEW) --at vdd=1.08)
 	$(call CROSS_SIM,skew_pd,pd --corner $(CROSS_SKEW) --at vdd=1.32)
-	tclsh flow/crossings_table.tcl $(CROSS_DIR) > $(CROSS_DIR)/table.md
+	tclsh flow/crossings_table.tcl $(CROSS_DIR) "lna_core and sf_buffer extracted, capacitance only" > $(CROSS_DIR)/table.md
 	@echo "crossings: table in $(CROSS_DIR)/table.md"
 	@if [ -f $(CROSS_DIR)/failed ]; then echo "crossings: missed or failed in" $$(cat $(CROSS_DIR)/failed); exit 1; fi
 

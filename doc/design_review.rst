@@ -230,3 +230,105 @@ shown with a case.
      - ``tests/test_model.py``: a factor-of-2 slip between single-ended and
        differential gain, patched into a copy of the model, moves its 5 GHz
        gain 6.0 dB from the recorded reference and fails the comparison
+
+6. Review of the drawn core
+---------------------------
+
+The review was held on the landed whole circuit, with lna_core and sf_buffer
+drawn and extracted and both configurations passing on a clean clone. The
+landed figures were reproduced with separate decks first. Eight findings were
+measured on that tree and are listed below. G5 to G8 are open, and each names the test or run that
+is planned to cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The drawn RF path landed C1/C2 and every diffusion strip with single
+       via cuts, about 20 ohm from each C1 top plate to GP and 18 ohm from
+       INP to its bottom plate, in series with the cancelling pair's gates.
+       With resistance extracted the noise figure read 6.81 dB at ss_hot and
+       5.92 dB at tt (capacitance only: 4.84 and 4.02 dB).
+     - blocks NF on silicon
+     - RG_FIX
+     - ``make rc-record`` (noise, ac and sp at tt and ss_hot with resistance
+       extracted, into the datasheet's layout section), and the series
+       resistance that ``layout/core.tcl`` prints for each side
+   * - G2
+     - LP and LN (6 to 9 mA) ran on 0.5 um Metal3, the buffer's VDD carried
+       10 mA, and single cuts carried up to 1.7 mA, against 2 mA/um and
+       0.4 mA a cut in the kit's tech LEF.
+     - reliability
+     - Every supply and RF line and every cut sized for its ff_hot current.
+     - the current-density table in the datasheet's layout section, from the
+       power bench's operating point at ff_hot
+   * - G3
+     - The RF devices were drawn with the plain generator, the gate
+       contacted at one end and no guard ring, while the RF model assumes
+       gates contacted at both ends.
+     - model validity
+     - A p+ guard ring tied to VSS around each matched RF row, and every RF
+       gate contacted at both ends.
+     - DRC and LVS in ``signoff/core.toml``; the extracted rows in
+       ``signoff/nailna.toml``; ``make antenna`` (the kit's antenna deck,
+       which signoff does not run) in CI
+   * - G4
+     - Noise-figure margin 0.16 dB at ss_hot; 4.90 dB at slow transistors
+       with best-case resistors; 4.78 to 5.02 dB over 20 mismatch samples at
+       ss_hot.
+     - margin
+     - G4_FIX
+     - own rows ``nf_ss_hot`` (at most 4.7 dB) and ``nf_mismatch_ss_hot``
+       (20 samples at ss_hot, mean plus three sigma at most 5.0 dB) in
+       ``signoff/nailna.toml``; ``make crossings`` with the noise bench at
+       every crossing
+   * - G4b
+     - IIP3 was read at -25 dBm per tone, past the small-signal range: at
+       ss_cold -40 dBm gave -8.97 dBm and -25 dBm -10.65 dBm, and the loads
+       had been cut from 430 to 380 ohm on the large-signal reading.
+     - measurement
+     - The iip3 bench runs two levels in the small-signal range, each with
+       its tones at 5.0 and 5.1 GHz, and the row reads the intercept at the
+       lower one.
+     - own row ``iip3_slope`` (IM3 slope 2.7 to 3.3 at every corner);
+       ``tests/test_iip3.py``, a stage with a fifth-order term whose slope is
+       known in closed form
+   * - G5
+     - The README's first command stopped on a fresh clone after 24 s (no
+       layout built), and with the layout the main job took 14 minutes.
+     - user
+     - open: ``make run`` to build what it needs and print every bench but
+       wake within five minutes
+     - planned: ``.ci/run`` runs the README's first command on its clean
+       checkout before the tests
+   * - G6
+     - Clean-clone CI took 45 minutes and 194 core-minutes, the fault stage
+       16 minutes with the start-up fault's long bench at five corners in
+       series.
+     - CI
+     - open: faults on short benches and shorter wake records
+     - planned: CI's wall time and core-minutes, at most 30 minutes and 150
+       core-minutes on 8 cores
+   * - G7
+     - The seq bench read a committed copy of the model bench's tt output,
+       stale once a block changes, and the model's gain at READY was
+       checked at tt only.
+     - benches share no results
+     - open: the seq bench runs on a parameter set written for the test, and
+       the model bench checks the gap at READY at every corner
+     - planned: an own row on the READY gap in the model bench, and a test
+       that no committed parameter file is read
+   * - G8
+     - The startup bench compared the supply current with its own final
+       average, so a bias that settles 30% off or overshoots passed.
+     - measurement
+     - open: time the branch current against the derivation's design current
+       from both sides, and the start-up device's own current
+     - planned: measurement tests on an overshooting record and on one whose
+       start-up current stays on, both failing

@@ -3,14 +3,15 @@
 # crossings_table.tcl  figure tables from the crossings run logs
 # ==============================================================================
 
-# usage: tclsh flow/crossings_table.tcl RUN_FOLDER > table.md
+# usage: tclsh flow/crossings_table.tcl RUN_FOLDER LABEL > table.md
 # Reads RUN_FOLDER/*.log, the output of each signoff sim of make crossings.
+# LABEL says what the netlists were, for the tables' captions.
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: crossings_table.tcl RUN_FOLDER"
+if {[llength $argv] != 2} {
+    puts stderr "usage: crossings_table.tcl RUN_FOLDER LABEL"
     exit 2
 }
-set folder [lindex $argv 0]
+lassign $argv folder label
 set logs [lsort [glob -nocomplain -directory $folder *.log]]
 if {[llength $logs] == 0} {
     puts stderr "crossings_table: no logs in $folder"
@@ -60,7 +61,7 @@ if {[dict size $benches] == 0} {
 
 dict for {bench entry} $benches {
     set names [dict get $entry names]
-    puts "Bench $bench, schematic:"
+    puts "Bench $bench, $label:"
     puts ""
     puts "| Run | Corner | [join $names { | }] |"
     puts "|---|---|[string repeat ---| [llength $names]]"
