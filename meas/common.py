@@ -117,24 +117,36 @@ LEVEL_FILE = "level.txt"
 
 def read_level(folder: Path, name: str) -> float:
     """The one value that the deck wrote to level.txt as 'name = number'."""
+    return read_levels(folder, [name])[name]
+
+
+def read_levels(folder: Path, names: list) -> dict:
+    """The values that the deck wrote to level.txt, one 'name = number' line each, in order."""
     path = folder / LEVEL_FILE
     if not path.is_file():
         raise MeasError(f"{path}: file missing, the deck must write its source level")
 
     lines = [line.strip() for line in path.read_text(encoding="utf-8", errors="replace").splitlines()]
     lines = [line for line in lines if line]
-    if len(lines) != 1:
-        raise MeasError(f"{path}: {len(lines)} lines, expected one line '{name} = number'")
-    key, sign, text = lines[0].partition("=")
-    if not sign or key.strip() != name:
-        raise MeasError(f"{path}: expected '{name} = number', got '{lines[0][:60]}'")
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasError(f"{path}: unreadable number in '{lines[0][:60]}'") from None
-    if not math.isfinite(value):
-        raise MeasError(f"{path}: {name} is not finite")
-    return value
+    if len(lines) != len(names):
+        wanted = " and ".join(f"'{name} = number'" for name in names)
+        count = "one line" if len(names) == 1 else f"{len(names)} lines"
+        found = "1 line" if len(lines) == 1 else f"{len(lines)} lines"
+        raise MeasError(f"{path}: {found}, expected {count} {wanted}")
+
+    values = {}
+    for name, line in zip(names, lines):
+        key, sign, text = line.partition("=")
+        if not sign or key.strip() != name:
+            raise MeasError(f"{path}: expected '{name} = number', got '{line[:60]}'")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasError(f"{path}: unreadable number in '{line[:60]}'") from None
+        if not math.isfinite(value):
+            raise MeasError(f"{path}: {name} is not finite")
+        values[name] = value
+    return values
 
 
 # ------------------------------------------------------------------------------
