@@ -1,13 +1,15 @@
 * nailna two-tone intermodulation, whole circuit enabled
 * ==============================================================================
-* iip3.sp  tones at 5.0 and 5.1 GHz, FFT in meas.iip3
+* iip3.sp  tones at 5.0 and 5.1 GHz at two levels, FFT in meas.iip3
 * ==============================================================================
 
-* tone level, available power of each tone from the differential source
-* The deck writes pavail_dbm to level.txt, where meas.iip3 reads it.
-.param pavail_dbm = -25
-.param rsource    = 100
-.param tone       = {sqrt(8 * rsource * 1m * pow(10, pavail_dbm / 10))}
+* tone levels, available power of each tone from the differential source
+* Each run writes the level it ran at to level.txt, where meas.iip3 reads it.
+.param pavail_low  = -40
+.param pavail_high = -34
+.param pavail_dbm  = {pavail_low}
+.param rsource     = 100
+.param tone        = {sqrt(8 * rsource * 1m * pow(10, pavail_dbm / 10))}
 .csparam pavail_dbm = {pavail_dbm}
 
 * supplies, the bench's own cells on vddb
@@ -37,11 +39,22 @@ CLN     outn  0     200f
 .control
 set num_threads=1
 save outp outn
-* settle the coupling networks for 20 ns, then keep two 10 ns periods
-tran 2p 40n 20n 2p
+
+* lower level, 10 ns to settle the coupling networks, then two 10 ns periods
+tran 4p 30n 10n 4p
 linearize outp outn
 let vout = v(outp) - v(outn)
-wrdata iip3.txt vout
-echo "pavail_dbm = $&pavail_dbm" > level.txt
+wrdata iip3_low.txt vout
+echo "pavail_low = $&pavail_dbm" > level.txt
+
+* higher level from a fresh start
+* Give alterparam one assignment a line, because ngspice takes only the first.
+alterparam pavail_dbm = {pavail_high}
+reset
+tran 4p 30n 10n 4p
+linearize outp outn
+let vout = v(outp) - v(outn)
+wrdata iip3_high.txt vout
+echo "pavail_high = $&pavail_dbm" >> level.txt
 .endc
 .end

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from meas import iip3, noise, sp
-from meas.common import MeasError, db20, load_table, read_level, split_vectors, uniform_step
+from meas.common import MeasError, db20, load_table, read_levels, split_vectors, uniform_step
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
@@ -136,8 +136,8 @@ def stability_plot(curves, path):
 
 def load_spectrum(runs):
     folder = bench_folder(runs, "iip3", "tt")
-    path = folder / iip3.FILE_NAME
-    pin_dbm = read_level(folder, iip3.LEVEL_NAME)
+    path = folder / iip3.RECORDS["pavail_low"]
+    pin_dbm = read_levels(folder, list(iip3.RECORDS))["pavail_low"]
     time, (vout,) = read_columns(path, 1)
     step = uniform_step(path, time)
 

@@ -35,8 +35,9 @@ def make_run(run):
     time = np.arange(10001) * 2e-12 + 20e-9
     vout = sum(amplitude * np.sin(2 * np.pi * freq * time)
                for freq, amplitude in [(4.9e9, 1e-4), (5.0e9, 0.05), (5.1e9, 0.05), (5.2e9, 1e-4)])
-    write_wrdata(folder / "iip3.txt", time, vout)
-    (folder / "level.txt").write_text("pavail_dbm = -25\n")
+    write_wrdata(folder / "iip3_low.txt", time, vout)
+    write_wrdata(folder / "iip3_high.txt", time, 2 * vout)
+    (folder / "level.txt").write_text("pavail_low = -40\npavail_high = -34\n")
 
     # Wake-up with a tone that starts at READY
     folder = bench(run, "wake", "tt")
