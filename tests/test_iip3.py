@@ -135,21 +135,20 @@ def test_drifting_tones(tmp_path, measure, periods):
     # Tones whose gain drifts by 0.3% a period, products 60 dB below them
     time = record(periods=periods, start=10e-9)
     drift = 1 + 3e-3 * (time - time.mean()) / 10e-9
-    tones = {"im3_low": 1e-4, "low": 0.1, "high": 0.1, "im3_high": 1e-4}
+    tones = {"low": 0.1, "high": 0.1}
     products = {"im3_low": 1e-4, "im3_high": 1e-4}
-    low = two_tone(time, {"low": 0.1, "high": 0.1}) * drift + two_tone(time, products, offset=0)
-    high = two_tone(time, raised({"low": 0.1, "high": 0.1})) * drift + two_tone(time, raised(products), offset=0)
+    low = two_tone(time, tones) * drift + two_tone(time, products, offset=0)
+    high = two_tone(time, raised(tones)) * drift + two_tone(time, raised(products), offset=0)
     write_iip3(tmp_path, time, low, high)
     result = figures(measure, tmp_path)
-    expected = -30 + 10 * math.log10(tones["low"] / tones["im3_low"])
-    assert result["iip3_dbm"] == pytest.approx(expected, abs=0.01)
+    assert result["iip3_dbm"] == pytest.approx(0.0, abs=0.01)
     assert result["im3_slope"] == pytest.approx(3.0, abs=0.01)
 
     # A rectangular window over the same record misses by far more
     count = len(time) - 1
-    spectrum = 2 * np.abs(np.fft.rfft(low[-count:])) / count
-    rectangular = -30 + (20 * math.log10(spectrum[5 * periods * 10]) - 20 * math.log10(spectrum[49 * periods])) / 2
-    assert abs(rectangular - expected) > 0.3
+    spectrum = 20 * np.log10(2 * np.abs(np.fft.rfft(low[-count:])) / count)
+    rectangular = -30 + (spectrum[50 * periods] - spectrum[49 * periods]) / 2
+    assert abs(rectangular) > 0.3
 
 
 @pytest.mark.parametrize("slope", [2.5, 3.0, 3.4])
