@@ -9,7 +9,7 @@ nailna is a differential low-noise amplifier for the 3.5 to 7 GHz receive path o
 - Differential gain of at least 15.5 dB across 3.5 to 7 GHz at every corner, 21 to 22 dB at 5 GHz
 - Noise figure of 4.0 dB (tt) and at most 4.84 dB across the band at every corner, by noise cancelling of the input devices
 - Sdd11 below -13 dB across the band into 100 ohm differential
-- IIP3 of -7.8 dBm (tt) and at least -10.7 dBm at every corner
+- IIP3 of -6.3 dBm (tt) and at least -9.3 dBm at every corner, read with tones of -40 dBm
 - Unconditionally stable from 0.1 to 20 GHz (K above 50, |Delta| below 0.41)
 - 26.5 mW at 1.2 V and 27 C, 0.8 uA or less when powered down with the clock running
 - READY 188 to 250 ns after enable from a 32 MHz clock (189 to 219 ns simulated), with the gain within 0.1 dB of its final value when READY rises
@@ -94,6 +94,7 @@ The runs behind the figures are listed in the following table. Each was made on 
 | sheet-noise | `signoff sim signoff/nailna.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out DIR/noise` |
 | sheet-sp | `signoff sim signoff/nailna.toml sp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out DIR/sp` |
 | sheet-iip3 | `signoff sim signoff/nailna.toml iip3 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out DIR/iip3` |
+| iip3-levels | the command of sheet-iip3, with the iip3 bench at two levels |
 | sheet-power | `signoff sim signoff/nailna.toml power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out DIR/power` |
 | sheet-pd | `signoff sim signoff/nailna.toml pd --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out DIR/pd` |
 | sheet-wake | `signoff sim signoff/nailna.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out DIR/wake` |
@@ -101,6 +102,8 @@ The runs behind the figures are listed in the following table. Each was made on 
 | sheet-op | `ngspice -b` on copies of the tt, ss_cold and ff_hot decks of sheet-power, with EN held high and the transient replaced by an operating point |
 
 The mismatch figure was not run here. It comes from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit 646eeaf, whose figures the project's overview gives, and it is labelled "sign-off run in CI" below. The run sheet-noise was given no `--samples 0`, so it also drew the 20 fixed-seed mismatch samples at every corner, and its samples at tt read the same 4.01 to 4.10 dB.
+
+The run sheet-iip3 was made with the iip3 bench at its former single level of -25 dBm per tone, which at ss_cold is past the small-signal range. The IIP3 figures below come from iip3-levels, in which the bench runs its deck once at -40 dBm and once at -34 dBm per tone.
 
 ### 6.2 Characteristics
 
@@ -115,7 +118,9 @@ The characteristics over the five corners are given in the following table. The 
 | Noise figure at 5 GHz | source at 290 K | 3.16 | 3.77 | 4.41 | dB | | | extracted | sheet-noise |
 | Noise figure with mismatch | tt, 20 fixed-seed samples, highest in band | 4.01 | | 4.10 | dB | tt, sample 7 | at most 5.0 | extracted | sign-off run in CI |
 | Sdd11, highest in band | 3.5 to 7 GHz, 100 ohm differential | -14.43 | -14.43 | -13.27 | dB | ss_hot | at most -7 | extracted | sheet-sp |
-| IIP3 | tones of -25 dBm at 5.0 and 5.1 GHz | -10.65 | -7.80 | -6.47 | dBm | ss_cold | at least -12 | extracted | sheet-iip3 |
+| IIP3 | tones of -40 dBm at 5.0 and 5.1 GHz | -9.29 | -6.30 | -4.60 | dBm | ss_cold | at least -12 | extracted | iip3-levels |
+| IIP3 at the higher level | tones of -34 dBm at 5.0 and 5.1 GHz | -9.56 | -6.48 | -4.79 | dBm | ss_cold | | extracted | iip3-levels |
+| IM3 slope | third-order products from -40 to -34 dBm per tone | 3.035 | 3.059 | 3.083 | dB/dB | ss_cold | 2.7 to 3.3 | extracted | iip3-levels |
 | Rollett K, lowest | 0.1 to 20 GHz, 50 ohm ports | 52.2 | 66.3 | 89.4 | | ff_hot | at least 1 | extracted | sheet-sp |
 | abs(Delta), highest | 0.1 to 20 GHz, 50 ohm ports | 0.335 | 0.359 | 0.407 | | ss_cold | below 1 | extracted | sheet-sp |
 | Supply power, active | clock running, after READY | 14.47 | 26.54 | 43.60 | mW | ff_hot | at most 32, at tt only | extracted | sheet-power |
@@ -125,7 +130,7 @@ The characteristics over the five corners are given in the following table. The 
 | Gain at 5 GHz after READY | transient, 2.5 mV available | 21.12 | 21.80 | 22.05 | dB | ss_hot | at least 11 | extracted | sheet-wake |
 | Bias start-up | supply and EN ramped in 200 ns, to within 10% of final current | 184.8 | 344.5 | 443.9 | ns | ss_cold | at most 1000 | extracted | sheet-startup |
 
-The power and powered-down rows are judged at one corner each by the specification (tt and ff_hot), so their limits bind only there. The mismatch samples of sheet-noise at the other corners are outside the specification. At ss_hot they read 4.78 to 5.02 dB, and sample 7 is above 5.0 dB. At ff_cold, sample 11 stopped with "timestep too small" at its operating point and gave no figure.
+The power and powered-down rows are judged at one corner each by the specification (tt and ff_hot), so their limits bind only there. The IM3 slope limit is not the specification's. The project holds it at every corner to keep the IIP3 row in the small-signal range, and the slope is worst where it is farthest from 3. The mismatch samples of sheet-noise at the other corners are outside the specification. At ss_hot they read 4.78 to 5.02 dB, and sample 7 is above 5.0 dB. At ff_cold, sample 11 stopped with "timestep too small" at its operating point and gave no figure.
 
 The gain, noise figure, Sdd11 and stability curves at the five corners are shown in the following figures (runs sheet-ac, sheet-noise and sheet-sp). The dashed line is the specification's limit, over the band where it applies.
 
@@ -135,7 +140,7 @@ The gain, noise figure, Sdd11 and stability curves at the five corners are shown
 
 ![Sdd11 over frequency at the five corners](sdd11_corners.png)
 
-The two-tone output spectrum at tt is shown below (run sheet-iip3, the last two 10 ns periods of the transient). With -25 dBm per tone, the third-order products at 4.9 and 5.2 GHz lie about 35 dB below the tones.
+The two-tone output spectrum at tt is shown below (run iip3-levels, the two 10 ns periods of the lower level's transient). With -40 dBm per tone, the third-order products at 4.9 and 5.2 GHz lie about 68 dB below the tones.
 
 ![Two-tone output spectrum at tt](two_tone_tt.png)
 
@@ -240,7 +245,7 @@ The followers are designed for the mixer's input of 200 fF from each output to V
 
 ## 12. Making the figures
 
-The figures of sections 6 to 9 come from the runs of section 6.1. Every bench is run at the five corners with its own output folder, one bench at a time with at most two simulations at once. Each bench's curve is left in its folder, under `spec/BENCH/CORNER/`: `ac.txt` (gain), `noise.txt` (input-referred noise), `sp.txt` (single-ended S-parameters), `iip3.txt` (two-tone transient) and, for the wake bench, `wake_*.txt` and `bias_ahead.txt`.
+The figures of sections 6 to 9 come from the runs of section 6.1. Every bench is run at the five corners with its own output folder, one bench at a time with at most two simulations at once. Each bench's curve is left in its folder, under `spec/BENCH/CORNER/`: `ac.txt` (gain), `noise.txt` (input-referred noise), `sp.txt` (single-ended S-parameters), `iip3_low.txt` and `iip3_high.txt` (two-tone transients at the two levels) and, for the wake bench, `wake_*.txt` and `bias_ahead.txt`.
 
     make all layout venv
     for bench in ac noise sp iip3 power pd wake startup; do

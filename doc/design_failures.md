@@ -137,3 +137,11 @@ The model bench's netlist reader first stopped on `Rfloat0 net_29_75_n11_19 0 1e
 ## 34. Model IIP3 from the input pair alone
 
 The first IIP3 of the model took the cubic terms of M1 and M5 only and read +16.2 dBm at tt and 5 GHz, 24 dB above the iip3 bench's -7.8 dBm, because the distortion of the circuit does not come from the input pair. The cubic terms of M3 (against its drain) and of the followers were added, each carried to the output by the model's own transfer. The model then reads -15.0 dBm at tt, but 1.4 to 28 dB below the transistors over the corners (-37.1 dBm against -9.3 dBm at ss_hot), because the second-order interaction and the cross terms that the circuit cancels are not carried. The model's IIP3 stays a recorded figure, not a prediction, and the model document says so.
+
+## 35. IIP3 read past the small-signal range
+
+The iip3 row was read with tones of -25 dBm available each, the level quoted in section 23. At ss_cold on the extracted core that level gave -10.65 dBm (run iip3/before_ss_cold), while -40 and -32 dBm gave -8.97 and -9.65 dBm with the third-order products rising 3.16 dB for each dB (*nailna plan: design review*, section "Review of the drawn core", finding G4b), so the -25 dBm figure was a large-signal ratio, and the load resistors of section 23 were shortened on it. The bench now runs its deck twice from a fresh start, at -40 and -34 dBm per tone, and the IIP3 row reads the lower level. A row of the project's own holds the IM3 slope between the two levels to 2.7 to 3.3 at every corner.
+
+At -40 dBm a single 10 ns record did not give a stable figure. With the records starting at 10, 13 and 20 ns the intercept read -9.09, -9.54 and -8.93 dBm, and the spread did not shrink in records up to 60 ns (runs iip3/exp/A_m40_2p and iip3/exp/B2_m40_4p_60n, ngspice on the ss_cold deck of iip3/before_ss_cold with a longer transient, extracted). The bias lines still move by 0.15 to 0.37 mV between 10 and 40 ns (run iip3/exp/E_drift), and the products lie 62 dB below the tones, so the slowly drifting tones leak into the product bins of a rectangular window. The script now takes two periods under a window that ramps over one period at each end, whose transform has double zeros on the 100 MHz grid, and a linear drift of the tones no longer leaks. The figure then stays within 0.04 dB for any record start from 10 to 40 ns, and at -25 dBm the two windows agree within 0.01 dB. The earlier -8.97 dBm at -40 dBm was 0.28 dB high for this reason.
+
+With that window, the former step and settling (2 ps, 20 ns) read -9.25 dBm at -40 dBm and -9.51 dBm at -34 dBm, a slope of 3.08 (runs iip3/exp/A_m40_2p and iip3/exp/C_m34_2p). The bench now uses 4 ps and 10 ns and reads -9.29 and -9.56 dBm, a slope of 3.08 (run iip3/after_ss_cold). One corner takes 5.9 minutes in `signoff sim` against 7.9 minutes before. At the five corners the bench reads -4.60 to -9.29 dBm at -40 dBm and slopes of 3.035 to 3.083 (run iip3/final_corners, extracted).
