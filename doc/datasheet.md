@@ -280,6 +280,6 @@ The long records are made by make targets on the model, outside CI, and are list
 | Gain and noise figure from 3.5 to 7 GHz (71 points), five corners at 1.08, 1.20 and 1.32 V and -40, 27 and 85 C | `make record-band` | 45 points, all with model_agree met (0.003 to 0.011 dB). Lowest in-band gain 15.56 dB and highest noise figure 4.79 dB, both at slow MOS, 85 C and 1.08 V; highest supply current 33.0 mA at fast MOS, 85 C and 1.32 V | model |
 | IIP3 from 3.5 to 7 GHz at the same points | `make record-band` | -12.5 to -37.4 dBm as the lowest in band at each point, 1.4 to 28 dB below the transistors' iip3 bench at the five corners, so a failed prediction (see below) | model |
 
-The records were made on 2026-12-23 (`make record-wake`, and `make record-band BAND_JOBS=8` in 5.4 minutes on 8 cores); their tables are left in `build/records/`, which is not kept in the repository. The model's IIP3 is a failed prediction. It carries the cubic terms of M1, M3, M5 and the followers one device at a time, and the circuit cancels much of them through terms the model leaves out, so the model reads well below the transistors (-37.1 against -9.3 dBm at ss_hot, 5 GHz). The iip3 bench on transistors (section 6) stays the IIP3 figure of this datasheet.
+The records were made on 2026-12-23 (`make record-wake`, and `make record-band BAND_JOBS=8` in 5.4 minutes on 8 cores); their tables are left in `build/records/`, which is not kept in the repository. The model's IIP3 is a failed prediction. It carries the cubic terms of M1, M3, M5 and the followers one device at a time, and the circuit cancels much of them through terms the model leaves out, so the model reads well below the transistors (-37.1 against -9.3 dBm at ss_hot, 5 GHz, run sheet-iip3). The iip3 bench on transistors (section 6) stays the IIP3 figure of this datasheet.
 
 The wake record runs the sequencer as RTL with zero delays, so EN inside the first flop's aperture is not in it; the wake bench covers that case on transistors (section 8).
