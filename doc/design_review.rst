@@ -296,7 +296,7 @@ is planned to cover it.
      - The iip3 bench runs two levels in the small-signal range, each with
        its tones at 5.0 and 5.1 GHz, and the row reads the intercept at the
        lower one.
-     - own row ``iip3_slope`` (IM3 slope 2.7 to 3.3 at every corner);
+     - own row ``im3_slope`` (IM3 slope 2.7 to 3.3 at every corner);
        ``tests/test_iip3.py``, a stage with a fifth-order term whose slope is
        known in closed form
    * - G5
