@@ -6,7 +6,8 @@
 # Sizes, as in the schematics
 # ------------------------------------------------------------------------------
 # Transistor groups: instances of each device of a pair, then w (um) and ng of
-# one instance, then l (um). A device's total w is instances * w.
+# one instance, then l (um). Each device is drawn as one block of all its
+# fingers.
 
 #                 inst  w      ng   l
 set mos(M12)    { 4     15.0   3    0.13 }
@@ -25,20 +26,32 @@ set cap(CD3)    { 36.0   36.0 }
 set res(RG)     { 0.5    20.0 }
 set res(RL)     { 4.0    5.8  }
 
-# Rows that the cancelling pair is spread over
-set rows56          2
-
 # ------------------------------------------------------------------------------
 # Drawing rules
 # ------------------------------------------------------------------------------
 
-set gap             1.0     ;# diffusion to diffusion between instances
-set pitch           0.9     ;# metal3 track pitch
-set track           0.5     ;# metal3 track width
-set riser           0.26    ;# metal2 riser width
-set strap_pitch     1.0     ;# metal4 strap pitch
+set head            2.0     ;# gate head above and below each device
+set centre          0.3     ;# centre line to each half's device
+set gap             0.6     ;# device to dummy, dummy to ring
 set dummy_fingers   2
+set band_gap        0.3     ;# between the source and drain bands over a row
 set unit_max        30.0    ;# largest cap_cmim unit the generator draws
+set column          1.6     ;# buffer column width, at twice that pitch
+
+# Extraction deck: ohms a cut, ohms a square
+array set ohm {
+    cont 17.0  poly 15.0  via1 9.0  via2 9.0  via3 9.0  via4 9.0  via5 2.2
+    metal1 0.110  metal2 0.088  metal3 0.088  metal4 0.088  metal5 0.088  metal6 0.018
+}
+
+# Cut grids of Magic's GDS output: border, size, space, space in large arrays,
+# and the side from which an array is large
+array set grid {
+    cont {0.0 0.16 0.18 0.20 1.52}
+    via1 {0.005 0.19 0.22 0.29 1.43}  via2 {0.005 0.19 0.22 0.29 1.43}
+    via3 {0.005 0.19 0.22 0.29 1.43}  via4 {0.005 0.19 0.22 0.29 1.43}
+    via5 {0.1 0.42 0.42 0.42 0.0}
+}
 
 # ------------------------------------------------------------------------------
 # Geometry helpers, all in um
@@ -53,25 +66,40 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Square pad of metal, side a, centred on x y
-proc pad {layer x y a} {
-    set h [expr {$a / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+# Cuts that Magic writes into a via area of w x h
+proc cuts {layer w h} {
+    lassign $::grid($layer) border size space wide large
+    if {min($w, $h) >= $large} { set space $wide }
+    set n 1
+    foreach side [list $w $h] {
+        set n [expr {$n * max(0, int(floor(($side - 2 * $border + $space) / ($size + $space) + 1e-6)))}]
+    }
+    return $n
 }
 
-# Via stack from metal lo to metal hi at x y; metal6 is TopMetal1
-proc stack {x y lo hi} {
+# Via areas from metal lo up to metal hi over a box, the metals grown to
+# enclose them and to their minimum area; metal6 is TopMetal1, whose vias
+# need a larger area. Returns the cuts of each via layer.
+proc grow {x1 y1 x2 y2 g least} {
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set hx [expr {max(abs($x2 - $x1) / 2.0 + $g, $least / 2.0)}]
+    set hy [expr {max(abs($y2 - $y1) / 2.0 + $g, $least / 2.0)}]
+    return [list [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] [expr {$cy + $hy}]]
+}
+
+proc vias {x1 y1 x2 y2 lo hi} {
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
+    set counts {}
     for {set m $lo} {$m < $hi} {incr m} {
-        if {$m < 5} {
-            pad metal$m $x $y 0.4
-            pad metal[expr {$m + 1}] $x $y 0.4
-            pad via$m $x $y 0.2
-        } else {
-            pad metal5 $x $y 0.62
-            pad metal6 $x $y 1.64
-            pad via5 $x $y 0.62
-        }
+        set area [expr {$m == 5 ? [grow $x1 $y1 $x2 $y2 0 0.62] : [list $x1 $y1 $x2 $y2]}]
+        rect via$m {*}$area
+        lassign $area a1 b1 a2 b2
+        lappend counts [cuts via$m [expr {$a2 - $a1}] [expr {$b2 - $b1}]]
+        rect metal$m {*}[grow {*}$area 0.05 0.4]
+        rect metal[expr {$m + 1}] {*}[expr {$m == 5 ? [grow {*}$area 0.32 1.64] : [grow {*}$area 0.05 0.4]}]
     }
+    return $counts
 }
 
 proc label_port {text layer x y} {
@@ -81,7 +109,9 @@ proc label_port {text layer x y} {
     port make
 }
 
-# Generate a kit cell once and return its name; the temporary instance goes
+# Generate a kit cell once; returns its name. Its box about the point that
+# getcell places is kept in made(box,cell): for a capacitor array that point
+# is one unit's corner, not the array's.
 proc generate {kind args} {
     global made
     set key [list $kind {*}$args]
@@ -96,533 +126,470 @@ proc generate {kind args} {
     return $cell
 }
 
-# Place a cell with its origin, or with its lower left corner, at x y
-proc place {cellname x y {corner origin}} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    if {$corner eq "ll"} {
-        getcell $cellname child ll parent [um $x] [um $y]
-    } else {
-        getcell $cellname child 0 0 parent [um $x] [um $y]
-    }
+proc size {cell} {
+    lassign $::made(box,$cell) x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Place a cell with the lower left corner of its box at x y; returns the box
+proc place {cell x y} {
+    lassign $::made(box,$cell) x1 y1 x2 y2
+    set px [expr {$x - $x1}]
+    set py [expr {$y - $y1}]
+    box values [um $px] [um $py] [um $px] [um $py]
+    getcell $cell child ll parent [um $px] [um $py]
+    return [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
 }
 
 # ------------------------------------------------------------------------------
-# Tracks: metal3 lines kept by key, drawn once their extent is known
+# Series resistance, kept by path
 # ------------------------------------------------------------------------------
 
-proc track_new {key net y x1 x2} {
-    global tracks
-    dict set tracks $key [list $net $y $x1 $x2]
+proc add {path ohms} {
+    global paths
+    if {[info exists ::env(VERBOSE)]} { puts [format "  %-24s %-8s %.3f" $path [lindex [info level -1] 0] $ohms] }
+    if {![dict exists $paths $path]} { dict set paths $path 0.0 }
+    dict set paths $path [expr {[dict get $paths $path] + $ohms}]
 }
 
-proc track_reach {key x} {
-    global tracks
-    lassign [dict get $tracks $key] net y x1 x2
-    dict set tracks $key [list $net $y [expr {min($x1, $x - 0.25)}] [expr {max($x2, $x + 0.25)}]]
-}
+# Square count of a line of length l and width w on one layer
+proc line {path layer l w} { add $path [expr {$::ohm($layer) * abs($l) / $w}] }
 
-proc track_y {key} {
-    global tracks
-    return [lindex [dict get $tracks $key] 1]
-}
-
-# Port label near one end of a track, side -1 or 1 (0 for the middle)
-proc track_label {key side} {
-    global tracks
-    lassign [dict get $tracks $key] net y x1 x2
-    set x [expr {$side < 0 ? $x1 + 0.3 : ($side > 0 ? $x2 - 0.3 : ($x1 + $x2) / 2.0)}]
-    label_port $net metal3 $x $y
-}
-
-proc tracks_draw {} {
-    global tracks track
-    dict for {key line} $tracks {
-        lassign $line net y x1 x2
-        rect metal3 $x1 [expr {$y - $track / 2}] $x2 [expr {$y + $track / 2}]
-    }
-    set tracks [dict create]
+# Cut arrays in parallel
+proc cut {path layer n} {
+    if {$n < 1} { error "$path: no $layer cut" }
+    add $path [expr {$::ohm($layer) / $n}]
 }
 
 # ------------------------------------------------------------------------------
-# Transistor row
+# Transistor rows
 # ------------------------------------------------------------------------------
-# Each entry of devices is {kind ng gate drain source}, kind device or dummy.
-# Sources go down to the tracks below (VSS last, over the substrate rail),
-# gates and drains up to the tracks above, in any order. A source given as
-# ROW.NET goes on down to that row's track instead of a new one. The gate of
-# each device is taken from its outer side, away from the centre line, so that
-# the two halves of a row are drawn alike. Returns the row's top.
+# A row holds two mirrored halves, each one device of all the fingers of its
+# group with a dummy outside, in a p+ ring on VSS. Strips are counted from the
+# centre line, so a half is {gate even odd bands}: the nets of the even and
+# odd strips and those of the bands over the row, bottom up, each band given a
+# share of the height as NET*2 where it is not the even one. Bands are metal3
+# (and metal4 where given) and run out past the ring. Gate heads rise to
+# metal top over both gate bars of each device. Rows stack on shared ring
+# sides; the next row starts at the returned dict's top.
 
-proc mos_row {row ybase wf l devices sources above} {
-    global gap pitch track riser tracks
+proc fingers {group} {
+    lassign $::mos($group) count w ng l
+    # rounded to the 10 nm grid that the generator draws on
+    return [list [expr {$count * $ng}] [expr {round($w / $ng * 100.0) / 100.0}] $l]
+}
+
+proc device {group {nf ""}} {
+    lassign [fingers $group] all wf l
+    if {$nf eq ""} { set nf $all }
+    return [generate sg13_lv_nmos w $wf l $l nf $nf m 1 guard 0 \
+                topc 1 botc 1 conn_gates 1 viasrc 100 viadrn 100 viagate 100 doports 0]
+}
+
+# Distance of a row's ring sides from the centre line
+proc ring_x {group} {
+    global centre gap dummy_fingers
+    lassign [size [device $group]] w
+    lassign [size [device $group $dummy_fingers]] wd
+    return [expr {$centre + $w + $gap + $wd + $gap}]
+}
+
+proc row {y group xring left right {top 4} {layers {3 4}}} {
+    global head centre gap dummy_fingers band_gap
+    lassign [fingers $group] nf wf l
+    set cell [device $group]
+    set dummy [device $group $dummy_fingers]
+    lassign [size $cell] w h
+    lassign [size $dummy] wd
     set stride [expr {$l + 0.38}]
+    set ydev [expr {$y + 0.4 + $head}]
+    set ytop [expr {$ydev + $h + $head + 0.4}]
+    set r [dict create y $y top $ytop ydev $ydev h $h w $w nf $nf wf $wf xring $xring]
 
-    # cells and x places
-    set x 0.0
-    set places {}
-    foreach device $devices {
-        lassign $device kind ng
-        set cell [generate sg13_lv_nmos w $wf l $l nf $ng m 1 guard 0 topc 1 botc 0 \
-                      conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 1]
-        lassign $::made(box,$cell) bx1 by1 bx2 by2
-        set width [expr {$bx2 - $bx1}]
-        set height [expr {$by2 - $by1}]
-        if {abs($width - ($ng * $stride + 0.3)) > 0.003 || abs($height - ($wf + 0.55)) > 0.003} {
-            error "$row: the generator drew $width x $height um, not the expected outline"
-        }
-        lappend places [list $cell $x $width $height]
-        set x [expr {$x + $width + $gap}]
-    }
-    set span [expr {$x - $gap}]
-    set left [expr {-$span / 2.0}]
+    # ring, and its sides widened to take vias
+    box values [um [expr {-$xring}]] [um $y] [um $xring] [um $ytop]
+    sg13g2::subconn_guard_draw
 
-    # track heights
-    set keys [dict create]
-    set own {}
-    foreach net $sources {
-        if {[string match *.* $net]} {
-            dict set keys [lindex [split $net .] 1] $net
-        } else {
-            lappend own $net
-        }
-    }
-    set yrow [expr {$ybase + 0.45 + ([llength $own] - 1) * $pitch + 0.7}]
-    set ynear [expr {$yrow - 0.7}]
-    set i 0
-    foreach net $own {
-        track_new $row.$net $net [expr {$ynear - $i * $pitch}] [expr {$left - 0.5}] [expr {$left + $span + 0.5}]
-        dict set keys $net $row.$net
-        incr i
-    }
-    set ytop [expr {$yrow + $height + 0.55}]
-    set i 0
-    foreach net $above {
-        track_new $row.$net $net [expr {$ytop + $i * $pitch}] [expr {$left - 0.5}] [expr {$left + $span + 0.5}]
-        dict set keys $net $row.$net
-        incr i
-    }
+    # bands: a source or drain strip holds one via column over each of its
+    # net's bands, and each net gets half the height, so that a strip's own
+    # metal carries at most a quarter of its current
+    set low [expr {$ydev + 0.555}]
+    set weights {}
+    foreach band [lindex $left 3] { lappend weights [expr {[string first * $band] >= 0 ? [lindex [split $band *] 1] : 1.0}] }
+    set nb [llength $weights]
+    if {$nb > 2 && [lindex $left 3 0] eq [lindex $left 3 end]} { lset weights 0 0.5; lset weights end 0.5 }
+    set unit [expr {($h - 1.11 - ($nb - 1) * $band_gap) / [tcl::mathop::+ {*}$weights]}]
+    foreach side {-1 1} half [list $left $right] other [list $right $left] {
+        lassign $half gate even odd bands
+        set x [expr {$side < 0 ? -$centre - $w : $centre}]
+        place $cell $x $ydev
+        set xd [expr {$side < 0 ? $x - $gap - $wd : $x + $w + $gap}]
+        place $dummy $xd $ydev
 
-    # substrate rail under the last source track, which is VSS
-    set vss [lindex $own end]
-    set yv [track_y $row.$vss]
-    set x1 [expr {$left - 0.5}]
-    set x2 [expr {$left + $span + 0.5}]
-    rect psd  $x1 [expr {$yv - 0.2}] $x2 [expr {$yv + 0.2}]
-    rect psc  [expr {$x1 + 0.12}] [expr {$yv - 0.08}] [expr {$x2 - 0.12}] [expr {$yv + 0.08}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$yv - 0.15}] [expr {$x2 - 0.05}] [expr {$yv + 0.15}]
+        # dummy: every terminal to the ring
+        rect metal2 [expr {$xd + 0.05}] [expr {$ydev + 0.005}] [expr {$xd + $wd - 0.05}] [expr {$ydev + $h - 0.005}]
+        set xo [expr {$side < 0 ? $xd + 0.02 : $xd + $wd - 0.02}]
+        rect metal1 $xo [expr {$ydev + 0.44}] [expr {$side * $xring}] [expr {$ydev + $h - 0.44}]
 
-    # rail to its track at the two ends only, so that source risers to an
-    # older row's tracks can cross it on metal2
-    foreach xa [list $x1 [expr {$x2 - 0.8}]] {
-        rect metal2 $xa [expr {$yv - $track / 2}] [expr {$xa + 0.8}] [expr {$yv + $track / 2}]
-        rect via1 [expr {$xa + 0.1}] [expr {$yv - 0.1}] [expr {$xa + 0.7}] [expr {$yv + 0.1}]
-        rect via2 [expr {$xa + 0.1}] [expr {$yv - 0.1}] [expr {$xa + 0.7}] [expr {$yv + 0.1}]
-    }
-
-    # devices
-    foreach device $devices where $places {
-        lassign $device kind ng gate drain source
-        lassign $where cell xoff width height
-        set X [expr {$left + $xoff}]
-        place $cell $X $yrow ll
-        set right [expr {$X + $width / 2.0 > 0.001}]
-        set wtop [expr {$yrow + $wf}]
-
-        for {set j 0} {$j <= $ng} {incr j} {
-            set xs [expr {$X + 0.15 + $j * $stride}]
-            set k [expr {$right ? $ng - $j : $j}]
-            if {$kind eq "device" && $k % 2 == 0} {
-                # drain: up over the gate bar
-                set yt [track_y [dict get $keys $drain]]
-                rect via1 [expr {$xs - 0.1}] [expr {$wtop - 0.14}] [expr {$xs + 0.1}] [expr {$wtop + 0.06}]
-                rect metal2 [expr {$xs - $riser / 2}] [expr {$wtop - 0.19}] [expr {$xs + $riser / 2}] [expr {$yt + 0.15}]
-                pad via2 $xs $yt 0.2
-            } else {
-                # source, or any strip of a dummy: down
-                set net [expr {$kind eq "device" ? $source : $vss}]
-                set yt [track_y [dict get $keys $net]]
-                rect via1 [expr {$xs - 0.1}] [expr {$yrow + 0.30}] [expr {$xs + 0.1}] [expr {$yrow + 0.50}]
-                rect metal2 [expr {$xs - $riser / 2}] [expr {$yrow + 0.55}] [expr {$xs + $riser / 2}] [expr {$yt - 0.15}]
-                pad via2 $xs $yt 0.2
+        set y2 [expr {$low - $band_gap}]
+        for {set b 0} {$b < $nb} {incr b} {
+            set net [lindex [split [lindex $bands $b] *] 0]
+            set hb [expr {[lindex $weights $b] * $unit}]
+            set y1 [expr {$y2 + $band_gap}]
+            set y2 [expr {$y1 + $hb}]
+            set inner [expr {$net eq [lindex [split [lindex $other 3 $b] *] 0] ? 0.0 : $centre - 0.15}]
+            rect metal3 [expr {$side * $inner}] $y1 [expr {$side * ($xring + 0.5)}] $y2
+            if {4 in $layers} {
+                rect metal4 [expr {$side * $inner}] $y1 [expr {$side * ($centre + $w)}] $y2
+                rect via3 [expr {$side * ($centre + 0.05)}] $y1 [expr {$side * ($centre + $w - 0.05)}] $y2
             }
-        }
-
-        set xfirst [expr {$X + 0.15}]
-        set xlast [expr {$X + 0.15 + $ng * $stride}]
-        if {$kind eq "dummy"} {
-            # gate tied to the outer strips
-            foreach xs [list $xfirst $xlast] {
-                rect metal1 [expr {$xs - 0.13}] [expr {$wtop + 0.11}] [expr {$xs + 0.13}] [expr {$wtop + 0.48}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                if {[expr {$k % 2 ? $odd : $even}] ne $net} { continue }
+                set xs [expr {$side * ($centre + 0.15 + $k * $stride)}]
+                rect via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
             }
-            continue
+            dict lappend r bands [list $net $side $y1 $y2]
+            if {![dict exists $r via2 $net]} { dict set r via2 $net 0 }
+            dict set r via2 $net [expr {[dict get $r via2 $net] + [cuts via2 0.2 $hb]}]
         }
+        dict set r strips $even [expr {$nf / 2 + 1}]
+        dict set r strips $odd [expr {($nf + 1) / 2}]
 
-        # gate: bar out to the outer gap, then a riser to its track
-        if {$right} {
-            set xg [expr {$X + $width + $gap / 2.0}]
-            rect metal1 $xlast [expr {$wtop + 0.32}] $xg [expr {$wtop + 0.48}]
-        } else {
-            set xg [expr {$X - $gap / 2.0}]
-            rect metal1 $xg [expr {$wtop + 0.32}] $xfirst [expr {$wtop + 0.48}]
+        # heads over the gate bars, below and above
+        set xa [expr {$side * ($centre + 0.15)}]
+        set xb [expr {$side * ($centre + $w - 0.15)}]
+        foreach ya [list [expr {$ydev + 0.25}] [expr {$ydev + $h - 0.25}]] \
+                yb [list [expr {$ydev - $head}] [expr {$ydev + $h + $head}]] \
+                yv [list [expr {$ydev - 0.25}] [expr {$ydev + $h + 0.25}]] {
+            # the metals above metal2 keep clear of the bands
+            rect metal1 $xa $ya $xb $yb
+            rect metal2 $xa $ya $xb $yb
+            set counts [vias [expr {$xa + $side * 0.05}] $yv [expr {$xb - $side * 0.05}] [expr {$yb + ($yb > $ya ? -0.05 : 0.05)}] 1 $top]
+            dict lappend r heads [list $side $yv $yb]
         }
-        set yg [expr {$wtop + 0.40}]
-        set yt [track_y [dict get $keys $gate]]
-        pad metal1 $xg $yg 0.3
-        pad via1 $xg $yg 0.2
-        rect metal2 [expr {$xg - $riser / 2}] [expr {$yg - 0.15}] [expr {$xg + $riser / 2}] [expr {$yt + 0.15}]
-        pad via2 $xg $yt 0.2
+        dict set r headcuts $counts
     }
-
-    return [expr {$ytop + ([llength $above] - 1) * $pitch + $track / 2}]
+    return $r
 }
 
-# Instances, finger width, fingers and length of a transistor group. The
-# finger width is rounded to 10 nm, since 25 um over 3 fingers is off the grid
-# that the generator draws on.
-proc group {name} {
-    lassign $::mos($name) count w ng l
-    return [list $count [expr {round($w / $ng * 100.0) / 100.0}] $ng $l]
-}
-
-# Pair pattern ABBA ABBA ... with a dummy at each end
-proc pair_row {n ng a b} {
-    global dummy_fingers
-    set devices [list [list dummy $dummy_fingers]]
-    for {set i 0} {$i < $n} {incr i} {
-        set first [expr {$i % 2 == 0 ? $a : $b}]
-        set second [expr {$i % 2 == 0 ? $b : $a}]
-        lappend devices [list device $ng {*}$first] [list device $ng {*}$second]
+# Band edges of a net on one side, bottom up
+proc bands {r net side} {
+    set found {}
+    foreach band [dict get $r bands] {
+        lassign $band n s y1 y2
+        if {$n eq $net && $s == $side} { lappend found [list $y1 $y2] }
     }
-    lappend devices [list dummy $dummy_fingers]
-    return $devices
+    if {![llength $found]} { error "no $net band on side $side" }
+    return $found
 }
 
-# Metal4 straps joining the tracks of one net, a column each side; the right
-# column may be given apart, so that a P net's left strap mirrors the N net's
-proc straps {net keys column {right ""}} {
-    set ys {}
-    foreach key $keys { lappend ys [track_y $key] }
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-    if {$right eq ""} { set right $column }
-    foreach x [list [expr {-$column}] $right] {
-        rect metal4 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
-        foreach key $keys {
-            track_reach $key $x
-            pad via3 $x [track_y $key] 0.2
+# Via stack from metal3 to metal hi over a net's bands between x1 and x2;
+# returns the cuts of each via layer over all of them
+proc land {r net side x1 x2 hi} {
+    set total {}
+    foreach band [bands $r $net $side] {
+        lassign $band y1 y2
+        set counts [vias $x1 $y1 $x2 $y2 3 $hi]
+        if {![llength $total]} { set total $counts } else {
+            set total [lmap a $total b $counts { expr {$a + $b} }]
         }
     }
+    return $total
 }
 
-# Widest reach of the tracks so far, from the centre line
-proc row_span {} {
-    global tracks
-    set most 0
-    dict for {key line} $tracks { set most [expr {max($most, abs([lindex $line 2]), abs([lindex $line 3]))}] }
-    return $most
+# Span of a net's bands, from the lowest to the highest
+proc span {r net side} {
+    set b [bands $r $net $side]
+    return [list [lindex $b 0 0] [lindex $b end 1]]
 }
 
-# cap_cmim, split into units the generator can draw; returns the unit grid
-proc mim {w l} {
+# Band heights of a net on one side, added up
+proc band_width {r net side} {
+    set sum 0.0
+    foreach b [bands $r $net $side] { set sum [expr {$sum + [lindex $b 1] - [lindex $b 0]}] }
+    return $sum
+}
+
+# Series resistance from a landing at x into the strips of a net: the bands
+# from the landing to the device and across it (fed from one end, so a third
+# counts), the via2 columns, the generator's via1 and the diffusion contacts
+proc into_strips {path r net side x} {
+    set wb [band_width $r $net $side]
+    set w [dict get $r w]
+    line $path metal3 [expr {$x - $::centre - $w}] $wb
+    line $path metal3 [expr {$w / 6.0}] $wb
+    set n [dict get $r strips $net]
+    set wf [dict get $r wf]
+    cut $path via2 [expr {$n * [dict get $r via2 $net]}]
+    cut $path via1 [expr {$n * [cuts via1 0.2 [expr {$wf - 0.15}]]}]
+    cut $path cont [expr {$n * [cuts cont 0.16 [expr {$wf - 0.14}]]}]
+}
+
+# Series resistance from a half's heads into its gates, both heads in parallel
+proc into_gates {path r top} {
+    set nf [dict get $r nf]
+    set counts [dict get $r headcuts]
+    for {set m 1} {$m < $top} {incr m} {
+        set n [lindex $counts [expr {$m - 1}]]
+        if {$m == 1} { incr n $nf }
+        cut $path via$m [expr {2 * $n}]
+    }
+    cut $path poly [expr {2 * $nf}]
+}
+
+# cap_cmim split into units the generator can draw, its units' plates
+# joined; its box's point ax ay (-1, 0 or 1 across, from the lower left) is
+# placed at x y. Returns the box of its bottom plate.
+proc mim {w l x y {ax 0} {ay 0}} {
     global unit_max
     set nx [expr {int(ceil($w / $unit_max - 1e-9))}]
     set ny [expr {int(ceil($l / $unit_max - 1e-9))}]
-    set uw [snap [expr {$w / $nx}]]
-    set ul [snap [expr {$l / $ny}]]
-    set cell [generate cap_cmim w $uw l $ul nx $nx ny $ny]
-    return [list $cell $nx $ny $uw $ul]
+    set cell [generate cap_cmim w [snap [expr {$w / $nx}]] l [snap [expr {$l / $ny}]] nx $nx ny $ny]
+    lassign [size $cell] bw bh
+    lassign [place $cell [expr {$x - (1 + $ax) * $bw / 2.0}] [expr {$y - (1 + $ay) * $bh / 2.0}]] x1 y1 x2 y2
+    rect metal5 $x1 $y1 $x2 $y2
+    rect metal6 [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}]
+    return [list $x1 $y1 $x2 $y2]
 }
 
-# Half extents of a mim array's metal5 plate
-proc mim_half {grid} {
-    lassign $grid cell nx ny uw ul
-    return [list [expr {($nx * ($uw + 1.8) - 0.6) / 2.0}] [expr {($ny * ($ul + 1.8) - 0.6) / 2.0}]]
-}
-
-# Row of a mim array whose centre lies within reach of y, or -1
-proc row_of {y yc ny pitch reach} {
-    for {set j 0} {$j < $ny} {incr j} {
-        if {abs($y - ($yc + ($j - ($ny - 1) / 2.0) * $pitch)) <= $reach} { return $j }
-    }
-    return -1
-}
-
-# Centre of unit i j of a mim array placed at cx cy
-proc mim_unit {grid cx cy i j} {
-    lassign $grid cell nx ny uw ul
-    return [list [expr {$cx + ($i - ($nx - 1) / 2.0) * ($uw + 1.8)}] [expr {$cy + ($j - ($ny - 1) / 2.0) * ($ul + 1.8)}]]
-}
-
-# The generator joins a mim array's units within a column only: join the
-# columns' top plates along the top row and their bottom plates along the
-# lower edge
-proc mim_columns {grid cx cy} {
-    lassign $grid cell nx ny
-    if {$nx < 2} { return }
-    lassign [mim_unit $grid $cx $cy 0 [expr {$ny - 1}]] xa ya
-    lassign [mim_unit $grid $cx $cy [expr {$nx - 1}] [expr {$ny - 1}]] xb yb
-    rect metal6 $xa [expr {$ya - 0.82}] $xb [expr {$ya + 0.82}]
-    lassign [mim_half $grid] hx hy
-    rect metal5 [expr {$cx - $hx + 1.0}] [expr {$cy - $hy}] [expr {$cx + $hx - 1.0}] [expr {$cy - $hy + 1.0}]
-}
-
-# TopMetal1 line from a landing at x y into the top plate's unit at ux uy
-proc mim_top {x y ux uy} {
-    stack $x $y 4 6
-    if {abs($x - $ux) < 0.001} {
-        rect metal6 [expr {$x - 0.82}] $y [expr {$x + 0.82}] $uy
-    } else {
-        rect metal6 $x [expr {$y - 0.82}] $ux [expr {$y + 0.82}]
-    }
-}
-
-# rppd with its centre at x y; returns the y of its two terminals
-proc rppd_at {w l x y} {
+# rppd placed by its lower left corner; returns the centres of its two
+# terminals, bottom first, and its width
+proc rppd {w l x y} {
     set cell [generate rppd w $w l $l nx 1 m 1 guard 0 bar 0]
-    place $cell $x $y
-    return [list [expr {$y + $l / 2.0 + 0.24}] [expr {$y - $l / 2.0 - 0.24}]]
+    lassign [place $cell $x $y] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    return [list $xc [expr {$y1 + 0.19}] [expr {$y2 - 0.19}]]
 }
+
+proc report {cell} {
+    global paths
+    dict for {path ohms} $paths { puts [format "%s: %s %.2f ohm" $cell $path $ohms] }
+    set paths [dict create]
+}
+set paths [dict create]
 
 # ==============================================================================
 # lna_core
 # ==============================================================================
 
 load lna_core
-set tracks [dict create]
 
 # ------------------------------------------------------------------------------
-# Transistor rows, bottom up: M5/M6, M1/M2, M3/M4
+# Rows, bottom up: M6 | M5, M1 | M2, M3 | M4
 # ------------------------------------------------------------------------------
+# The P side (M1, M3, M6 on XP) is on the left, the N side on the right, so
+# XP and XN stay on their own side and only the gate lines GP and GN cross.
+# Each row's outer bands carry its larger-current net; the inner strips, on
+# the cascode nodes where they can be, are the fewer.
 
-# The cancelling rows take turns in the order of their lines, so that GP and
-# GN, and XP and XN, see the same neighbours. The gate lines run between XP
-# and XN to keep the cascode nodes apart, since their coupling adds to the
-# node capacitance twice in the differential mode.
-lassign [group M56] count finger ng l
-if {$count % $rows56} { error "M5 and M6 do not split evenly over $rows56 rows" }
-set y 0.0
-set keys56 {}
-for {set r 0} {$r < $rows56} {incr r} {
-    set devices [pair_row [expr {$count / $rows56}] $ng {GP XN VSS} {GN XP VSS}]
-    set above [expr {$r % 2 ? {XN GN GP XP} : {XP GP GN XN}}]
-    set y [expr {[mos_row c$r $y $finger $l $devices {VSS} $above] + 0.8}]
-    lappend keys56 c$r
+set xring [expr {max([ring_x M56], [ring_x M12], [ring_x M34])}]
+set r56 [row 0.0 M56 $xring {GN VSS XP {VSS XP VSS}} {GP VSS XN {VSS XN VSS}} 5]
+set r12 [row [dict get $r56 top] M12 $xring {VBCG INP XP {INP*2 XP}} {VBCG INN XN {INN*2 XN}} 5]
+set r34 [row [dict get $r12 top] M34 $xring {VCAS LP XP {LP XP LP}} {VCAS LN XN {LN XN LN}} 5]
+set ybottom [dict get $r56 y]
+set ytop [dict get $r34 top]
+
+# ------------------------------------------------------------------------------
+# Side columns, mirrored
+# ------------------------------------------------------------------------------
+# Out from each ring side: landings (INP, LP, and VSS of the lowest row), the
+# cascode node's strap, and a VSS strap for the decoupling capacitors. The
+# cascode strap starts in the landing column at the lowest row and steps out
+# above it, so INP and LP land before anything crosses them. Widths are for
+# the ff_hot currents.
+
+set wland   3.0
+set wstrap  4.4     ;# XP between the input and cascode rows, 8.4 mA at ff_hot
+set wvss    3.0
+set l1      [expr {$xring + 0.6}]
+set l2      [expr {$l1 + $wland}]
+set x1      [expr {$l2 + 0.6}]
+set x2      [expr {$x1 + $wstrap}]
+set v1      [expr {$x2 + 0.6}]
+set v2      [expr {$v1 + $wvss}]
+set ybus    [expr {$ybottom - 8.0}]
+
+# A band's metal3 carried on out to x, with metal2 under it where it crosses
+# a strap; returns the band edges
+proc out {r net side x {under ""}} {
+    foreach band [bands $r $net $side] {
+        lassign $band y1 y2
+        set xr [expr {$side * ([dict get $r xring] + 0.5)}]
+        rect metal3 $xr $y1 [expr {$side * $x}] $y2
+        if {$under ne ""} {
+            lassign $under xa xb
+            rect metal2 [expr {$side * ($xa - 1.0)}] $y1 [expr {$side * ($xb + 1.0)}] $y2
+            foreach xv [list [expr {$xa - 0.95}] [expr {$xb + 0.05}]] {
+                rect via2 [expr {$side * $xv}] $y1 [expr {$side * ($xv + 0.9)}] $y2
+            }
+        }
+    }
 }
 
-lassign [group M12] count finger ng l
-set devices [pair_row $count $ng {VBCG XP INP} {VBCG XN INN}]
-set y [expr {[mos_row b $y $finger $l $devices {INP INN VSS} {XP VBCG XN}] + 0.8}]
+set w12 [dict get $r12 w]
+set w34 [dict get $r34 w]
+foreach side {-1 1} x {XP XN} in {INP INN} load {LP LN} {
+    # lowest row: the cascode node into the landing column, VSS out past it
+    out $r56 $x $side $l2
+    land $r56 $x $side [expr {$side * $l1}] [expr {$side * $l2}] 4
+    out $r56 VSS $side $x2 [list $l1 $l2]
+    land $r56 VSS $side [expr {$side * $x1}] [expr {$side * $x2}] 4
+    lassign [span $r56 VSS $side] - yv
+    rect metal4 [expr {$side * $x1}] $ybus [expr {$side * $x2}] $yv
 
-lassign [group M34] count finger ng l
-set devices [pair_row $count $ng {VCAS LP XP} {VCAS LN XN}]
-# the cascodes' sources reach down to the XP and XN lines of the input row,
-# which keeps those nodes to one line each between the two rows
-mos_row a $y $finger $l $devices {b.XN b.XP VSS} {LP VCAS LN}
+    # cascode strap, stepping out above the lowest row
+    lassign [span $r56 $x $side] ya
+    set yjog [expr {$yv + 0.4}]
+    rect metal4 [expr {$side * $l1}] $ya [expr {$side * $l2}] [expr {$yjog + 3.0}]
+    rect metal4 [expr {$side * $l1}] $yjog [expr {$side * $x2}] [expr {$yjog + 3.0}]
+    lassign [span $r34 $x $side] - yb
+    rect metal4 [expr {$side * $x1}] $yjog [expr {$side * $x2}] $yb
+    foreach r [list $r12 $r34] {
+        out $r $x $side $x2 [list $l1 $l2]
+        land $r $x $side [expr {$side * $x1}] [expr {$side * $x2}] 4
+    }
 
-# ------------------------------------------------------------------------------
-# Straps between rows
-# ------------------------------------------------------------------------------
+    # inputs and loads land on metal5
+    set cuts($in) [land $r12 $in $side [expr {$side * ($centre + $w12 + 0.5)}] [expr {$side * $l2}] 5]
+    set cuts($load) [land $r34 $load $side [expr {$side * ($centre + $w34 + 0.5)}] [expr {$side * $l2}] 5]
+    foreach r [list $r12 $r34] net [list $in $load] { out $r $net $side $l2 }
 
-set inner [expr {[row_span] + 1.0}]
-set keys_xp {b.XP}
-set keys_xn {b.XN}
-set keys_vss {b.VSS a.VSS}
-set keys_gp {}
-set keys_gn {}
-foreach r $keys56 {
-    lappend keys_xp $r.XP
-    lappend keys_xn $r.XN
-    lappend keys_vss $r.VSS
-    lappend keys_gp $r.GP
-    lappend keys_gn $r.GN
-}
-# a VSS strap between the XP and XN straps of each side, to cut their coupling
-straps XP  $keys_xp  $inner [expr {$inner + 2 * $strap_pitch}]
-straps XN  $keys_xn  [expr {$inner + 2 * $strap_pitch}] $inner
-straps VSS $keys_vss [expr {$inner + $strap_pitch}]
-if {[llength $keys_gp] > 1} {
-    # the halves' gates join on their own side only
-    set x [expr {$inner + 3 * $strap_pitch}]
-    set ys {}
-    foreach key $keys_gp { lappend ys [track_y $key] }
-    rect metal4 [expr {-$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {-$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-    foreach key $keys_gp { track_reach $key [expr {-$x}]; pad via3 [expr {-$x}] [track_y $key] 0.2 }
-    set ys {}
-    foreach key $keys_gn { lappend ys [track_y $key] }
-    rect metal4 [expr {$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-    foreach key $keys_gn { track_reach $key $x; pad via3 $x [track_y $key] 0.2 }
+    # VSS strap to the top
+    rect metal4 [expr {$side * $v1}] $ybus [expr {$side * $v2}] $ytop
 }
 
-# bias risers, mirrored, clear of CD1's plates over the rows
-lassign [mim_half [mim {*}$cap(CD1)]] h1x
-set xbias [expr {max($inner + 4 * $strap_pitch, $h1x + 1.5)}]
-set outer [expr {$xbias + $strap_pitch}]
+# VSS bus under the rows, tied to the lowest ring along its length
+rect metal4 [expr {-$v2}] $ybus $v2 [expr {$ybottom - 0.5}]
+rect metal1 [expr {-$xring}] [expr {$ybottom - 0.9}] $xring [expr {$ybottom + 0.08}]
+vias [expr {0.3 - $xring}] [expr {$ybottom - 0.85}] [expr {$xring - 0.3}] [expr {$ybottom - 0.1}] 1 4
 
 # ------------------------------------------------------------------------------
-# Gate resistors, input capacitors and loads, mirrored
+# Gate plates and TopMetal1 lines
 # ------------------------------------------------------------------------------
+# Metal5 joins each device's two heads. GP comes from C1's top plate on
+# TopMetal1 above the middle of the lowest row and lands on M5 over its upper
+# half, GN the same way turned about the centre, so the lines keep apart.
 
-lassign $res(RG) wrg lrg
-lassign $res(RL) wrl lrl
+proc mid {r} { return [expr {[dict get $r ydev] + [dict get $r h] / 2.0}] }
+proc plate {r x1 x2} {
+    global head
+    set y [dict get $r ydev]
+    rect metal5 $x1 [expr {$y - $head}] $x2 [expr {$y + [dict get $r h] + $head}]
+}
+
+set w56 [dict get $r56 w]
+set xg1 [expr {$centre + 0.15}]
+set xg2 [expr {$centre + $w56 - 0.15}]
+set ygp1 [expr {[mid $r56] + 0.82}]
+set ygp2 [expr {[mid $r12] - 0.82}]
+set ygn1 [expr {2 * [mid $r56] - $ygp2}]
+set ygn2 [expr {[mid $r56] - 0.82}]
+set top56 [expr {[dict get $r56 top] - 0.4}]
+set cuts(GP) [vias [expr {$xg1 + 0.05}] [expr {$ygp1 + 0.32}] [expr {$xg2 - 0.05}] [expr {$top56 - 0.05}] 5 6]
+set cuts(GN) [vias [expr {-$xg1 - 0.05}] [expr {$ygn2 - 0.32}] [expr {-$xg2 + 0.05}] [expr {[dict get $r56 y] + 0.45}] 5 6]
+plate $r56 $xg1 $xg2
+plate $r56 [expr {-$xg1}] [expr {-$xg2}]
+foreach r [list $r12 $r34] {
+    plate $r [expr {-$centre - [dict get $r w] + 0.15}] [expr {$centre + [dict get $r w] - 0.15}]
+}
+
+# bias lines rise on TopMetal1 to their capacitors above the rows
+set ycd [expr {$ytop + 12.0}]
+vias [expr {-$centre - $w12 + 0.2}] [expr {[mid $r12] + 1.14}] [expr {$centre + $w12 - 0.2}] [expr {[dict get $r12 top] - 0.45}] 5 6
+rect metal6 [expr {-$centre - $w12 - 0.12}] [expr {[mid $r12] + 0.82}] -1.4 [expr {$ycd + 3.0}]
+vias 1.72 [expr {[dict get $r34 top] - 0.45 - 3.0}] [expr {$centre + $w34 - 0.2}] [expr {[dict get $r34 top] - 0.45}] 5 6
+rect metal6 1.4 [expr {[dict get $r34 top] - 3.77}] [expr {$centre + $w34 + 0.12}] [expr {$ycd + 3.0}]
+
+# ------------------------------------------------------------------------------
+# Input capacitors, gate resistors and VBNC
+# ------------------------------------------------------------------------------
+# C1 and C2 sit beside the rows at the height of the lowest one: their bottom
+# plates take the inputs' metal5 straight from the landings, their top plates
+# the gate lines. RG1 and RG2 hang from the top plates to the VBNC line,
+# which runs on TopMetal1 to CD3 under the rows.
+
 lassign $cap(C12) wc lc
+lassign $res(RG) wrg lrg
+foreach side {-1 1} in {INP INN} gate {GP GN} ya [list $ygp1 $ygn1] yb [list $ygp2 $ygn2] {
+    lassign [mim $wc $lc [expr {$side * ($v2 + 0.6)}] [mid $r56] [expr {-$side}]] cx1 cy1 cx2 cy2
+    set edge [expr {$side < 0 ? $cx2 : $cx1}]
+    lassign [span $r12 $in $side] yi1 yi2
+    rect metal5 $edge [expr {[dict get $r12 y] + 0.5}] [expr {$side * ($l1 - 0.05)}] [expr {[dict get $r12 top] - 0.5}]
+    set xi [expr {$edge - $side * 0.5}]
+    label_port $in metal5 $xi [expr {($yi1 + $yi2) / 2.0}]
+    set xend [expr {-$side * ($xg2 - 0.05 + 0.32)}]
+    rect metal6 [expr {$edge + $side * 1.0}] $ya $xend $yb
+    line "$in to M[expr {$side < 0 ? 5 : 6}] gates" metal6 [expr {abs($xend - $edge) - $w56 / 2.0}] [expr {$yb - $ya}]
 
-set xrg [expr {$outer + 1.0}]
-set ygp [track_y [lindex $keys_gp 0]]
-set ygn [track_y [lindex $keys_gn 0]]
-set yvbnc [expr {min($ygp, $ygn) - $lrg - 0.48}]
-if {$yvbnc > -1.5} { error "the gate resistors are too short to reach under the rows" }
-foreach {key x} [list [lindex $keys_gp 0] [expr {-$xrg}] [lindex $keys_gn 0] $xrg] {
-    set yt [track_y $key]
-    lassign [rppd_at $wrg $lrg $x [expr {$yt - $lrg / 2.0 - 0.24}]] yhead ybottom
-    track_reach $key $x
-    # the narrow body's metal2 heads are under the minimum area
-    foreach yend [list $yt $ybottom] {
-        pad metal2 $x $yend 0.4
-        pad via2 $x $yend 0.2
-    }
-    rect metal3 [expr {$x - 0.25}] $yvbnc [expr {$x + 0.25}] [expr {$ybottom + 0.25}]
+    # gate resistor below the capacitor
+    set xr [expr {$edge + $side * ($wrg / 2.0 + 1.5)}]
+    lassign [rppd $wrg $lrg [expr {$xr - $wrg / 2.0}] [expr {$cy1 - 2.0 - $lrg - 0.86}]] xm ylow yhigh
+    vias [expr {$xm - 0.13}] [expr {$yhigh - 0.1}] [expr {$xm + 0.13}] [expr {$yhigh + 0.1}] 1 6
+    rect metal6 [expr {$xm - 0.82}] $yhigh [expr {$xm + 0.82}] [expr {$cy1 + 1.5}]
+    vias [expr {$xm - 0.13}] [expr {$ylow - 0.1}] [expr {$xm + 0.13}] [expr {$ylow + 0.1}] 1 6
+    set yvbnc $ylow
+    set xvbnc($side) $xm
 }
+set cd3 [mim {*}$cap(CD3) 0.0 [expr {$ybus - 2.5}] 0 1]
+rect metal6 [expr {$xvbnc(-1) - 0.82}] [expr {$yvbnc - 0.82}] [expr {$xvbnc(1) + 0.82}] [expr {$yvbnc + 0.82}]
+rect metal6 -0.82 [expr {$yvbnc - 0.82}] 0.82 [expr {[lindex $cd3 1] + 1.0}]
+label_port VBNC metal6 0.0 $yvbnc
 
-# input capacitors: top plate GP, bottom plate INP. The pair is placed at the
-# height where the GP and GN lines cross a unit's top plate and the INP and
-# INN lines a unit's bottom plate.
-set c12 [mim $wc $lc]
-lassign [mim_half $c12] hcx hcy
-lassign $c12 - ncx ncy ucx ucy
-set xland [expr {$xrg + [expr {$wrg / 2.0}] + 2.0}]
-set xcap [expr {$xland + 1.5 + $hcx}]
-set yinp [track_y b.INP]
-set yinn [track_y b.INN]
-
-set ycap ""
-for {set k 0} {$k < 400} {incr k} {
-    set yc [snap [expr {($yinp + $ygp) / 2.0 + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1}]]
-    set top [expr {$ucy / 2.0 - 1.1}]
-    set bottom [expr {$ucy / 2.0 - 0.1}]
-    set rows [list [row_of $ygp $yc $ncy [expr {$ucy + 1.8}] $top] [row_of $ygn $yc $ncy [expr {$ucy + 1.8}] $top] \
-                   [row_of $yinp $yc $ncy [expr {$ucy + 1.8}] $bottom] [row_of $yinn $yc $ncy [expr {$ucy + 1.8}] $bottom]]
-    if {[lsearch $rows -1] < 0} { set ycap $yc; break }
-}
-if {$ycap eq ""} { error "no height places C1 and C2 on their lines" }
-
-foreach {side key input} [list -1 [lindex $keys_gp 0] INP 1 [lindex $keys_gn 0] INN] {
-    set cx [expr {$side * $xcap}]
-    place [lindex $c12 0] $cx $ycap
-    mim_columns $c12 $cx $ycap
-    set ygate [track_y $key]
-    set row [row_of $ygate $ycap $ncy [expr {$ucy + 1.8}] $top]
-    lassign [mim_unit $c12 $cx $ycap [expr {$side < 0 ? $ncx - 1 : 0}] $row] ux uy
-    set xl [expr {$side * $xland}]
-    track_reach $key $xl
-    stack $xl $ygate 3 4
-    mim_top $xl $ygate $ux $ygate
-    # bottom plate by a metal5 tab
-    set yi [track_y b.$input]
-    set xi [expr {$side * ($xland - 1.0)}]
-    track_reach b.$input $xi
-    stack $xi $yi 3 5
-    rect metal5 $xi [expr {$yi - 0.5}] [expr {$side * ($xcap - $hcx + 0.3)}] [expr {$yi + 0.5}]
-}
-
-# loads from LP and LN up to VDD, both a track above LN
-set ylp [track_y a.LP]
-set yln [track_y a.LN]
-set xrl [expr {$outer + 1.0 + $wrl / 2.0}]
-set yrl [expr {$yln + $pitch}]
-foreach {x key} [list [expr {-$xrl}] a.LP $xrl a.LN] {
-    lassign [rppd_at $wrl $lrl $x [expr {$yrl + $lrl / 2.0 + 0.24}]] yvdd
-    track_reach $key $x
-    rect metal3 [expr {$x - 0.25}] [track_y $key] [expr {$x + 0.25}] $yrl
-    foreach yb [list $yrl $yvdd] {
-        rect via2 [expr {$x - $wrl / 2.0 + 0.2}] [expr {$yb - 0.1}] [expr {$x + $wrl / 2.0 - 0.2}] [expr {$yb + 0.1}]
-        rect metal3 [expr {$x - $wrl / 2.0}] [expr {$yb - 0.25}] [expr {$x + $wrl / 2.0}] [expr {$yb + 0.25}]
-    }
-}
-track_new vdd VDD $yvdd [expr {-$xrl - $wrl / 2.0}] [expr {$xrl + $wrl / 2.0}]
+# CD3's bottom plate to the VSS bus
+rect metal4 -2.0 [expr {[lindex $cd3 3] - 3.0}] 2.0 $ybus
+vias -1.9 [expr {[lindex $cd3 3] - 2.9}] 1.9 [expr {[lindex $cd3 3] - 0.3}] 4 5
+label_port VSS metal4 0.0 [expr {($ybus + $ybottom - 0.5) / 2.0}]
 
 # ------------------------------------------------------------------------------
-# Decoupling capacitors: CD1 over the rows, CD3 and CD2 under C1 and C2
+# Loads, VDD and the bias capacitors above the rows
 # ------------------------------------------------------------------------------
-# The rows use no metal above metal4, so CD1's plates can lie over them. Its
-# bottom plate is VSS and shields the rows from above.
 
-track_new vbnc VBNC $yvbnc [expr {-$xrg - 0.25}] [expr {$xrg + 0.25}]
-
-set cd1 [mim {*}$cap(CD1)]
-set cd2 [mim {*}$cap(CD2)]
-set cd3 [mim {*}$cap(CD3)]
-lassign [mim_half $cd1] h1x h1y
-lassign [mim_half $cd2] h2x h2y
-lassign [mim_half $cd3] h3x h3y
-set xv [expr {$inner + $strap_pitch}]
-set xb [expr {-$xbias}]
-set xc $xbias
-
-set x1 0.0
-set y1 [expr {([track_y c0.VSS] + [track_y a.[lindex {LP LN} end]]) / 2.0}]
-set edge [expr {$xcap - $hcx}]
-set ytops [expr {$ycap - $hcy - 2.5}]
-set x2 [expr {$edge + $h2x}]
-set x3 [expr {-$edge - $h3x}]
-set y2 [expr {$ytops - $h2y}]
-set y3 [expr {$ytops - $h3y}]
-foreach {grid cx cy} [list $cd1 $x1 $y1 $cd2 $x2 $y2 $cd3 $x3 $y3] {
-    place [lindex $grid 0] $cx $cy
-    mim_columns $grid $cx $cy
+lassign $res(RL) wrl lrl
+set yrl [expr {$ytop + 1.5}]
+foreach side {-1 1} load {LP LN} {
+    lassign [span $r34 $load $side] yl1
+    set xm [expr {$side * ($l1 + $x2) / 2.0}]
+    lassign [rppd $wrl $lrl [expr {$xm - $wrl / 2.0}] $yrl] xm ylow yhigh
+    rect metal5 [expr {$side * ($l1 - 0.05)}] $yl1 [expr {$side * $x2}] [expr {$ylow + 0.3}]
+    vias [expr {$xm - $wrl / 2.0 + 0.1}] [expr {$ylow - 0.1}] [expr {$xm + $wrl / 2.0 - 0.1}] [expr {$ylow + 0.1}] 1 5
+    vias [expr {$xm - $wrl / 2.0 + 0.1}] [expr {$yhigh - 0.1}] [expr {$xm + $wrl / 2.0 - 0.1}] [expr {$yhigh + 0.1}] 1 3
+    label_port $load metal5 $xm [expr {$ylow - 1.0}]
+    set yvdd $yhigh
 }
-lassign [mim_unit $cd1 $x1 $y1 0 [expr {[lindex $cd1 2] - 1}]] u1x u1y
-lassign [mim_unit $cd1 $x1 $y1 0 0] - u1y_low
-lassign [mim_unit $cd2 $x2 $y2 0 [expr {[lindex $cd2 2] - 1}]] u2x u2y
-lassign [mim_unit $cd2 $x2 $y2 0 0] - u2y_low
-lassign [mim_unit $cd3 $x3 $y3 [expr {[lindex $cd3 1] - 1}] [expr {[lindex $cd3 2] - 1}]] u3x u3y
-lassign [mim_unit $cd3 $x3 $y3 0 0] - u3y_low
+rect metal3 [expr {-$x2}] [expr {$yvdd - 0.75}] $x2 [expr {$yvdd + 0.75}]
+label_port VDD metal3 0.0 $yvdd
 
-# bottom plates to the VSS straps by metal5 tabs, the straps run on down to
-# the lower row of CD2 and CD3
-foreach side {-1 1} ylow [list $u3y_low $u2y_low] {
-    set xs [expr {$side * $xv}]
-    rect metal5 [expr {$side * ($h1x - 0.3)}] [expr {$u1y_low - 0.5}] [expr {$xs + $side * 0.35}] [expr {$u1y_low + 0.5}]
-    pad via4 $xs $u1y_low 0.2
-    rect metal4 [expr {$xs - 0.25}] [expr {$ylow - 0.25}] [expr {$xs + 0.25}] [track_y c0.VSS]
-    rect metal5 [expr {$side * ($edge + 0.3)}] [expr {$ylow - 0.5}] [expr {$xs - $side * 0.35}] [expr {$ylow + 0.5}]
-    pad via4 $xs $ylow 0.2
+# CD1 on VBCG left of the centre line, CD2 on VCAS right of it, their bottom
+# plates on the VSS straps
+set cd1 [mim {*}$cap(CD1) -0.6 $ycd 1 -1]
+set cd2 [mim {*}$cap(CD2) 0.6 $ycd -1 -1]
+foreach side {-1 1} {
+    rect metal4 [expr {$side * $v1}] $ytop [expr {$side * $v2}] [expr {$ycd + 6.0}]
+    vias [expr {$side * ($v1 + 0.1)}] [expr {$ycd + 0.3}] [expr {$side * ($v2 - 0.1)}] [expr {$ycd + 5.9}] 4 5
 }
-
-# VBNC along its line and on to CD3
-set xl [expr {-$xland}]
-track_reach vbnc $xl
-pad via3 $xl $yvbnc 0.2
-rect metal4 [expr {$xl - 0.25}] [expr {min($u3y, $yvbnc) - 0.25}] [expr {$xl + 0.25}] [expr {max($u3y, $yvbnc) + 0.25}]
-mim_top $xl $u3y $u3x $u3y
-
-# VBCG up the left to CD1's upper row
-track_reach b.VBCG $xb
-pad via3 $xb [track_y b.VBCG] 0.2
-rect metal4 [expr {$xb - 0.25}] [expr {[track_y b.VBCG] - 0.25}] [expr {$xb + 0.25}] [expr {$u1y + 0.25}]
-mim_top $xb $u1y $u1x $u1y
-
-# VCAS down the right, inside the gate resistor, and out to CD2
-track_reach a.VCAS $xc
-pad via3 $xc [track_y a.VCAS] 0.2
-rect metal4 [expr {$xc - 0.25}] [expr {$u2y - 0.25}] [expr {$xc + 0.25}] [expr {[track_y a.VCAS] + 0.25}]
-rect metal4 $xc [expr {$u2y - 0.25}] $xland [expr {$u2y + 0.25}]
-mim_top $xland $u2y $u2x $u2y
+label_port VBCG metal6 -2.0 [expr {$ycd - 1.0}]
+label_port VCAS metal6 2.0 [expr {$ycd - 1.0}]
 
 # ------------------------------------------------------------------------------
-# Ports
+# Series resistance of each side
 # ------------------------------------------------------------------------------
 
-track_label a.LP   -1
-track_label a.LN    1
-track_label b.VBCG  0
-track_label a.VCAS  0
-track_label vbnc    0
-track_label vdd     0
-track_label b.VSS   0
-track_label b.INP  -1
-track_label b.INN   1
+foreach side {-1 1} in {INP INN} pair {M5 M6} input {M1 M2} gate {GP GN} {
+    set path "$in to $pair gates"
+    line $path metal5 0.5 $wc
+    line $path metal6 0.5 $wc
+    cut $path via5 [lindex $cuts($gate) 0]
+    line $path metal5 [expr {([dict get $r56 h] + $head) / 4.0}] [expr {$xg2 - $xg1}]
+    into_gates $path $r56 5
+    set path "$in to $input sources"
+    lassign [span $r12 $in $side] yi1 yi2
+    line $path metal5 [expr {$v2 + 1.1 - $l1}] [expr {[dict get $r12 top] - [dict get $r12 y] - 1.0}]
+    cut $path via4 [lindex $cuts($in) 1]
+    cut $path via3 [lindex $cuts($in) 0]
+    into_strips $path $r12 $in $side [expr {$centre + $w12 + 0.5}]
+}
+report lna_core
 
-tracks_draw
 select top cell
 puts "lna_core: [box values]"
 save lna_core
@@ -631,40 +598,77 @@ gds write lna_core
 # ==============================================================================
 # sf_buffer
 # ==============================================================================
+# Rows bottom up: switches, sinks, followers. Their fingers are too short for
+# the current to leave along the bands, so it rises on metal4 plates: VSS down
+# to its bus, SP between switches and sinks, OUTP between sinks and
+# followers, VDD up to its bus. The gate heads stay on metal3 under the
+# plates and join outside the rings on metal2.
 
 load sf_buffer
-set tracks [dict create]
 
-# Rows bottom up: switches, sinks, followers
-lassign [group MW] count finger ng l
-set devices [pair_row $count $ng {EN SP VSS} {EN SN VSS}]
-set y [expr {[mos_row w 0.0 $finger $l $devices {VSS} {SP EN SN}] + 0.8}]
+set head 1.0
+set rw [row 0.0 MW [ring_x MW] {EN VSS SP {VSS SP}} {EN VSS SN {VSS SN}} 3 3]
+set rs [row [dict get $rw top] MS [ring_x MS] {VBSF SP OUTP {SP OUTP}} {VBSF SN OUTN {SN OUTN}} 3 3]
+set rf [row [dict get $rs top] MF [ring_x MF] {LP VDD OUTP {OUTP VDD}} {LN VDD OUTN {OUTN VDD}} 3 3]
+set xring [dict get $rw xring]
+set ybottom [dict get $rw y]
+set ytop [dict get $rf top]
+set ww [dict get $rw w]
+set ws [dict get $rs w]
+set wf [dict get $rf w]
 
-lassign [group MS] count finger ng l
-set devices [pair_row $count $ng {VBSF OUTP SP} {VBSF OUTN SN}]
-set y [expr {[mos_row s $y $finger $l $devices {SN SP VSS} {OUTP VBSF OUTN}] + 0.8}]
+# Metal4 plate from y1 to y2 on one side, x out from the centre line, with
+# via3 onto the bands of a net in the given rows
+proc riser {net side x y1 y2 rows} {
+    global centre
+    set xa [expr {$side * $centre}]
+    set xb [expr {$side * ($centre + $x)}]
+    rect metal4 $xa $y1 $xb $y2
+    foreach r $rows {
+        foreach band [bands $r $net $side] {
+            rect via3 [expr {$xa + $side * 0.05}] [lindex $band 0] [expr {$xb - $side * 0.05}] [lindex $band 1]
+        }
+    }
+}
 
-lassign [group MF] count finger ng l
-set devices [pair_row $count $ng {LP VDD OUTP} {LN VDD OUTN}]
-mos_row f $y $finger $l $devices {OUTN OUTP VSS} {LP VDD LN}
+set ybus [expr {$ybottom - 4.0}]
+set yvdd [expr {$ytop + 4.0}]
+foreach side {-1 1} sp {SP SN} out {OUTP OUTN} {
+    riser VSS $side $ww $ybus [lindex [span $rw VSS $side] 1] [list $rw]
+    riser $sp $side [expr {min($ww, $ws)}] [lindex [span $rw $sp $side] 0] [lindex [span $rs $sp $side] 1] [list $rw $rs]
+    lassign [span $rs $out $side] yo1
+    lassign [span $rf $out $side] - yo2
+    riser $out $side $ws $yo1 [dict get $rf ydev] [list $rs]
+    riser $out $side $wf $yo1 $yo2 [list $rf]
+    riser VDD $side $wf [lindex [span $rf VDD $side] 0] $yvdd [list $rf]
+    label_port $out metal4 [expr {$side * ($centre + $wf / 2.0)}] [dict get $rf ydev]
+}
+rect metal4 [expr {-$centre - 0.05}] [expr {$yvdd - 3.0}] [expr {$centre + 0.05}] $yvdd
+rect metal4 [expr {-$centre - 0.05}] $ybus [expr {$centre + 0.05}] [expr {$ybus + 3.0}]
+label_port VDD metal4 0.0 [expr {$yvdd - 1.5}]
+label_port VSS metal4 0.0 [expr {$ybus + 1.5}]
 
-set inner [expr {[row_span] + 1.0}]
-straps SP   {w.SP s.SP}         $inner                         [expr {$inner + $strap_pitch}]
-straps SN   {w.SN s.SN}         [expr {$inner + $strap_pitch}]     $inner
-straps OUTP {s.OUTP f.OUTP}     [expr {$inner + 2 * $strap_pitch}] [expr {$inner + 3 * $strap_pitch}]
-straps OUTN {s.OUTN f.OUTN}     [expr {$inner + 3 * $strap_pitch}] [expr {$inner + 2 * $strap_pitch}]
-straps VSS  {w.VSS s.VSS f.VSS} [expr {$inner + 4 * $strap_pitch}]
+# ring tie under the switches
+rect metal1 [expr {-$xring}] [expr {$ybottom - 0.9}] $xring [expr {$ybottom + 0.08}]
+vias [expr {0.3 - $xring}] [expr {$ybottom - 0.85}] [expr {$xring - 0.3}] [expr {$ybottom - 0.1}] 1 4
+rect metal4 [expr {-$xring}] $ybus $xring [expr {$ybottom - 0.5}]
 
-track_label f.LP   -1
-track_label f.LN    1
-track_label s.OUTP -1
-track_label s.OUTN  1
-track_label s.VBSF  0
-track_label w.EN    0
-track_label f.VDD   0
-track_label s.VSS   0
+# gate head lines out to metal2 joiners beside the rings
+foreach r [list $rw $rs $rf] gates {{EN EN} {VBSF VBSF} {LP LN}} {
+    set xj [expr {[dict get $r xring] + 0.9}]
+    set ydev [dict get $r ydev]
+    set h [dict get $r h]
+    foreach side {-1 1} gate $gates {
+        set inner [expr {[lindex $gates 0] eq [lindex $gates 1] ? 0.0 : $centre + 0.15}]
+        foreach ya [list [expr {$ydev - $head}] [expr {$ydev + $h + 0.2}]] yb [list [expr {$ydev - 0.2}] [expr {$ydev + $h + $head}]] {
+            rect metal3 [expr {$side * $inner}] $ya [expr {$side * ($xj + 0.3)}] $yb
+            vias [expr {$side * ($xj - 0.25)}] [expr {$ya + 0.1}] [expr {$side * ($xj + 0.25)}] [expr {$yb - 0.1}] 2 3
+        }
+        rect metal2 [expr {$side * ($xj - 0.3)}] [expr {$ydev - $head}] [expr {$side * ($xj + 0.3)}] [expr {$ydev + $h + $head}]
+        label_port $gate metal3 [expr {$side * $xj}] [expr {$ydev - $head / 2.0}]
+    }
+}
 
-tracks_draw
 select top cell
 puts "sf_buffer: [box values]"
 save sf_buffer
