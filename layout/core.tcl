@@ -34,9 +34,14 @@ set head            2.0     ;# gate head above and below each device
 set centre          0.3     ;# centre line to each half's device
 set gap             0.6     ;# device to dummy, dummy to ring
 set dummy_fingers   2
-set band_gap        0.3     ;# between the source and drain bands over a row
+set band_gap        0.3     ;# between the bands over a row
 set unit_max        30.0    ;# largest cap_cmim unit the generator draws
-set column          1.6     ;# buffer column width, at twice that pitch
+
+# Core side columns, out from the rings. The cascode strap carries XP between
+# the input and cascode rows, 8.4 mA at ff_hot.
+set wland           3.0
+set wstrap          4.4
+set wvss            3.0
 
 # Extraction deck: ohms a cut, ohms a square
 array set ohm {
@@ -66,6 +71,22 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc label_port {text layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $text c $layer
+    select area label
+    port make
+}
+
+# Box grown by g on every side and to at least a square of side least
+proc grow {x1 y1 x2 y2 g {least 0}} {
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set hx [expr {max(abs($x2 - $x1) / 2.0 + $g, $least / 2.0)}]
+    set hy [expr {max(abs($y2 - $y1) / 2.0 + $g, $least / 2.0)}]
+    return [list [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] [expr {$cy + $hy}]]
+}
+
 # Cuts that Magic writes into a via area of w x h
 proc cuts {layer w h} {
     lassign $::grid($layer) border size space wide large
@@ -77,36 +98,21 @@ proc cuts {layer w h} {
     return $n
 }
 
-# Via areas from metal lo up to metal hi over a box, the metals grown to
-# enclose them and to their minimum area; metal6 is TopMetal1, whose vias
-# need a larger area. Returns the cuts of each via layer.
-proc grow {x1 y1 x2 y2 g least} {
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
-    set hx [expr {max(abs($x2 - $x1) / 2.0 + $g, $least / 2.0)}]
-    set hy [expr {max(abs($y2 - $y1) / 2.0 + $g, $least / 2.0)}]
-    return [list [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] [expr {$cy + $hy}]]
-}
-
+# Via areas from metal lo up to metal hi over a box, each metal grown to
+# enclose them and to its minimum area; metal6 is TopMetal1, whose vias take
+# a larger area. Returns the cuts of each via layer.
 proc vias {x1 y1 x2 y2 lo hi} {
-    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
+    set box [grow $x1 $y1 $x2 $y2 0]
     set counts {}
     for {set m $lo} {$m < $hi} {incr m} {
-        set area [expr {$m == 5 ? [grow $x1 $y1 $x2 $y2 0 0.62] : [list $x1 $y1 $x2 $y2]}]
-        rect via$m {*}$area
+        set area [expr {$m == 5 ? [grow {*}$box 0 0.62] : $box}]
         lassign $area a1 b1 a2 b2
-        lappend counts [cuts via$m [expr {$a2 - $a1}] [expr {$b2 - $b1}]]
+        rect via$m {*}$area
         rect metal$m {*}[grow {*}$area 0.05 0.4]
         rect metal[expr {$m + 1}] {*}[expr {$m == 5 ? [grow {*}$area 0.32 1.64] : [grow {*}$area 0.05 0.4]}]
+        lappend counts [cuts via$m [expr {$a2 - $a1}] [expr {$b2 - $b1}]]
     }
     return $counts
-}
-
-proc label_port {text layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $text c $layer
-    select area label
-    port make
 }
 
 # Generate a kit cell once; returns its name. Its box about the point that
@@ -134,32 +140,56 @@ proc size {cell} {
 # Place a cell with the lower left corner of its box at x y; returns the box
 proc place {cell x y} {
     lassign $::made(box,$cell) x1 y1 x2 y2
-    set px [expr {$x - $x1}]
-    set py [expr {$y - $y1}]
-    box values [um $px] [um $py] [um $px] [um $py]
-    getcell $cell child ll parent [um $px] [um $py]
+    set px [um [expr {$x - $x1}]]
+    set py [um [expr {$y - $y1}]]
+    box values $px $py $px $py
+    getcell $cell child ll parent $px $py
     return [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
 }
 
+# cap_cmim split into units the generator can draw, its units' plates
+# joined; the point ax ay of its box (-1, 0 or 1 across, from the lower left)
+# is placed at x y. Returns the box of its bottom plate.
+proc mim {w l x y {ax 0} {ay 0}} {
+    set nx [expr {int(ceil($w / $::unit_max - 1e-9))}]
+    set ny [expr {int(ceil($l / $::unit_max - 1e-9))}]
+    set cell [generate cap_cmim w [snap [expr {$w / $nx}]] l [snap [expr {$l / $ny}]] nx $nx ny $ny]
+    lassign [size $cell] bw bh
+    lassign [place $cell [expr {$x - (1 + $ax) * $bw / 2.0}] [expr {$y - (1 + $ay) * $bh / 2.0}]] x1 y1 x2 y2
+    rect metal5 $x1 $y1 $x2 $y2
+    rect metal6 [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}]
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# rppd by its lower left corner; returns its centre line and the heights of
+# its two terminals
+proc rppd {w l x y} {
+    lassign [place [generate rppd w $w l $l nx 1 m 1 guard 0 bar 0] $x $y] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.19}] [expr {$y2 - 0.19}]]
+}
+
 # ------------------------------------------------------------------------------
-# Series resistance, kept by path
+# Series resistance by path, and the sizes that carry current
 # ------------------------------------------------------------------------------
 
+set paths [dict create]
 proc add {path ohms} {
     global paths
-    if {[info exists ::env(VERBOSE)]} { puts [format "  %-24s %-8s %.3f" $path [lindex [info level -1] 0] $ohms] }
     if {![dict exists $paths $path]} { dict set paths $path 0.0 }
     dict set paths $path [expr {[dict get $paths $path] + $ohms}]
 }
-
-# Square count of a line of length l and width w on one layer
 proc line {path layer l w} { add $path [expr {$::ohm($layer) * abs($l) / $w}] }
-
-# Cut arrays in parallel
 proc cut {path layer n} {
     if {$n < 1} { error "$path: no $layer cut" }
     add $path [expr {$::ohm($layer) / $n}]
 }
+
+proc report {cell} {
+    global paths
+    dict for {path ohms} $paths { puts [format "%s: %s %.2f ohm" $cell $path $ohms] }
+    set paths [dict create]
+}
+proc note {text} { puts "[cellname list self]: $text" }
 
 # ------------------------------------------------------------------------------
 # Transistor rows
@@ -167,11 +197,11 @@ proc cut {path layer n} {
 # A row holds two mirrored halves, each one device of all the fingers of its
 # group with a dummy outside, in a p+ ring on VSS. Strips are counted from the
 # centre line, so a half is {gate even odd bands}: the nets of the even and
-# odd strips and those of the bands over the row, bottom up, each band given a
-# share of the height as NET*2 where it is not the even one. Bands are metal3
-# (and metal4 where given) and run out past the ring. Gate heads rise to
-# metal top over both gate bars of each device. Rows stack on shared ring
-# sides; the next row starts at the returned dict's top.
+# odd strips and of the bands over the row, bottom up. NET*2 gives a band a
+# double share of the height. Bands are metal3, with metal4 on them over the
+# devices where layers holds 4, and run out past the ring. Gate heads over
+# both gate bars of each device rise to metal top. Rows stack on shared ring
+# sides, the next from the returned dict's top.
 
 proc fingers {group} {
     lassign $::mos($group) count w ng l
@@ -182,8 +212,8 @@ proc fingers {group} {
 proc device {group {nf ""}} {
     lassign [fingers $group] all wf l
     if {$nf eq ""} { set nf $all }
-    return [generate sg13_lv_nmos w $wf l $l nf $nf m 1 guard 0 \
-                topc 1 botc 1 conn_gates 1 viasrc 100 viadrn 100 viagate 100 doports 0]
+    return [generate sg13_lv_nmos w $wf l $l nf $nf m 1 guard 0 topc 1 botc 1 \
+                conn_gates 1 viasrc 100 viadrn 100 viagate 100 doports 0]
 }
 
 # Distance of a row's ring sides from the centre line
@@ -194,85 +224,77 @@ proc ring_x {group} {
     return [expr {$centre + $w + $gap + $wd + $gap}]
 }
 
-proc row {y group xring left right {top 4} {layers {3 4}}} {
+proc row {y group xring left right {top 5} {layers {3 4}}} {
     global head centre gap dummy_fingers band_gap
     lassign [fingers $group] nf wf l
     set cell [device $group]
     set dummy [device $group $dummy_fingers]
     lassign [size $cell] w h
     lassign [size $dummy] wd
-    set stride [expr {$l + 0.38}]
     set ydev [expr {$y + 0.4 + $head}]
-    set ytop [expr {$ydev + $h + $head + 0.4}]
-    set r [dict create y $y top $ytop ydev $ydev h $h w $w nf $nf wf $wf xring $xring]
-
-    # ring, and its sides widened to take vias
-    box values [um [expr {-$xring}]] [um $y] [um $xring] [um $ytop]
+    set r [dict create y $y top [expr {$ydev + $h + $head + 0.4}] ydev $ydev h $h w $w nf $nf wf $wf xring $xring]
+    box values [um [expr {-$xring}]] [um $y] [um $xring] [um [dict get $r top]]
     sg13g2::subconn_guard_draw
 
-    # bands: a source or drain strip holds one via column over each of its
-    # net's bands, and each net gets half the height, so that a strip's own
-    # metal carries at most a quarter of its current
-    set low [expr {$ydev + 0.555}]
+    # each net gets half the height, so that a strip's own metal carries at
+    # most a quarter of its current to the nearest band of its net
     set weights {}
-    foreach band [lindex $left 3] { lappend weights [expr {[string first * $band] >= 0 ? [lindex [split $band *] 1] : 1.0}] }
-    set nb [llength $weights]
-    if {$nb > 2 && [lindex $left 3 0] eq [lindex $left 3 end]} { lset weights 0 0.5; lset weights end 0.5 }
-    set unit [expr {($h - 1.11 - ($nb - 1) * $band_gap) / [tcl::mathop::+ {*}$weights]}]
+    foreach band [lindex $left 3] { lappend weights [expr {[string first * $band] < 0 ? 1.0 : [lindex [split $band *] 1]}] }
+    if {[llength $weights] > 2 && [lindex $left 3 0] eq [lindex $left 3 end]} { lset weights 0 0.5; lset weights end 0.5 }
+    set unit [expr {($h - 1.11 - ([llength $weights] - 1) * $band_gap) / [tcl::mathop::+ {*}$weights]}]
+
     foreach side {-1 1} half [list $left $right] other [list $right $left] {
         lassign $half gate even odd bands
         set x [expr {$side < 0 ? -$centre - $w : $centre}]
         place $cell $x $ydev
         set xd [expr {$side < 0 ? $x - $gap - $wd : $x + $w + $gap}]
         place $dummy $xd $ydev
-
-        # dummy: every terminal to the ring
         rect metal2 [expr {$xd + 0.05}] [expr {$ydev + 0.005}] [expr {$xd + $wd - 0.05}] [expr {$ydev + $h - 0.005}]
-        set xo [expr {$side < 0 ? $xd + 0.02 : $xd + $wd - 0.02}]
-        rect metal1 $xo [expr {$ydev + 0.44}] [expr {$side * $xring}] [expr {$ydev + $h - 0.44}]
+        rect metal1 [expr {$side < 0 ? $xd + 0.02 : $xd + $wd - 0.02}] [expr {$ydev + 0.44}] [expr {$side * $xring}] [expr {$ydev + $h - 0.44}]
 
-        set y2 [expr {$low - $band_gap}]
-        for {set b 0} {$b < $nb} {incr b} {
-            set net [lindex [split [lindex $bands $b] *] 0]
-            set hb [expr {[lindex $weights $b] * $unit}]
+        # bands, and a via2 column on each strip under its own net's bands
+        set y2 [expr {$ydev + 0.555 - $band_gap}]
+        foreach band $bands weight $weights twin [lindex $other 3] {
+            set net [lindex [split $band *] 0]
             set y1 [expr {$y2 + $band_gap}]
-            set y2 [expr {$y1 + $hb}]
-            set inner [expr {$net eq [lindex [split [lindex $other 3 $b] *] 0] ? 0.0 : $centre - 0.15}]
+            set y2 [expr {$y1 + $weight * $unit}]
+            set inner [expr {$net eq [lindex [split $twin *] 0] ? 0.0 : $centre - 0.15}]
             rect metal3 [expr {$side * $inner}] $y1 [expr {$side * ($xring + 0.5)}] $y2
             if {4 in $layers} {
                 rect metal4 [expr {$side * $inner}] $y1 [expr {$side * ($centre + $w)}] $y2
                 rect via3 [expr {$side * ($centre + 0.05)}] $y1 [expr {$side * ($centre + $w - 0.05)}] $y2
             }
-            for {set k 0} {$k <= $nf} {incr k} {
-                if {[expr {$k % 2 ? $odd : $even}] ne $net} { continue }
-                set xs [expr {$side * ($centre + 0.15 + $k * $stride)}]
+            for {set k [expr {$net eq $even ? 0 : 1}]} {$k <= $nf} {incr k 2} {
+                set xs [expr {$side * ($centre + 0.15 + $k * ($l + 0.38))}]
                 rect via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
             }
             dict lappend r bands [list $net $side $y1 $y2]
-            if {![dict exists $r via2 $net]} { dict set r via2 $net 0 }
-            dict set r via2 $net [expr {[dict get $r via2 $net] + [cuts via2 0.2 $hb]}]
+            dict lappend r via2 $net:$side [cuts via2 0.2 [expr {$y2 - $y1}]]
         }
         dict set r strips $even [expr {$nf / 2 + 1}]
         dict set r strips $odd [expr {($nf + 1) / 2}]
+        if {$side < 0} {
+            foreach net [list $even $odd] {
+                note [format "%s %s: %d strips of %s via2, bands %s um" $group $net [dict get $r strips $net] \
+                    [join [dict get $r via2 $net:-1] +] [join [lmap b [bands $r $net -1] { format %.2f [expr {[lindex $b 1] - [lindex $b 0]}] }] +]]
+            }
+        }
 
-        # heads over the gate bars, below and above
+        # heads over the gate bars; the metals above metal2 keep clear of the
+        # bands
         set xa [expr {$side * ($centre + 0.15)}]
         set xb [expr {$side * ($centre + $w - 0.15)}]
-        foreach ya [list [expr {$ydev + 0.25}] [expr {$ydev + $h - 0.25}]] \
-                yb [list [expr {$ydev - $head}] [expr {$ydev + $h + $head}]] \
-                yv [list [expr {$ydev - 0.25}] [expr {$ydev + $h + 0.25}]] {
-            # the metals above metal2 keep clear of the bands
-            rect metal1 $xa $ya $xb $yb
-            rect metal2 $xa $ya $xb $yb
-            set counts [vias [expr {$xa + $side * 0.05}] $yv [expr {$xb - $side * 0.05}] [expr {$yb + ($yb > $ya ? -0.05 : 0.05)}] 1 $top]
-            dict lappend r heads [list $side $yv $yb]
+        foreach ya [list 0.25 [expr {$h - 0.25}]] yv [list -0.25 [expr {$h + 0.25}]] yb [list -$head [expr {$h + $head}]] {
+            set s [expr {$yb > 0 ? -1 : 1}]
+            rect metal1 $xa [expr {$ydev + $ya}] $xb [expr {$ydev + $yb}]
+            rect metal2 $xa [expr {$ydev + $ya}] $xb [expr {$ydev + $yb}]
+            dict set r heads [vias [expr {$xa + $side * 0.05}] [expr {$ydev + $yv}] [expr {$xb - $side * 0.05}] [expr {$ydev + $yb + $s * 0.05}] 1 $top]
         }
-        dict set r headcuts $counts
     }
     return $r
 }
 
-# Band edges of a net on one side, bottom up
+# Edges of a net's bands on one side, bottom up
 proc bands {r net side} {
     set found {}
     foreach band [dict get $r bands] {
@@ -283,90 +305,63 @@ proc bands {r net side} {
     return $found
 }
 
-# Via stack from metal3 to metal hi over a net's bands between x1 and x2;
-# returns the cuts of each via layer over all of them
-proc land {r net side x1 x2 hi} {
-    set total {}
-    foreach band [bands $r $net $side] {
-        lassign $band y1 y2
-        set counts [vias $x1 $y1 $x2 $y2 3 $hi]
-        if {![llength $total]} { set total $counts } else {
-            set total [lmap a $total b $counts { expr {$a + $b} }]
-        }
-    }
-    return $total
-}
-
-# Span of a net's bands, from the lowest to the highest
 proc span {r net side} {
     set b [bands $r $net $side]
     return [list [lindex $b 0 0] [lindex $b end 1]]
 }
 
-# Band heights of a net on one side, added up
-proc band_width {r net side} {
-    set sum 0.0
-    foreach b [bands $r $net $side] { set sum [expr {$sum + [lindex $b 1] - [lindex $b 0]}] }
-    return $sum
+proc mid {r} { return [expr {[dict get $r ydev] + [dict get $r h] / 2.0}] }
+
+# Via stack from metal3 to metal hi over a net's bands between x1 and x2;
+# returns the cuts of each via layer over all of them
+proc land {r net side x1 x2 hi} {
+    set total {}
+    foreach band [bands $r $net $side] {
+        set counts [vias $x1 [lindex $band 0] $x2 [lindex $band 1] 3 $hi]
+        set total [expr {[llength $total] ? [lmap a $total b $counts { expr {$a + $b} }] : $counts}]
+    }
+    note "[dict get $r nf] fingers, $net landing: [join $total { and }] cuts, via3 up"
+    return $total
+}
+
+# A band's metal3 carried on out to x, doubled on metal2 where it crosses a
+# strap between xa and xb
+proc out {r net side x {xa ""} {xb ""}} {
+    foreach band [bands $r $net $side] {
+        lassign $band y1 y2
+        rect metal3 [expr {$side * ([dict get $r xring] + 0.5)}] $y1 [expr {$side * $x}] $y2
+        if {$xa eq ""} { continue }
+        rect metal2 [expr {$side * ($xa - 1.0)}] $y1 [expr {$side * ($xb + 1.0)}] $y2
+        rect via2 [expr {$side * ($xa - 0.95)}] $y1 [expr {$side * ($xa - 0.05)}] $y2
+        rect via2 [expr {$side * ($xb + 0.05)}] $y1 [expr {$side * ($xb + 0.95)}] $y2
+    }
 }
 
 # Series resistance from a landing at x into the strips of a net: the bands
-# from the landing to the device and across it (fed from one end, so a third
-# counts), the via2 columns, the generator's via1 and the diffusion contacts
+# to the device and across it, fed from one end so a third counts, the via2
+# columns, the generator's via1 and the diffusion contacts
 proc into_strips {path r net side x} {
-    set wb [band_width $r $net $side]
+    set wb [tcl::mathop::+ {*}[lmap b [bands $r $net $side] { expr {[lindex $b 1] - [lindex $b 0]} }]]
     set w [dict get $r w]
+    set wf [dict get $r wf]
+    set n [dict get $r strips $net]
     line $path metal3 [expr {$x - $::centre - $w}] $wb
     line $path metal3 [expr {$w / 6.0}] $wb
-    set n [dict get $r strips $net]
-    set wf [dict get $r wf]
-    cut $path via2 [expr {$n * [dict get $r via2 $net]}]
+    cut $path via2 [expr {$n * [tcl::mathop::+ {*}[dict get $r via2 $net:$side]]}]
     cut $path via1 [expr {$n * [cuts via1 0.2 [expr {$wf - 0.15}]]}]
     cut $path cont [expr {$n * [cuts cont 0.16 [expr {$wf - 0.14}]]}]
 }
 
-# Series resistance from a half's heads into its gates, both heads in parallel
-proc into_gates {path r top} {
+# Series resistance from a half's two heads, in parallel, into its gates
+proc into_gates {path r} {
     set nf [dict get $r nf]
-    set counts [dict get $r headcuts]
-    for {set m 1} {$m < $top} {incr m} {
-        set n [lindex $counts [expr {$m - 1}]]
-        if {$m == 1} { incr n $nf }
-        cut $path via$m [expr {2 * $n}]
+    set m 1
+    foreach n [dict get $r heads] {
+        cut $path via$m [expr {2 * ($m == 1 ? $n + $nf : $n)}]
+        incr m
     }
     cut $path poly [expr {2 * $nf}]
 }
-
-# cap_cmim split into units the generator can draw, its units' plates
-# joined; its box's point ax ay (-1, 0 or 1 across, from the lower left) is
-# placed at x y. Returns the box of its bottom plate.
-proc mim {w l x y {ax 0} {ay 0}} {
-    global unit_max
-    set nx [expr {int(ceil($w / $unit_max - 1e-9))}]
-    set ny [expr {int(ceil($l / $unit_max - 1e-9))}]
-    set cell [generate cap_cmim w [snap [expr {$w / $nx}]] l [snap [expr {$l / $ny}]] nx $nx ny $ny]
-    lassign [size $cell] bw bh
-    lassign [place $cell [expr {$x - (1 + $ax) * $bw / 2.0}] [expr {$y - (1 + $ay) * $bh / 2.0}]] x1 y1 x2 y2
-    rect metal5 $x1 $y1 $x2 $y2
-    rect metal6 [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}]
-    return [list $x1 $y1 $x2 $y2]
-}
-
-# rppd placed by its lower left corner; returns the centres of its two
-# terminals, bottom first, and its width
-proc rppd {w l x y} {
-    set cell [generate rppd w $w l $l nx 1 m 1 guard 0 bar 0]
-    lassign [place $cell $x $y] x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    return [list $xc [expr {$y1 + 0.19}] [expr {$y2 - 0.19}]]
-}
-
-proc report {cell} {
-    global paths
-    dict for {path ohms} $paths { puts [format "%s: %s %.2f ohm" $cell $path $ohms] }
-    set paths [dict create]
-}
-set paths [dict create]
 
 # ==============================================================================
 # lna_core
@@ -377,192 +372,151 @@ load lna_core
 # ------------------------------------------------------------------------------
 # Rows, bottom up: M6 | M5, M1 | M2, M3 | M4
 # ------------------------------------------------------------------------------
-# The P side (M1, M3, M6 on XP) is on the left, the N side on the right, so
-# XP and XN stay on their own side and only the gate lines GP and GN cross.
-# Each row's outer bands carry its larger-current net; the inner strips, on
-# the cascode nodes where they can be, are the fewer.
+# The P side (M1, M3 and M6 on XP) is on the left and the N side on the
+# right, so XP and XN keep to their own side and only GP and GN cross. The
+# drains of M5 and M6 sit in the middle band, away from their gate heads.
 
 set xring [expr {max([ring_x M56], [ring_x M12], [ring_x M34])}]
-set r56 [row 0.0 M56 $xring {GN VSS XP {VSS XP VSS}} {GP VSS XN {VSS XN VSS}} 5]
-set r12 [row [dict get $r56 top] M12 $xring {VBCG INP XP {INP*2 XP}} {VBCG INN XN {INN*2 XN}} 5]
-set r34 [row [dict get $r12 top] M34 $xring {VCAS LP XP {LP XP LP}} {VCAS LN XN {LN XN LN}} 5]
+set r56 [row 0.0 M56 $xring {GN VSS XP {VSS XP VSS}} {GP VSS XN {VSS XN VSS}}]
+set r12 [row [dict get $r56 top] M12 $xring {VBCG INP XP {INP*2 XP}} {VBCG INN XN {INN*2 XN}}]
+set r34 [row [dict get $r12 top] M34 $xring {VCAS LP XP {LP XP LP}} {VCAS LN XN {LN XN LN}}]
 set ybottom [dict get $r56 y]
 set ytop [dict get $r34 top]
+set w56 [dict get $r56 w]
+set w12 [dict get $r12 w]
+set w34 [dict get $r34 w]
 
 # ------------------------------------------------------------------------------
 # Side columns, mirrored
 # ------------------------------------------------------------------------------
-# Out from each ring side: landings (INP, LP, and VSS of the lowest row), the
-# cascode node's strap, and a VSS strap for the decoupling capacitors. The
-# cascode strap starts in the landing column at the lowest row and steps out
-# above it, so INP and LP land before anything crosses them. Widths are for
-# the ff_hot currents.
+# Out from each ring: the landings of INP, LP and the lowest row's VSS, the
+# cascode strap, and a VSS strap for the decoupling capacitors. The cascode
+# strap starts in the landing column at the lowest row and steps out above
+# it, so that INP and LP land before anything crosses them.
 
-set wland   3.0
-set wstrap  4.4     ;# XP between the input and cascode rows, 8.4 mA at ff_hot
-set wvss    3.0
-set l1      [expr {$xring + 0.6}]
-set l2      [expr {$l1 + $wland}]
-set x1      [expr {$l2 + 0.6}]
-set x2      [expr {$x1 + $wstrap}]
-set v1      [expr {$x2 + 0.6}]
-set v2      [expr {$v1 + $wvss}]
-set ybus    [expr {$ybottom - 8.0}]
+set l1 [expr {$xring + 0.6}]
+set l2 [expr {$l1 + $wland}]
+set x1 [expr {$l2 + 0.6}]
+set x2 [expr {$x1 + $wstrap}]
+set v1 [expr {$x2 + 0.6}]
+set v2 [expr {$v1 + $wvss}]
+set ybus [expr {$ybottom - 8.0}]
+note "strap $wstrap um, VSS bus [expr {$ybottom - 0.5 - $ybus}] um (metal3, metal4)"
 
-# A band's metal3 carried on out to x, with metal2 under it where it crosses
-# a strap; returns the band edges
-proc out {r net side x {under ""}} {
-    foreach band [bands $r $net $side] {
-        lassign $band y1 y2
-        set xr [expr {$side * ([dict get $r xring] + 0.5)}]
-        rect metal3 $xr $y1 [expr {$side * $x}] $y2
-        if {$under ne ""} {
-            lassign $under xa xb
-            rect metal2 [expr {$side * ($xa - 1.0)}] $y1 [expr {$side * ($xb + 1.0)}] $y2
-            foreach xv [list [expr {$xa - 0.95}] [expr {$xb + 0.05}]] {
-                rect via2 [expr {$side * $xv}] $y1 [expr {$side * ($xv + 0.9)}] $y2
-            }
-        }
-    }
-}
-
-set w12 [dict get $r12 w]
-set w34 [dict get $r34 w]
 foreach side {-1 1} x {XP XN} in {INP INN} load {LP LN} {
-    # lowest row: the cascode node into the landing column, VSS out past it
+    # lowest row: the cascode node into the landing column, VSS past it
     out $r56 $x $side $l2
     land $r56 $x $side [expr {$side * $l1}] [expr {$side * $l2}] 4
-    out $r56 VSS $side $x2 [list $l1 $l2]
+    out $r56 VSS $side $x2 $l1 $l2
     land $r56 VSS $side [expr {$side * $x1}] [expr {$side * $x2}] 4
     lassign [span $r56 VSS $side] - yv
     rect metal4 [expr {$side * $x1}] $ybus [expr {$side * $x2}] $yv
 
-    # cascode strap, stepping out above the lowest row
-    lassign [span $r56 $x $side] ya
+    # cascode strap
     set yjog [expr {$yv + 0.4}]
-    rect metal4 [expr {$side * $l1}] $ya [expr {$side * $l2}] [expr {$yjog + 3.0}]
+    rect metal4 [expr {$side * $l1}] [lindex [span $r56 $x $side] 0] [expr {$side * $l2}] [expr {$yjog + 3.0}]
     rect metal4 [expr {$side * $l1}] $yjog [expr {$side * $x2}] [expr {$yjog + 3.0}]
-    lassign [span $r34 $x $side] - yb
-    rect metal4 [expr {$side * $x1}] $yjog [expr {$side * $x2}] $yb
+    rect metal4 [expr {$side * $x1}] $yjog [expr {$side * $x2}] [lindex [span $r34 $x $side] 1]
     foreach r [list $r12 $r34] {
-        out $r $x $side $x2 [list $l1 $l2]
+        out $r $x $side $x2 $l1 $l2
         land $r $x $side [expr {$side * $x1}] [expr {$side * $x2}] 4
     }
 
-    # inputs and loads land on metal5
+    # inputs and loads up to metal5, from the devices' edge
     set cuts($in) [land $r12 $in $side [expr {$side * ($centre + $w12 + 0.5)}] [expr {$side * $l2}] 5]
-    set cuts($load) [land $r34 $load $side [expr {$side * ($centre + $w34 + 0.5)}] [expr {$side * $l2}] 5]
-    foreach r [list $r12 $r34] net [list $in $load] { out $r $net $side $l2 }
+    land $r34 $load $side [expr {$side * ($centre + $w34 + 0.5)}] [expr {$side * $l2}] 5
+    out $r12 $in $side $l2
+    out $r34 $load $side $l2
 
-    # VSS strap to the top
     rect metal4 [expr {$side * $v1}] $ybus [expr {$side * $v2}] $ytop
 }
 
 # VSS bus under the rows, tied to the lowest ring along its length
-rect metal4 [expr {-$v2}] $ybus $v2 [expr {$ybottom - 0.5}]
+vias [expr {-$v2}] $ybus $v2 [expr {$ybottom - 0.5}] 3 4
 rect metal1 [expr {-$xring}] [expr {$ybottom - 0.9}] $xring [expr {$ybottom + 0.08}]
 vias [expr {0.3 - $xring}] [expr {$ybottom - 0.85}] [expr {$xring - 0.3}] [expr {$ybottom - 0.1}] 1 4
+label_port VSS metal4 0.0 [expr {($ybus + $ybottom) / 2.0}]
 
 # ------------------------------------------------------------------------------
 # Gate plates and TopMetal1 lines
 # ------------------------------------------------------------------------------
-# Metal5 joins each device's two heads. GP comes from C1's top plate on
-# TopMetal1 above the middle of the lowest row and lands on M5 over its upper
-# half, GN the same way turned about the centre, so the lines keep apart.
+# Metal5 joins each device's two heads. GP leaves C1's top plate on TopMetal1
+# above the middle of the lowest row and lands on M5's upper half; GN does
+# the same turned about the centre, so the two lines keep apart.
 
-proc mid {r} { return [expr {[dict get $r ydev] + [dict get $r h] / 2.0}] }
 proc plate {r x1 x2} {
-    global head
     set y [dict get $r ydev]
-    rect metal5 $x1 [expr {$y - $head}] $x2 [expr {$y + [dict get $r h] + $head}]
+    rect metal5 $x1 [expr {$y - $::head}] $x2 [expr {$y + [dict get $r h] + $::head}]
 }
-
-set w56 [dict get $r56 w]
-set xg1 [expr {$centre + 0.15}]
-set xg2 [expr {$centre + $w56 - 0.15}]
+set xg [expr {$centre + $w56 - 0.15}]
+plate $r56 [expr {$centre + 0.15}] $xg
+plate $r56 [expr {-$centre - 0.15}] [expr {-$xg}]
+foreach r [list $r12 $r34] { plate $r [expr {0.15 - $centre - [dict get $r w]}] [expr {$centre + [dict get $r w] - 0.15}] }
 set ygp1 [expr {[mid $r56] + 0.82}]
 set ygp2 [expr {[mid $r12] - 0.82}]
 set ygn1 [expr {2 * [mid $r56] - $ygp2}]
 set ygn2 [expr {[mid $r56] - 0.82}]
-set top56 [expr {[dict get $r56 top] - 0.4}]
-set cuts(GP) [vias [expr {$xg1 + 0.05}] [expr {$ygp1 + 0.32}] [expr {$xg2 - 0.05}] [expr {$top56 - 0.05}] 5 6]
-set cuts(GN) [vias [expr {-$xg1 - 0.05}] [expr {$ygn2 - 0.32}] [expr {-$xg2 + 0.05}] [expr {[dict get $r56 y] + 0.45}] 5 6]
-plate $r56 $xg1 $xg2
-plate $r56 [expr {-$xg1}] [expr {-$xg2}]
-foreach r [list $r12 $r34] {
-    plate $r [expr {-$centre - [dict get $r w] + 0.15}] [expr {$centre + [dict get $r w] - 0.15}]
-}
+set cuts(GP) [vias [expr {$centre + 0.2}] [expr {$ygp1 + 0.32}] [expr {$xg - 0.05}] [expr {[dict get $r56 top] - 0.45}] 5 6]
+set cuts(GN) [vias [expr {-$centre - 0.2}] [expr {$ygn2 - 0.32}] [expr {0.05 - $xg}] [expr {$ybottom + 0.45}] 5 6]
 
 # bias lines rise on TopMetal1 to their capacitors above the rows
 set ycd [expr {$ytop + 12.0}]
-vias [expr {-$centre - $w12 + 0.2}] [expr {[mid $r12] + 1.14}] [expr {$centre + $w12 - 0.2}] [expr {[dict get $r12 top] - 0.45}] 5 6
+vias [expr {0.2 - $centre - $w12}] [expr {[mid $r12] + 1.14}] [expr {$centre + $w12 - 0.2}] [expr {[dict get $r12 top] - 0.45}] 5 6
 rect metal6 [expr {-$centre - $w12 - 0.12}] [expr {[mid $r12] + 0.82}] -1.4 [expr {$ycd + 3.0}]
-vias 1.72 [expr {[dict get $r34 top] - 0.45 - 3.0}] [expr {$centre + $w34 - 0.2}] [expr {[dict get $r34 top] - 0.45}] 5 6
+vias 1.72 [expr {[dict get $r34 top] - 3.45}] [expr {$centre + $w34 - 0.2}] [expr {[dict get $r34 top] - 0.45}] 5 6
 rect metal6 1.4 [expr {[dict get $r34 top] - 3.77}] [expr {$centre + $w34 + 0.12}] [expr {$ycd + 3.0}]
 
 # ------------------------------------------------------------------------------
 # Input capacitors, gate resistors and VBNC
 # ------------------------------------------------------------------------------
-# C1 and C2 sit beside the rows at the height of the lowest one: their bottom
-# plates take the inputs' metal5 straight from the landings, their top plates
-# the gate lines. RG1 and RG2 hang from the top plates to the VBNC line,
-# which runs on TopMetal1 to CD3 under the rows.
+# C1 and C2 sit beside the rows at the height of the lowest one. Their bottom
+# plates take the inputs' metal5 straight from the landings and their top
+# plates the gate lines. RG1 and RG2 hang from the top plates to the VBNC
+# line, which runs on TopMetal1 into CD3 under the rows.
 
 lassign $cap(C12) wc lc
 lassign $res(RG) wrg lrg
-foreach side {-1 1} in {INP INN} gate {GP GN} ya [list $ygp1 $ygn1] yb [list $ygp2 $ygn2] {
+foreach side {-1 1} in {INP INN} ya [list $ygp1 $ygn1] yb [list $ygp2 $ygn2] {
     lassign [mim $wc $lc [expr {$side * ($v2 + 0.6)}] [mid $r56] [expr {-$side}]] cx1 cy1 cx2 cy2
     set edge [expr {$side < 0 ? $cx2 : $cx1}]
-    lassign [span $r12 $in $side] yi1 yi2
     rect metal5 $edge [expr {[dict get $r12 y] + 0.5}] [expr {$side * ($l1 - 0.05)}] [expr {[dict get $r12 top] - 0.5}]
-    set xi [expr {$edge - $side * 0.5}]
-    label_port $in metal5 $xi [expr {($yi1 + $yi2) / 2.0}]
-    set xend [expr {-$side * ($xg2 - 0.05 + 0.32)}]
-    rect metal6 [expr {$edge + $side * 1.0}] $ya $xend $yb
-    line "$in to M[expr {$side < 0 ? 5 : 6}] gates" metal6 [expr {abs($xend - $edge) - $w56 / 2.0}] [expr {$yb - $ya}]
+    label_port $in metal5 [expr {$edge - $side * 0.5}] [mid $r12]
+    rect metal6 [expr {$edge + $side}] $ya [expr {-$side * ($xg + 0.27)}] $yb
+    line "$in to M[expr {$side < 0 ? 5 : 6}] gates" metal6 [expr {abs($edge) + $centre + $w56 / 2.0}] [expr {$yb - $ya}]
 
-    # gate resistor below the capacitor
-    set xr [expr {$edge + $side * ($wrg / 2.0 + 1.5)}]
-    lassign [rppd $wrg $lrg [expr {$xr - $wrg / 2.0}] [expr {$cy1 - 2.0 - $lrg - 0.86}]] xm ylow yhigh
+    lassign [rppd $wrg $lrg [expr {$edge + $side * 1.5 + ($side - 1) * $wrg / 2.0}] [expr {$cy1 - 2.86 - $lrg}]] xm ylow yhigh
     vias [expr {$xm - 0.13}] [expr {$yhigh - 0.1}] [expr {$xm + 0.13}] [expr {$yhigh + 0.1}] 1 6
     rect metal6 [expr {$xm - 0.82}] $yhigh [expr {$xm + 0.82}] [expr {$cy1 + 1.5}]
     vias [expr {$xm - 0.13}] [expr {$ylow - 0.1}] [expr {$xm + 0.13}] [expr {$ylow + 0.1}] 1 6
-    set yvbnc $ylow
     set xvbnc($side) $xm
 }
 set cd3 [mim {*}$cap(CD3) 0.0 [expr {$ybus - 2.5}] 0 1]
-rect metal6 [expr {$xvbnc(-1) - 0.82}] [expr {$yvbnc - 0.82}] [expr {$xvbnc(1) + 0.82}] [expr {$yvbnc + 0.82}]
-rect metal6 -0.82 [expr {$yvbnc - 0.82}] 0.82 [expr {[lindex $cd3 1] + 1.0}]
-label_port VBNC metal6 0.0 $yvbnc
-
-# CD3's bottom plate to the VSS bus
+rect metal6 [expr {$xvbnc(-1) - 0.82}] [expr {$ylow - 0.82}] [expr {$xvbnc(1) + 0.82}] [expr {$ylow + 0.82}]
+rect metal6 -0.82 [expr {$ylow - 0.82}] 0.82 [expr {[lindex $cd3 1] + 1.0}]
+label_port VBNC metal6 0.0 $ylow
 rect metal4 -2.0 [expr {[lindex $cd3 3] - 3.0}] 2.0 $ybus
 vias -1.9 [expr {[lindex $cd3 3] - 2.9}] 1.9 [expr {[lindex $cd3 3] - 0.3}] 4 5
-label_port VSS metal4 0.0 [expr {($ybus + $ybottom - 0.5) / 2.0}]
 
 # ------------------------------------------------------------------------------
 # Loads, VDD and the bias capacitors above the rows
 # ------------------------------------------------------------------------------
+# CD1 on VBCG is left of the centre line and CD2 on VCAS right of it, with
+# their bottom plates on the VSS straps.
 
 lassign $res(RL) wrl lrl
-set yrl [expr {$ytop + 1.5}]
 foreach side {-1 1} load {LP LN} {
-    lassign [span $r34 $load $side] yl1
     set xm [expr {$side * ($l1 + $x2) / 2.0}]
-    lassign [rppd $wrl $lrl [expr {$xm - $wrl / 2.0}] $yrl] xm ylow yhigh
-    rect metal5 [expr {$side * ($l1 - 0.05)}] $yl1 [expr {$side * $x2}] [expr {$ylow + 0.3}]
-    vias [expr {$xm - $wrl / 2.0 + 0.1}] [expr {$ylow - 0.1}] [expr {$xm + $wrl / 2.0 - 0.1}] [expr {$ylow + 0.1}] 1 5
+    lassign [rppd $wrl $lrl [expr {$xm - $wrl / 2.0}] [expr {$ytop + 1.5}]] xm ylow yhigh
+    rect metal5 [expr {$side * ($l1 - 0.05)}] [lindex [span $r34 $load $side] 0] [expr {$side * $x2}] [expr {$ylow + 0.3}]
+    note "$load line [format %.2f [expr {$x2 - $l1 + 0.05}]] um (metal5), RL head [join [vias [expr {$xm - $wrl / 2.0 + 0.1}] [expr {$ylow - 0.1}] [expr {$xm + $wrl / 2.0 - 0.1}] [expr {$ylow + 0.1}] 1 5] { and }] cuts, via1 up"
     vias [expr {$xm - $wrl / 2.0 + 0.1}] [expr {$yhigh - 0.1}] [expr {$xm + $wrl / 2.0 - 0.1}] [expr {$yhigh + 0.1}] 1 3
     label_port $load metal5 $xm [expr {$ylow - 1.0}]
-    set yvdd $yhigh
 }
-rect metal3 [expr {-$x2}] [expr {$yvdd - 0.75}] $x2 [expr {$yvdd + 0.75}]
-label_port VDD metal3 0.0 $yvdd
+rect metal3 [expr {-$x2}] [expr {$yhigh - 0.75}] $x2 [expr {$yhigh + 0.75}]
+label_port VDD metal3 0.0 $yhigh
 
-# CD1 on VBCG left of the centre line, CD2 on VCAS right of it, their bottom
-# plates on the VSS straps
-set cd1 [mim {*}$cap(CD1) -0.6 $ycd 1 -1]
-set cd2 [mim {*}$cap(CD2) 0.6 $ycd -1 -1]
+mim {*}$cap(CD1) -0.6 $ycd 1 -1
+mim {*}$cap(CD2) 0.6 $ycd -1 -1
 foreach side {-1 1} {
     rect metal4 [expr {$side * $v1}] $ytop [expr {$side * $v2}] [expr {$ycd + 6.0}]
     vias [expr {$side * ($v1 + 0.1)}] [expr {$ycd + 0.3}] [expr {$side * ($v2 - 0.1)}] [expr {$ycd + 5.9}] 4 5
@@ -573,16 +527,17 @@ label_port VCAS metal6 2.0 [expr {$ycd - 1.0}]
 # ------------------------------------------------------------------------------
 # Series resistance of each side
 # ------------------------------------------------------------------------------
+# The input's landing is the label at the capacitor's edge. Each plate counts
+# half a square, and the gate plate a quarter of the device's height.
 
 foreach side {-1 1} in {INP INN} pair {M5 M6} input {M1 M2} gate {GP GN} {
     set path "$in to $pair gates"
     line $path metal5 0.5 $wc
     line $path metal6 0.5 $wc
     cut $path via5 [lindex $cuts($gate) 0]
-    line $path metal5 [expr {([dict get $r56 h] + $head) / 4.0}] [expr {$xg2 - $xg1}]
-    into_gates $path $r56 5
+    line $path metal5 [expr {([dict get $r56 h] + $head) / 4.0}] [expr {$w56 - 0.3}]
+    into_gates $path $r56
     set path "$in to $input sources"
-    lassign [span $r12 $in $side] yi1 yi2
     line $path metal5 [expr {$v2 + 1.1 - $l1}] [expr {[dict get $r12 top] - [dict get $r12 y] - 1.0}]
     cut $path via4 [lindex $cuts($in) 1]
     cut $path via3 [lindex $cuts($in) 0]
@@ -598,9 +553,9 @@ gds write lna_core
 # ==============================================================================
 # sf_buffer
 # ==============================================================================
-# Rows bottom up: switches, sinks, followers. Their fingers are too short for
-# the current to leave along the bands, so it rises on metal4 plates: VSS down
-# to its bus, SP between switches and sinks, OUTP between sinks and
+# Rows bottom up: switches, sinks, followers. The fingers are too short for
+# the current to leave along the bands, so it rises through metal4 plates:
+# VSS down to its bus, SP between switches and sinks, OUTP between sinks and
 # followers, VDD up to its bus. The gate heads stay on metal3 under the
 # plates and join outside the rings on metal2.
 
@@ -613,35 +568,30 @@ set rf [row [dict get $rs top] MF [ring_x MF] {LP VDD OUTP {OUTP VDD}} {LN VDD O
 set xring [dict get $rw xring]
 set ybottom [dict get $rw y]
 set ytop [dict get $rf top]
-set ww [dict get $rw w]
-set ws [dict get $rs w]
-set wf [dict get $rf w]
+set ybus [expr {$ybottom - 4.0}]
+set yvdd [expr {[dict get $rf top] + 4.0}]
 
-# Metal4 plate from y1 to y2 on one side, x out from the centre line, with
-# via3 onto the bands of a net in the given rows
-proc riser {net side x y1 y2 rows} {
-    global centre
-    set xa [expr {$side * $centre}]
-    set xb [expr {$side * ($centre + $x)}]
+# Metal4 plate from y1 to y2 on one side, as wide as a row's device, with
+# via3 onto a net's bands in the given rows
+proc riser {net side r y1 y2 rows} {
+    set xa [expr {$side * $::centre}]
+    set xb [expr {$side * ($::centre + [dict get $r w])}]
     rect metal4 $xa $y1 $xb $y2
-    foreach r $rows {
-        foreach band [bands $r $net $side] {
+    foreach row $rows {
+        foreach band [bands $row $net $side] {
             rect via3 [expr {$xa + $side * 0.05}] [lindex $band 0] [expr {$xb - $side * 0.05}] [lindex $band 1]
         }
     }
+    if {$side < 0} { note [format "%s plate %.2f um, via3 onto its bands" $net [dict get $r w]] }
 }
 
-set ybus [expr {$ybottom - 4.0}]
-set yvdd [expr {$ytop + 4.0}]
 foreach side {-1 1} sp {SP SN} out {OUTP OUTN} {
-    riser VSS $side $ww $ybus [lindex [span $rw VSS $side] 1] [list $rw]
-    riser $sp $side [expr {min($ww, $ws)}] [lindex [span $rw $sp $side] 0] [lindex [span $rs $sp $side] 1] [list $rw $rs]
-    lassign [span $rs $out $side] yo1
-    lassign [span $rf $out $side] - yo2
-    riser $out $side $ws $yo1 [dict get $rf ydev] [list $rs]
-    riser $out $side $wf $yo1 $yo2 [list $rf]
-    riser VDD $side $wf [lindex [span $rf VDD $side] 0] $yvdd [list $rf]
-    label_port $out metal4 [expr {$side * ($centre + $wf / 2.0)}] [dict get $rf ydev]
+    riser VSS $side $rw $ybus [lindex [span $rw VSS $side] 1] [list $rw]
+    riser $sp $side $rs [lindex [span $rw $sp $side] 0] [lindex [span $rs $sp $side] 1] [list $rw $rs]
+    riser $out $side $rs [lindex [span $rs $out $side] 0] [dict get $rf ydev] [list $rs]
+    riser $out $side $rf [lindex [span $rs $out $side] 0] [lindex [span $rf $out $side] 1] [list $rf]
+    riser VDD $side $rf [lindex [span $rf VDD $side] 0] $yvdd [list $rf]
+    label_port $out metal4 [expr {$side * ($centre + [dict get $rf w] / 2.0)}] [dict get $rf ydev]
 }
 rect metal4 [expr {-$centre - 0.05}] [expr {$yvdd - 3.0}] [expr {$centre + 0.05}] $yvdd
 rect metal4 [expr {-$centre - 0.05}] $ybus [expr {$centre + 0.05}] [expr {$ybus + 3.0}]
@@ -660,9 +610,9 @@ foreach r [list $rw $rs $rf] gates {{EN EN} {VBSF VBSF} {LP LN}} {
     set h [dict get $r h]
     foreach side {-1 1} gate $gates {
         set inner [expr {[lindex $gates 0] eq [lindex $gates 1] ? 0.0 : $centre + 0.15}]
-        foreach ya [list [expr {$ydev - $head}] [expr {$ydev + $h + 0.2}]] yb [list [expr {$ydev - 0.2}] [expr {$ydev + $h + $head}]] {
-            rect metal3 [expr {$side * $inner}] $ya [expr {$side * ($xj + 0.3)}] $yb
-            vias [expr {$side * ($xj - 0.25)}] [expr {$ya + 0.1}] [expr {$side * ($xj + 0.25)}] [expr {$yb - 0.1}] 2 3
+        foreach ya [list -$head [expr {$h + 0.2}]] yb [list -0.2 [expr {$h + $head}]] {
+            rect metal3 [expr {$side * $inner}] [expr {$ydev + $ya}] [expr {$side * ($xj + 0.3)}] [expr {$ydev + $yb}]
+            vias [expr {$side * ($xj - 0.25)}] [expr {$ydev + $ya + 0.1}] [expr {$side * ($xj + 0.25)}] [expr {$ydev + $yb - 0.1}] 2 3
         }
         rect metal2 [expr {$side * ($xj - 0.3)}] [expr {$ydev - $head}] [expr {$side * ($xj + 0.3)}] [expr {$ydev + $h + $head}]
         label_port $gate metal3 [expr {$side * $xj}] [expr {$ydev - $head / 2.0}]
