@@ -209,11 +209,13 @@ proc fingers {group} {
     return [list [expr {$count * $ng}] [expr {round($w / $ng * 100.0) / 100.0}] $l]
 }
 
+# A dummy gets no vias, so that metal2 can pass over it
 proc device {group {nf ""}} {
     lassign [fingers $group] all wf l
+    set via [expr {$nf eq "" ? 100 : 0}]
     if {$nf eq ""} { set nf $all }
     return [generate sg13_lv_nmos w $wf l $l nf $nf m 1 guard 0 topc 1 botc 1 \
-                conn_gates 1 viasrc 100 viadrn 100 viagate 100 doports 0]
+                conn_gates 1 viasrc $via viadrn $via viagate $via doports 0]
 }
 
 # Distance of a row's ring sides from the centre line
@@ -249,8 +251,7 @@ proc row {y group xring left right {top 5} {layers {3 4}}} {
         place $cell $x $ydev
         set xd [expr {$side < 0 ? $x - $gap - $wd : $x + $w + $gap}]
         place $dummy $xd $ydev
-        rect metal2 [expr {$xd + 0.05}] [expr {$ydev + 0.005}] [expr {$xd + $wd - 0.05}] [expr {$ydev + $h - 0.005}]
-        rect metal1 [expr {$side < 0 ? $xd + 0.02 : $xd + $wd - 0.02}] [expr {$ydev + 0.44}] [expr {$side * $xring}] [expr {$ydev + $h - 0.44}]
+        rect metal1 [expr {$side < 0 ? $xd + $wd : $xd}] [expr {$ydev + 0.045}] [expr {$side * $xring}] [expr {$ydev + $h - 0.045}]
 
         # bands, and a via2 column on each strip under its own net's bands
         set y2 [expr {$ydev + 0.555 - $band_gap}]
@@ -269,14 +270,14 @@ proc row {y group xring left right {top 5} {layers {3 4}}} {
                 rect via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
             }
             dict lappend r bands [list $net $side $y1 $y2]
-            dict lappend r via2 $net:$side [cuts via2 0.2 [expr {$y2 - $y1}]]
+            dict lappend r "via2 $net $side" [cuts via2 0.2 [expr {$y2 - $y1}]]
         }
         dict set r strips $even [expr {$nf / 2 + 1}]
         dict set r strips $odd [expr {($nf + 1) / 2}]
         if {$side < 0} {
             foreach net [list $even $odd] {
                 note [format "%s %s: %d strips of %s via2, bands %s um" $group $net [dict get $r strips $net] \
-                    [join [dict get $r via2 $net:-1] +] [join [lmap b [bands $r $net -1] { format %.2f [expr {[lindex $b 1] - [lindex $b 0]}] }] +]]
+                    [join [dict get $r "via2 $net -1"] +] [join [lmap b [bands $r $net -1] { format %.2f [expr {[lindex $b 1] - [lindex $b 0]}] }] +]]
             }
         }
 
@@ -324,16 +325,17 @@ proc land {r net side x1 x2 hi} {
     return $total
 }
 
-# A band's metal3 carried on out to x, doubled on metal2 where it crosses a
-# strap between xa and xb
-proc out {r net side x {xa ""} {xb ""}} {
+# A band's metal3 carried on out to x, doubled on metal2 from the device to
+# a strap at x1 where it crosses the landing column
+proc out {r net side x {x1 ""}} {
     foreach band [bands $r $net $side] {
         lassign $band y1 y2
         rect metal3 [expr {$side * ([dict get $r xring] + 0.5)}] $y1 [expr {$side * $x}] $y2
-        if {$xa eq ""} { continue }
-        rect metal2 [expr {$side * ($xa - 1.0)}] $y1 [expr {$side * ($xb + 1.0)}] $y2
-        rect via2 [expr {$side * ($xa - 0.95)}] $y1 [expr {$side * ($xa - 0.05)}] $y2
-        rect via2 [expr {$side * ($xb + 0.05)}] $y1 [expr {$side * ($xb + 0.95)}] $y2
+        if {$x1 eq ""} { continue }
+        set xa [expr {$::centre + [dict get $r w] + 0.3}]
+        rect metal2 [expr {$side * $xa}] $y1 [expr {$side * ($x1 + 1.0)}] $y2
+        rect via2 [expr {$side * ($xa + 0.05)}] $y1 [expr {$side * ($xa + 0.95)}] $y2
+        rect via2 [expr {$side * ($x1 + 0.05)}] $y1 [expr {$side * ($x1 + 0.95)}] $y2
     }
 }
 
@@ -347,7 +349,7 @@ proc into_strips {path r net side x} {
     set n [dict get $r strips $net]
     line $path metal3 [expr {$x - $::centre - $w}] $wb
     line $path metal3 [expr {$w / 6.0}] $wb
-    cut $path via2 [expr {$n * [tcl::mathop::+ {*}[dict get $r via2 $net:$side]]}]
+    cut $path via2 [expr {$n * [tcl::mathop::+ {*}[dict get $r "via2 $net $side"]]}]
     cut $path via1 [expr {$n * [cuts via1 0.2 [expr {$wf - 0.15}]]}]
     cut $path cont [expr {$n * [cuts cont 0.16 [expr {$wf - 0.14}]]}]
 }
@@ -389,10 +391,10 @@ set w34 [dict get $r34 w]
 # ------------------------------------------------------------------------------
 # Side columns, mirrored
 # ------------------------------------------------------------------------------
-# Out from each ring: the landings of INP, LP and the lowest row's VSS, the
-# cascode strap, and a VSS strap for the decoupling capacitors. The cascode
-# strap starts in the landing column at the lowest row and steps out above
-# it, so that INP and LP land before anything crosses them.
+# Out from each ring: the landings of INP, LP and the lowest row's VSS, then
+# the cascode strap, whose bands run out to it on metal2 and metal3, and a
+# VSS strap for the decoupling capacitors. INP and LP land
+# before anything crosses them.
 
 set l1 [expr {$xring + 0.6}]
 set l2 [expr {$l1 + $wland}]
@@ -404,23 +406,17 @@ set ybus [expr {$ybottom - 8.0}]
 note "strap $wstrap um, VSS bus [expr {$ybottom - 0.5 - $ybus}] um (metal3, metal4)"
 
 foreach side {-1 1} x {XP XN} in {INP INN} load {LP LN} {
-    # lowest row: the cascode node into the landing column, VSS past it
-    out $r56 $x $side $l2
-    land $r56 $x $side [expr {$side * $l1}] [expr {$side * $l2}] 4
-    out $r56 VSS $side $x2 $l1 $l2
-    land $r56 VSS $side [expr {$side * $x1}] [expr {$side * $x2}] 4
-    lassign [span $r56 VSS $side] - yv
-    rect metal4 [expr {$side * $x1}] $ybus [expr {$side * $x2}] $yv
+    # lowest row's VSS down to the bus
+    out $r56 VSS $side $l2
+    land $r56 VSS $side [expr {$side * ($centre + $w56 + 0.5)}] [expr {$side * $l2}] 4
+    rect metal4 [expr {$side * $l1}] $ybus [expr {$side * $l2}] [lindex [span $r56 VSS $side] 1]
 
     # cascode strap
-    set yjog [expr {$yv + 0.4}]
-    rect metal4 [expr {$side * $l1}] [lindex [span $r56 $x $side] 0] [expr {$side * $l2}] [expr {$yjog + 3.0}]
-    rect metal4 [expr {$side * $l1}] $yjog [expr {$side * $x2}] [expr {$yjog + 3.0}]
-    rect metal4 [expr {$side * $x1}] $yjog [expr {$side * $x2}] [lindex [span $r34 $x $side] 1]
-    foreach r [list $r12 $r34] {
-        out $r $x $side $x2 $l1 $l2
+    foreach r [list $r56 $r12 $r34] {
+        out $r $x $side $x2 $x1
         land $r $x $side [expr {$side * $x1}] [expr {$side * $x2}] 4
     }
+    rect metal4 [expr {$side * $x1}] [lindex [span $r56 $x $side] 0] [expr {$side * $x2}] [lindex [span $r34 $x $side] 1]
 
     # inputs and loads up to metal5, from the devices' edge
     set cuts($in) [land $r12 $in $side [expr {$side * ($centre + $w12 + 0.5)}] [expr {$side * $l2}] 5]
