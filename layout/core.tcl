@@ -239,7 +239,8 @@ proc row {y group xring left right {top 5} {layers {3 4}}} {
     sg13g2::subconn_guard_draw
 
     # each net gets half the height, so that a strip's own metal carries at
-    # most a quarter of its current to the nearest band of its net
+    # most half its current to the nearest band of its net, and a quarter
+    # under three bands
     set weights {}
     foreach band [lindex $left 3] { lappend weights [expr {[string first * $band] < 0 ? 1.0 : [lindex [split $band *] 1]}] }
     if {[llength $weights] > 2 && [lindex $left 3 0] eq [lindex $left 3 end]} { lset weights 0 0.5; lset weights end 0.5 }
@@ -573,12 +574,15 @@ proc riser {net side r y1 y2 rows} {
     set xa [expr {$side * $::centre}]
     set xb [expr {$side * ($::centre + [dict get $r w])}]
     rect metal4 $xa $y1 $xb $y2
+    set n 0
     foreach row $rows {
         foreach band [bands $row $net $side] {
-            rect via3 [expr {$xa + $side * 0.05}] [lindex $band 0] [expr {$xb - $side * 0.05}] [lindex $band 1]
+            lassign $band b1 b2
+            rect via3 [expr {$xa + $side * 0.05}] $b1 [expr {$xb - $side * 0.05}] $b2
+            incr n [cuts via3 [expr {[dict get $r w] - 0.1}] [expr {$b2 - $b1}]]
         }
     }
-    if {$side < 0} { note [format "%s plate %.2f um, via3 onto its bands" $net [dict get $r w]] }
+    if {$side < 0} { note [format "%s plate %.2f um, %d via3 onto its bands" $net [dict get $r w] $n] }
 }
 
 foreach side {-1 1} sp {SP SN} out {OUTP OUTN} {
