@@ -147,18 +147,26 @@ proc place {cell x y} {
     return [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
 }
 
-# cap_cmim split into units the generator can draw, its units' plates
-# joined; the point ax ay of its box (-1, 0 or 1 across, from the lower left)
-# is placed at x y. Returns the box of its bottom plate.
+# cap_cmim split into units the generator can draw, the point ax ay of its
+# box (-1, 0 or 1 across, from the lower left) placed at x y. The generator
+# joins the units within a column; the bottom plates are joined across on
+# metal5 and the top plates by a TopMetal1 bar through the top row only, to
+# keep the gates' antenna ratio. Returns the box of its bottom plate and the
+# centre of its lower left unit.
 proc mim {w l x y {ax 0} {ay 0}} {
     set nx [expr {int(ceil($w / $::unit_max - 1e-9))}]
     set ny [expr {int(ceil($l / $::unit_max - 1e-9))}]
-    set cell [generate cap_cmim w [snap [expr {$w / $nx}]] l [snap [expr {$l / $ny}]] nx $nx ny $ny]
+    set uw [snap [expr {$w / $nx}]]
+    set ul [snap [expr {$l / $ny}]]
+    set cell [generate cap_cmim w $uw l $ul nx $nx ny $ny]
     lassign [size $cell] bw bh
     lassign [place $cell [expr {$x - (1 + $ax) * $bw / 2.0}] [expr {$y - (1 + $ay) * $bh / 2.0}]] x1 y1 x2 y2
+    # the generator's column tabs run 0.3 um past the plates of an array
+    set edge [expr {$ny > 1 ? 0.9 : 0.6}]
+    set yt [expr {$y2 - $edge - $ul / 2.0}]
     rect metal5 $x1 $y1 $x2 $y2
-    rect metal6 [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}]
-    return [list $x1 $y1 $x2 $y2]
+    rect metal6 [expr {$x1 + 0.8}] [expr {$yt - 1.0}] [expr {$x2 - 0.8}] [expr {$yt + 1.0}]
+    return [list $x1 $y1 $x2 $y2 [expr {$x1 + 0.6 + $uw / 2.0}] [expr {$y1 + $edge + $ul / 2.0}]]
 }
 
 # rppd by its lower left corner; returns its centre line and the heights of
@@ -469,7 +477,7 @@ rect metal6 1.4 [expr {[dict get $r34 top] - 3.77}] [expr {$centre + $w34 + 0.12
 # C1 and C2 sit beside the rows at the height of the lowest one. Their bottom
 # plates take the inputs' metal5 straight from the landings and their top
 # plates the gate lines. RG1 and RG2 hang from the top plates to the VBNC
-# line, which runs on TopMetal1 into CD3 under the rows.
+# line, which runs on TopMetal1 under CD3 and up into it.
 
 lassign $cap(C12) wc lc
 lassign $res(RG) wrg lrg
@@ -487,12 +495,14 @@ foreach side {-1 1} in {INP INN} ya [list $ygp1 $ygn1] yb [list $ygp2 $ygn2] {
     vias [expr {$xm - 0.13}] [expr {$ylow - 0.1}] [expr {$xm + 0.13}] [expr {$ylow + 0.1}] 1 6
     set xvbnc($side) $xm
 }
-set cd3 [mim {*}$cap(CD3) 0.0 [expr {$ybus - 2.5}] 0 1]
-rect metal6 [expr {$xvbnc(-1) - 0.82}] [expr {$ylow - 0.82}] [expr {$xvbnc(1) + 0.82}] [expr {$ylow + 0.82}]
-rect metal6 -0.82 [expr {$ylow - 0.82}] 0.82 [expr {[lindex $cd3 1] + 1.0}]
-label_port VBNC metal6 0.0 $ylow
-rect metal4 -2.0 [expr {[lindex $cd3 3] - 3.0}] 2.0 $ybus
-vias -1.9 [expr {[lindex $cd3 3] - 2.9}] 1.9 [expr {[lindex $cd3 3] - 0.3}] 4 5
+lassign [mim {*}$cap(CD3) 0.0 [expr {$ybus - 2.5}] 0 1] - yc1 - yc2 xu yu
+set yv [expr {min($yc1, $ylow) - 2.6}]
+foreach side {-1 1} { rect metal6 [expr {$xvbnc($side) - 0.82}] $yv [expr {$xvbnc($side) + 0.82}] $ylow }
+rect metal6 [expr {$xvbnc(-1) - 0.82}] [expr {$yv - 0.82}] [expr {$xvbnc(1) + 0.82}] [expr {$yv + 0.82}]
+rect metal6 [expr {$xu - 0.82}] $yv [expr {$xu + 0.82}] $yu
+label_port VBNC metal6 0.0 $yv
+rect metal4 -2.0 [expr {$yc2 - 3.0}] 2.0 $ybus
+vias -1.9 [expr {$yc2 - 2.9}] 1.9 [expr {$yc2 - 0.3}] 4 5
 
 # ------------------------------------------------------------------------------
 # Loads, VDD and the bias capacitors above the rows
