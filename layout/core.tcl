@@ -271,7 +271,7 @@ proc row {y group xring left right {top 5} {layers {3 4}}} {
             set inner [expr {$net eq [lindex [split $twin *] 0] ? 0.0 : $centre - 0.15}]
             rect metal3 [expr {$side * $inner}] $y1 [expr {$side * ($xring + 0.5)}] $y2
             if {4 in $layers} {
-                rect metal4 [expr {$side * $inner}] $y1 [expr {$side * ($centre + $w)}] $y2
+                rect metal4 [expr {$side * $inner}] $y1 [expr {$side * ($centre + $w + 0.3)}] $y2
                 rect via3 [expr {$side * ($centre + 0.05)}] $y1 [expr {$side * ($centre + $w - 0.05)}] $y2
             }
             for {set k [expr {$net eq $even ? 0 : 1}]} {$k <= $nf} {incr k 2} {
@@ -341,7 +341,7 @@ proc out {r net side x {x1 ""}} {
         lassign $band y1 y2
         rect metal3 [expr {$side * ([dict get $r xring] + 0.5)}] $y1 [expr {$side * $x}] $y2
         if {$x1 eq ""} { continue }
-        set xa [expr {$::centre + [dict get $r w] + 0.3}]
+        set xa [expr {$::centre + [dict get $r w] + 0.2}]
         rect metal2 [expr {$side * $xa}] $y1 [expr {$side * ($x1 + 1.0)}] $y2
         rect via2 [expr {$side * ($xa + 0.05)}] $y1 [expr {$side * ($xa + 0.95)}] $y2
         rect via2 [expr {$side * ($x1 + 0.05)}] $y1 [expr {$side * ($x1 + 0.95)}] $y2
@@ -417,7 +417,7 @@ note "strap $wstrap um, VSS bus [expr {$ybottom - 0.5 - $ybus}] um (metal3, meta
 foreach side {-1 1} x {XP XN} in {INP INN} load {LP LN} {
     # lowest row's VSS down to the bus
     out $r56 VSS $side $l2
-    land $r56 VSS $side [expr {$side * ($centre + $w56 + 0.5)}] [expr {$side * $l2}] 4
+    land $r56 VSS $side [expr {$side * ($centre + $w56 + 0.2)}] [expr {$side * $l2}] 4
     rect metal4 [expr {$side * $l1}] $ybus [expr {$side * $l2}] [lindex [span $r56 VSS $side] 1]
 
     # cascode strap
@@ -428,8 +428,8 @@ foreach side {-1 1} x {XP XN} in {INP INN} load {LP LN} {
     rect metal4 [expr {$side * $x1}] [lindex [span $r56 $x $side] 0] [expr {$side * $x2}] [lindex [span $r34 $x $side] 1]
 
     # inputs and loads up to metal5, from the devices' edge
-    set cuts($in) [land $r12 $in $side [expr {$side * ($centre + $w12 + 0.5)}] [expr {$side * $l2}] 5]
-    land $r34 $load $side [expr {$side * ($centre + $w34 + 0.5)}] [expr {$side * $l2}] 5
+    set cuts($in) [land $r12 $in $side [expr {$side * ($centre + $w12 + 0.2)}] [expr {$side * $l2}] 5]
+    land $r34 $load $side [expr {$side * ($centre + $w34 + 0.2)}] [expr {$side * $l2}] 5
     out $r12 $in $side $l2
     out $r34 $load $side $l2
 
@@ -548,7 +548,7 @@ foreach side {-1 1} in {INP INN} pair {M5 M6} input {M1 M2} gate {GP GN} {
     line $path metal5 [expr {$v2 + 1.1 - $l1}] [expr {[dict get $r12 top] - [dict get $r12 y] - 1.0}]
     cut $path via4 [lindex $cuts($in) 1]
     cut $path via3 [lindex $cuts($in) 0]
-    into_strips $path $r12 $in $side [expr {$centre + $w12 + 0.5}]
+    into_strips $path $r12 $in $side [expr {$centre + $w12 + 0.2}]
 }
 report lna_core
 
@@ -603,8 +603,8 @@ foreach side {-1 1} sp {SP SN} out {OUTP OUTN} {
     riser VDD $side $rf [lindex [span $rf VDD $side] 0] $yvdd [list $rf]
     label_port $out metal4 [expr {$side * ($centre + [dict get $rf w] / 2.0)}] [dict get $rf ydev]
 }
-rect metal4 [expr {-$centre - 0.05}] [expr {$yvdd - 3.0}] [expr {$centre + 0.05}] $yvdd
-rect metal4 [expr {-$centre - 0.05}] $ybus [expr {$centre + 0.05}] [expr {$ybus + 3.0}]
+rect metal4 [expr {-$centre - 0.05}] [lindex [span $rf VDD -1] 0] [expr {$centre + 0.05}] $yvdd
+rect metal4 [expr {-$centre - 0.05}] $ybus [expr {$centre + 0.05}] [lindex [span $rw VSS -1] 1]
 label_port VDD metal4 0.0 [expr {$yvdd - 1.5}]
 label_port VSS metal4 0.0 [expr {$ybus + 1.5}]
 
