@@ -247,6 +247,24 @@ record-wake: rtl/nailna_seq.sv model/nailna_model.sv tb/nailna_wake_phases_tb.sv
 	  > $(RECORD_DIR)/wake_phases.txt
 	@grep -E '^(phases|t_ready|gain_step|misses)' $(RECORD_DIR)/wake_phases.txt
 
+# The drawn leaves extracted with wire resistance as well: noise, ac and sp
+# at tt and ss_hot on a copy of the configuration whose leaves take
+# parasitics = "rc". Sign-off stays on capacitance only.
+RC_CORNERS ?= tt,ss_hot
+RC_BENCHES ?= noise ac sp
+
+.PHONY: rc-record
+
+rc-record: all layout venv
+	@mkdir -p $(RECORD_DIR)
+	sed 's/parasitics = "c"/parasitics = "rc"/' signoff/nailna.toml > build/rc.toml
+	@grep -q 'parasitics = "rc"' build/rc.toml || { echo "error: no leaf in signoff/nailna.toml has parasitics = \"c\"" >&2; exit 1; }
+	@for bench in $(RC_BENCHES); do \
+	  signoff sim build/rc.toml $$bench --corner $(RC_CORNERS) --samples 0 -j 2 --out $(RECORD_DIR)/rc_$$bench \
+	    > $(RECORD_DIR)/rc_$$bench.log 2>&1 || echo "rc-record: $$bench exited non-zero"; \
+	  grep -E "^($$bench|row) " $(RECORD_DIR)/rc_$$bench.log; \
+	done
+
 # Every corner at three supplies and three temperatures. The model bench runs
 # the block simulations at each point; the model then sweeps gain, noise figure
 # and IIP3 across the band there.
