@@ -230,3 +230,44 @@ shown with a case.
      - ``tests/test_model.py``: a factor-of-2 slip between single-ended and
        differential gain, patched into a copy of the model, moves its 5 GHz
        gain 6.0 dB from the recorded reference and fails the comparison
+
+6. Review of the drawn core
+---------------------------
+
+The landed tree was reviewed after both configurations passed sign-off. The
+rows below are the findings on the drawn layout; each was measured on the
+landed tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Single cuts at every plate landing and strip put about 20 ohm between
+       C1's top plate and GP and 18 ohm between INP and its bottom plate.
+       With resistance extracted the noise figure read 6.81 dB at ss_hot
+       against 4.84 dB with capacitance only.
+     - blocks NF on silicon
+     - Via arrays at every plate landing, gate feed and strip, gates
+       contacted at both ends, wide RF lines; the layout script prints each
+       side's series resistance (0.86 and 0.80 ohm).
+     - ``make rc-record``: 4.92 dB at ss_hot with resistance against 4.81 dB
+       without, every row of noise, ac and sp met at tt and ss_hot
+   * - G2
+     - LP and LN carried 6 to 9 mA on 0.5 um metal3, the buffer's VDD 10 mA,
+       single cuts up to 1.7 mA, against 2 mA/um and 0.4 mA a cut.
+     - reliability
+     - Every line and cut sized for its ff_hot current.
+     - current-density table of the datasheet, section 10.4
+   * - G3
+     - RF devices drawn with the gate contacted at one end and no guard
+       ring, while the RF model assumes gates contacted at both ends.
+     - model validity
+     - A p+ ring on VSS around every row, gates contacted at both ends.
+     - DRC, LVS and the extracted rows of ``signoff/core.toml`` and
+       ``signoff/nailna.toml``

@@ -13,7 +13,7 @@ nailna is a differential low-noise amplifier for the 3.5 to 7 GHz receive path o
 - Unconditionally stable from 0.1 to 20 GHz (K above 50, |Delta| below 0.41)
 - 26.5 mW at 1.2 V and 27 C, 0.8 uA or less when powered down with the clock running
 - READY 188 to 250 ns after enable from a 32 MHz clock (189 to 219 ns simulated), with the gain within 0.1 dB of its final value when READY rises
-- Drawn core and buffer of 13,681 um2 and 1,710 um2
+- Drawn core and buffer of 16,467 um2 and 1,457 um2, with under 1 ohm of wiring from each input to the cancelling pair's gates and to the input devices' sources
 
 ## 3. Block diagram
 
@@ -201,12 +201,111 @@ K is lowest at 4.9 to 5.0 GHz, near the gain peak, and abs(Delta) is highest at 
 
 ## 10. Layout
 
-lna_core and sf_buffer are drawn in Magic with the kit's device generators (`layout/core.tcl`), and pass DRC and LVS in `signoff/core.toml`. The sizes in the following table are the bounding boxes of the GDS written by `make layout` on 2026-12-23.
+### 10.1 Drawn core and buffer
+
+lna_core and sf_buffer are drawn in Magic with the kit's device generators (`layout/core.tcl`), and pass DRC and LVS in `signoff/core.toml`. Each device of a pair is one generator block of all its fingers, with its gate contacted at both ends and via1 over every gate bar and every source and drain strip. The two devices of a pair are mirror images about the centre line, each with a two-finger dummy outside it, and every row sits in a p+ ring on VSS with contacts all round. The P side (M1, M3 and M6 on XP) is on the left and the N side on the right, so only the gate lines GP and GN cross. Over each row, metal3 bands take each strip through a via2 column under every band of its net. Each net gets half the height, so a strip's own metal carries at most half of its current, and a quarter under three bands. The gate heads over both gate bars are stacked via arrays. In lna_core they rise to metal5 plates, from which GP and GN run on TopMetal1 to the top plates of C1 and C2, and INP and INN land on metal5 straight from the bottom plates. In sf_buffer the currents rise through metal4 plates between the rows. The sizes in the following table are the bounding boxes of the GDS written by `make layout` on 2026-12-23.
 
 | Cell | Width | Height | Area |
 |---|---|---|---|
-| lna_core | 145.5 um | 94.03 um | 13,681 um2 |
-| sf_buffer | 54.46 um | 31.40 um | 1,710 um2 |
+| lna_core | 106.9 um | 154.1 um | 16,467 um2 |
+| sf_buffer | 45.36 um | 32.12 um | 1,457 um2 |
+
+Every size of the schematics is a variable at the top of the script. Drawn at 40 x 40 um for C1 and C2 and 4 x 6.6 um for the loads, and again with 20 instances of M5 and M6, 4 um fingers on M1, five followers and 30 fingers on the sinks, both cells passed DRC and LVS against netlists with those sizes (`signoff run signoff/core.toml -D netlists=FOLDER`). cgm_bias, pd_switch and the four inductors have no layout in the project yet, so the top level has no layout and no area.
+
+![lna_core layout](lna_core_layout.png)
+
+![sf_buffer layout](sf_buffer_layout.png)
+
+### 10.2 Series resistance of the RF path
+
+Resistance in series with the cancelling pair's gates adds noise that is not cancelled, and resistance at the input devices' sources adds to the source's own. `make layout` prints both for each side, from the script's own cut counts and widths and the values of Magic's extraction deck (9 ohm a via1 to via4 cut, 2.2 ohm a TopVia1, 17 ohm a diffusion contact, 15 ohm a poly contact, 88 mohm a square on metal2 to metal5, 110 mohm on metal1 and 18 mohm on TopMetal1). The figures are given in the following table beside the same paths in the netlist extracted with resistance, from the input pin to the gate or source terminals of all fingers together (run layout-rc, ss_hot).
+
+| Path, each side | Script | Extracted with resistance |
+|---|---|---|
+| INP to the gates of M5, INN to those of M6 | 0.86 ohm | 0.92 ohm |
+| INP to the sources of M1, INN to those of M2 | 0.80 ohm | 0.89 ohm |
+
+Of the path to the gates, 0.47 ohm is the two poly contacts of each of the 16 fingers. The extracted netlist also reads 0.80 ohm from the VSS pin to the sources of M5, which acts on the noise in the same way and is not printed by the script.
+
+### 10.3 Extracted with resistance
+
+The sign-off rows simulate the drawn leaves extracted with capacitance only. `make rc-record` runs the noise, ac and sp benches at tt and ss_hot on a copy of the configuration whose leaves are extracted with wire resistance as well. Its figures are given in the following table beside the capacitance-only ones (runs layout-c and layout-rc). The limits are the specification's.
+
+| Figure | Corner | Capacitance only | With resistance | Limit |
+|---|---|---|---|---|
+| Noise figure, highest in the band | tt | 4.01 dB | 4.09 dB | at most 5.0 dB |
+| | ss_hot | 4.81 dB | 4.92 dB | |
+| Gain, lowest in the band | tt | 16.96 dB | 16.80 dB | at least 11 dB |
+| | ss_hot | 15.73 dB | 15.43 dB | |
+| Sdd11, highest in the band | tt | -14.27 dB | -14.33 dB | at most -7 dB |
+| | ss_hot | -12.69 dB | -12.52 dB | |
+| K, lowest | tt | 49.4 | 49.1 | at least 1 |
+| | ss_hot | 42.3 | 41.8 | |
+| abs(Delta), highest | tt | 0.391 | 0.390 | below 1 |
+| | ss_hot | 0.435 | 0.435 | |
+| Supply current at the operating point | tt | 22.11 mA | 21.18 mA | |
+| | ss_hot | 16.77 mA | 16.22 mA | |
+
+With resistance the noise figure rises by 0.11 dB at ss_hot and 0.09 dB at tt. The supply current falls by 3 to 4%, because the wiring at the sources of the sinks and of the cancelling pair degenerates their copies of the bias, whose replicas in cgm_bias are still schematics.
+
+The runs behind sections 10.2 to 10.4 are listed in the following table. Each was made on 2026-12-23 from the project's root after `make all layout venv`, and `DIR` is a run folder outside the repository.
+
+| Run | Command |
+|---|---|
+| layout-c | `signoff sim signoff/nailna.toml BENCH --corner CORNER --samples 0 -j 1 --out DIR/...` for noise, ac and sp at tt and ss_hot |
+| layout-rc | the same on `build/rc.toml`, the copy that `make rc-record` writes |
+| layout-power-ff | `signoff sim signoff/nailna.toml power --corner ff_hot --samples 0 -j 1 --out DIR/...`, then its deck in plain ngspice with 0 V sources on the ports of lna_core and sf_buffer |
+
+### 10.4 Current density
+
+Every line and cut of the drawn leaves is sized for its current at ff_hot (1.32 V, 85 C), read from the power bench's operating point with EN high, averaged from 375 to 500 ns (run layout-power-ff). The currents are DC averages, with no credit for the duty cycle. The limits are those of the kit's tech LEF: 1 mA/um on metal1, 2 mA/um on metal2 to metal5, 0.4 mA a via1 to via4 cut and 1.4 mA a TopVia1. A line on two layers counts both. Inner strips carry two fingers, and a strip's metal1 (0.26 um) and metal2 (0.20 um) together allow 0.66 mA. The lines and cuts of the P side are given in the following table, with the widths and cut counts that `make layout` prints, and the N side is their mirror image.
+
+| Line or cut | Current at ff_hot | Width or cuts | Limit |
+|---|---|---|---|
+| INP from M1 to its landing, metal3 and metal4 | 3.15 mA | 2.89 um | 11.6 mA |
+| INP landing, via3 and via4 | 3.15 mA | 102 and 102 | 40.8 mA |
+| INP to C1, metal5 | 3.15 mA | 9.5 um | 19 mA |
+| XP from M1 out to the cascode strap, metal2 and metal3 | 3.15 mA | 1.44 um | 5.8 mA |
+| XP from M6 out to the cascode strap, metal2 and metal3 | 5.26 mA | 2.01 um | 8.0 mA |
+| XP landings on the strap from M1, M6 and M3, via3 | 3.15, 5.26 and 8.41 mA | 27, 36 and 72 | 10.8, 14.4 and 28.8 mA |
+| Cascode strap from the input row to the cascode row, metal4 | 8.41 mA | 4.4 um | 8.8 mA |
+| XP from the strap into M3, metal2 and metal3 | 8.41 mA | 3.68 um | 14.7 mA |
+| LP from M3 to its landing, metal3 and metal4 | 8.41 mA | 2 x 1.84 um | 14.7 mA |
+| LP landing, via3 and via4 | 8.41 mA | 136 and 136 | 54 mA |
+| LP line to its pin and RL1, metal5 | 7.96 mA | 8.05 um | 16.1 mA |
+| VSS from M6 to its landing, metal3 and metal4 | 5.26 mA | 2 x 1.01 um | 8.1 mA |
+| VSS landing, via3 | 5.26 mA | 56 | 22.4 mA |
+| VSS strap down to the bus, metal4 | 5.26 mA | 3.0 um | 6.0 mA |
+| VSS bus to the pin, metal3 and metal4 | 5.26 mA | 7.5 um | 30 mA |
+| RL1 terminals, via1 to via4 | 0.45 mA | 9 a layer | 3.6 mA |
+| VDD line, metal3 | 0.91 mA | 1.5 um | 3.0 mA |
+| Strip of M3, a quarter of 1.40 mA | 0.35 mA | | 0.66 mA |
+| via2 on a strip of M3 | 1.40 mA | 10 (LP), 9 (XP) | 3.6 mA |
+| Strip of M1, two thirds of 0.53 mA | 0.35 mA | | 0.66 mA |
+| via2 on a strip of M1 | 0.53 mA | 7 (INP), 4 (XP) | 1.6 mA |
+| Strip of M5 or M6, a quarter of 0.66 mA | 0.16 mA | | 0.66 mA |
+| via2 on a strip of M5 or M6 | 0.66 mA | 4 (VSS), 5 (XP) | 1.6 mA |
+| via1 on a strip, from the generator | 0.43 to 1.40 mA | 6 to 20 | 2.4 to 8.0 mA |
+| VDD plate of a follower, metal4 | 7.73 mA | 8.46 um | 16.9 mA |
+| VDD plate onto the followers' bands, via3 | 7.73 mA | 126 | 50 mA |
+| VDD from a follower's plate across to the pin, metal4 | 7.73 mA | 9.4 um | 18.7 mA |
+| OUTP plate from the followers to the sinks, metal4 | 7.73 mA | 8.46 um | 16.9 mA |
+| OUTP plate onto the bands, via3 | 7.73 mA | 126 and 105 | 42 mA |
+| SP plate from the sinks to the switches, metal4 | 7.73 mA | 14.58 um | 29.2 mA |
+| SP plate onto the bands, via3 | 7.73 mA | 210 | 84 mA |
+| VSS plate of a switch, metal4 | 7.73 mA | 18.66 um | 37.3 mA |
+| VSS plate onto the switches' bands, via3 | 7.73 mA | 135 | 54 mA |
+| VSS from a switch's plate across to the pin, metal4 | 7.73 mA | 7.1 um | 14.2 mA |
+| Strip of a follower, half of 0.97 mA | 0.49 mA | | 0.66 mA |
+| via2 on a strip of a follower | 0.97 mA | 8 | 3.2 mA |
+| Strip of a sink, half of 0.55 mA | 0.28 mA | | 0.66 mA |
+| via2 on a strip of a sink | 0.55 mA | 3 | 1.2 mA |
+| Strip of a switch, half of 0.43 mA | 0.22 mA | | 0.66 mA |
+| via2 on a strip of a switch | 0.43 mA | 3 | 1.2 mA |
+
+The cascode strap and the VSS strap of the lowest row are the closest to their limits, at 96% and 88%, and their widths are variables of the script. The TopVia1 arrays carry no DC current, since they land gates and capacitor plates only.
+
+### 10.5 Sequencer
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow (`flow/orfs_seq.tcl`, bench flow) on a 95 x 95 um die, whose size the platform's power grid sets, with 43 cells (7 flops and 9 hold delay cells among them). Its timing on the final database, with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate, is given in the following table (run flow-try3, `signoff sim signoff/nailna.toml flow --corner tt` on 2026-12-23, routed layout).
 
@@ -215,12 +314,6 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow (`flow/orfs_
 | Worst setup slack | 16.89 ns | 17.90 ns | at least 0 ns |
 | Worst hold slack | 0.383 ns | 0.098 ns | at least 0 ns |
 | Violations after detailed routing | 0 | 0 | 0 |
-
-cgm_bias, pd_switch and the four inductors have no layout in the project yet, so the top level has no layout and no area.
-
-![lna_core layout](lna_core_layout.png)
-
-![sf_buffer layout](sf_buffer_layout.png)
 
 ![nailna_seq routed by the stock flow](nailna_seq_layout.png)
 

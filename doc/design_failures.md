@@ -137,3 +137,19 @@ The model bench's netlist reader first stopped on `Rfloat0 net_29_75_n11_19 0 1e
 ## 34. Model IIP3 from the input pair alone
 
 The first IIP3 of the model took the cubic terms of M1 and M5 only and read +16.2 dBm at tt and 5 GHz, 24 dB above the iip3 bench's -7.8 dBm, because the distortion of the circuit does not come from the input pair. The cubic terms of M3 (against its drain) and of the followers were added, each carried to the output by the model's own transfer. The model then reads -15.0 dBm at tt, but 1.4 to 28 dB below the transistors over the corners (-37.1 dBm against -9.3 dBm at ss_hot), because the second-order interaction and the cross terms that the circuit cancels are not carried. The model's IIP3 stays a recorded figure, not a prediction, and the model document says so.
+
+## 35. Single cuts on the drawn RF path
+
+The landed layout read a noise figure of 6.81 dB at ss_hot with both leaves extracted with wire resistance, against 4.84 dB with capacitance only, and its lowest gain in the band (at 7 GHz) fell from 15.56 to 12.26 dB (runs base_rc_noise_ss, base_c_ac_ss and base_rc_ac_ss in the layout run folder, extracted layout). The cause was the single via1 and via2 on every source and drain strip and the single-cut stacks at the plates and tracks. Grouping the terminals of all fingers in the netlist extracted with resistance gave 9.3 ohm from INP to the bottom plate of C1, 27.7 ohm from its top plate to the gates of M5, 16.2 ohm from INP to the sources of M1 and 7.5 ohm from VSS to the sources of M5, and in the buffer 12.2 ohm from OUTP to the followers' sources and 14.9 ohm from the sinks to the switches. With one leaf at a time extracted with resistance (runs base_rccore_ac_ss and base_rcbuf_ac_ss), dividing the wiring resistance of one net by 1000 in the deck showed where the 7 GHz gain went. The buffer's outputs gave back 0.86 dB, the core's VSS at the sources of the cancelling pair 0.75 dB, the buffer's VSS 0.47 dB, INP 0.29 dB and the cascode nodes 0.28 dB (run probe_buf, extracted layout). Source resistance degenerates the followers and the cancelling pair, so no single line was at fault. The layout was redrawn with the generator's via coverage on every strip and gate bar, gates contacted at both ends, bands and plates over the rows and landings on via arrays. The same paths now read 0.92, 0.89 and 0.80 ohm, and the noise figure with resistance is 4.92 dB at ss_hot against 4.81 dB with capacitance only, with the 7 GHz gain 0.3 dB lower (runs v7_c_noise_ss_hot, v7_rc_noise_ss_hot, v7_c_ac_ss_hot and v7_rc_ac_ss_hot, extracted layout).
+
+## 36. Script's resistance count off by a factor of 2.6
+
+The first redrawn layout's script printed 2.65 ohm from INP to the sources of M1, while the netlist extracted with resistance read 1.07 ohm for all of M1's source terminals together (run v1_rc_noise_ss, extracted layout). The script was wrong. It divided the via2 resistance by the cuts on one strip instead of those on all strips of the net, and where a net has two bands it kept the cuts of one band only, since Tcl's `dict lappend` had appended both counts to one flat list. Both were mended, and the script now reads 0.80 ohm against 0.89 ohm extracted, and 0.86 ohm against 0.92 ohm on the path to the gates of M5 (run v7_rc_noise_ss_hot).
+
+## 37. Strip coupling from the redrawn layout
+
+With via1 and metal2 over the full length of every strip, the first redrawn layout read a noise figure of 4.87 dB at ss_hot and a lowest gain of 14.67 dB, against 4.84 and 15.56 dB on the landed layout, both with capacitance only (run v1_c_noise_ss, extracted layout). The load node LP held 61 fF of wiring in lna_core and 29 fF in sf_buffer, against 27 and 12 fF before, and the cascode node XP 126 fF against 89 fF. Each strip's metal2 doubles its coupling to the strips of the other net (30 fF between LP and XP over M3), and the buffer's gate lines ran out to the ring of its widest row. Scaling the capacitances of LP back to the landed ones gave back 0.11 dB of noise figure, XP 0.07 dB and GP 0.04 dB (run probe_cap). The full-length metal2 stays, because a strip of M3 carries 1.40 mA at ff_hot. Each buffer row now has its own ring and 1 um gate heads, the metals above metal2 in the heads keep 0.75 um from the bands, and the input row has two bands instead of three. The layout then read 4.81 dB and 15.73 dB (run v7_c_noise_ss_hot and v7_c_ac_ss_hot, extracted layout).
+
+## 38. Gate antenna ratio from joined capacitor plates
+
+Joining the units of each capacitor array by one TopMetal1 sheet over the whole array put 3,100 um2 of TopMetal1 on the gates of M1 and M2 (15.6 um2) through CD1, and the kit's antenna check (`run_drc.py --antenna_only`) failed Ant.b on TopMetal1 for all 24 fingers, where the landed layout passed (run folder antenna). The top plates are now joined by a TopMetal1 bar through the top row of units, as the landed script did, and the check passes on both cells.
