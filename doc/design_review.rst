@@ -248,10 +248,10 @@ landed tree.
      - Fix
      - Covered by
    * - G1
-     - Single cuts at every plate landing and strip put about 20 ohm between
-       C1's top plate and GP and 18 ohm between INP and its bottom plate.
-       With resistance extracted the noise figure read 6.81 dB at ss_hot
-       against 4.84 dB with capacitance only.
+     - Single cuts at every plate landing and strip. Extracted with
+       resistance, 9.3 ohm lay between INP and C1's bottom plate and 27.7 ohm
+       between its top plate and the gates of M5, and the noise figure read
+       6.81 dB at ss_hot against 4.84 dB with capacitance only.
      - blocks NF on silicon
      - Via arrays at every plate landing, gate feed and strip, gates
        contacted at both ends, wide RF lines; the layout script prints each
@@ -259,8 +259,8 @@ landed tree.
      - ``make rc-record``: 4.92 dB at ss_hot with resistance against 4.81 dB
        without, every row of noise, ac and sp met at tt and ss_hot
    * - G2
-     - LP and LN carried 6 to 9 mA on 0.5 um metal3, the buffer's VDD 10 mA,
-       single cuts up to 1.7 mA, against 2 mA/um and 0.4 mA a cut.
+     - LP and LN carried 8.4 mA at ff_hot on 0.5 um metal3, the buffer's VDD
+       15.5 mA, single cuts up to 1.7 mA, against 2 mA/um and 0.4 mA a cut.
      - reliability
      - Every line and cut sized for its ff_hot current.
      - current-density table of the datasheet, section 10.4
