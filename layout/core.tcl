@@ -39,9 +39,9 @@ set unit_max        30.0    ;# largest cap_cmim unit the generator draws
 
 # Core side columns, out from the rings. The cascode strap carries XP between
 # the input and cascode rows, 8.4 mA at ff_hot.
-set wland           3.0
-set wstrap          4.4
-set wvss            3.0
+set land_width      3.0
+set strap_width     4.4
+set vss_width       3.0
 
 # Extraction deck: ohms a cut, ohms a square
 array set ohm {
@@ -241,6 +241,12 @@ proc row {y group xring left right {top 5} {layers {3 4}}} {
     set dummy [device $group $dummy_fingers]
     lassign [size $cell] w h
     lassign [size $dummy] wd
+    if {[llength [lindex $left 3]] != [llength [lindex $right 3]]} { error "$group: the halves have different bands" }
+    foreach half [list $left $right] {
+        foreach band [lindex $half 3] {
+            if {[lindex [split $band *] 0] ni [lrange $half 1 2]} { error "$group: band $band is on no strip of its half" }
+        }
+    }
     set ydev [expr {$y + 0.4 + $head}]
     set r [dict create y $y top [expr {$ydev + $h + $head + 0.4}] ydev $ydev h $h w $w nf $nf wf $wf xring $xring]
     box values [um [expr {-$xring}]] [um $y] [um $xring] [um [dict get $r top]]
@@ -330,7 +336,8 @@ proc land {r net side x1 x2 hi} {
         set counts [vias $x1 [lindex $band 0] $x2 [lindex $band 1] 3 $hi]
         set total [expr {[llength $total] ? [lmap a $total b $counts { expr {$a + $b} }] : $counts}]
     }
-    note "[dict get $r nf] fingers, $net landing: [join $total { and }] cuts, via3 up"
+    set m 2
+    note "[dict get $r nf] fingers, $net landing: [join [lmap n $total { format "%d via%d" $n [incr m] }] { and }]"
     return $total
 }
 
@@ -402,17 +409,17 @@ set w34 [dict get $r34 w]
 # ------------------------------------------------------------------------------
 # Out from each ring: the landings of INP, LP and the lowest row's VSS, then
 # the cascode strap, whose bands run out to it on metal2 and metal3, and a
-# VSS strap for the decoupling capacitors. INP and LP land
-# before anything crosses them.
+# VSS strap for the decoupling capacitors. INP and LP land before anything
+# crosses them.
 
 set l1 [expr {$xring + 0.6}]
-set l2 [expr {$l1 + $wland}]
+set l2 [expr {$l1 + $land_width}]
 set x1 [expr {$l2 + 0.6}]
-set x2 [expr {$x1 + $wstrap}]
+set x2 [expr {$x1 + $strap_width}]
 set v1 [expr {$x2 + 0.6}]
-set v2 [expr {$v1 + $wvss}]
+set v2 [expr {$v1 + $vss_width}]
 set ybus [expr {$ybottom - 8.0}]
-note "strap $wstrap um, VSS bus [expr {$ybottom - 0.5 - $ybus}] um (metal3, metal4)"
+note "strap $strap_width um, VSS bus [expr {$ybottom - 0.5 - $ybus}] um (metal3, metal4)"
 
 foreach side {-1 1} x {XP XN} in {INP INN} load {LP LN} {
     # lowest row's VSS down to the bus
