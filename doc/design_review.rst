@@ -237,8 +237,8 @@ shown with a case.
 The review was held on the landed whole circuit, with lna_core and sf_buffer
 drawn and extracted and both configurations passing on a clean clone. The
 landed figures were reproduced with separate decks first. Eight findings were
-measured on that tree and are listed below. G5 to G8 are open, and each names the test or run that
-is planned to cover it.
+measured on that tree and are listed below. G5 to G8 are open, and each names
+the test or run that is planned to cover it.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,9 @@ is planned to cover it.
        With resistance extracted the noise figure read 6.81 dB at ss_hot and
        5.92 dB at tt (capacitance only: 4.84 and 4.02 dB).
      - blocks NF on silicon
-     - RG_FIX
+     - Via arrays at every plate landing, gate feed and strip, gates
+       contacted at both ends, wide RF lines. The layout script prints each
+       side's series resistance from its own cut counts and widths.
      - ``make rc-record`` (noise, ac and sp at tt and ss_hot with resistance
        extracted, into the datasheet's layout section), and the series
        resistance that ``layout/core.tcl`` prints for each side

@@ -6,7 +6,8 @@
 # Sizes, as in the schematics
 # ------------------------------------------------------------------------------
 # Transistor groups: instances of each device of a pair, then w (um) and ng of
-# one instance, then l (um). A device's total w is instances * w.
+# one instance, then l (um). Each device is drawn as one block of all its
+# fingers.
 
 #                 inst  w      ng   l
 set mos(M12)    { 4     15.0   3    0.13 }
@@ -25,20 +26,37 @@ set cap(CD3)    { 36.0   36.0 }
 set res(RG)     { 0.5    20.0 }
 set res(RL)     { 4.0    5.8  }
 
-# Rows that the cancelling pair is spread over
-set rows56          2
-
 # ------------------------------------------------------------------------------
 # Drawing rules
 # ------------------------------------------------------------------------------
 
-set gap             1.0     ;# diffusion to diffusion between instances
-set pitch           0.9     ;# metal3 track pitch
-set track           0.5     ;# metal3 track width
-set riser           0.26    ;# metal2 riser width
-set strap_pitch     1.0     ;# metal4 strap pitch
+set head            2.0     ;# gate head above and below each device
+set centre          0.3     ;# centre line to each half's device
+set gap             0.6     ;# device to dummy, dummy to ring
 set dummy_fingers   2
+set band_gap        0.3     ;# between the bands over a row
 set unit_max        30.0    ;# largest cap_cmim unit the generator draws
+
+# Core side columns, out from the rings. The cascode strap carries XP between
+# the input and cascode rows, 8.4 mA at ff_hot.
+set land_width      3.0
+set strap_width     4.4
+set vss_width       3.0
+
+# Extraction deck: ohms a cut, ohms a square
+array set ohm {
+    cont 17.0  poly 15.0  via1 9.0  via2 9.0  via3 9.0  via4 9.0  via5 2.2
+    metal1 0.110  metal2 0.088  metal3 0.088  metal4 0.088  metal5 0.088  metal6 0.018
+}
+
+# Cut grids of Magic's GDS output: border, size, space, space in large arrays,
+# and the side from which an array is large
+array set grid {
+    cont {0.0 0.16 0.18 0.20 1.52}
+    via1 {0.005 0.19 0.22 0.29 1.43}  via2 {0.005 0.19 0.22 0.29 1.43}
+    via3 {0.005 0.19 0.22 0.29 1.43}  via4 {0.005 0.19 0.22 0.29 1.43}
+    via5 {0.1 0.42 0.42 0.42 0.0}
+}
 
 # ------------------------------------------------------------------------------
 # Geometry helpers, all in um
@@ -53,27 +71,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Square pad of metal, side a, centred on x y
-proc pad {layer x y a} {
-    set h [expr {$a / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Via stack from metal lo to metal hi at x y; metal6 is TopMetal1
-proc stack {x y lo hi} {
-    for {set m $lo} {$m < $hi} {incr m} {
-        if {$m < 5} {
-            pad metal$m $x $y 0.4
-            pad metal[expr {$m + 1}] $x $y 0.4
-            pad via$m $x $y 0.2
-        } else {
-            pad metal5 $x $y 0.62
-            pad metal6 $x $y 1.64
-            pad via5 $x $y 0.62
-        }
-    }
-}
-
 proc label_port {text layer x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     label $text c $layer
@@ -81,7 +78,46 @@ proc label_port {text layer x y} {
     port make
 }
 
-# Generate a kit cell once and return its name; the temporary instance goes
+# Box grown by g on every side and to at least a square of side least
+proc grow {x1 y1 x2 y2 g {least 0}} {
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set hx [expr {max(abs($x2 - $x1) / 2.0 + $g, $least / 2.0)}]
+    set hy [expr {max(abs($y2 - $y1) / 2.0 + $g, $least / 2.0)}]
+    return [list [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] [expr {$cy + $hy}]]
+}
+
+# Cuts that Magic writes into a via area of w x h
+proc cuts {layer w h} {
+    lassign $::grid($layer) border size space wide large
+    if {min($w, $h) >= $large} { set space $wide }
+    set n 1
+    foreach side [list $w $h] {
+        set n [expr {$n * max(0, int(floor(($side - 2 * $border + $space) / ($size + $space) + 1e-6)))}]
+    }
+    return $n
+}
+
+# Via areas from metal lo up to metal hi over a box, each metal grown to
+# enclose them and to its minimum area; metal6 is TopMetal1, whose vias take
+# a larger area. Returns the cuts of each via layer.
+proc vias {x1 y1 x2 y2 lo hi} {
+    set box [grow $x1 $y1 $x2 $y2 0]
+    set counts {}
+    for {set m $lo} {$m < $hi} {incr m} {
+        set area [expr {$m == 5 ? [grow {*}$box 0 0.62] : $box}]
+        lassign $area a1 b1 a2 b2
+        rect via$m {*}$area
+        rect metal$m {*}[grow {*}$area 0.05 0.4]
+        rect metal[expr {$m + 1}] {*}[expr {$m == 5 ? [grow {*}$area 0.32 1.64] : [grow {*}$area 0.05 0.4]}]
+        lappend counts [cuts via$m [expr {$a2 - $a1}] [expr {$b2 - $b1}]]
+    }
+    return $counts
+}
+
+# Generate a kit cell once; returns its name. Its box about the point that
+# getcell places is kept in made(box,cell): for a capacitor array that point
+# is one unit's corner, not the array's.
 proc generate {kind args} {
     global made
     set key [list $kind {*}$args]
@@ -96,291 +132,253 @@ proc generate {kind args} {
     return $cell
 }
 
-# Place a cell with its origin, or with its lower left corner, at x y
-proc place {cellname x y {corner origin}} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    if {$corner eq "ll"} {
-        getcell $cellname child ll parent [um $x] [um $y]
-    } else {
-        getcell $cellname child 0 0 parent [um $x] [um $y]
-    }
+proc size {cell} {
+    lassign $::made(box,$cell) x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
-# ------------------------------------------------------------------------------
-# Tracks: metal3 lines kept by key, drawn once their extent is known
-# ------------------------------------------------------------------------------
-
-proc track_new {key net y x1 x2} {
-    global tracks
-    dict set tracks $key [list $net $y $x1 $x2]
+# Place a cell with the lower left corner of its box at x y; returns the box
+proc place {cell x y} {
+    lassign $::made(box,$cell) x1 y1 x2 y2
+    set px [um [expr {$x - $x1}]]
+    set py [um [expr {$y - $y1}]]
+    box values $px $py $px $py
+    getcell $cell child ll parent $px $py
+    return [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
 }
 
-proc track_reach {key x} {
-    global tracks
-    lassign [dict get $tracks $key] net y x1 x2
-    dict set tracks $key [list $net $y [expr {min($x1, $x - 0.25)}] [expr {max($x2, $x + 0.25)}]]
-}
-
-proc track_y {key} {
-    global tracks
-    return [lindex [dict get $tracks $key] 1]
-}
-
-# Port label near one end of a track, side -1 or 1 (0 for the middle)
-proc track_label {key side} {
-    global tracks
-    lassign [dict get $tracks $key] net y x1 x2
-    set x [expr {$side < 0 ? $x1 + 0.3 : ($side > 0 ? $x2 - 0.3 : ($x1 + $x2) / 2.0)}]
-    label_port $net metal3 $x $y
-}
-
-proc tracks_draw {} {
-    global tracks track
-    dict for {key line} $tracks {
-        lassign $line net y x1 x2
-        rect metal3 $x1 [expr {$y - $track / 2}] $x2 [expr {$y + $track / 2}]
-    }
-    set tracks [dict create]
-}
-
-# ------------------------------------------------------------------------------
-# Transistor row
-# ------------------------------------------------------------------------------
-# Each entry of devices is {kind ng gate drain source}, kind device or dummy.
-# Sources go down to the tracks below (VSS last, over the substrate rail),
-# gates and drains up to the tracks above, in any order. A source given as
-# ROW.NET goes on down to that row's track instead of a new one. The gate of
-# each device is taken from its outer side, away from the centre line, so that
-# the two halves of a row are drawn alike. Returns the row's top.
-
-proc mos_row {row ybase wf l devices sources above} {
-    global gap pitch track riser tracks
-    set stride [expr {$l + 0.38}]
-
-    # cells and x places
-    set x 0.0
-    set places {}
-    foreach device $devices {
-        lassign $device kind ng
-        set cell [generate sg13_lv_nmos w $wf l $l nf $ng m 1 guard 0 topc 1 botc 0 \
-                      conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 1]
-        lassign $::made(box,$cell) bx1 by1 bx2 by2
-        set width [expr {$bx2 - $bx1}]
-        set height [expr {$by2 - $by1}]
-        if {abs($width - ($ng * $stride + 0.3)) > 0.003 || abs($height - ($wf + 0.55)) > 0.003} {
-            error "$row: the generator drew $width x $height um, not the expected outline"
-        }
-        lappend places [list $cell $x $width $height]
-        set x [expr {$x + $width + $gap}]
-    }
-    set span [expr {$x - $gap}]
-    set left [expr {-$span / 2.0}]
-
-    # track heights
-    set keys [dict create]
-    set own {}
-    foreach net $sources {
-        if {[string match *.* $net]} {
-            dict set keys [lindex [split $net .] 1] $net
-        } else {
-            lappend own $net
-        }
-    }
-    set yrow [expr {$ybase + 0.45 + ([llength $own] - 1) * $pitch + 0.7}]
-    set ynear [expr {$yrow - 0.7}]
-    set i 0
-    foreach net $own {
-        track_new $row.$net $net [expr {$ynear - $i * $pitch}] [expr {$left - 0.5}] [expr {$left + $span + 0.5}]
-        dict set keys $net $row.$net
-        incr i
-    }
-    set ytop [expr {$yrow + $height + 0.55}]
-    set i 0
-    foreach net $above {
-        track_new $row.$net $net [expr {$ytop + $i * $pitch}] [expr {$left - 0.5}] [expr {$left + $span + 0.5}]
-        dict set keys $net $row.$net
-        incr i
-    }
-
-    # substrate rail under the last source track, which is VSS
-    set vss [lindex $own end]
-    set yv [track_y $row.$vss]
-    set x1 [expr {$left - 0.5}]
-    set x2 [expr {$left + $span + 0.5}]
-    rect psd  $x1 [expr {$yv - 0.2}] $x2 [expr {$yv + 0.2}]
-    rect psc  [expr {$x1 + 0.12}] [expr {$yv - 0.08}] [expr {$x2 - 0.12}] [expr {$yv + 0.08}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$yv - 0.15}] [expr {$x2 - 0.05}] [expr {$yv + 0.15}]
-
-    # rail to its track at the two ends only, so that source risers to an
-    # older row's tracks can cross it on metal2
-    foreach xa [list $x1 [expr {$x2 - 0.8}]] {
-        rect metal2 $xa [expr {$yv - $track / 2}] [expr {$xa + 0.8}] [expr {$yv + $track / 2}]
-        rect via1 [expr {$xa + 0.1}] [expr {$yv - 0.1}] [expr {$xa + 0.7}] [expr {$yv + 0.1}]
-        rect via2 [expr {$xa + 0.1}] [expr {$yv - 0.1}] [expr {$xa + 0.7}] [expr {$yv + 0.1}]
-    }
-
-    # devices
-    foreach device $devices where $places {
-        lassign $device kind ng gate drain source
-        lassign $where cell xoff width height
-        set X [expr {$left + $xoff}]
-        place $cell $X $yrow ll
-        set right [expr {$X + $width / 2.0 > 0.001}]
-        set wtop [expr {$yrow + $wf}]
-
-        for {set j 0} {$j <= $ng} {incr j} {
-            set xs [expr {$X + 0.15 + $j * $stride}]
-            set k [expr {$right ? $ng - $j : $j}]
-            if {$kind eq "device" && $k % 2 == 0} {
-                # drain: up over the gate bar
-                set yt [track_y [dict get $keys $drain]]
-                rect via1 [expr {$xs - 0.1}] [expr {$wtop - 0.14}] [expr {$xs + 0.1}] [expr {$wtop + 0.06}]
-                rect metal2 [expr {$xs - $riser / 2}] [expr {$wtop - 0.19}] [expr {$xs + $riser / 2}] [expr {$yt + 0.15}]
-                pad via2 $xs $yt 0.2
-            } else {
-                # source, or any strip of a dummy: down
-                set net [expr {$kind eq "device" ? $source : $vss}]
-                set yt [track_y [dict get $keys $net]]
-                rect via1 [expr {$xs - 0.1}] [expr {$yrow + 0.30}] [expr {$xs + 0.1}] [expr {$yrow + 0.50}]
-                rect metal2 [expr {$xs - $riser / 2}] [expr {$yrow + 0.55}] [expr {$xs + $riser / 2}] [expr {$yt - 0.15}]
-                pad via2 $xs $yt 0.2
-            }
-        }
-
-        set xfirst [expr {$X + 0.15}]
-        set xlast [expr {$X + 0.15 + $ng * $stride}]
-        if {$kind eq "dummy"} {
-            # gate tied to the outer strips
-            foreach xs [list $xfirst $xlast] {
-                rect metal1 [expr {$xs - 0.13}] [expr {$wtop + 0.11}] [expr {$xs + 0.13}] [expr {$wtop + 0.48}]
-            }
-            continue
-        }
-
-        # gate: bar out to the outer gap, then a riser to its track
-        if {$right} {
-            set xg [expr {$X + $width + $gap / 2.0}]
-            rect metal1 $xlast [expr {$wtop + 0.32}] $xg [expr {$wtop + 0.48}]
-        } else {
-            set xg [expr {$X - $gap / 2.0}]
-            rect metal1 $xg [expr {$wtop + 0.32}] $xfirst [expr {$wtop + 0.48}]
-        }
-        set yg [expr {$wtop + 0.40}]
-        set yt [track_y [dict get $keys $gate]]
-        pad metal1 $xg $yg 0.3
-        pad via1 $xg $yg 0.2
-        rect metal2 [expr {$xg - $riser / 2}] [expr {$yg - 0.15}] [expr {$xg + $riser / 2}] [expr {$yt + 0.15}]
-        pad via2 $xg $yt 0.2
-    }
-
-    return [expr {$ytop + ([llength $above] - 1) * $pitch + $track / 2}]
-}
-
-# Instances, finger width, fingers and length of a transistor group. The
-# finger width is rounded to 10 nm, since 25 um over 3 fingers is off the grid
-# that the generator draws on.
-proc group {name} {
-    lassign $::mos($name) count w ng l
-    return [list $count [expr {round($w / $ng * 100.0) / 100.0}] $ng $l]
-}
-
-# Pair pattern ABBA ABBA ... with a dummy at each end
-proc pair_row {n ng a b} {
-    global dummy_fingers
-    set devices [list [list dummy $dummy_fingers]]
-    for {set i 0} {$i < $n} {incr i} {
-        set first [expr {$i % 2 == 0 ? $a : $b}]
-        set second [expr {$i % 2 == 0 ? $b : $a}]
-        lappend devices [list device $ng {*}$first] [list device $ng {*}$second]
-    }
-    lappend devices [list dummy $dummy_fingers]
-    return $devices
-}
-
-# Metal4 straps joining the tracks of one net, a column each side; the right
-# column may be given apart, so that a P net's left strap mirrors the N net's
-proc straps {net keys column {right ""}} {
-    set ys {}
-    foreach key $keys { lappend ys [track_y $key] }
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-    if {$right eq ""} { set right $column }
-    foreach x [list [expr {-$column}] $right] {
-        rect metal4 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
-        foreach key $keys {
-            track_reach $key $x
-            pad via3 $x [track_y $key] 0.2
-        }
-    }
-}
-
-# Widest reach of the tracks so far, from the centre line
-proc row_span {} {
-    global tracks
-    set most 0
-    dict for {key line} $tracks { set most [expr {max($most, abs([lindex $line 2]), abs([lindex $line 3]))}] }
-    return $most
-}
-
-# cap_cmim, split into units the generator can draw; returns the unit grid
-proc mim {w l} {
-    global unit_max
-    set nx [expr {int(ceil($w / $unit_max - 1e-9))}]
-    set ny [expr {int(ceil($l / $unit_max - 1e-9))}]
+# cap_cmim split into units the generator can draw, the point ax ay of its
+# box (-1, 0 or 1 across, from the lower left) placed at x y. The generator
+# joins the units within a column; the bottom plates are joined across on
+# metal5 and the top plates by a TopMetal1 bar through the top row only, to
+# keep the gates' antenna ratio. Returns the box of its bottom plate and the
+# centre of its lower left unit.
+proc mim {w l x y {ax 0} {ay 0}} {
+    set nx [expr {int(ceil($w / $::unit_max - 1e-9))}]
+    set ny [expr {int(ceil($l / $::unit_max - 1e-9))}]
     set uw [snap [expr {$w / $nx}]]
     set ul [snap [expr {$l / $ny}]]
     set cell [generate cap_cmim w $uw l $ul nx $nx ny $ny]
-    return [list $cell $nx $ny $uw $ul]
+    lassign [size $cell] bw bh
+    lassign [place $cell [expr {$x - (1 + $ax) * $bw / 2.0}] [expr {$y - (1 + $ay) * $bh / 2.0}]] x1 y1 x2 y2
+    # the generator's column tabs run 0.3 um past the plates of an array
+    set edge [expr {$ny > 1 ? 0.9 : 0.6}]
+    set yt [expr {$y2 - $edge - $ul / 2.0}]
+    rect metal5 $x1 $y1 $x2 $y2
+    rect metal6 [expr {$x1 + 0.8}] [expr {$yt - 1.0}] [expr {$x2 - 0.8}] [expr {$yt + 1.0}]
+    return [list $x1 $y1 $x2 $y2 [expr {$x1 + 0.6 + $uw / 2.0}] [expr {$y1 + $edge + $ul / 2.0}]]
 }
 
-# Half extents of a mim array's metal5 plate
-proc mim_half {grid} {
-    lassign $grid cell nx ny uw ul
-    return [list [expr {($nx * ($uw + 1.8) - 0.6) / 2.0}] [expr {($ny * ($ul + 1.8) - 0.6) / 2.0}]]
+# rppd by its lower left corner; returns its centre line and the heights of
+# its two terminals
+proc rppd {w l x y} {
+    lassign [place [generate rppd w $w l $l nx 1 m 1 guard 0 bar 0] $x $y] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.19}] [expr {$y2 - 0.19}]]
 }
 
-# Row of a mim array whose centre lies within reach of y, or -1
-proc row_of {y yc ny pitch reach} {
-    for {set j 0} {$j < $ny} {incr j} {
-        if {abs($y - ($yc + ($j - ($ny - 1) / 2.0) * $pitch)) <= $reach} { return $j }
+# ------------------------------------------------------------------------------
+# Series resistance by path, and the sizes that carry current
+# ------------------------------------------------------------------------------
+
+set paths [dict create]
+proc add {path ohms} {
+    global paths
+    if {![dict exists $paths $path]} { dict set paths $path 0.0 }
+    dict set paths $path [expr {[dict get $paths $path] + $ohms}]
+}
+proc line {path layer l w} { add $path [expr {$::ohm($layer) * abs($l) / $w}] }
+proc cut {path layer n} {
+    if {$n < 1} { error "$path: no $layer cut" }
+    add $path [expr {$::ohm($layer) / $n}]
+}
+
+proc report {cell} {
+    global paths
+    dict for {path ohms} $paths { puts [format "%s: %s %.2f ohm" $cell $path $ohms] }
+    set paths [dict create]
+}
+proc note {text} { puts "[cellname list self]: $text" }
+
+# ------------------------------------------------------------------------------
+# Transistor rows
+# ------------------------------------------------------------------------------
+# A row holds two mirrored halves, each one device of all the fingers of its
+# group with a dummy outside, in a p+ ring on VSS. Strips are counted from the
+# centre line, so a half is {gate even odd bands}: the nets of the even and
+# odd strips and of the bands over the row, bottom up. NET*2 gives a band a
+# double share of the height. Bands are metal3, with metal4 on them over the
+# devices where layers holds 4, and run out past the ring. Gate heads over
+# both gate bars of each device rise to metal top. Rows stack on shared ring
+# sides, the next from the returned dict's top.
+
+proc fingers {group} {
+    lassign $::mos($group) count w ng l
+    # rounded to the 10 nm grid that the generator draws on
+    return [list [expr {$count * $ng}] [expr {round($w / $ng * 100.0) / 100.0}] $l]
+}
+
+# A dummy gets no vias, so that metal2 can pass over it
+proc device {group {nf ""}} {
+    lassign [fingers $group] all wf l
+    set via [expr {$nf eq "" ? 100 : 0}]
+    if {$nf eq ""} { set nf $all }
+    return [generate sg13_lv_nmos w $wf l $l nf $nf m 1 guard 0 topc 1 botc 1 \
+                conn_gates 1 viasrc $via viadrn $via viagate $via doports 0]
+}
+
+# Distance of a row's ring sides from the centre line
+proc ring_x {group} {
+    global centre gap dummy_fingers
+    lassign [size [device $group]] w
+    lassign [size [device $group $dummy_fingers]] wd
+    return [expr {$centre + $w + $gap + $wd + $gap}]
+}
+
+proc row {y group xring left right {top 5} {layers {3 4}}} {
+    global head centre gap dummy_fingers band_gap
+    lassign [fingers $group] nf wf l
+    set cell [device $group]
+    set dummy [device $group $dummy_fingers]
+    lassign [size $cell] w h
+    lassign [size $dummy] wd
+    if {[llength [lindex $left 3]] != [llength [lindex $right 3]]} { error "$group: the halves have different bands" }
+    foreach half [list $left $right] {
+        foreach band [lindex $half 3] {
+            if {[lindex [split $band *] 0] ni [lrange $half 1 2]} { error "$group: band $band is on no strip of its half" }
+        }
     }
-    return -1
+    set ydev [expr {$y + 0.4 + $head}]
+    set r [dict create y $y top [expr {$ydev + $h + $head + 0.4}] ydev $ydev h $h w $w nf $nf wf $wf xring $xring]
+    box values [um [expr {-$xring}]] [um $y] [um $xring] [um [dict get $r top]]
+    sg13g2::subconn_guard_draw
+
+    # each net gets half the height, so that a strip's own metal carries at
+    # most half its current to the nearest band of its net, and a quarter
+    # under three bands
+    set weights {}
+    foreach band [lindex $left 3] { lappend weights [expr {[string first * $band] < 0 ? 1.0 : [lindex [split $band *] 1]}] }
+    if {[llength $weights] > 2 && [lindex $left 3 0] eq [lindex $left 3 end]} { lset weights 0 0.5; lset weights end 0.5 }
+    set unit [expr {($h - 1.11 - ([llength $weights] - 1) * $band_gap) / [tcl::mathop::+ {*}$weights]}]
+
+    foreach side {-1 1} half [list $left $right] other [list $right $left] {
+        lassign $half gate even odd bands
+        set x [expr {$side < 0 ? -$centre - $w : $centre}]
+        place $cell $x $ydev
+        set xd [expr {$side < 0 ? $x - $gap - $wd : $x + $w + $gap}]
+        place $dummy $xd $ydev
+        rect metal1 [expr {$side < 0 ? $xd + $wd : $xd}] [expr {$ydev + 0.045}] [expr {$side * $xring}] [expr {$ydev + $h - 0.045}]
+
+        # bands, and a via2 column on each strip under its own net's bands
+        set y2 [expr {$ydev + 0.555 - $band_gap}]
+        foreach band $bands weight $weights twin [lindex $other 3] {
+            set net [lindex [split $band *] 0]
+            set y1 [expr {$y2 + $band_gap}]
+            set y2 [expr {$y1 + $weight * $unit}]
+            set inner [expr {$net eq [lindex [split $twin *] 0] ? 0.0 : $centre - 0.15}]
+            rect metal3 [expr {$side * $inner}] $y1 [expr {$side * ($xring + 0.5)}] $y2
+            if {4 in $layers} {
+                rect metal4 [expr {$side * $inner}] $y1 [expr {$side * ($centre + $w + 0.3)}] $y2
+                rect via3 [expr {$side * ($centre + 0.05)}] $y1 [expr {$side * ($centre + $w - 0.05)}] $y2
+            }
+            for {set k [expr {$net eq $even ? 0 : 1}]} {$k <= $nf} {incr k 2} {
+                set xs [expr {$side * ($centre + 0.15 + $k * ($l + 0.38))}]
+                rect via2 [expr {$xs - 0.1}] $y1 [expr {$xs + 0.1}] $y2
+            }
+            dict lappend r bands [list $net $side $y1 $y2]
+            dict lappend r "via2 $net $side" [cuts via2 0.2 [expr {$y2 - $y1}]]
+        }
+        dict set r strips $even [expr {$nf / 2 + 1}]
+        dict set r strips $odd [expr {($nf + 1) / 2}]
+        if {$side < 0} {
+            foreach net [list $even $odd] {
+                note [format "%s %s: %d strips of %s via2, bands %s um" $group $net [dict get $r strips $net] \
+                    [join [dict get $r "via2 $net -1"] +] [join [lmap b [bands $r $net -1] { format %.2f [expr {[lindex $b 1] - [lindex $b 0]}] }] +]]
+            }
+        }
+
+        # heads over the gate bars; the metals above metal2 keep clear of the
+        # bands
+        set xa [expr {$side * ($centre + 0.15)}]
+        set xb [expr {$side * ($centre + $w - 0.15)}]
+        foreach ya [list 0.25 [expr {$h - 0.25}]] yv [list -0.25 [expr {$h + 0.25}]] yb [list -$head [expr {$h + $head}]] {
+            set s [expr {$yb > 0 ? -1 : 1}]
+            rect metal1 $xa [expr {$ydev + $ya}] $xb [expr {$ydev + $yb}]
+            rect metal2 $xa [expr {$ydev + $ya}] $xb [expr {$ydev + $yb}]
+            dict set r heads [vias [expr {$xa + $side * 0.05}] [expr {$ydev + $yv}] [expr {$xb - $side * 0.05}] [expr {$ydev + $yb + $s * 0.05}] 1 $top]
+        }
+    }
+    return $r
 }
 
-# Centre of unit i j of a mim array placed at cx cy
-proc mim_unit {grid cx cy i j} {
-    lassign $grid cell nx ny uw ul
-    return [list [expr {$cx + ($i - ($nx - 1) / 2.0) * ($uw + 1.8)}] [expr {$cy + ($j - ($ny - 1) / 2.0) * ($ul + 1.8)}]]
+# Edges of a net's bands on one side, bottom up
+proc bands {r net side} {
+    set found {}
+    foreach band [dict get $r bands] {
+        lassign $band n s y1 y2
+        if {$n eq $net && $s == $side} { lappend found [list $y1 $y2] }
+    }
+    if {![llength $found]} { error "no $net band on side $side" }
+    return $found
 }
 
-# The generator joins a mim array's units within a column only: join the
-# columns' top plates along the top row and their bottom plates along the
-# lower edge
-proc mim_columns {grid cx cy} {
-    lassign $grid cell nx ny
-    if {$nx < 2} { return }
-    lassign [mim_unit $grid $cx $cy 0 [expr {$ny - 1}]] xa ya
-    lassign [mim_unit $grid $cx $cy [expr {$nx - 1}] [expr {$ny - 1}]] xb yb
-    rect metal6 $xa [expr {$ya - 0.82}] $xb [expr {$ya + 0.82}]
-    lassign [mim_half $grid] hx hy
-    rect metal5 [expr {$cx - $hx + 1.0}] [expr {$cy - $hy}] [expr {$cx + $hx - 1.0}] [expr {$cy - $hy + 1.0}]
+proc span {r net side} {
+    set b [bands $r $net $side]
+    return [list [lindex $b 0 0] [lindex $b end 1]]
 }
 
-# TopMetal1 line from a landing at x y into the top plate's unit at ux uy
-proc mim_top {x y ux uy} {
-    stack $x $y 4 6
-    if {abs($x - $ux) < 0.001} {
-        rect metal6 [expr {$x - 0.82}] $y [expr {$x + 0.82}] $uy
-    } else {
-        rect metal6 $x [expr {$y - 0.82}] $ux [expr {$y + 0.82}]
+proc mid {r} { return [expr {[dict get $r ydev] + [dict get $r h] / 2.0}] }
+
+# Via stack from metal3 to metal hi over a net's bands between x1 and x2;
+# returns the cuts of each via layer over all of them
+proc land {r net side x1 x2 hi} {
+    set total {}
+    foreach band [bands $r $net $side] {
+        set counts [vias $x1 [lindex $band 0] $x2 [lindex $band 1] 3 $hi]
+        set total [expr {[llength $total] ? [lmap a $total b $counts { expr {$a + $b} }] : $counts}]
+    }
+    set m 2
+    note "[dict get $r nf] fingers, $net landing: [join [lmap n $total { format "%d via%d" $n [incr m] }] { and }]"
+    return $total
+}
+
+# A band's metal3 carried on out to x, doubled on metal2 from the device to
+# a strap at x1 where it crosses the landing column
+proc out {r net side x {x1 ""}} {
+    foreach band [bands $r $net $side] {
+        lassign $band y1 y2
+        rect metal3 [expr {$side * ([dict get $r xring] + 0.5)}] $y1 [expr {$side * $x}] $y2
+        if {$x1 eq ""} { continue }
+        set xa [expr {$::centre + [dict get $r w] + 0.2}]
+        rect metal2 [expr {$side * $xa}] $y1 [expr {$side * ($x1 + 1.0)}] $y2
+        rect via2 [expr {$side * ($xa + 0.05)}] $y1 [expr {$side * ($xa + 0.95)}] $y2
+        rect via2 [expr {$side * ($x1 + 0.05)}] $y1 [expr {$side * ($x1 + 0.95)}] $y2
     }
 }
 
-# rppd with its centre at x y; returns the y of its two terminals
-proc rppd_at {w l x y} {
-    set cell [generate rppd w $w l $l nx 1 m 1 guard 0 bar 0]
-    place $cell $x $y
-    return [list [expr {$y + $l / 2.0 + 0.24}] [expr {$y - $l / 2.0 - 0.24}]]
+# Series resistance from a landing at x into the strips of a net: the bands
+# to the device and across it, fed from one end so a third counts, the via2
+# columns, the generator's via1 and the diffusion contacts
+proc into_strips {path r net side x} {
+    set wb [tcl::mathop::+ {*}[lmap b [bands $r $net $side] { expr {[lindex $b 1] - [lindex $b 0]} }]]
+    set w [dict get $r w]
+    set wf [dict get $r wf]
+    set n [dict get $r strips $net]
+    line $path metal3 [expr {$x - $::centre - $w}] $wb
+    line $path metal3 [expr {$w / 6.0}] $wb
+    cut $path via2 [expr {$n * [tcl::mathop::+ {*}[dict get $r "via2 $net $side"]]}]
+    cut $path via1 [expr {$n * [cuts via1 0.2 [expr {$wf - 0.15}]]}]
+    cut $path cont [expr {$n * [cuts cont 0.16 [expr {$wf - 0.14}]]}]
+}
+
+# Series resistance from a half's two heads, in parallel, into its gates
+proc into_gates {path r} {
+    set nf [dict get $r nf]
+    set m 1
+    foreach n [dict get $r heads] {
+        cut $path via$m [expr {2 * ($m == 1 ? $n + $nf : $n)}]
+        incr m
+    }
+    cut $path poly [expr {2 * $nf}]
 }
 
 # ==============================================================================
@@ -388,241 +386,179 @@ proc rppd_at {w l x y} {
 # ==============================================================================
 
 load lna_core
-set tracks [dict create]
 
 # ------------------------------------------------------------------------------
-# Transistor rows, bottom up: M5/M6, M1/M2, M3/M4
+# Rows, bottom up: M6 | M5, M1 | M2, M3 | M4
 # ------------------------------------------------------------------------------
+# The P side (M1, M3 and M6 on XP) is on the left and the N side on the
+# right, so XP and XN keep to their own side and only GP and GN cross. The
+# drains of M5 and M6 sit in the middle band, away from their gate heads.
 
-# The cancelling rows take turns in the order of their lines, so that GP and
-# GN, and XP and XN, see the same neighbours. The gate lines run between XP
-# and XN to keep the cascode nodes apart, since their coupling adds to the
-# node capacitance twice in the differential mode.
-lassign [group M56] count finger ng l
-if {$count % $rows56} { error "M5 and M6 do not split evenly over $rows56 rows" }
-set y 0.0
-set keys56 {}
-for {set r 0} {$r < $rows56} {incr r} {
-    set devices [pair_row [expr {$count / $rows56}] $ng {GP XN VSS} {GN XP VSS}]
-    set above [expr {$r % 2 ? {XN GN GP XP} : {XP GP GN XN}}]
-    set y [expr {[mos_row c$r $y $finger $l $devices {VSS} $above] + 0.8}]
-    lappend keys56 c$r
+set xring [expr {max([ring_x M56], [ring_x M12], [ring_x M34])}]
+set r56 [row 0.0 M56 $xring {GN VSS XP {VSS XP VSS}} {GP VSS XN {VSS XN VSS}}]
+set r12 [row [dict get $r56 top] M12 $xring {VBCG INP XP {INP*2 XP}} {VBCG INN XN {INN*2 XN}}]
+set r34 [row [dict get $r12 top] M34 $xring {VCAS LP XP {LP XP LP}} {VCAS LN XN {LN XN LN}}]
+set ybottom [dict get $r56 y]
+set ytop [dict get $r34 top]
+set w56 [dict get $r56 w]
+set w12 [dict get $r12 w]
+set w34 [dict get $r34 w]
+
+# ------------------------------------------------------------------------------
+# Side columns, mirrored
+# ------------------------------------------------------------------------------
+# Out from each ring: the landings of INP, LP and the lowest row's VSS, then
+# the cascode strap, whose bands run out to it on metal2 and metal3, and a
+# VSS strap for the decoupling capacitors. INP and LP land before anything
+# crosses them.
+
+set l1 [expr {$xring + 0.6}]
+set l2 [expr {$l1 + $land_width}]
+set x1 [expr {$l2 + 0.6}]
+set x2 [expr {$x1 + $strap_width}]
+set v1 [expr {$x2 + 0.6}]
+set v2 [expr {$v1 + $vss_width}]
+set ybus [expr {$ybottom - 8.0}]
+note "strap $strap_width um, VSS bus [expr {$ybottom - 0.5 - $ybus}] um (metal3, metal4)"
+
+foreach side {-1 1} x {XP XN} in {INP INN} load {LP LN} {
+    # lowest row's VSS down to the bus
+    out $r56 VSS $side $l2
+    land $r56 VSS $side [expr {$side * ($centre + $w56 + 0.2)}] [expr {$side * $l2}] 4
+    rect metal4 [expr {$side * $l1}] $ybus [expr {$side * $l2}] [lindex [span $r56 VSS $side] 1]
+
+    # cascode strap
+    foreach r [list $r56 $r12 $r34] {
+        out $r $x $side $x2 $x1
+        land $r $x $side [expr {$side * $x1}] [expr {$side * $x2}] 4
+    }
+    rect metal4 [expr {$side * $x1}] [lindex [span $r56 $x $side] 0] [expr {$side * $x2}] [lindex [span $r34 $x $side] 1]
+
+    # inputs and loads up to metal5, from the devices' edge
+    set cuts($in) [land $r12 $in $side [expr {$side * ($centre + $w12 + 0.2)}] [expr {$side * $l2}] 5]
+    land $r34 $load $side [expr {$side * ($centre + $w34 + 0.2)}] [expr {$side * $l2}] 5
+    out $r12 $in $side $l2
+    out $r34 $load $side $l2
+
+    rect metal4 [expr {$side * $v1}] $ybus [expr {$side * $v2}] $ytop
 }
 
-lassign [group M12] count finger ng l
-set devices [pair_row $count $ng {VBCG XP INP} {VBCG XN INN}]
-set y [expr {[mos_row b $y $finger $l $devices {INP INN VSS} {XP VBCG XN}] + 0.8}]
-
-lassign [group M34] count finger ng l
-set devices [pair_row $count $ng {VCAS LP XP} {VCAS LN XN}]
-# the cascodes' sources reach down to the XP and XN lines of the input row,
-# which keeps those nodes to one line each between the two rows
-mos_row a $y $finger $l $devices {b.XN b.XP VSS} {LP VCAS LN}
+# VSS bus under the rows, tied to the lowest ring along its length
+vias [expr {-$v2}] $ybus $v2 [expr {$ybottom - 0.5}] 3 4
+rect metal1 [expr {-$xring}] [expr {$ybottom - 0.9}] $xring [expr {$ybottom + 0.08}]
+vias [expr {0.3 - $xring}] [expr {$ybottom - 0.85}] [expr {$xring - 0.3}] [expr {$ybottom - 0.1}] 1 4
+label_port VSS metal4 0.0 [expr {($ybus + $ybottom) / 2.0}]
 
 # ------------------------------------------------------------------------------
-# Straps between rows
+# Gate plates and TopMetal1 lines
 # ------------------------------------------------------------------------------
+# Metal5 joins each device's two heads. GP leaves C1's top plate on TopMetal1
+# above the middle of the lowest row and lands on M5's upper half; GN does
+# the same turned about the centre, so the two lines keep apart.
 
-set inner [expr {[row_span] + 1.0}]
-set keys_xp {b.XP}
-set keys_xn {b.XN}
-set keys_vss {b.VSS a.VSS}
-set keys_gp {}
-set keys_gn {}
-foreach r $keys56 {
-    lappend keys_xp $r.XP
-    lappend keys_xn $r.XN
-    lappend keys_vss $r.VSS
-    lappend keys_gp $r.GP
-    lappend keys_gn $r.GN
+proc plate {r x1 x2} {
+    set y [dict get $r ydev]
+    rect metal5 $x1 [expr {$y - $::head}] $x2 [expr {$y + [dict get $r h] + $::head}]
 }
-# a VSS strap between the XP and XN straps of each side, to cut their coupling
-straps XP  $keys_xp  $inner [expr {$inner + 2 * $strap_pitch}]
-straps XN  $keys_xn  [expr {$inner + 2 * $strap_pitch}] $inner
-straps VSS $keys_vss [expr {$inner + $strap_pitch}]
-if {[llength $keys_gp] > 1} {
-    # the halves' gates join on their own side only
-    set x [expr {$inner + 3 * $strap_pitch}]
-    set ys {}
-    foreach key $keys_gp { lappend ys [track_y $key] }
-    rect metal4 [expr {-$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {-$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-    foreach key $keys_gp { track_reach $key [expr {-$x}]; pad via3 [expr {-$x}] [track_y $key] 0.2 }
-    set ys {}
-    foreach key $keys_gn { lappend ys [track_y $key] }
-    rect metal4 [expr {$x - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$x + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-    foreach key $keys_gn { track_reach $key $x; pad via3 $x [track_y $key] 0.2 }
-}
+set xg [expr {$centre + $w56 - 0.15}]
+plate $r56 [expr {$centre + 0.15}] $xg
+plate $r56 [expr {-$centre - 0.15}] [expr {-$xg}]
+foreach r [list $r12 $r34] { plate $r [expr {0.15 - $centre - [dict get $r w]}] [expr {$centre + [dict get $r w] - 0.15}] }
+set ygp1 [expr {[mid $r56] + 0.82}]
+set ygp2 [expr {[mid $r12] - 0.82}]
+set ygn1 [expr {2 * [mid $r56] - $ygp2}]
+set ygn2 [expr {[mid $r56] - 0.82}]
+set cuts(GP) [vias [expr {$centre + 0.2}] [expr {$ygp1 + 0.32}] [expr {$xg - 0.05}] [expr {[dict get $r56 top] - 0.45}] 5 6]
+set cuts(GN) [vias [expr {-$centre - 0.2}] [expr {$ygn2 - 0.32}] [expr {0.05 - $xg}] [expr {$ybottom + 0.45}] 5 6]
 
-# bias risers, mirrored, clear of CD1's plates over the rows
-lassign [mim_half [mim {*}$cap(CD1)]] h1x
-set xbias [expr {max($inner + 4 * $strap_pitch, $h1x + 1.5)}]
-set outer [expr {$xbias + $strap_pitch}]
+# bias lines rise on TopMetal1 to their capacitors above the rows
+set ycd [expr {$ytop + 12.0}]
+vias [expr {0.2 - $centre - $w12}] [expr {[mid $r12] + 1.14}] [expr {$centre + $w12 - 0.2}] [expr {[dict get $r12 top] - 0.45}] 5 6
+rect metal6 [expr {-$centre - $w12 - 0.12}] [expr {[mid $r12] + 0.82}] -1.4 [expr {$ycd + 3.0}]
+vias 1.72 [expr {[dict get $r34 top] - 3.45}] [expr {$centre + $w34 - 0.2}] [expr {[dict get $r34 top] - 0.45}] 5 6
+rect metal6 1.4 [expr {[dict get $r34 top] - 3.77}] [expr {$centre + $w34 + 0.12}] [expr {$ycd + 3.0}]
 
 # ------------------------------------------------------------------------------
-# Gate resistors, input capacitors and loads, mirrored
+# Input capacitors, gate resistors and VBNC
 # ------------------------------------------------------------------------------
+# C1 and C2 sit beside the rows at the height of the lowest one. Their bottom
+# plates take the inputs' metal5 straight from the landings and their top
+# plates the gate lines. RG1 and RG2 hang from the top plates to the VBNC
+# line, which runs on TopMetal1 under CD3 and up into it.
 
-lassign $res(RG) wrg lrg
-lassign $res(RL) wrl lrl
 lassign $cap(C12) wc lc
+lassign $res(RG) wrg lrg
+foreach side {-1 1} in {INP INN} ya [list $ygp1 $ygn1] yb [list $ygp2 $ygn2] {
+    lassign [mim $wc $lc [expr {$side * ($v2 + 0.6)}] [mid $r56] [expr {-$side}]] cx1 cy1 cx2 cy2
+    set edge [expr {$side < 0 ? $cx2 : $cx1}]
+    rect metal5 $edge [expr {[dict get $r12 y] + 0.5}] [expr {$side * ($l1 - 0.05)}] [expr {[dict get $r12 top] - 0.5}]
+    label_port $in metal5 [expr {$edge - $side * 0.5}] [mid $r12]
+    rect metal6 [expr {$edge + $side}] $ya [expr {-$side * ($xg + 0.27)}] $yb
+    line "$in to M[expr {$side < 0 ? 5 : 6}] gates" metal6 [expr {abs($edge) + $centre + $w56 / 2.0}] [expr {$yb - $ya}]
 
-set xrg [expr {$outer + 1.0}]
-set ygp [track_y [lindex $keys_gp 0]]
-set ygn [track_y [lindex $keys_gn 0]]
-set yvbnc [expr {min($ygp, $ygn) - $lrg - 0.48}]
-if {$yvbnc > -1.5} { error "the gate resistors are too short to reach under the rows" }
-foreach {key x} [list [lindex $keys_gp 0] [expr {-$xrg}] [lindex $keys_gn 0] $xrg] {
-    set yt [track_y $key]
-    lassign [rppd_at $wrg $lrg $x [expr {$yt - $lrg / 2.0 - 0.24}]] yhead ybottom
-    track_reach $key $x
-    # the narrow body's metal2 heads are under the minimum area
-    foreach yend [list $yt $ybottom] {
-        pad metal2 $x $yend 0.4
-        pad via2 $x $yend 0.2
-    }
-    rect metal3 [expr {$x - 0.25}] $yvbnc [expr {$x + 0.25}] [expr {$ybottom + 0.25}]
+    lassign [rppd $wrg $lrg [expr {$edge + $side * 1.5 + ($side - 1) * $wrg / 2.0}] [expr {$cy1 - 2.86 - $lrg}]] xm ylow yhigh
+    vias [expr {$xm - 0.13}] [expr {$yhigh - 0.1}] [expr {$xm + 0.13}] [expr {$yhigh + 0.1}] 1 6
+    rect metal6 [expr {$xm - 0.82}] $yhigh [expr {$xm + 0.82}] [expr {$cy1 + 1.5}]
+    vias [expr {$xm - 0.13}] [expr {$ylow - 0.1}] [expr {$xm + 0.13}] [expr {$ylow + 0.1}] 1 6
+    set xvbnc($side) $xm
 }
-
-# input capacitors: top plate GP, bottom plate INP. The pair is placed at the
-# height where the GP and GN lines cross a unit's top plate and the INP and
-# INN lines a unit's bottom plate.
-set c12 [mim $wc $lc]
-lassign [mim_half $c12] hcx hcy
-lassign $c12 - ncx ncy ucx ucy
-set xland [expr {$xrg + [expr {$wrg / 2.0}] + 2.0}]
-set xcap [expr {$xland + 1.5 + $hcx}]
-set yinp [track_y b.INP]
-set yinn [track_y b.INN]
-
-set ycap ""
-for {set k 0} {$k < 400} {incr k} {
-    set yc [snap [expr {($yinp + $ygp) / 2.0 + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1}]]
-    set top [expr {$ucy / 2.0 - 1.1}]
-    set bottom [expr {$ucy / 2.0 - 0.1}]
-    set rows [list [row_of $ygp $yc $ncy [expr {$ucy + 1.8}] $top] [row_of $ygn $yc $ncy [expr {$ucy + 1.8}] $top] \
-                   [row_of $yinp $yc $ncy [expr {$ucy + 1.8}] $bottom] [row_of $yinn $yc $ncy [expr {$ucy + 1.8}] $bottom]]
-    if {[lsearch $rows -1] < 0} { set ycap $yc; break }
-}
-if {$ycap eq ""} { error "no height places C1 and C2 on their lines" }
-
-foreach {side key input} [list -1 [lindex $keys_gp 0] INP 1 [lindex $keys_gn 0] INN] {
-    set cx [expr {$side * $xcap}]
-    place [lindex $c12 0] $cx $ycap
-    mim_columns $c12 $cx $ycap
-    set ygate [track_y $key]
-    set row [row_of $ygate $ycap $ncy [expr {$ucy + 1.8}] $top]
-    lassign [mim_unit $c12 $cx $ycap [expr {$side < 0 ? $ncx - 1 : 0}] $row] ux uy
-    set xl [expr {$side * $xland}]
-    track_reach $key $xl
-    stack $xl $ygate 3 4
-    mim_top $xl $ygate $ux $ygate
-    # bottom plate by a metal5 tab
-    set yi [track_y b.$input]
-    set xi [expr {$side * ($xland - 1.0)}]
-    track_reach b.$input $xi
-    stack $xi $yi 3 5
-    rect metal5 $xi [expr {$yi - 0.5}] [expr {$side * ($xcap - $hcx + 0.3)}] [expr {$yi + 0.5}]
-}
-
-# loads from LP and LN up to VDD, both a track above LN
-set ylp [track_y a.LP]
-set yln [track_y a.LN]
-set xrl [expr {$outer + 1.0 + $wrl / 2.0}]
-set yrl [expr {$yln + $pitch}]
-foreach {x key} [list [expr {-$xrl}] a.LP $xrl a.LN] {
-    lassign [rppd_at $wrl $lrl $x [expr {$yrl + $lrl / 2.0 + 0.24}]] yvdd
-    track_reach $key $x
-    rect metal3 [expr {$x - 0.25}] [track_y $key] [expr {$x + 0.25}] $yrl
-    foreach yb [list $yrl $yvdd] {
-        rect via2 [expr {$x - $wrl / 2.0 + 0.2}] [expr {$yb - 0.1}] [expr {$x + $wrl / 2.0 - 0.2}] [expr {$yb + 0.1}]
-        rect metal3 [expr {$x - $wrl / 2.0}] [expr {$yb - 0.25}] [expr {$x + $wrl / 2.0}] [expr {$yb + 0.25}]
-    }
-}
-track_new vdd VDD $yvdd [expr {-$xrl - $wrl / 2.0}] [expr {$xrl + $wrl / 2.0}]
+lassign [mim {*}$cap(CD3) 0.0 [expr {$ybus - 2.5}] 0 1] - yc1 - yc2 xu yu
+set yv [expr {min($yc1, $ylow) - 2.6}]
+foreach side {-1 1} { rect metal6 [expr {$xvbnc($side) - 0.82}] $yv [expr {$xvbnc($side) + 0.82}] $ylow }
+rect metal6 [expr {$xvbnc(-1) - 0.82}] [expr {$yv - 0.82}] [expr {$xvbnc(1) + 0.82}] [expr {$yv + 0.82}]
+rect metal6 [expr {$xu - 0.82}] $yv [expr {$xu + 0.82}] $yu
+label_port VBNC metal6 0.0 $yv
+rect metal4 -2.0 [expr {$yc2 - 3.0}] 2.0 $ybus
+vias -1.9 [expr {$yc2 - 2.9}] 1.9 [expr {$yc2 - 0.3}] 4 5
 
 # ------------------------------------------------------------------------------
-# Decoupling capacitors: CD1 over the rows, CD3 and CD2 under C1 and C2
+# Loads, VDD and the bias capacitors above the rows
 # ------------------------------------------------------------------------------
-# The rows use no metal above metal4, so CD1's plates can lie over them. Its
-# bottom plate is VSS and shields the rows from above.
+# CD1 on VBCG is left of the centre line and CD2 on VCAS right of it, with
+# their bottom plates on the VSS straps.
 
-track_new vbnc VBNC $yvbnc [expr {-$xrg - 0.25}] [expr {$xrg + 0.25}]
-
-set cd1 [mim {*}$cap(CD1)]
-set cd2 [mim {*}$cap(CD2)]
-set cd3 [mim {*}$cap(CD3)]
-lassign [mim_half $cd1] h1x h1y
-lassign [mim_half $cd2] h2x h2y
-lassign [mim_half $cd3] h3x h3y
-set xv [expr {$inner + $strap_pitch}]
-set xb [expr {-$xbias}]
-set xc $xbias
-
-set x1 0.0
-set y1 [expr {([track_y c0.VSS] + [track_y a.[lindex {LP LN} end]]) / 2.0}]
-set edge [expr {$xcap - $hcx}]
-set ytops [expr {$ycap - $hcy - 2.5}]
-set x2 [expr {$edge + $h2x}]
-set x3 [expr {-$edge - $h3x}]
-set y2 [expr {$ytops - $h2y}]
-set y3 [expr {$ytops - $h3y}]
-foreach {grid cx cy} [list $cd1 $x1 $y1 $cd2 $x2 $y2 $cd3 $x3 $y3] {
-    place [lindex $grid 0] $cx $cy
-    mim_columns $grid $cx $cy
+lassign $res(RL) wrl lrl
+foreach side {-1 1} load {LP LN} {
+    set xm [expr {$side * ($l1 + $x2) / 2.0}]
+    lassign [rppd $wrl $lrl [expr {$xm - $wrl / 2.0}] [expr {$ytop + 1.5}]] xm ylow yhigh
+    rect metal5 [expr {$side * ($l1 - 0.05)}] [lindex [span $r34 $load $side] 0] [expr {$side * $x2}] [expr {$ylow + 0.3}]
+    note "$load line [format %.2f [expr {$x2 - $l1 + 0.05}]] um (metal5), RL head [join [vias [expr {$xm - $wrl / 2.0 + 0.1}] [expr {$ylow - 0.1}] [expr {$xm + $wrl / 2.0 - 0.1}] [expr {$ylow + 0.1}] 1 5] { and }] cuts, via1 up"
+    vias [expr {$xm - $wrl / 2.0 + 0.1}] [expr {$yhigh - 0.1}] [expr {$xm + $wrl / 2.0 - 0.1}] [expr {$yhigh + 0.1}] 1 3
+    label_port $load metal5 $xm [expr {$ylow - 1.0}]
 }
-lassign [mim_unit $cd1 $x1 $y1 0 [expr {[lindex $cd1 2] - 1}]] u1x u1y
-lassign [mim_unit $cd1 $x1 $y1 0 0] - u1y_low
-lassign [mim_unit $cd2 $x2 $y2 0 [expr {[lindex $cd2 2] - 1}]] u2x u2y
-lassign [mim_unit $cd2 $x2 $y2 0 0] - u2y_low
-lassign [mim_unit $cd3 $x3 $y3 [expr {[lindex $cd3 1] - 1}] [expr {[lindex $cd3 2] - 1}]] u3x u3y
-lassign [mim_unit $cd3 $x3 $y3 0 0] - u3y_low
+rect metal3 [expr {-$x2}] [expr {$yhigh - 0.75}] $x2 [expr {$yhigh + 0.75}]
+label_port VDD metal3 0.0 $yhigh
 
-# bottom plates to the VSS straps by metal5 tabs, the straps run on down to
-# the lower row of CD2 and CD3
-foreach side {-1 1} ylow [list $u3y_low $u2y_low] {
-    set xs [expr {$side * $xv}]
-    rect metal5 [expr {$side * ($h1x - 0.3)}] [expr {$u1y_low - 0.5}] [expr {$xs + $side * 0.35}] [expr {$u1y_low + 0.5}]
-    pad via4 $xs $u1y_low 0.2
-    rect metal4 [expr {$xs - 0.25}] [expr {$ylow - 0.25}] [expr {$xs + 0.25}] [track_y c0.VSS]
-    rect metal5 [expr {$side * ($edge + 0.3)}] [expr {$ylow - 0.5}] [expr {$xs - $side * 0.35}] [expr {$ylow + 0.5}]
-    pad via4 $xs $ylow 0.2
+mim {*}$cap(CD1) -0.6 $ycd 1 -1
+mim {*}$cap(CD2) 0.6 $ycd -1 -1
+foreach side {-1 1} {
+    rect metal4 [expr {$side * $v1}] $ytop [expr {$side * $v2}] [expr {$ycd + 6.0}]
+    vias [expr {$side * ($v1 + 0.1)}] [expr {$ycd + 0.3}] [expr {$side * ($v2 - 0.1)}] [expr {$ycd + 5.9}] 4 5
 }
-
-# VBNC along its line and on to CD3
-set xl [expr {-$xland}]
-track_reach vbnc $xl
-pad via3 $xl $yvbnc 0.2
-rect metal4 [expr {$xl - 0.25}] [expr {min($u3y, $yvbnc) - 0.25}] [expr {$xl + 0.25}] [expr {max($u3y, $yvbnc) + 0.25}]
-mim_top $xl $u3y $u3x $u3y
-
-# VBCG up the left to CD1's upper row
-track_reach b.VBCG $xb
-pad via3 $xb [track_y b.VBCG] 0.2
-rect metal4 [expr {$xb - 0.25}] [expr {[track_y b.VBCG] - 0.25}] [expr {$xb + 0.25}] [expr {$u1y + 0.25}]
-mim_top $xb $u1y $u1x $u1y
-
-# VCAS down the right, inside the gate resistor, and out to CD2
-track_reach a.VCAS $xc
-pad via3 $xc [track_y a.VCAS] 0.2
-rect metal4 [expr {$xc - 0.25}] [expr {$u2y - 0.25}] [expr {$xc + 0.25}] [expr {[track_y a.VCAS] + 0.25}]
-rect metal4 $xc [expr {$u2y - 0.25}] $xland [expr {$u2y + 0.25}]
-mim_top $xland $u2y $u2x $u2y
+label_port VBCG metal6 -2.0 [expr {$ycd - 1.0}]
+label_port VCAS metal6 2.0 [expr {$ycd - 1.0}]
 
 # ------------------------------------------------------------------------------
-# Ports
+# Series resistance of each side
 # ------------------------------------------------------------------------------
+# The input's landing is the label at the capacitor's edge. Each plate counts
+# half a square, and the gate plate a quarter of the device's height.
 
-track_label a.LP   -1
-track_label a.LN    1
-track_label b.VBCG  0
-track_label a.VCAS  0
-track_label vbnc    0
-track_label vdd     0
-track_label b.VSS   0
-track_label b.INP  -1
-track_label b.INN   1
+foreach side {-1 1} in {INP INN} pair {M5 M6} input {M1 M2} gate {GP GN} {
+    set path "$in to $pair gates"
+    line $path metal5 0.5 $wc
+    line $path metal6 0.5 $wc
+    cut $path via5 [lindex $cuts($gate) 0]
+    line $path metal5 [expr {([dict get $r56 h] + $head) / 4.0}] [expr {$w56 - 0.3}]
+    into_gates $path $r56
+    set path "$in to $input sources"
+    line $path metal5 [expr {$v2 + 1.1 - $l1}] [expr {[dict get $r12 top] - [dict get $r12 y] - 1.0}]
+    cut $path via4 [lindex $cuts($in) 1]
+    cut $path via3 [lindex $cuts($in) 0]
+    into_strips $path $r12 $in $side [expr {$centre + $w12 + 0.2}]
+}
+report lna_core
 
-tracks_draw
 select top cell
 puts "lna_core: [box values]"
 save lna_core
@@ -631,40 +567,75 @@ gds write lna_core
 # ==============================================================================
 # sf_buffer
 # ==============================================================================
+# Rows bottom up: switches, sinks, followers. The fingers are too short for
+# the current to leave along the bands, so it rises through metal4 plates:
+# VSS down to its bus, SP between switches and sinks, OUTP between sinks and
+# followers, VDD up to its bus. The gate heads stay on metal3 under the
+# plates and join outside the rings on metal2.
 
 load sf_buffer
-set tracks [dict create]
 
-# Rows bottom up: switches, sinks, followers
-lassign [group MW] count finger ng l
-set devices [pair_row $count $ng {EN SP VSS} {EN SN VSS}]
-set y [expr {[mos_row w 0.0 $finger $l $devices {VSS} {SP EN SN}] + 0.8}]
+set head 1.0
+set rw [row 0.0 MW [ring_x MW] {EN VSS SP {VSS SP}} {EN VSS SN {VSS SN}} 3 3]
+set rs [row [dict get $rw top] MS [ring_x MS] {VBSF SP OUTP {SP OUTP}} {VBSF SN OUTN {SN OUTN}} 3 3]
+set rf [row [dict get $rs top] MF [ring_x MF] {LP VDD OUTP {OUTP VDD}} {LN VDD OUTN {OUTN VDD}} 3 3]
+set xring [dict get $rw xring]
+set ybottom [dict get $rw y]
+set ytop [dict get $rf top]
+set ybus [expr {$ybottom - 4.0}]
+set yvdd [expr {[dict get $rf top] + 4.0}]
 
-lassign [group MS] count finger ng l
-set devices [pair_row $count $ng {VBSF OUTP SP} {VBSF OUTN SN}]
-set y [expr {[mos_row s $y $finger $l $devices {SN SP VSS} {OUTP VBSF OUTN}] + 0.8}]
+# Metal4 plate from y1 to y2 on one side, as wide as a row's device, with
+# via3 onto a net's bands in the given rows
+proc riser {net side r y1 y2 rows} {
+    set xa [expr {$side * $::centre}]
+    set xb [expr {$side * ($::centre + [dict get $r w])}]
+    rect metal4 $xa $y1 $xb $y2
+    set n 0
+    foreach row $rows {
+        foreach band [bands $row $net $side] {
+            lassign $band b1 b2
+            rect via3 [expr {$xa + $side * 0.05}] $b1 [expr {$xb - $side * 0.05}] $b2
+            incr n [cuts via3 [expr {[dict get $r w] - 0.1}] [expr {$b2 - $b1}]]
+        }
+    }
+    if {$side < 0} { note [format "%s plate %.2f um, %d via3 onto its bands" $net [dict get $r w] $n] }
+}
 
-lassign [group MF] count finger ng l
-set devices [pair_row $count $ng {LP VDD OUTP} {LN VDD OUTN}]
-mos_row f $y $finger $l $devices {OUTN OUTP VSS} {LP VDD LN}
+foreach side {-1 1} sp {SP SN} out {OUTP OUTN} {
+    riser VSS $side $rw $ybus [lindex [span $rw VSS $side] 1] [list $rw]
+    riser $sp $side $rs [lindex [span $rw $sp $side] 0] [lindex [span $rs $sp $side] 1] [list $rw $rs]
+    riser $out $side $rs [lindex [span $rs $out $side] 0] [dict get $rf ydev] [list $rs]
+    riser $out $side $rf [lindex [span $rs $out $side] 0] [lindex [span $rf $out $side] 1] [list $rf]
+    riser VDD $side $rf [lindex [span $rf VDD $side] 0] $yvdd [list $rf]
+    label_port $out metal4 [expr {$side * ($centre + [dict get $rf w] / 2.0)}] [dict get $rf ydev]
+}
+rect metal4 [expr {-$centre - 0.05}] [lindex [span $rf VDD -1] 0] [expr {$centre + 0.05}] $yvdd
+rect metal4 [expr {-$centre - 0.05}] $ybus [expr {$centre + 0.05}] [lindex [span $rw VSS -1] 1]
+label_port VDD metal4 0.0 [expr {$yvdd - 1.5}]
+label_port VSS metal4 0.0 [expr {$ybus + 1.5}]
 
-set inner [expr {[row_span] + 1.0}]
-straps SP   {w.SP s.SP}         $inner                         [expr {$inner + $strap_pitch}]
-straps SN   {w.SN s.SN}         [expr {$inner + $strap_pitch}]     $inner
-straps OUTP {s.OUTP f.OUTP}     [expr {$inner + 2 * $strap_pitch}] [expr {$inner + 3 * $strap_pitch}]
-straps OUTN {s.OUTN f.OUTN}     [expr {$inner + 3 * $strap_pitch}] [expr {$inner + 2 * $strap_pitch}]
-straps VSS  {w.VSS s.VSS f.VSS} [expr {$inner + 4 * $strap_pitch}]
+# ring tie under the switches
+rect metal1 [expr {-$xring}] [expr {$ybottom - 0.9}] $xring [expr {$ybottom + 0.08}]
+vias [expr {0.3 - $xring}] [expr {$ybottom - 0.85}] [expr {$xring - 0.3}] [expr {$ybottom - 0.1}] 1 4
+rect metal4 [expr {-$xring}] $ybus $xring [expr {$ybottom - 0.5}]
 
-track_label f.LP   -1
-track_label f.LN    1
-track_label s.OUTP -1
-track_label s.OUTN  1
-track_label s.VBSF  0
-track_label w.EN    0
-track_label f.VDD   0
-track_label s.VSS   0
+# gate head lines out to metal2 joiners beside the rings
+foreach r [list $rw $rs $rf] gates {{EN EN} {VBSF VBSF} {LP LN}} {
+    set xj [expr {[dict get $r xring] + 0.9}]
+    set ydev [dict get $r ydev]
+    set h [dict get $r h]
+    foreach side {-1 1} gate $gates {
+        set inner [expr {[lindex $gates 0] eq [lindex $gates 1] ? 0.0 : $centre + 0.15}]
+        foreach ya [list -$head [expr {$h + 0.2}]] yb [list -0.2 [expr {$h + $head}]] {
+            rect metal3 [expr {$side * $inner}] [expr {$ydev + $ya}] [expr {$side * ($xj + 0.3)}] [expr {$ydev + $yb}]
+            vias [expr {$side * ($xj - 0.25)}] [expr {$ydev + $ya + 0.1}] [expr {$side * ($xj + 0.25)}] [expr {$ydev + $yb - 0.1}] 2 3
+        }
+        rect metal2 [expr {$side * ($xj - 0.3)}] [expr {$ydev - $head}] [expr {$side * ($xj + 0.3)}] [expr {$ydev + $h + $head}]
+        label_port $gate metal3 [expr {$side * $xj}] [expr {$ydev - $head / 2.0}]
+    }
+}
 
-tracks_draw
 select top cell
 puts "sf_buffer: [box values]"
 save sf_buffer
