@@ -22,8 +22,8 @@ Xdut    inp inn lp ln vbcg vbnc vcas vdd 0 lna_core
 * input chokes and loads, as at the top level
 XLSP    inp     0       ind_q10 l=9n
 XLSN    inn     0       ind_q10 l=9n
-XLLP    vdd     lp      ind_q10 l=6.5n
-XLLN    vdd     ln      ind_q10 l=6.5n
+XLLP    vdd     lp      ind_q10 l=5.2n
+XLLN    vdd     ln      ind_q10 l=5.2n
 
 * buffer gates
 CLP     lp      0       40f

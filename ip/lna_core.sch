@@ -23,7 +23,7 @@ C {lab_pin.sym} 100 380 0 1 {name=l4 lab=VSS}
 N 100 -1100 520 -1100 {lab=VDD}
 N 520 -1100 3020 -1100 {lab=VDD}
 N 3020 -1100 3350 -1100 {lab=VDD}
-C {sg13g2_pr/rppd.sym} 520 -1000 0 0 {name=RL1 w=4e-6 l=5.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -1000 0 0 {name=RL1 w=4e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 520 -1030 520 -1100 {lab=VDD}
 N 520 -970 520 -900 {lab=LP}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 -840 0 0 {name=M3A l=0.13u w=25u ng=3 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 380 -510 0 0 {name=l14 lab=VBCG}
 N 720 -780 720 -720 {lab=XP}
 N 720 -720 720 -660 {lab=XP}
 N 720 -900 800 -900 {lab=LP}
-C {sg13g2_pr/rppd.sym} 3020 -1000 0 0 {name=RL2 w=4e-6 l=5.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3020 -1000 0 0 {name=RL2 w=4e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 3020 -1030 3020 -1100 {lab=VDD}
 N 3020 -970 3020 -900 {lab=LN}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2900 -840 0 0 {name=M4A l=0.13u w=25u ng=3 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -429,25 +429,25 @@ C {lab_pin.sym} 920 -540 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 720 -720 0 1 {name=l58 lab=XP}
 C {lab_pin.sym} 3220 -720 0 1 {name=l59 lab=XN}
 C {lab_pin.sym} 1920 -540 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 250 -480 2 0 {name=C1 model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 -480 2 0 {name=C1 model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
 N 250 -540 250 -510 {lab=INP}
 N 250 -450 250 -300 {lab=GP}
 N 250 -300 250 -80 {lab=GP}
 N 250 -80 600 -80 {lab=GP}
 N 600 -80 1850 -80 {lab=GP}
 N 1850 -80 1850 -250 {lab=GP}
-C {sg13g2_pr/rppd.sym} 600 -20 0 0 {name=RG1 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -20 0 0 {name=RG1 w=1e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 600 -50 600 -80 {lab=GP}
 C {lab_pin.sym} 250 -300 0 1 {name=l61 lab=GP}
 C {lab_pin.sym} 600 10 0 1 {name=l62 lab=VBNC}
-C {sg13g2_pr/cap_cmim.sym} 2800 -10 0 0 {name=C2 model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 -10 0 0 {name=C2 model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
 N 2800 20 2800 40 {lab=INN}
 N 2800 -40 2800 -80 {lab=GN}
 N 2800 -80 2800 -120 {lab=GN}
 N 2800 -120 2700 -120 {lab=GN}
 N 2700 -120 850 -120 {lab=GN}
 N 850 -120 850 -250 {lab=GN}
-C {sg13g2_pr/rppd.sym} 2700 -180 2 0 {name=RG2 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 -180 2 0 {name=RG2 w=1e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 2700 -150 2700 -120 {lab=GN}
 C {lab_pin.sym} 2800 -80 0 1 {name=l63 lab=GN}
 C {lab_pin.sym} 2700 -210 0 1 {name=l64 lab=VBNC}

@@ -18,12 +18,12 @@ set mos(MW)     { 1     108.0  36   0.13 }
 
 # Capacitors and resistors: w and l (um)
 #                 w      l
-set cap(C12)    { 28.0   28.0 }
+set cap(C12)    { 34.0   34.0 }
 set cap(CD1)    { 50.0   50.0 }
 set cap(CD2)    { 36.0   36.0 }
 set cap(CD3)    { 36.0   36.0 }
-set res(RG)     { 0.5    20.0 }
-set res(RL)     { 4.0    5.8  }
+set res(RG)     { 1.0    20.0 }
+set res(RL)     { 4.0    10.0 }
 
 # Rows that the cancelling pair is spread over
 set rows56          2
