@@ -452,8 +452,8 @@ N 2700 -150 2700 -120 {lab=GN}
 C {lab_pin.sym} 2800 -80 0 1 {name=l63 lab=GN}
 C {lab_pin.sym} 2700 -210 0 1 {name=l64 lab=VBNC}
 T {supply} 120 -1160 0 0 0.3 0.3 {}
-T {RL1, RL2  about 380 ohm, sets the tank Q
-and with it the gain peak that IIP3 sees} 560 -1060 0 0 0.2 0.2 {}
+T {RL1, RL2  4 x 10u, about 670 ohm, for noise at 7 GHz;
+the 5.2 nH loads keep the peak above the IIP3 tones} 560 -1060 0 0 0.2 0.2 {}
 T {M3, M4  cascodes, 4 x 25u / 3
 odd fingers keep XP and XN small} 400 -960 0 0 0.2 0.2 {}
 T {M1, M2  common gate, 4 x 15u / 3
@@ -463,11 +463,10 @@ one gate feed per instance for 40/n ohm
 gm6 above (gm2 + gmb2)/alpha, so over-cancelled} 900 -760 0 0 0.2 0.2 {}
 T {M5  cancelling, 16 x 5u / 1, drives XN from INP
 mirror of M6} 1900 -760 0 0 0.2 0.2 {}
-T {C1, C2  28 x 28 um, 1.18 pF
-alpha near 0.85 with Cgs5 and the Miller part of Cgd5,
-small enough for VBNC to settle before READY} 120 -400 0 0 0.2 0.2 {}
-T {RG1, RG2  10 kohm,
-corner near 7 MHz with C1} 700 40 0 0 0.2 0.2 {}
+T {C1, C2  34 x 34 um, 1.73 pF
+alpha near 0.89 with Cgs5 and the Miller part of Cgd5} 120 -400 0 0 0.2 0.2 {}
+T {RG1, RG2  about 5 kohm, corner near 18 MHz with C1,
+so GP settles before READY} 700 40 0 0 0.2 0.2 {}
 T {cross-coupling} 1400 -160 0 0 0.3 0.3 {}
 T {ports} 0 200 0 0 0.3 0.3 {}
 T {bias decoupling} 500 200 0 0 0.3 0.3 {}

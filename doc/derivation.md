@@ -15,7 +15,7 @@ The symbols used below are listed in the following table.
 | R | effective load at LP: the rppd load, the inductor's parallel loss and the cascode output in parallel |
 | γ | channel noise coefficient |
 
-The gate resistor RG1 (10 kohm) sets the DC level of the M5 gate from VBNC. Its corner with C1 is near 18 MHz, so it is an open circuit in the band and is left out of α.
+The gate resistor RG1 (about 5 kohm) sets the DC level of the M5 gate from VBNC. Its corner with C1 is near 18 MHz, so it is an open circuit in the band and is left out of α.
 
 ## 2. Matching condition
 
@@ -131,7 +131,7 @@ The fingers matter because the cascode node XP carries the drains of M1 and M6 a
 
 ## 8. Sizes with the RF model
 
-The table below gives the sizes of the RF path as drawn in the schematics. The operating points are from the same runs, at tt (1.2 V, 27 C) and ss_hot.
+The table below gives the sizes of the RF path as drawn in the schematics before the changes of section 9, which replace the rows of C1 and C2, RL1 and RL2 and the load inductors. The operating points are from the same runs, at tt (1.2 V, 27 C) and ss_hot.
 
 | Item | Value | Reason |
 |---|---|---|
@@ -148,3 +148,65 @@ The table below gives the sizes of the RF path as drawn in the schematics. The o
 | MR2 (replica of M5) | 3.8 um, 1 finger, fed 176 uA | about 1/21 of M5 by width, for x = 1.17 at tt and 0.91 at ss_hot; the doubled feed charges VBNC, C1 and C2 within the fast-charge window |
 
 At tt, x = 1.17 and g = 1.04, so the pair is over-cancelled by design. The sinks, switches and bias devices stay plain MOS, because their gates are decoupled bias lines and not on the signal path.
+
+## 9. Margin at the slow, hot corner
+
+The sizes of section 8 read 4.84 dB at 7 GHz at ss_hot on the capacitance-extracted core (run base_noise), and 20 fixed-seed mismatch samples there spread with a σ of 0.057 dB. The resistance of the drawn RF path, which capacitance-only extraction drops, adds 0.04 to 0.09 dB. The design therefore carries two rows of its own at ss_hot, a noise figure of at most 4.7 dB and a 3σ figure over 20 mismatch samples of at most 5.0 dB, and was aimed at 4.6 dB on the capacitance-extracted core.
+
+### 9.1 Breakdown on the extracted core
+
+The breakdown of section 7 was repeated on the extracted core, with each instance classed by the nets of its terminals. The following table gives the shares of F - 1 at ss_hot and 7 GHz for the sizes of section 8 (run bd_base) and for the sizes below (run bd_final).
+
+| Source | Section 8 sizes | Sizes of this section |
+|---|---|---|
+| M5 and M6, channel | 1.007 | 0.984 |
+| M5 and M6, induced gate | 0.174 | 0.172 |
+| M5 and M6, gate resistance | 0.116 | 0.117 |
+| M5 and M6, substrate and junctions | 0.027 | 0.026 |
+| M3 and M4 (cascodes) | 0.254 | 0.250 |
+| RL1 and RL2 | 0.198 | 0.114 |
+| MF1 and MF2 (followers) | 0.100 | 0.066 |
+| MS1, MS2, MW1 and MW2 (sinks and switches) | 0.082 | 0.055 |
+| M1 and M2 | 0.045 | 0.047 |
+| load inductors, chokes and gate resistors | 0.038 | 0.048 |
+| F - 1 | 2.046 | 1.884 |
+| NF | 4.84 dB | 4.60 |
+
+The pair takes 65% of the noise in the first column and 69% in the second, and its channel term alone stays near 1.0 whatever is done around it, as section 7 found. The loads, the buffer and the cascodes take 0.63 together, and these are the terms that the load and the gain can reach.
+
+### 9.2 Levers
+
+Each lever was first measured alone against the sizes of section 8, with the new values written into the extracted netlist of the section 8 layout. IIP3 at ss_cold was read with tones at -40 dBm each, at which level the specification's row is judged, from the iip3 deck with a 30 ns record, of which the last 10 ns period is kept. That record read -8.93 dBm for the section 8 sizes (run i40s_base_ss_cold) against -8.97 dBm from the bench's own 40 ns record. The results are listed in the following table.
+
+| Change | NF, ss_hot | IIP3, ss_cold | Runs |
+|---|---|---|---|
+| none (section 8) | 4.837 dB | -8.93 dBm | base_ss_hot, i40s_base_ss_cold |
+| RL1, RL2 4 x 10 um (about 670 ohm) | 4.693 dB | -15.67 dBm | rl100_ss_hot, i40_rl100_ss_cold |
+| MR2 3.0 um, pair current up by a quarter, 1.5 mW | 4.779 dB | -10.04 dBm | mr2_30_ss_hot, i40s_m30_ss_cold |
+| C1, C2 34 x 34 um | 4.760 dB | -9.11 dBm | c34_ss_hot, i40s_c34_ss_cold |
+| loads 5.5 nH | 4.800 dB | | L55_ss_hot |
+| loads 5.0 nH, RL 4 x 8 um, C1 and C2 34 x 34 um | 4.609 dB | -7.65 dBm | L50_rl80_c34_ss_hot, i40s_A_ss_cold |
+| loads 5.0 nH, RL 4 x 10 um, C1 and C2 34 x 34 um | 4.560 dB | -8.97 dBm | L50_rl100_c34_ss_hot, i40s_L50rl100c34_ss_cold |
+| loads 5.2 nH, RL 4 x 10 um, C1 and C2 34 x 34 um, RG 5 kohm | 4.588 dB | -10.40 dBm | L5.2_rl10.0_c34_rg5k_ss_hot, i40s_L52rl10.0_ss_cold |
+| loads 5.2 nH, RL 4 x 12 um, C1 and C2 34 x 34 um, RG 5 kohm | 4.556 dB | -11.66 dBm | L5.2_rl12.0_c34_rg5k_ss_hot, i40s_L52rl12.0_ss_cold |
+
+The load resistance is the strongest lever. The RL share falls as 1 / RL, and the buffer's shares fall with the square of the core's gain at 7 GHz. With the 6.5 nH loads, though, the tank peaks near 5.3 GHz, next to the IIP3 tones, so a longer resistor raises the gain there most. IIP3 at ss_cold fell by 1.45 dB for every dB of gain at the tones, so the 1.7 to 3 dB of room at -40 dBm could buy only a small part of the 0.14 dB that the longer resistor gives (design failure 35). A smaller load inductance moves the peak above the tones, and the longer resistor then raises the gain at 7 GHz, where the noise figure is worst, more than at 5 GHz. At 5.0 nH the gain at 3.5 GHz fell below the core's own 15 dB row (design failure 38). At 5.2 nH, 4 x 10 um holds that row and keeps 1.6 dB of IIP3 room, while 4 x 12 um would leave 0.3 dB.
+
+The 5.5 mW of unused power was weighed on the cancelling pair, whose current sets x. Past x = g the pair's own weight falls only slowly, its channel term rose with the current, and the larger cascode current lowered the drain-source voltage of M1 at ss_cold, which cost 1.1 dB of IIP3 (design failure 36). The power was left unused, at 26.6 mW at tt.
+
+Larger coupling capacitors raise α, which lowers the pair's channel term as 1 / α and its induced gate term with the impedance at GP. At 34 x 34 um they gave 0.08 dB, and 40 x 40 um a further 0.04 dB. The gate node then charges more slowly behind RG1 and RG2, and the gain step at READY grew (design failure 37). Halving the gate resistors brings the time constant below that of section 8 at 34 x 34 um and costs 0.02 dB, while at 40 x 40 um the step stayed at 0.32 dB. The VBNC filter in pd_switch was left at 16 kohm, because a shorter R2 gained less than the gate resistors did.
+
+What remains is the pair: its channel, induced-gate and gate-resistance terms are 1.27 of the 1.884 left, and the levers on them (a wider or longer pair, more instances) are the ones of design failures 17 and 18 or need the pair drawn anew.
+
+### 9.3 Changed sizes
+
+The following table gives the items that changed from section 8, as drawn in lna_core and in the top level. Every other size is that of section 8.
+
+| Item | Value | Reason |
+|---|---|---|
+| RL1, RL2 | rppd 4 x 10 um, about 670 ohm | RL share down by 0.08 at ss_hot; IIP3 at ss_cold -10.43 dBm at -40 dBm per tone |
+| load inductors | 5.2 nH (Q 10) | tank peak above the IIP3 tones, so the longer load raises the 7 GHz gain most; core gain 15.16 dB at 3.5 GHz at ss_hot |
+| C1, C2 | 34 x 34 um cap_cmim, 1.73 pF, drawn as 2 x 2 units | α = 0.89 at tt and 0.91 at ss_hot, measured as in section 8 |
+| RG1, RG2 | rppd 1 x 20 um, about 5 kohm | time constant with C1 near 9 ns, against 12 ns in section 8, for the gain at READY |
+
+The capacitance-extracted core reads 4.60 dB at 7 GHz at ss_hot with these sizes (run f_noise_ss_hot). The bias and every current are unchanged, so the operating points of section 8 still hold, except that the lower series resistance of the 5.2 nH loads lifts LP and LN by about 15 to 25 mV.

@@ -137,3 +137,19 @@ The model bench's netlist reader first stopped on `Rfloat0 net_29_75_n11_19 0 1e
 ## 34. Model IIP3 from the input pair alone
 
 The first IIP3 of the model took the cubic terms of M1 and M5 only and read +16.2 dBm at tt and 5 GHz, 24 dB above the iip3 bench's -7.8 dBm, because the distortion of the circuit does not come from the input pair. The cubic terms of M3 (against its drain) and of the followers were added, each carried to the output by the model's own transfer. The model then reads -15.0 dBm at tt, but 1.4 to 28 dB below the transistors over the corners (-37.1 dBm against -9.3 dBm at ss_hot), because the second-order interaction and the cross terms that the circuit cancels are not carried. The model's IIP3 stays a recorded figure, not a prediction, and the model document says so.
+
+## 35. Longer load resistors alone
+
+To lower the load and follower shares of the noise at ss_hot, RL1 and RL2 were lengthened from 4 x 5.8 um to 4 x 10 um (about 390 to 670 ohm) with the 6.5 nH loads kept. The noise figure at ss_hot fell from 4.84 to 4.69 dB, but IIP3 at ss_cold read -15.67 dBm with tones at -40 dBm each (run i40_rl100_ss_cold), against the -12 dBm limit. The tank peaks near 5.3 GHz, so the longer resistor raised the gain at the tones by 4.6 dB, and IIP3 fell by 1.45 dB for each dB of gain there. The loads were retuned to 5.2 nH, which moves the peak above the tones and keeps most of the gain at 7 GHz (section 9 of the derivation). Both figures are from the extracted core with the new values written into its netlist.
+
+## 36. Cancelling pair at a higher current
+
+The unused power at tt was first spent on M5 and M6. MR2 was narrowed from 3.8 um to 3.0 um, which raises the pair's current by about a quarter (0.7 mA a side at ss_hot) and adds 1.5 mW there. The noise figure at ss_hot fell only from 4.84 to 4.78 dB (run mr2_30_ss_hot), because the pair's own channel term rose from 1.01 to 1.07 of F - 1 while the other terms fell by 0.10. IIP3 at ss_cold fell by 1.1 dB at -40 dBm per tone (run i40s_m30_ss_cold), because the larger cascode current lowers XP and so the drain-source voltage of M1. A narrower MR2 (2.6 um) read 4.78 dB as well (run mr2_26_ss_hot). The pair's current was left as it was. These figures are from the extracted core with the new values written into its netlist.
+
+## 37. Gain at READY with 34 x 34 um coupling capacitors
+
+With C1 and C2 at 34 x 34 um (1.73 pF) and the 10 kohm gate resistors, the EN-ahead scenario of the wake bench at ss_cold read a gain step of 0.38 dB at READY (run wk_c34_ss_cold), against 0.10 dB for the 28 x 28 um capacitors (run wk_base_ss_cold). GP charges from VBNC through RG1, whose time constant with C1 rose from 12 to 18 ns. GP was therefore still short when FC fell, drew charge from CD3 after that, and left VBNC 11 mV short at READY. Halving the VBNC filter resistor R2 in pd_switch gave 0.28 dB (run wk_c34_r2h_ss_cold). Halving RG1 and RG2 instead (1 x 20 um, about 5 kohm) gave 0.10 dB (run wk_c34_rg5k_ss_cold) at 0.02 dB of noise figure, and that was kept. At 40 x 40 um the same change read 0.32 dB, and 0.24 dB with R2 halved as well (runs wk_c40_rg5k_ss_cold and wk_c40_rg5k_r2h_ss_cold), so C1 and C2 stay at 34 x 34 um. These figures are from the extracted core with the new values written into its netlist, and the scenario was run alone.
+
+## 38. Core gain with 5.0 nH loads
+
+With 5.0 nH loads, RL1 and RL2 at 4 x 10 um and C1 and C2 at 34 x 34 um, the drawn core met DRC and LVS but read a core gain of 14.72 dB at ss_hot in the core_ac bench (run core1 of `signoff run signoff/core.toml`), against the 15 dB row. The tank centred higher, and the gain at 3.5 GHz fell with it. Longer chokes (10 and 11 nH) did not raise it. The loads are 5.2 nH, which reads 15.16 dB there (run core2).
