@@ -8,7 +8,7 @@ The core is a differential cascode common-gate stage. A cross-coupled pair sense
 
 ```
            VDD ──────┬──────────────────┬───────────────────────────────────
-              6.5 nH (Q 10) ∥ 380 ohm  6.5 nH (Q 10) ∥ 380 ohm
+              5.2 nH (Q 10) ∥ 670 ohm  5.2 nH (Q 10) ∥ 670 ohm
                      │ LP               │ LN
   INP ──┬──────► ┌────────────┐ ──────► ┌───────────┐ ──► OUTP ─┤├ 200 fF
         9 nH     │  lna_core  │         │ sf_buffer │

@@ -151,7 +151,7 @@ At tt, x = 1.17 and g = 1.04, so the pair is over-cancelled by design. The sinks
 
 ## 9. Margin at the slow, hot corner
 
-The sizes of section 8 read 4.84 dB at 7 GHz at ss_hot on the capacitance-extracted core (run base_noise), and 20 fixed-seed mismatch samples there spread with a σ of 0.057 dB. The resistance of the drawn RF path, which capacitance-only extraction drops, adds 0.04 to 0.09 dB. The design therefore carries two rows of its own at ss_hot, a noise figure of at most 4.7 dB and a 3σ figure over 20 mismatch samples of at most 5.0 dB, and was aimed at 4.6 dB on the capacitance-extracted core.
+The sizes of section 8 read 4.84 dB at 7 GHz at ss_hot on the capacitance-extracted core (run base_noise), and 20 fixed-seed mismatch samples there spread with a σ of 0.057 dB, one of them above the limit (design review, finding G4). The resistance of the drawn RF path, which capacitance-only extraction drops, adds 0.04 to 0.09 dB. The design therefore carries two rows of its own at ss_hot, a noise figure of at most 4.7 dB and a 3σ figure over 20 mismatch samples of at most 5.0 dB, and was aimed at 4.6 dB on the capacitance-extracted core.
 
 ### 9.1 Breakdown on the extracted core
 
@@ -170,7 +170,7 @@ The breakdown of section 7 was repeated on the extracted core, with each instanc
 | M1 and M2 | 0.045 | 0.047 |
 | load inductors, chokes and gate resistors | 0.038 | 0.048 |
 | F - 1 | 2.046 | 1.884 |
-| NF | 4.84 dB | 4.60 |
+| NF | 4.84 dB | 4.60 dB |
 
 The pair takes 65% of the noise in the first column and 69% in the second, and its channel term alone stays near 1.0 whatever is done around it, as section 7 found. The loads, the buffer and the cascodes take 0.63 together, and these are the terms that the load and the gain can reach.
 
@@ -184,7 +184,7 @@ Each lever was first measured alone against the sizes of section 8, with the new
 | RL1, RL2 4 x 10 um (about 670 ohm) | 4.693 dB | -15.67 dBm | rl100_ss_hot, i40_rl100_ss_cold |
 | MR2 3.0 um, pair current up by a quarter, 1.5 mW | 4.779 dB | -10.04 dBm | mr2_30_ss_hot, i40s_m30_ss_cold |
 | C1, C2 34 x 34 um | 4.760 dB | -9.11 dBm | c34_ss_hot, i40s_c34_ss_cold |
-| loads 5.5 nH | 4.800 dB | | L55_ss_hot |
+| loads 5.5 nH | 4.800 dB | not run | L55_ss_hot |
 | loads 5.0 nH, RL 4 x 8 um, C1 and C2 34 x 34 um | 4.609 dB | -7.65 dBm | L50_rl80_c34_ss_hot, i40s_A_ss_cold |
 | loads 5.0 nH, RL 4 x 10 um, C1 and C2 34 x 34 um | 4.560 dB | -8.97 dBm | L50_rl100_c34_ss_hot, i40s_L50rl100c34_ss_cold |
 | loads 5.2 nH, RL 4 x 10 um, C1 and C2 34 x 34 um, RG 5 kohm | 4.588 dB | -10.40 dBm | L5.2_rl10.0_c34_rg5k_ss_hot, i40s_L52rl10.0_ss_cold |
@@ -210,3 +210,28 @@ The following table gives the items that changed from section 8, as drawn in lna
 | RG1, RG2 | rppd 1 x 20 um, about 5 kohm | time constant with C1 near 9 ns, against 12 ns in section 8, for the gain at READY |
 
 The capacitance-extracted core reads 4.60 dB at 7 GHz at ss_hot with these sizes (run f_noise_ss_hot). The bias and every current are unchanged, so the operating points of section 8 still hold, except that the lower series resistance of the 5.2 nH loads lifts LP and LN by about 15 to 25 mV.
+
+### 9.4 Results
+
+The figures of the new sizes are listed in the following table. Every run is `signoff sim` of one bench, with lna_core and sf_buffer simulated from their capacitance-extracted layouts and the other blocks from their schematics. IIP3 is given at -40 dBm per tone, from a copy of the iip3 deck with that level, and at the bench's -25 dBm.
+
+| Row | Figure | Worst at | Limit | Runs |
+|---|---|---|---|---|
+| nf_margin | 4.60 dB | ss_hot | at most 4.7 dB | f_noise_ss_hot |
+| nf_margin_mismatch | 4.74 dB (4.56 to 4.75 dB, σ 0.043 dB) | ss_hot | at most 5.0 dB (3σ) | f_noise_mc2_ss_hot |
+| nf | 3.84, 3.32, 4.60, 3.17 and 4.43 dB | ss_hot | at most 5.0 dB | f_noise_CORNER |
+| nf_mismatch | 3.83 to 3.89 dB | tt | at most 5.0 dB | f_noise_mc_tt |
+| gain | 15.40, 14.26, 13.98, 16.46 and 16.15 dB | ss_hot | at least 11 dB | f_ac_CORNER |
+| s11 | -13.7 to -12.7 dB | ss_hot | at most -7 dB | f_sp_CORNER |
+| k_min, delta_max | K 18.6 or more, abs(Delta) 0.423 or less | ff_hot, ss_cold | K at least 1, abs(Delta) below 1 | f_sp_CORNER |
+| iip3, -40 dBm per tone | -8.24 dBm at tt, -10.43 dBm at ss_cold | ss_cold | at least -12 dBm | f_iip3m40_tt, f_iip3m40_ss_cold |
+| iip3, -25 dBm per tone | -11.48 dBm at tt, -13.29 dBm at ss_cold | ss_cold | at least -12 dBm | f_iip3m25_tt, f_iip3m25_ss_cold |
+| power | 26.6 mW | tt | at most 32 mW | f_power_tt |
+| ipd | 0.79 uA | ff_hot | at most 5 uA | f_pd_ff_hot |
+| startup | 496 ns | ss_cold | at most 1000 ns | f_startup_ss_cold |
+| t_ready, ready_gain | 219.3 ns, 0.23 dB | ss_cold, tt | at most 300 ns, at most 0.5 dB | f_wake_tt, f_wake_ss_cold |
+| function | 24.2 dB | ss_cold | at least 11 dB | f_wake_ss_cold |
+| model_agree | 0.018 dB | tt | at most 0.5 dB | f_model_tt |
+| core_gain, buffer_gain | 15.16 dB, -2.51 dB | ss_hot | at least 15 dB, at least -4 dB | f_core |
+
+The noise figures are given in the order tt, ss_cold, ss_hot, ff_cold and ff_hot. At -25 dBm per tone the output swing at ss_cold reaches the DC level of OUTP, so that figure is a large-signal ratio and misses the row, while the intercept at -40 dBm keeps 1.6 dB. The gain step at READY is 0.20 dB at ss_cold and 0.23 dB at tt. At tt it comes from the wake bench's trapezoidal integration at the clock edge that raises READY, and a run with Gear integration read 0.001 dB at the same moment (design failure 39). Only tt and ss_cold were run for the wake, startup at ss_cold, power at tt and pd at ff_hot.
