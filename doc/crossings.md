@@ -1,6 +1,6 @@
 # nailna: block benches at the crossings of the ranges
 
-The five sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the opposite pairings, so each block's shortest bench is run once at those crossings, outside CI, with `make crossings`. Every figure below comes from that run on the redesigned circuit with RF devices, lna_core and sf_buffer simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, the sequencer as kit cells. The run was made with the load resistors at 4 x 6.6 um, before they were shortened to 4 x 5.8 um for IIP3. That change lowers the core gain by about 0.8 dB and touches no bias, start-up, power-down or supply figure, and the run was not repeated after it. No model took part.
+The five sign-off corners pair slow transistors with low supply and worst-case passives, and fast transistors with high supply and best-case passives. The specification's ranges also allow the opposite pairings, so each block's shortest bench is run once at those crossings, outside CI, with `make crossings`. Every figure below comes from that run on the redesigned circuit with RF devices, lna_core and sf_buffer simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, the sequencer as kit cells. The run was made with the load resistors at 4 x 6.6 um, before they were shortened to 4 x 5.8 um for IIP3. That change lowers the core gain by about 0.8 dB and touches no bias, start-up, power-down or supply figure, and the run was not repeated after it, nor after the loads became 4 x 10 um with 5.2 nH inductors and C1 and C2 34 x 34 um (*nailna: gm ratio of the cancelling pair*, section 9). No model took part.
 
 ## 1. Benches and crossings
 
