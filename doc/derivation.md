@@ -151,7 +151,7 @@ At tt, x = 1.17 and g = 1.04, so the pair is over-cancelled by design. The sinks
 
 ## 9. Margin at the slow, hot corner
 
-The sizes of section 8 read 4.84 dB at 7 GHz at ss_hot on the capacitance-extracted core (run base_noise), and 20 fixed-seed mismatch samples there spread with a σ of 0.057 dB, one of them above the limit (design review, finding G4). The resistance of the drawn RF path, which capacitance-only extraction drops, adds 0.04 to 0.09 dB. The design therefore carries two rows of its own at ss_hot, a noise figure of at most 4.7 dB and a 3σ figure over 20 mismatch samples of at most 5.0 dB, and was aimed at 4.6 dB on the capacitance-extracted core.
+The sizes of section 8 read 4.84 dB at 7 GHz at ss_hot on the capacitance-extracted core (run base_noise), and 20 fixed-seed mismatch samples there spread with a σ of 0.057 dB, one of them above the limit (*nailna plan: design review*, Review of the drawn core, finding G4). The resistance of the drawn RF path, which capacitance-only extraction drops, adds 0.04 to 0.09 dB. The design therefore carries two rows of its own at ss_hot, a noise figure of at most 4.7 dB and a 3σ figure over 20 mismatch samples of at most 5.0 dB, and was aimed at 4.6 dB on the capacitance-extracted core.
 
 ### 9.1 Breakdown on the extracted core
 
@@ -221,6 +221,7 @@ The figures of the new sizes are listed in the following table. Every run is `si
 | nf_margin_mismatch | 4.74 dB (4.56 to 4.75 dB, σ 0.043 dB) | ss_hot | at most 5.0 dB (3σ) | f_noise_mc2_ss_hot |
 | nf | 3.84, 3.32, 4.60, 3.17 and 4.43 dB | ss_hot | at most 5.0 dB | f_noise_CORNER |
 | nf_mismatch | 3.83 to 3.89 dB | tt | at most 5.0 dB | f_noise_mc_tt |
+| nf at the crossings of `flow/crossings.toml` | 4.64 dB (ss_rc_best), 3.11 dB (ff_rc_worst) | ss_rc_best | at most 5.0 dB | f_noise_ss_rc_best, f_noise_ff_rc_worst |
 | gain | 15.40, 14.26, 13.98, 16.46 and 16.15 dB | ss_hot | at least 11 dB | f_ac_CORNER |
 | s11 | -13.7 to -12.7 dB | ss_hot | at most -7 dB | f_sp_CORNER |
 | k_min, delta_max | K 18.6 or more, abs(Delta) 0.423 or less | ff_hot, ss_cold | K at least 1, abs(Delta) below 1 | f_sp_CORNER |
@@ -234,4 +235,4 @@ The figures of the new sizes are listed in the following table. Every run is `si
 | model_agree | 0.018 dB | tt | at most 0.5 dB | f_model_tt |
 | core_gain, buffer_gain | 15.16 dB, -2.51 dB | ss_hot | at least 15 dB, at least -4 dB | f_core |
 
-The noise figures are given in the order tt, ss_cold, ss_hot, ff_cold and ff_hot. At -25 dBm per tone the output swing at ss_cold reaches the DC level of OUTP, so that figure is a large-signal ratio and misses the row, while the intercept at -40 dBm keeps 1.6 dB. The gain step at READY is 0.20 dB at ss_cold and 0.23 dB at tt. At tt it comes from the wake bench's trapezoidal integration at the clock edge that raises READY, and a run with Gear integration showed no dip at that moment (design failure 39). Only tt and ss_cold were run for the wake, startup at ss_cold, power at tt and pd at ff_hot.
+The noise figures are given in the order tt, ss_cold, ss_hot, ff_cold and ff_hot. Slow transistors at 1.08 V and 85 C with best-case resistors and capacitors read 4.64 dB, against 4.90 dB for the sizes of section 8, because the shorter rppd loads of that crossing raise the RL share. The nf_margin row is held at ss_hot only, so that crossing keeps 0.06 dB below 4.7 dB. At -25 dBm per tone the output swing at ss_cold reaches the DC level of OUTP, so that figure is a large-signal ratio and misses the row, while the intercept at -40 dBm keeps 1.6 dB. The gain step at READY is 0.20 dB at ss_cold and 0.23 dB at tt. At tt it comes from the wake bench's trapezoidal integration at the clock edge that raises READY, and a run with Gear integration showed no dip at that moment (design failure 39). Only tt and ss_cold were run for the wake, startup at ss_cold, power at tt and pd at ff_hot.
