@@ -235,4 +235,4 @@ The figures of the new sizes are listed in the following table. Every run is `si
 | model_agree | 0.018 dB | tt | at most 0.5 dB | f_model_tt |
 | core_gain, buffer_gain | 15.16 dB, -2.51 dB | ss_hot | at least 15 dB, at least -4 dB | f_core |
 
-The noise figures are given in the order tt, ss_cold, ss_hot, ff_cold and ff_hot. Slow transistors at 1.08 V and 85 C with best-case resistors and capacitors read 4.64 dB, against 4.90 dB for the sizes of section 8, because the shorter rppd loads of that crossing raise the RL share. The nf_margin row is held at ss_hot only, so that crossing keeps 0.06 dB below 4.7 dB. At -25 dBm per tone the output swing at ss_cold reaches the DC level of OUTP, so that figure is a large-signal ratio and misses the row, while the intercept at -40 dBm keeps 1.6 dB. The gain step at READY is 0.20 dB at ss_cold and 0.23 dB at tt. At tt it comes from the wake bench's trapezoidal integration at the clock edge that raises READY, and a run with Gear integration showed no dip at that moment (design failure 39). Only tt and ss_cold were run for the wake, startup at ss_cold, power at tt and pd at ff_hot.
+The noise figures are given in the order tt, ss_cold, ss_hot, ff_cold and ff_hot. Slow transistors at 1.08 V and 85 C with best-case resistors and capacitors read 4.64 dB, against 4.90 dB for the sizes of section 8, with the rppd loads about a fifth lower than at ss_hot (234 against 286 ohm/sq). The nf_margin row is held at ss_hot only, so that crossing keeps 0.06 dB below 4.7 dB. At -25 dBm per tone the output swing at ss_cold reaches the DC level of OUTP, so that figure is a large-signal ratio and misses the row, while the intercept at -40 dBm keeps 1.6 dB. The gain step at READY is 0.20 dB at ss_cold and 0.23 dB at tt. At tt it comes from the wake bench's trapezoidal integration at the clock edge that raises READY, and a run with Gear integration showed no dip at that moment (design failure 39). Only tt and ss_cold were run for the wake, startup at ss_cold, power at tt and pd at ff_hot.
