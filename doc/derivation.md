@@ -190,7 +190,7 @@ Each lever was first measured alone against the sizes of section 8, with the new
 | loads 5.2 nH, RL 4 x 10 um, C1 and C2 34 x 34 um, RG 5 kohm | 4.588 dB | -10.40 dBm | L5.2_rl10.0_c34_rg5k_ss_hot, i40s_L52rl10.0_ss_cold |
 | loads 5.2 nH, RL 4 x 12 um, C1 and C2 34 x 34 um, RG 5 kohm | 4.556 dB | -11.66 dBm | L5.2_rl12.0_c34_rg5k_ss_hot, i40s_L52rl12.0_ss_cold |
 
-The load resistance is the strongest lever. The RL share falls as 1 / RL, and the buffer's shares fall with the square of the core's gain at 7 GHz. With the 6.5 nH loads, though, the tank peaks near 5.3 GHz, next to the IIP3 tones, so a longer resistor raises the gain there most. IIP3 at ss_cold fell by 1.45 dB for every dB of gain at the tones, so the 1.7 to 3 dB of room at -40 dBm could buy only a small part of the 0.14 dB that the longer resistor gives (design failure 35). A smaller load inductance moves the peak above the tones, and the longer resistor then raises the gain at 7 GHz, where the noise figure is worst, more than at 5 GHz. At 5.0 nH the gain at 3.5 GHz fell below the core's own 15 dB row (design failure 38). At 5.2 nH, 4 x 10 um holds that row and keeps 1.6 dB of IIP3 room, while 4 x 12 um would leave 0.3 dB.
+The load resistance is the strongest lever. The RL share falls as 1 / RL, and the buffer's shares fall with the square of the core's gain at 7 GHz. With the 6.5 nH loads, though, the tank peaks near 5.3 GHz, next to the IIP3 tones, so a longer resistor raises the gain there most. IIP3 at ss_cold fell by 1.4 dB for every dB of gain at the tones, so the 1.7 to 3 dB of room at -40 dBm could buy only a small part of the 0.14 dB that the longer resistor gives (design failure 35). A smaller load inductance moves the peak above the tones, and the longer resistor then raises the gain at 7 GHz, where the noise figure is worst, more than at 5 GHz. At 5.0 nH the gain at 3.5 GHz fell below the core's own 15 dB row (design failure 38). At 5.2 nH, 4 x 10 um holds that row and keeps 1.6 dB of IIP3 room, while 4 x 12 um would leave 0.3 dB.
 
 The 5.5 mW of unused power was weighed on the cancelling pair, whose current sets x. Past x = g the pair's own weight falls only slowly, its channel term rose with the current, and the larger cascode current lowered the drain-source voltage of M1 at ss_cold, which cost 1.1 dB of IIP3 (design failure 36). The power was left unused, at 26.6 mW at tt.
 

@@ -140,7 +140,7 @@ The first IIP3 of the model took the cubic terms of M1 and M5 only and read +16.
 
 ## 35. Longer load resistors alone
 
-To lower the load and follower shares of the noise at ss_hot, RL1 and RL2 were lengthened from 4 x 5.8 um to 4 x 10 um (about 390 to 670 ohm) with the 6.5 nH loads kept. The noise figure at ss_hot fell from 4.84 to 4.69 dB, but IIP3 at ss_cold read -15.67 dBm with tones at -40 dBm each (run i40_rl100_ss_cold), against the -12 dBm limit. The tank peaks near 5.3 GHz, so the longer resistor raised the gain at the tones by 4.6 dB, and IIP3 fell by 1.45 dB for each dB of gain there. The loads were retuned to 5.2 nH, which moves the peak above the tones and keeps most of the gain at 7 GHz (section 9 of the derivation). Both figures are from the extracted core with the new values written into its netlist.
+To lower the load and follower shares of the noise at ss_hot, RL1 and RL2 were lengthened from 4 x 5.8 um to 4 x 10 um (about 390 to 670 ohm) with the 6.5 nH loads kept. The noise figure at ss_hot fell from 4.84 to 4.69 dB, but IIP3 at ss_cold read -15.67 dBm with tones at -40 dBm each (run i40_rl100_ss_cold), against the -12 dBm limit. The tank peaks near 5.3 GHz, so the longer resistor raised the 5 GHz gain at ss_cold by 4.7 dB (run rl100_ss_cold), and IIP3 fell by 1.4 dB for each dB of gain there. The loads were retuned to 5.2 nH, which moves the peak above the tones and keeps most of the gain at 7 GHz (section 9 of the derivation). Both figures are from the extracted core with the new values written into its netlist.
 
 ## 36. Cancelling pair at a higher current
 
@@ -156,4 +156,4 @@ With 5.0 nH loads, RL1 and RL2 at 4 x 10 um and C1 and C2 at 34 x 34 um, the dra
 
 ## 39. Gain step at READY from the wake bench's integration
 
-With the new loads, the wake bench read a gain step at READY of 0.23 dB at tt in every EN phase (run f_wake_tt), against 0.03 dB before. The bias lines were within 0.2 mV of their final values at READY. READY rises 0.4 ns after a clock edge, and the bench's trapezoidal integration (trtol=1) cuts its step at that edge. The 5 GHz amplitude across LP and LN then dipped by 0.25 dB for about 1 ns, in the fit window that starts at READY, with no common-mode disturbance (run wk_lr_save_tt). The EN-ahead scenario rerun up to 263 ns with Gear integration and a 5 ps step limit read the amplitude in that window within 0.001 dB of its value 3 ns earlier, where the trapezoidal run read 0.245 dB (run wk_lr_gear_tt). The artefact came with the loads alone, since the EN-ahead scenario read 0.23 dB with only RL1, RL2 and the load inductors changed and 0.007 dB with only C1, C2 and the gate resistors changed (runs wk_lr_tt and wk_crg_tt). The higher Q of the new tank is the likely reason, which was not examined further. The bench was left unchanged, because Gear at 5 ps takes about six times as long, and the 0.23 dB figure stays inside the 0.5 dB row as an upper bound. Both runs are on the extracted core with the new values written into its netlist.
+With the new loads, the wake bench read a gain step at READY of 0.23 dB at tt in every EN phase (run f_wake_tt), against 0.03 dB before. The bias lines were within 0.2 mV of their final values at READY. READY rises 0.4 ns after a clock edge, and the bench's trapezoidal integration (trtol=1) cuts its step at that edge. The 5 GHz amplitude across LP and LN then dipped by 0.25 dB for about 1 ns, in the fit window that starts at READY, with no common-mode disturbance (run wk_lr_save_tt). The EN-ahead scenario rerun up to 263 ns with Gear integration and a 5 ps step limit read the amplitude in that window within 0.001 dB of its value 3 ns earlier, where the trapezoidal run read 0.245 dB (run wk_lr_gear_tt). The artefact came with the loads alone, since the EN-ahead scenario read 0.23 dB with only RL1, RL2 and the load inductors changed and 0.007 dB with only C1, C2 and the gate resistors changed (runs wk_lr_tt and wk_crg_tt). The higher Q of the new tank is the likely reason, which was not examined further. The bench was left unchanged, because Gear at 5 ps takes about six times as long, and the bench's 0.23 dB stays inside the 0.5 dB row. Both runs are on the extracted core with the new values written into its netlist.
