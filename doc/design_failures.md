@@ -161,3 +161,23 @@ With via1 and metal2 over the full length of every strip, the first redrawn layo
 ## 39. Gate antenna ratio from joined capacitor plates
 
 Joining the units of each capacitor array by one TopMetal1 sheet over the whole array put 3,100 um2 of TopMetal1 on the gates of M1 and M2 (15.6 um2) through CD1, and the kit's antenna check (`run_drc.py --antenna_only`) failed Ant.b on TopMetal1 for all 24 fingers, where the landed layout passed (run folder antenna). The top plates are now joined by a TopMetal1 bar through the top row of units, as the landed script did, and the check passes on both cells.
+
+## 40. Longer load resistors alone
+
+To lower the load and follower shares of the noise at ss_hot, RL1 and RL2 were lengthened from 4 x 5.8 um to 4 x 10 um (about 390 to 670 ohm) with the 6.5 nH loads kept. The noise figure at ss_hot fell from 4.84 to 4.69 dB, but IIP3 at ss_cold read -15.67 dBm with tones at -40 dBm each (run i40_rl100_ss_cold), against the -12 dBm limit. The tank peaks near 5.3 GHz, so the longer resistor raised the 5 GHz gain at ss_cold by 4.7 dB (run rl100_ss_cold), and IIP3 fell by 1.4 dB for each dB of gain there. The loads were retuned to 5.2 nH, which moves the peak above the tones and keeps most of the gain at 7 GHz (section 9 of the derivation). Both figures are from the extracted core with the new values written into its netlist.
+
+## 41. Cancelling pair at a higher current
+
+The unused power at tt was first spent on M5 and M6. MR2 was narrowed from 3.8 um to 3.0 um, which raises the pair's current by about a quarter (0.7 mA a side at ss_hot) and adds 1.5 mW there. The noise figure at ss_hot fell only from 4.84 to 4.78 dB (run mr2_30_ss_hot), because the pair's own channel term rose from 1.01 to 1.07 of F - 1 while the other terms fell by 0.10. IIP3 at ss_cold fell by 1.1 dB at -40 dBm per tone (run i40s_m30_ss_cold), because the larger cascode current lowers XP and so the drain-source voltage of M1. A narrower MR2 (2.6 um) read 4.78 dB as well (run mr2_26_ss_hot). The pair's current was left as it was. These figures are from the extracted core with the new values written into its netlist.
+
+## 42. Gain at READY with 34 x 34 um coupling capacitors
+
+With C1 and C2 at 34 x 34 um (1.73 pF) and the 10 kohm gate resistors, the EN-ahead scenario of the wake bench at ss_cold read a gain step of 0.38 dB at READY (run wk_c34_ss_cold), against 0.10 dB for the 28 x 28 um capacitors (run wk_base_ss_cold). GP charges from VBNC through RG1, whose time constant with C1 rose from 12 to 18 ns. GP was therefore still short when FC fell, drew charge from CD3 after that, and left VBNC 11 mV short at READY. Halving the VBNC filter resistor R2 in pd_switch gave 0.28 dB (run wk_c34_r2h_ss_cold). Halving RG1 and RG2 instead (1 x 20 um, about 5 kohm) gave 0.10 dB (run wk_c34_rg5k_ss_cold) at 0.02 dB of noise figure, and that was kept. At 40 x 40 um the same change read 0.32 dB, and 0.24 dB with R2 halved as well (runs wk_c40_rg5k_ss_cold and wk_c40_rg5k_r2h_ss_cold), so C1 and C2 stay at 34 x 34 um. These figures are from the extracted core with the new values written into its netlist, and the scenario was run alone.
+
+## 43. Core gain with 5.0 nH loads
+
+With 5.0 nH loads, RL1 and RL2 at 4 x 10 um and C1 and C2 at 34 x 34 um, the drawn core met DRC and LVS but read a core gain of 14.72 dB at ss_hot in the core_ac bench (run core1 of `signoff run signoff/core.toml`), against the 15 dB row. The tank centred higher, and the gain at 3.5 GHz fell with it. Longer chokes (10 and 11 nH) did not raise it. The loads are 5.2 nH, which reads 15.16 dB there (run core2).
+
+## 44. Gain step at READY from the wake bench's integration
+
+With the new loads, the wake bench read a gain step at READY of 0.23 dB at tt in every EN phase (run f_wake_tt), against 0.03 dB before. The bias lines were within 0.2 mV of their final values at READY. READY rises 0.4 ns after a clock edge, and the bench's trapezoidal integration (trtol=1) cuts its step at that edge. The 5 GHz amplitude across LP and LN then dipped by 0.25 dB for about 1 ns, in the fit window that starts at READY, with no common-mode disturbance (run wk_lr_save_tt). The EN-ahead scenario rerun up to 263 ns with Gear integration and a 5 ps step limit read the amplitude in that window within 0.001 dB of its value 3 ns earlier, where the trapezoidal run read 0.245 dB (run wk_lr_gear_tt). The artefact came with the loads alone, since the EN-ahead scenario read 0.23 dB with only RL1, RL2 and the load inductors changed and 0.007 dB with only C1, C2 and the gate resistors changed (runs wk_lr_tt and wk_crg_tt). The higher Q of the new tank is the likely reason, which was not examined further. The bench was left unchanged, because Gear at 5 ps takes about six times as long, and the bench's 0.23 dB stays inside the 0.5 dB row. Both runs are on the extracted core with the new values written into its netlist.
