@@ -285,9 +285,13 @@ the test or run that is planned to cover it.
        with best-case resistors; 4.78 to 5.02 dB over 20 mismatch samples at
        ss_hot.
      - margin
-     - G4_FIX
-     - own rows ``nf_ss_hot`` (at most 4.7 dB) and ``nf_mismatch_ss_hot``
-       (20 samples at ss_hot, mean plus three sigma at most 5.0 dB) in
+     - Load resistors from about 390 to 670 ohm with the load inductors
+       from 6.5 to 5.2 nH, so the tank peaks above the IIP3 tones; C1 and C2
+       from 28 x 28 to 34 x 34 um with the gate resistors halved, so the gate
+       node still settles before READY (derivation, section 9).
+     - own rows ``nf_margin`` (at most 4.7 dB at ss_hot) and
+       ``nf_margin_mismatch`` (20 samples at ss_hot, mean plus three sigma at
+       most 5.0 dB) in
        ``signoff/nailna.toml``; ``make crossings`` with the noise bench at
        every crossing
    * - G4b

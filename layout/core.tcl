@@ -497,11 +497,12 @@ foreach side {-1 1} in {INP INN} ya [list $ygp1 $ygn1] yb [list $ygp2 $ygn2] {
     line "$in to M[expr {$side < 0 ? 5 : 6}] gates" metal6 [expr {abs($edge) + $centre + $w56 / 2.0}] [expr {$yb - $ya}]
 
     lassign [rppd $wrg $lrg [expr {$edge + $side * 1.5 + ($side - 1) * $wrg / 2.0}] [expr {$cy1 - 2.86 - $lrg}]] xm ylow yhigh
-    # over the head, where the generator's own via1 lie
-    foreach yend [list $yhigh $ylow] {
-        vias [expr {$xm - $wrg / 2.0 + 0.1}] [expr {$yend - 0.1}] [expr {$xm + $wrg / 2.0 - 0.1}] [expr {$yend + 0.1}] 1 6
-    }
+    # stacks over the whole head, where the generator's own via1 lie
+    set xr1 [expr {$xm - $wrg / 2.0 + 0.1}]
+    set xr2 [expr {$xm + $wrg / 2.0 - 0.1}]
+    vias $xr1 [expr {$yhigh - 0.1}] $xr2 [expr {$yhigh + 0.1}] 1 6
     rect metal6 [expr {$xm - 0.82}] $yhigh [expr {$xm + 0.82}] [expr {$cy1 + 1.5}]
+    vias $xr1 [expr {$ylow - 0.1}] $xr2 [expr {$ylow + 0.1}] 1 6
     set xvbnc($side) $xm
 }
 lassign [mim {*}$cap(CD3) 0.0 [expr {$ybus - 2.5}] 0 1] - yc1 - yc2 xu yu
