@@ -13,7 +13,7 @@ nailna is a differential low-noise amplifier for the 3.5 to 7 GHz receive path o
 - Unconditionally stable from 0.1 to 20 GHz (K above 50, |Delta| below 0.41)
 - 26.5 mW at 1.2 V and 27 C, 0.8 uA or less when powered down with the clock running
 - READY 188 to 250 ns after enable from a 32 MHz clock (189 to 219 ns simulated), with the gain within 0.1 dB of its final value when READY rises
-- Drawn core and buffer of 16,467 um2 and 1,457 um2, with under 1 ohm of wiring from each input to the cancelling pair's gates and to the input devices' sources
+- Drawn core and buffer of 18,821 um2 and 1,457 um2, with under 1 ohm of wiring from each input to the cancelling pair's gates and to the input devices' sources
 
 ## 3. Block diagram
 
@@ -208,11 +208,11 @@ K is lowest at 4.9 to 5.0 GHz, near the gain peak, and abs(Delta) is highest at 
 
 ### 10.1 Drawn core and buffer
 
-lna_core and sf_buffer are drawn in Magic with the kit's device generators (`layout/core.tcl`), and pass DRC and LVS in `signoff/core.toml`. Each device of a pair is one generator block of all its fingers, with its gate contacted at both ends and via1 over every gate bar and every source and drain strip. The two devices of a pair are mirror images about the centre line, each with a two-finger dummy outside it, and every row sits in a p+ ring on VSS with contacts all round. The P side (M1, M3 and M6 on XP) is on the left and the N side on the right, so only the gate lines GP and GN cross. Over each row, metal3 bands take each strip through a via2 column under every band of its net. Each net gets half the height, so a strip's own metal carries at most half of its current, and a quarter under three bands. The gate heads over both gate bars are stacked via arrays. In lna_core they rise to metal5 plates, from which GP and GN run on TopMetal1 to the top plates of C1 and C2, and INP and INN land on metal5 straight from the bottom plates. In sf_buffer the currents rise through metal4 plates between the rows. The sizes in the following table are the bounding boxes of the GDS written by `make layout` on 2026-12-23.
+lna_core and sf_buffer are drawn in Magic with the kit's device generators (`layout/core.tcl`), and pass DRC and LVS in `signoff/core.toml`. Each device of a pair is one generator block of all its fingers, with its gate contacted at both ends and via1 over every gate bar and every source and drain strip. The two devices of a pair are mirror images about the centre line, each with a two-finger dummy outside it, and every row sits in a p+ ring on VSS with contacts all round. The P side (M1, M3 and M6 on XP) is on the left and the N side on the right, so only the gate lines GP and GN cross. The halves are mirrored rather than interdigitated, so that every strip reaches its band and landing by a short straight path and the two sides' wiring is identical. A gradient across a row therefore shows as a difference between the halves, which the fixed-seed mismatch run (random mismatch only) does not simulate. Each generator block holds the fingers that the schematic splits into instances (4 of M1, 16 of M5), which LVS merges, and signoff simulates the drawn devices finger by finger. Over each row, metal3 bands take each strip through a via2 column under every band of its net. Each net gets half the height, so a strip's own metal carries at most half of its current, and a quarter under three bands. The gate heads over both gate bars are stacked via arrays. In lna_core they rise to metal5 plates, from which GP and GN run on TopMetal1 to the top plates of C1 and C2, and INP and INN land on metal5 straight from the bottom plates. In sf_buffer the currents rise through metal4 plates between the rows. The sizes in the following table are the bounding boxes of the GDS written by `make layout` on 2026-12-23.
 
 | Cell | Width | Height | Area |
 |---|---|---|---|
-| lna_core | 106.9 um | 154.1 um | 16,467 um2 |
+| lna_core | 122.2 um | 154.1 um | 18,821 um2 |
 | sf_buffer | 45.36 um | 32.12 um | 1,457 um2 |
 
 Every size of the schematics is a variable at the top of the script. Drawn at 40 x 40 um for C1 and C2 and 4 x 6.6 um for the loads, and again with 20 instances of M5 and M6, 4 um fingers on M1, five followers and 30 fingers on the sinks, both cells passed DRC and LVS against netlists with those sizes (`signoff run signoff/core.toml -D netlists=FOLDER`). cgm_bias, pd_switch and the four inductors have no layout in the project yet, so the top level has no layout and no area.
@@ -223,7 +223,7 @@ Every size of the schematics is a variable at the top of the script. Drawn at 40
 
 ### 10.2 Series resistance of the RF path
 
-Resistance in series with the cancelling pair's gates adds noise that is not cancelled, and resistance at the input devices' sources adds to the source's own. `make layout` prints both for each side, from the script's own cut counts and widths and the values of Magic's extraction deck (9 ohm a via1 to via4 cut, 2.2 ohm a TopVia1, 17 ohm a diffusion contact, 15 ohm a poly contact, 88 mohm a square on metal2 to metal5, 110 mohm on metal1 and 18 mohm on TopMetal1). The figures are given in the following table beside the same paths in the netlist extracted with resistance, from the input pin to the gate or source terminals of all fingers together (run layout-rc, ss_hot).
+Resistance in series with the cancelling pair's gates adds noise that is not cancelled, and resistance at the input devices' sources adds to the source's own. `make layout` prints both for each side, from the script's own cut counts and widths and the values of Magic's extraction deck (9 ohm a via1 to via4 cut, 2.2 ohm a TopVia1, 17 ohm a diffusion contact, 15 ohm a poly contact, 88 mohm a square on metal2 to metal5, 110 mohm on metal1 and 18 mohm on TopMetal1). The figures are given in the following table beside the same paths in the netlist extracted with resistance, from the input pin to the gate or source terminals of all fingers together (run layout-rc, ss_hot). The script's column is that of the final sizes. The extracted column was read before the noise-figure redesign, with C1 and C2 at 28 x 28 um, and was not read again.
 
 | Path, each side | Script | Extracted with resistance |
 |---|---|---|
@@ -277,12 +277,11 @@ With resistance the noise figure at ss_hot is 0.120 dB above the capacitance-onl
 
 <!-- rc-record end -->
 
-The runs behind sections 10.2 to 10.4 are listed in the following table. Each was made on 2026-12-23 from the project's root after `make all layout venv`, and `DIR` is a run folder outside the repository.
+The runs behind sections 10.2 and 10.4 are listed in the following table. Each was made on 2026-12-23 from the project's root after `make all layout venv`, and `DIR` is a run folder outside the repository.
 
 | Run | Command |
 |---|---|
-| layout-c | `signoff sim signoff/nailna.toml BENCH --corner CORNER --samples 0 -j 1 --out DIR/...` for noise, ac and sp at tt and ss_hot |
-| layout-rc | the same on `build/rc.toml`, the copy that `make rc-record` writes |
+| layout-rc | `signoff sim` of noise, ac and sp at tt and ss_hot on a copy of `signoff/nailna.toml` with `parasitics = "rc"` on both leaves, as `make rc-record` writes it, before the noise-figure redesign |
 | layout-power-ff | `signoff sim signoff/nailna.toml power --corner ff_hot --samples 0 -j 1 --out DIR/...`, then its deck in plain ngspice with 0 V sources on the ports of lna_core and sf_buffer |
 
 ### 10.4 Current density
