@@ -22,12 +22,16 @@ Xdut    inp inn lp ln vbcg vbnc vcas vdd 0 lna_core
 * input chokes and loads, as at the top level
 XLSP    inp     0       ind_q10 l=9n
 XLSN    inn     0       ind_q10 l=9n
-XLLP    vdd     lp      ind_q10 l=5.2n
-XLLN    vdd     ln      ind_q10 l=5.2n
+XLLP    vdd     lp      ind_q10 l=4.8n
+XLLN    vdd     ln      ind_q10 l=4.8n
 
-* buffer gates
-CLP     lp      0       40f
-CLN     ln      0       40f
+* the follower as the load, into the mixer input
+VEN     en      0       {vdd}
+VBSF    bsf_s   0       {vbsf}
+XRBSF   bsf_s   vbsf    0   rppd w=0.5e-6 l=20e-6 m=1 b=0
+Xbuf    lp ln outp outn vbsf en vdd 0 sf_buffer
+COP     outp    0       200f
+CON     outn    0       200f
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ XLSP    INP VSS ind_q10 l=9.0n
 XLSN    INN VSS ind_q10 l=9.0n
 
 * loads
-XLLP    VDD LP  ind_q10 l=5.2n
-XLLN    VDD LN  ind_q10 l=5.2n
+XLLP    VDD LP  ind_q10 l=4.8n
+XLLN    VDD LN  ind_q10 l=4.8n
 
 .ends nailna

@@ -200,7 +200,7 @@ What remains is the pair: its channel, induced-gate and gate-resistance terms ar
 
 ### 9.3 Changed sizes
 
-The following table gives the items that changed from section 8, as drawn in lna_core and in the top level. Every other size is that of section 8.
+The following table gives the items that changed from section 8, as drawn in lna_core and in the top level. Every other size is that of section 8. Sections 9.3 and 9.4 were run on the landed layout, before the RF path was redrawn, and section 9.5 gives the one change that the redrawn layout needed.
 
 | Item | Value | Reason |
 |---|---|---|
@@ -236,3 +236,20 @@ The figures of the new sizes are listed in the following table. Every run is `si
 | core_gain, buffer_gain | 15.16 dB, -2.51 dB | ss_hot | at least 15 dB, at least -4 dB | f_core |
 
 The noise figures are given in the order tt, ss_cold, ss_hot, ff_cold and ff_hot. Slow transistors at 1.08 V and 85 C with best-case resistors and capacitors read 4.64 dB, against 4.90 dB for the sizes of section 8, with the rppd loads about a fifth lower than at ss_hot (234 against 286 ohm/sq). The nf_margin row is held at ss_hot only, so that crossing keeps 0.06 dB below 4.7 dB. At -25 dBm per tone the output swing at ss_cold reaches the DC level of OUTP, so that figure is a large-signal ratio and misses the row, while the intercept at -40 dBm keeps 1.6 dB. The gain step at READY is 0.20 dB at ss_cold and 0.23 dB at tt. At tt it comes from the wake bench's trapezoidal integration at the clock edge that raises READY, and a run with Gear integration showed no dip at that moment (design failure 44). Only tt and ss_cold were run for the wake, startup at ss_cold, power at tt and pd at ff_hot.
+
+### 9.5 Loads on the redrawn layout
+
+The redrawn RF path (via arrays, gates contacted at both ends, rings) loads LP and LN with less loss than the landed one, so with the sizes of section 9.3 the tank's peak at ss_cold rose by 2 dB and the 5 GHz gain by 1.4 dB, and IIP3 at ss_cold read -13.77 dBm (design failure 45). The load inductors were therefore shortened from 5.2 to 4.8 nH, with RL1 and RL2 kept at 4 x 10 um. This moves the peak further above the IIP3 tones and lowers the 5 GHz gain by about 2 dB, while the gain at 7 GHz, where the noise figure is worst, rises. The core_ac bench, which held the loads at 5.2 nH with its 40 fF stand-in for the follower, now takes the extracted follower as its load.
+
+The figures of the final sizes on the redrawn layout are listed in the following table. Each is from `signoff sim` of one bench at the five corners, lna_core and sf_buffer extracted with capacitance only (runs main/f_noise, main/f_ac, main/f_sp and main/f_iip3). The sign-off figures are those of the datasheet.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| NF, highest in band | 3.81 dB | 3.28 dB | 4.55 dB | 3.16 dB | 4.41 dB |
+| NF over 20 samples, mean plus three sigma | | | 4.68 dB | | |
+| Gain, lowest in band | 14.58 dB | 13.44 dB | 13.17 dB | 15.65 dB | 15.33 dB |
+| Gain at 5 GHz | 23.45 dB | 22.96 dB | 22.65 dB | 24.02 dB | 23.73 dB |
+| Sdd11, highest in band | -13.48 dB | -12.22 dB | -12.05 dB | -13.17 dB | -13.11 dB |
+| IIP3 at -40 dBm per tone | -7.72 dBm | -10.23 dBm | -10.08 dBm | -6.58 dBm | -8.90 dBm |
+| IM3 slope, -40 to -34 dBm | 3.11 | 3.16 | 3.10 | 3.11 | 3.11 |
+

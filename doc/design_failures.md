@@ -181,3 +181,18 @@ With 5.0 nH loads, RL1 and RL2 at 4 x 10 um and C1 and C2 at 34 x 34 um, the dra
 ## 44. Gain step at READY from the wake bench's integration
 
 With the new loads, the wake bench read a gain step at READY of 0.23 dB at tt in every EN phase (run f_wake_tt), against 0.03 dB before. The bias lines were within 0.2 mV of their final values at READY. READY rises 0.4 ns after a clock edge, and the bench's trapezoidal integration (trtol=1) cuts its step at that edge. The 5 GHz amplitude across LP and LN then dipped by 0.25 dB for about 1 ns, in the fit window that starts at READY, with no common-mode disturbance (run wk_lr_save_tt). The EN-ahead scenario rerun up to 263 ns with Gear integration and a 5 ps step limit read the amplitude in that window within 0.001 dB of its value 3 ns earlier, where the trapezoidal run read 0.245 dB (run wk_lr_gear_tt). The artefact came with the loads alone, since the EN-ahead scenario read 0.23 dB with only RL1, RL2 and the load inductors changed and 0.007 dB with only C1, C2 and the gate resistors changed (runs wk_lr_tt and wk_crg_tt). The higher Q of the new tank is the likely reason, which was not examined further. The bench was left unchanged, because Gear at 5 ps takes about six times as long, and the bench's 0.23 dB stays inside the 0.5 dB row. Both runs are on the extracted core with the new values written into its netlist.
+
+## 45. IIP3 at ss_cold on the redrawn layout
+
+The sizes of sections 40 to 44 were chosen on the landed layout. Drawn with the redrawn RF path, the same sizes read an IIP3 of -13.77 dBm at ss_cold with the iip3 bench at -40 dBm per tone (run main/iip3, all five corners, -13.29 dBm at ss_hot), against the -12 dBm limit, while the noise figure at ss_hot was 4.57 dB (run main/noise_sshot). The redrawn core loads LP with less lossy wiring, so the tank's peak at ss_cold rose from 27.8 to 29.8 dB at 5.6 GHz and the 5 GHz gain from 23.5 to 24.9 dB (runs nf/f_ac_ss_cold and main/ac). Six candidates were drawn and run at once, each with `make all layout` in its own work tree, the noise bench at ss_hot, ac at ss_cold and ss_hot, iip3 at ss_cold and the core_ac row of `signoff/core.toml`. They are listed in the following table (runs cand/c1 to cand/c6, extracted, capacitance only).
+
+| Candidate | RL1, RL2 | Loads | NF, ss_hot | IIP3, ss_cold | Gain, lowest, ss_hot | core_gain, 40 fF | core_gain, follower |
+|---|---|---|---|---|---|---|---|
+| c1 | 4 x 8 um | 5.2 nH | 4.620 dB | -11.65 dBm | 13.95 dB | 15.04 dB | 16.15 dB |
+| c2 | 4 x 10 um | 4.8 nH | 4.551 dB | -10.23 dBm | 13.17 dB | 14.34 dB | 15.36 dB |
+| c3 | 4 x 8 um | 4.8 nH | 4.600 dB | -8.94 dBm | 12.98 dB | 14.16 dB | 15.16 dB |
+| c4 | 4 x 7 um | 5.2 nH | 4.654 dB | -10.37 dBm | 13.78 dB | 14.89 dB | not run |
+| c5 | 4 x 10 um | 4.5 nH | 4.535 dB | -7.51 dBm | 12.37 dB | 13.61 dB | not run |
+| c6 | 4 x 9 um | 4.8 nH | 4.573 dB | -9.65 dBm | 13.08 dB | 14.26 dB | 15.27 dB |
+
+The core_ac bench still loaded LP and LN with the 40 fF of the follower before the RF redesign, while the extracted follower loads them with several times that, so its core gain at 3.5 GHz read low and held the loads at 5.2 nH. The bench now takes the extracted sf_buffer itself as the load, into 200 fF per side, and the loads are 4.8 nH with RL1 and RL2 at 4 x 10 um (candidate c2), which keeps 1.8 dB of IIP3 and 0.15 dB of noise figure below the 4.7 dB row at ss_hot.
