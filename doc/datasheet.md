@@ -238,42 +238,42 @@ The sign-off rows simulate the drawn leaves extracted with capacitance only. `ma
 
 <!-- rc-record begin: written by flow/rc_record.tcl, do not edit -->
 
-The figures below come from `make rc-record`, run on 2026-12-24 at commit a8dfb83. It copies `signoff/nailna.toml` with `parasitics = "rc"` on lna_core and sf_buffer, so that Magic extracts their wiring and via resistance as well as capacitance, and runs noise, ac, sp at tt,ss_hot on the copy (column "rc"). The noise bench also runs on the sign-off configuration itself, capacitance only (column "c"). cgm_bias, pd_switch and the sequencer stay schematics in both. The figures are listed in the following table.
+The figures below come from `make rc-record`, run on 2026-12-24 at commit 20de23d. It copies `signoff/nailna.toml` with `parasitics = "rc"` on lna_core and sf_buffer, so that Magic extracts their wiring and via resistance as well as capacitance, and runs noise, ac, sp at tt,ss_hot on the copy (column "rc"). The noise bench also runs on the sign-off configuration itself, capacitance only (column "c"). cgm_bias, pd_switch and the sequencer stay schematics in both. The figures are listed in the following table.
 
 | Bench | Figure | Corner | rc | c |
 |---|---|---|---|---|
-| ac | gain_min_db | tt | 15.353 | - |
-| ac | gain_max_db | tt | 28.334 | - |
-| ac | gain_5g_db | tt | 24.889 | - |
-| ac | gain_min_db | ss_hot | 13.979 | - |
-| ac | gain_max_db | ss_hot | 28.112 | - |
-| ac | gain_5g_db | ss_hot | 24.345 | - |
-| noise | nf_max_db | tt | 3.9253 | 3.8232 |
-| noise | nf_5g_db | tt | 3.6767 | 3.5924 |
-| noise | nf_max_db | ss_hot | 4.691 | 4.5713 |
-| noise | nf_5g_db | ss_hot | 4.2649 | 4.1677 |
-| sp | i_supply_ma | tt | 21.252 | - |
-| sp | s11_max_db | tt | -13.591 | - |
-| sp | k_min | tt | 14.786 | - |
-| sp | delta_max | tt | 0.40437 | - |
-| sp | gain_sdd21_5g_db | tt | 21.863 | - |
-| sp | i_supply_ma | ss_hot | 16.276 | - |
-| sp | s11_max_db | ss_hot | -11.993 | - |
-| sp | k_min | ss_hot | 12.474 | - |
-| sp | delta_max | ss_hot | 0.44711 | - |
-| sp | gain_sdd21_5g_db | ss_hot | 20.503 | - |
+| ac | gain_min_db | tt | 14.364 | - |
+| ac | gain_max_db | tt | 28.689 | - |
+| ac | gain_5g_db | tt | 23.302 | - |
+| ac | gain_min_db | ss_hot | 12.968 | - |
+| ac | gain_max_db | ss_hot | 28.56 | - |
+| ac | gain_5g_db | ss_hot | 22.499 | - |
+| noise | nf_max_db | tt | 3.9141 | 3.8127 |
+| noise | nf_5g_db | tt | 3.6818 | 3.5963 |
+| noise | nf_max_db | ss_hot | 4.67 | 4.5513 |
+| noise | nf_5g_db | ss_hot | 4.2719 | 4.173 |
+| sp | i_supply_ma | tt | 21.276 | - |
+| sp | s11_max_db | tt | -13.549 | - |
+| sp | k_min | tt | 13.328 | - |
+| sp | delta_max | tt | 0.40453 | - |
+| sp | gain_sdd21_5g_db | tt | 20.868 | - |
+| sp | i_supply_ma | ss_hot | 16.296 | - |
+| sp | s11_max_db | ss_hot | -11.924 | - |
+| sp | k_min | ss_hot | 11.181 | - |
+| sp | delta_max | ss_hot | 0.44731 | - |
+| sp | gain_sdd21_5g_db | ss_hot | 19.443 | - |
 
 The rows that the record's benches judged with resistance are listed below, as signoff printed them. signoff calls them "on the schematic" because the run mixes extracted and schematic blocks.
 
-- gain, met on the schematic: 13.97895 dB (at least 11) at ss_hot; 2 values from 13.979 to 15.353
-- nf, met on the schematic: 4.69104 dB (at most 5) at ss_hot; 2 values from 3.9253 to 4.691
-- nf_stretch, missed on the schematic: 4.69104 dB (at most 4) at ss_hot; 2 values from 3.9253 to 4.691, 1 outside
-- s11, met on the schematic: -11.9931 dB (at most -7) at ss_hot; 2 values from -13.591 to -11.993
-- k_min, met on the schematic: 12.4737 (at least 1) at ss_hot; 2 values from 12.474 to 14.786
-- delta_max, met on the schematic: 0.447114 (at most 0.999) at ss_hot; 2 values from 0.40437 to 0.44711
-- nf_margin, met on the schematic: 4.69104 dB (at most 4.7) at ss_hot; 2 values from 3.9253 to 4.691
+- gain, met on the schematic: 12.96832 dB (at least 11) at ss_hot; 2 values from 12.968 to 14.364
+- nf, met on the schematic: 4.67003 dB (at most 5) at ss_hot; 2 values from 3.9141 to 4.67
+- nf_stretch, missed on the schematic: 4.67003 dB (at most 4) at ss_hot; 2 values from 3.9141 to 4.67, 1 outside
+- s11, met on the schematic: -11.9237 dB (at most -7) at ss_hot; 2 values from -13.549 to -11.924
+- k_min, met on the schematic: 11.1813 (at least 1) at ss_hot; 2 values from 11.181 to 13.328
+- delta_max, met on the schematic: 0.447314 (at most 0.999) at ss_hot; 2 values from 0.40453 to 0.44731
+- nf_margin, met on the schematic: 4.67003 dB (at most 4.7) at ss_hot; 2 values from 3.9141 to 4.67
 
-With resistance the noise figure at ss_hot is 0.120 dB above the capacitance-only figure, against at most 0.2 dB for the record.
+With resistance the noise figure at ss_hot is 0.119 dB above the capacitance-only figure, against at most 0.2 dB for the record.
 
 <!-- rc-record end -->
 
