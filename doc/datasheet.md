@@ -21,7 +21,7 @@ The block diagram below shows the signal path from the inputs to the buffered ou
 
 ```
            VDD ──────┬──────────────────┬───────────────────────────────────
-              5.2 nH (Q 10) ∥ 670 ohm  5.2 nH (Q 10) ∥ 670 ohm
+              4.8 nH (Q 10) ∥ 670 ohm  4.8 nH (Q 10) ∥ 670 ohm
                      │ LP               │ LN
   INP ──┬──────► ┌────────────┐ ──────► ┌───────────┐ ──► OUTP ─┤├ 200 fF
         9 nH     │  lna_core  │         │ sf_buffer │
@@ -36,7 +36,7 @@ The block diagram below shows the signal path from the inputs to the buffered ou
           CLK, RST_N, EN ──► nailna_seq ──────────────────────┴──► READY
 ```
 
-The 9 nH chokes (Q 10) return the input devices' current from INP and INN to VSS and resonate the input node near 5 GHz. The load of each half is a 5.2 nH inductor with a 670 ohm rppd resistor in lna_core. cgm_bias makes the unfiltered bias lines, and pd_switch filters them, shorts the filters during the fast charge (FC high) and clamps every line when EN_A is low.
+The 9 nH chokes (Q 10) return the input devices' current from INP and INN to VSS and resonate the input node near 5 GHz. The load of each half is a 4.8 nH inductor with a 670 ohm rppd resistor in lna_core. cgm_bias makes the unfiltered bias lines, and pd_switch filters them, shorts the filters during the fast charge (FC high) and clamps every line when EN_A is low.
 
 ## 4. Pins
 
