@@ -272,7 +272,7 @@ def main(argv=None):
 
     out = args.out
     out.mkdir(parents=True, exist_ok=True)
-    corner_plot(curves, "ac", "gain (dB)", GAIN_MIN_DB, out / "gain_corners.png", xlim=(0, 20), ylim=(-10, 25))
+    corner_plot(curves, "ac", "gain (dB)", GAIN_MIN_DB, out / "gain_corners.png", xlim=(0, 20), ylim=(-10, 35))
     corner_plot(curves, "nf", "noise figure (dB)", NF_MAX_DB, out / "nf_corners.png", xlim=(3.5, 7),
                 ylim=(2.6, 5.2), legend="lower center")
     corner_plot(curves, "s11", "Sdd11 (dB)", S11_MAX_DB, out / "sdd11_corners.png", xlim=(0, 20))

@@ -52,41 +52,49 @@ The inputs carry the chokes' DC drop (tens of millivolts) and must be driven thr
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit d842e3c (SIGNOFF PASS for `signoff/nailna.toml` and `signoff/core.toml`, 36.9 minutes on 8 cores, the last six of them shared with another run), which gave the same figures as the run at 646eeaf before it, at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at typical. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the specification's limit.
+The figures below come from the clean-clone CI run of `.ci/run` at commit ee36a6b on 2026-12-24 (SIGNOFF PASS for `signoff/core.toml` and `signoff/nailna.toml`, 26.9 minutes and 116.7 core-minutes on 8 cores, empty HOME), at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at tt and at ss_hot. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the limit.
 
 | Row | Specification | Typical | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|
-| gain | Gain 3.5 to 7 GHz, at least 11 dB | 16.7 dB | 15.6 dB | ss_hot | 4.6 dB | met, extracted |
-| nf | Noise figure 3.5 to 7 GHz, at most 5.0 dB | 4.02 dB | 4.84 dB | ss_hot | 0.16 dB | met, extracted |
-| nf_mismatch | Noise figure, 20 mismatch samples at tt, at most 5.0 dB | 4.01 to 4.10 dB | 4.10 dB | tt sample 7 | 0.90 dB | met, extracted |
-| s11 | Sdd11 3.5 to 7 GHz, at most -7 dB | -14.4 dB | -13.3 dB | ss_hot | 6.3 dB | met, extracted |
-| iip3 | IIP3, tones at 5.0 and 5.1 GHz, at least -12 dBm | -7.80 dBm | -10.65 dBm | ss_cold | 1.35 dB | met, extracted |
-| k_min | Rollett K, 0.1 to 20 GHz, at least 1 | 66.3 | 52.2 | ff_hot | 51.2 | met, extracted |
-| delta_max | abs(Delta), 0.1 to 20 GHz, below 1 | 0.359 | 0.407 | ss_cold | 0.59 | met, extracted |
-| startup | Bias start-up on a supply ramp, at most 1000 ns | 344 ns | 444 ns | ss_cold | 556 ns | met |
-| power | Active supply power, tt only, at most 32 mW | 26.5 mW | 26.5 mW | tt | 5.5 mW | met, extracted |
+| gain | Gain 3.5 to 7 GHz, at least 11 dB | 14.6 dB | 13.2 dB | ss_hot | 2.2 dB | met, extracted |
+| nf | Noise figure 3.5 to 7 GHz, at most 5.0 dB | 3.81 dB | 4.55 dB | ss_hot | 0.45 dB | met, extracted |
+| nf_mismatch | Noise figure, 20 mismatch samples at tt, at most 5.0 dB | 3.81 to 3.86 dB | 3.86 dB | tt sample 7 | 1.14 dB | met, extracted |
+| s11 | Sdd11 3.5 to 7 GHz, at most -7 dB | -13.5 dB | -12.0 dB | ss_hot | 5.0 dB | met, extracted |
+| iip3 | IIP3, tones of -40 dBm at 5.0 and 5.1 GHz, at least -12 dBm | -7.72 dBm | -10.23 dBm | ss_cold | 1.77 dB | met, extracted |
+| k_min | Rollett K, 0.1 to 20 GHz, at least 1 | 12.9 | 10.9 | ss_hot | 9.9 | met, extracted |
+| delta_max | abs(Delta), 0.1 to 20 GHz, below 1 | 0.406 | 0.458 | ss_cold | 0.54 | met, extracted |
+| startup | Bias start-up on a supply ramp, at most 1000 ns | 382 ns | 497 ns | ss_cold | 503 ns | met |
+| power | Active supply power, tt only, at most 32 mW | 26.7 mW | 26.7 mW | tt | 5.3 mW | met, extracted |
 | ipd | Powered-down current, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.791 uA | ff_hot | 4.2 uA | met, extracted |
 | t_ready | Enable to READY, worst clock phase, at most 300 ns | 219.1 ns | 219.3 ns | ss_cold | 80.7 ns | met, extracted |
-| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.030 dB | 0.097 dB | ss_cold | 0.40 dB | met, extracted |
-| function | 5 GHz gain after READY, transient, at least 11 dB | 21.8 dB | 21.1 dB | ss_hot | 10.1 dB | met, extracted |
-| nf_stretch | Stretch: noise figure, worst corner, at most 4.0 dB | 4.02 dB | 4.84 dB | ss_hot | -0.84 dB | missed (stretch) |
+| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.272 dB | 0.297 dB | ff_cold | 0.20 dB | met, extracted |
+| function | 5 GHz gain after READY, transient, at least 11 dB | 24.3 dB | 23.5 dB | ss_hot | 12.5 dB | met, extracted |
+| nf_stretch | Stretch: noise figure, worst corner, at most 4.0 dB | 3.81 dB | 4.55 dB | ss_hot | -0.55 dB | missed (stretch) |
 | ipd_stretch | Stretch: powered-down current, at most 0.5 uA | ff_hot only | 0.791 uA | ff_hot | -0.29 uA | missed (stretch) |
+
+The project holds three rows of its own in the same run, listed in the following table. They are not the specification's limits.
+
+| Row | Own limit | Worst | Worst at | Margin | Status |
+|---|---|---|---|---|---|
+| nf_margin | Noise figure at ss_hot, at most 4.7 dB | 4.55 dB | ss_hot | 0.15 dB | met, extracted |
+| nf_margin_mismatch | Noise figure at ss_hot, 20 mismatch samples, mean plus three sigma at most 5.0 dB | 4.68 dB (samples 4.52 to 4.69 dB) | ss_hot | 0.32 dB | met, extracted |
+| im3_slope | IM3 slope between -40 and -34 dBm per tone, 2.7 to 3.3 | 3.10 to 3.16 | ss_cold | 0.15 | met, extracted |
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures as minimum, typical and maximum over the corners, with their curves, the supply power at every corner and the pins.
 
-Every binding transistor row is met at every corner with the core extracted, function_tt (21.8 dB at tt) included. The noise figure is the tightest row, 0.16 dB inside the limit at ss_hot and 7 GHz, where the cancelling pair's own channel noise sets a floor near 4.5 dB (derivation, sections 6 to 8). The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 13,681 um2 and sf_buffer on 1,710 um2. The crossings of the ranges are recorded in `doc/crossings.md`.
+Every binding transistor row is met at every corner with the core extracted, function_tt (24.3 dB at tt) included. The noise figure keeps 0.45 dB at ss_hot and 7 GHz, where the cancelling pair's own noise is about two thirds of the amplifier's (derivation, section 9.1). With wire and via resistance extracted as well, `make rc-record` reads 4.67 dB there, 0.12 dB above the capacitance-only figure, and every row of the noise, ac and sp benches is met at tt and ss_hot (datasheet, section 10.3). The layout script prints 0.86 ohm from each input to the cancelling pair's gates and 0.80 ohm to the input devices' sources. The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 18,821 um2 and sf_buffer on 1,457 um2, and the kit's antenna deck, which signoff does not run, finds no violation on either (`make antenna` in the same CI run). The crossings of the ranges, the noise figure included, are recorded in `doc/crossings.md`.
 
 The real-number model (`model/nailna_model.sv`, described in `doc/model.md`) takes its parameters at each corner from block simulations of the same netlists (operating-point conductances and 100 MHz capacitance matrices of each RF device at its bias, the passives, the bias lines' settling) and computes the gain from them. The model bench compares its 5 GHz gain with a small-signal run of the whole circuit, extracted core included. The rows of the model and of the sequencer are listed in the following table, from the same CI run.
 
 | Row | Specification | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|
-| model_agree | Model's 5 GHz gain against the transistors', at most 0.5 dB | 0.009 dB | ss_cold | 0.49 dB | met, model against extracted |
+| model_agree | Model's 5 GHz gain against the transistors', at most 0.5 dB | 0.044 dB | ss_cold | 0.46 dB | met, model against extracted |
 | seq_bench | Sequencer bench failures around the model, at most 0 | 0 | tt (no corner) | 0 | met, RTL and model |
 | seq_reset | Unknown outputs after reset, at most 0 | 0 | tt (no corner) | 0 | met, RTL |
 
-The errors at 3.5 and 7 GHz, which no row judges, are at most 0.004 and 0.032 dB. The four planted faults of the specification are `[[fault]]` entries: the start-up kicker on the wrong node (caught by startup) and the beta multiplier's resistor ten times too long (caught by gain at every corner, -5.6 to 4.3 dB), both in cgm_bias, which stays a schematic; a missing via on VBNC in the drawn core (caught by LVS in `signoff/core.toml`); and READY one clock early in the RTL (caught by seq_bench).
+The errors at 3.5 and 7 GHz, which no row judges, are at most 0.003 and 0.097 dB. The four planted faults of the specification are `[[fault]]` entries: the start-up kicker on the wrong node (caught by startup) and the beta multiplier's resistor ten times too long (caught by gain at every corner, -5.1 to 5.6 dB), both in cgm_bias, which stays a schematic; a missing via on VBNC in the drawn core (caught by LVS in `signoff/core.toml`); and READY one clock early in the RTL (caught by seq_bench).
 
-The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (first in `signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s, and again with the same figures in the CI run at d842e3c) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
+The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (first in `signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s, and again with the same figures in the CI run at ee36a6b) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
 
 | Row | Specification | Slow | Fast | Margin | Status |
 |---|---|---|---|---|---|

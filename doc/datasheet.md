@@ -6,13 +6,13 @@ nailna is a differential low-noise amplifier for the 3.5 to 7 GHz receive path o
 
 ## 2. Features
 
-- Differential gain of at least 15.5 dB across 3.5 to 7 GHz at every corner, 21 to 22 dB at 5 GHz
-- Noise figure of 4.0 dB (tt) and at most 4.84 dB across the band at every corner, by noise cancelling of the input devices
-- Sdd11 below -13 dB across the band into 100 ohm differential
-- IIP3 of -6.3 dBm (tt) and at least -9.3 dBm at every corner, read with tones of -40 dBm
-- Unconditionally stable from 0.1 to 20 GHz (K above 50, |Delta| below 0.41)
-- 26.5 mW at 1.2 V and 27 C, 0.8 uA or less when powered down with the clock running
-- READY 188 to 250 ns after enable from a 32 MHz clock (189 to 219 ns simulated), with the gain within 0.1 dB of its final value when READY rises
+- Differential gain of at least 13.1 dB across 3.5 to 7 GHz at every corner, 22.6 to 24.0 dB at 5 GHz
+- Noise figure of 3.8 dB (tt) and at most 4.55 dB across the band at every corner, by noise cancelling of the input devices
+- Sdd11 below -12 dB across the band into 100 ohm differential
+- IIP3 of -7.7 dBm (tt) and at least -10.3 dBm at every corner, read with tones of -40 dBm
+- Unconditionally stable from 0.1 to 20 GHz (K above 10, |Delta| below 0.46)
+- 26.7 mW at 1.2 V and 27 C, 0.8 uA or less when powered down with the clock running
+- READY 188 to 250 ns after enable from a 32 MHz clock (219 ns the longest simulated), with the gain within 0.3 dB of its final value when READY rises
 - Drawn core and buffer of 18,821 um2 and 1,457 um2, with under 1 ohm of wiring from each input to the cancelling pair's gates and to the input devices' sources
 
 ## 3. Block diagram
@@ -55,7 +55,7 @@ The ports of the top level (`nailna` in `ip/nailna.spice`) are listed in the fol
 | EN | input | CMOS, VSS to VDD | enable, asserted high, asynchronous |
 | READY | output | CMOS, VSS to VDD | asserted on the 7th rising CLK edge after EN rises, falls with EN |
 
-The DC levels of the RF pins are the operating points of run sheet-op (section 6.1) at tt, ss_cold and ff_hot, on the extracted core. The lowest values belong to ss_cold and the highest to ff_hot.
+The DC levels of the RF pins are the operating points of run sheet-op at tt, ss_cold and ff_hot, on the extracted core, made on 2026-12-23 with `ngspice -b` on copies of the power bench's decks with EN held high and the transient replaced by an operating point. The lowest values belong to ss_cold and the highest to ff_hot. That run was made before the noise-figure redesign, which changed no bias current. Its shorter load inductors have less series resistance, which lifts LP and LN by about 15 to 25 mV (the derivation, section 9.3), and the levels were not read again.
 
 ## 5. Operating conditions
 
@@ -82,28 +82,18 @@ The corners are listed in the following table.
 
 ## 6. Electrical characteristics
 
-Apart from the mismatch row, every figure in this section comes from `signoff sim` of `signoff/nailna.toml` at the five corners. In these runs lna_core and sf_buffer are simulated from their Magic-extracted layouts with capacitance only, every RF finger as its own device, while cgm_bias, pd_switch and the sequencer (as kit cells) stay schematics with estimated wire loads. These figures are labelled "extracted" below. Note that signoff labels every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). Only section 13 holds figures of the real-number model, and they are labelled so.
+Every figure in this section comes from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit ee36a6b (run ci-ee36a6b), at the five corners and, for the mismatch rows, over 20 fixed-seed samples at tt and at ss_hot. In these runs lna_core and sf_buffer are simulated from their Magic-extracted layouts with capacitance only, every RF finger as its own device, while cgm_bias, pd_switch and the sequencer (as kit cells) stay schematics with estimated wire loads. These figures are labelled "extracted" below. Note that signoff labels every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). Only section 13 holds figures of the real-number model, and they are labelled so.
 
 ### 6.1 Runs
 
-The runs behind the figures are listed in the following table. Each was made on 2026-12-23 from the project's root, with the netlists and layouts of `make all layout`, and `DIR` is a run folder outside the repository.
+The run behind the figures is listed in the following table. It was made on 2026-12-24 by `.ci/run` in a fresh clone with an empty HOME, and its bench folders are `build/signoff/nailna/spec/BENCH/CORNER/` of that clone.
 
 | Run | Command |
 |---|---|
-| sheet-ac | `signoff sim signoff/nailna.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out DIR/ac` |
-| sheet-noise | `signoff sim signoff/nailna.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out DIR/noise` |
-| sheet-sp | `signoff sim signoff/nailna.toml sp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out DIR/sp` |
-| sheet-iip3 | `signoff sim signoff/nailna.toml iip3 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out DIR/iip3` |
-| iip3-levels | the command of sheet-iip3, with the iip3 bench at two levels |
-| sheet-power | `signoff sim signoff/nailna.toml power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out DIR/power` |
-| sheet-pd | `signoff sim signoff/nailna.toml pd --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out DIR/pd` |
-| sheet-wake | `signoff sim signoff/nailna.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out DIR/wake` |
-| sheet-startup | `signoff sim signoff/nailna.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out DIR/startup` |
-| sheet-op | `ngspice -b` on copies of the tt, ss_cold and ff_hot decks of sheet-power, with EN held high and the transient replaced by an operating point |
+| ci-ee36a6b | `bash .ci/run`, whose `make test` runs `signoff run signoff/nailna.toml` after `make all layout` |
+| f-ac | `signoff sim signoff/nailna.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1 --out DIR` at the same design, for the gain peak, which the CI log does not keep |
 
-The mismatch figure was not run here. It comes from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit 646eeaf, whose figures the project's overview gives, and it is labelled "sign-off run in CI" below. The run sheet-noise was given no `--samples 0`, so it also drew the 20 fixed-seed mismatch samples at every corner, and its samples at tt read the same 4.01 to 4.10 dB.
-
-The run sheet-iip3 was made with the iip3 bench at its former single level of -25 dBm per tone, which at ss_cold is past the small-signal range. The IIP3 figures below come from iip3-levels, in which the bench runs its deck once at -40 dBm and once at -34 dBm per tone.
+The iip3 bench runs its deck once at -40 dBm and once at -34 dBm per tone, and the row reads the intercept at the lower level. The earlier datasheet runs (sheet-*, 2026-12-23) were made on the design before the RF path was redrawn and the loads were changed. Only sheet-op is still quoted, for the DC levels of section 4.
 
 ### 6.2 Characteristics
 
@@ -111,28 +101,29 @@ The characteristics over the five corners are given in the following table. The 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Worst at | Limit | Label | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Gain, lowest in band | 3.5 to 7 GHz, output across 200 fF over available source voltage | 15.56 | 16.75 | 17.54 | dB | ss_hot | at least 11 | extracted | sheet-ac |
-| Gain, peak | 3.5 to 7 GHz, at 5.2 to 5.3 GHz | 21.36 | 22.07 | 22.35 | dB | | | extracted | sheet-ac |
-| Gain at 5 GHz | small signal | 21.25 | 21.93 | 22.18 | dB | | | extracted | sheet-ac |
-| Noise figure, highest in band | 3.5 to 7 GHz, source at 290 K | 3.31 | 4.02 | 4.84 | dB | ss_hot | at most 5.0 | extracted | sheet-noise |
-| Noise figure at 5 GHz | source at 290 K | 3.16 | 3.77 | 4.41 | dB | | | extracted | sheet-noise |
-| Noise figure with mismatch | tt, 20 fixed-seed samples, highest in band | 4.01 | | 4.10 | dB | tt, sample 7 | at most 5.0 | extracted | sign-off run in CI |
-| Sdd11, highest in band | 3.5 to 7 GHz, 100 ohm differential | -14.43 | -14.43 | -13.27 | dB | ss_hot | at most -7 | extracted | sheet-sp |
-| IIP3 | tones of -40 dBm at 5.0 and 5.1 GHz | -9.29 | -6.30 | -4.60 | dBm | ss_cold | at least -12 | extracted | iip3-levels |
-| IIP3 at the higher level | tones of -34 dBm at 5.0 and 5.1 GHz | -9.56 | -6.48 | -4.79 | dBm | ss_cold | | extracted | iip3-levels |
-| IM3 slope | third-order products from -40 to -34 dBm per tone | 3.035 | 3.059 | 3.083 | dB/dB | ss_cold | 2.7 to 3.3 | extracted | iip3-levels |
-| Rollett K, lowest | 0.1 to 20 GHz, 50 ohm ports | 52.2 | 66.3 | 89.4 | | ff_hot | at least 1 | extracted | sheet-sp |
-| abs(Delta), highest | 0.1 to 20 GHz, 50 ohm ports | 0.335 | 0.359 | 0.407 | | ss_cold | below 1 | extracted | sheet-sp |
-| Supply power, active | clock running, after READY | 14.47 | 26.54 | 43.60 | mW | ff_hot | at most 32, at tt only | extracted | sheet-power |
-| Supply current, powered down | EN low, clock running | 0.143 | 0.162 | 0.791 | uA | ff_hot | at most 5, at ff_hot only | extracted | sheet-pd |
-| EN to READY | worst of six EN phases | 218.94 | 219.07 | 219.31 | ns | ss_cold | at most 300 | extracted | sheet-wake |
-| Gain step at READY | 5 GHz, against steady state, worst of six EN phases | 0.015 | 0.030 | 0.097 | dB | ss_cold | at most 0.5 | extracted | sheet-wake |
-| Gain at 5 GHz after READY | transient, 2.5 mV available | 21.12 | 21.80 | 22.05 | dB | ss_hot | at least 11 | extracted | sheet-wake |
-| Bias start-up | supply and EN ramped in 200 ns, to within 10% of final current | 184.8 | 344.5 | 443.9 | ns | ss_cold | at most 1000 | extracted | sheet-startup |
+| Gain, lowest in band | 3.5 to 7 GHz, output across 200 fF over available source voltage | 13.17 | 14.58 | 15.65 | dB | ss_hot | at least 11 | extracted | ci-ee36a6b |
+| Gain, peak | 3.5 to 7 GHz, near 5.6 GHz | 27.45 | 28.70 | 30.41 | dB | | | extracted | f-ac |
+| Gain at 5 GHz | small signal | 22.65 | 23.45 | 24.02 | dB | | | extracted | ci-ee36a6b |
+| Noise figure, highest in band | 3.5 to 7 GHz, source at 290 K | 3.16 | 3.81 | 4.55 | dB | ss_hot | at most 5.0 | extracted | ci-ee36a6b |
+| Noise figure at 5 GHz | source at 290 K | 2.97 | 3.60 | 4.25 | dB | | | extracted | ci-ee36a6b |
+| Noise figure with mismatch | tt, 20 fixed-seed samples, highest in band | 3.81 | | 3.86 | dB | tt, sample 7 | at most 5.0 | extracted | ci-ee36a6b |
+| Noise figure with mismatch at ss_hot | 20 fixed-seed samples, highest in band, mean plus three sigma | 4.52 | 4.56 (mean) | 4.69 | dB | 4.68 at 3 sigma | at most 5.0 at 3 sigma | extracted | ci-ee36a6b |
+| Sdd11, highest in band | 3.5 to 7 GHz, 100 ohm differential | -13.48 | -13.48 | -12.05 | dB | ss_hot | at most -7 | extracted | ci-ee36a6b |
+| IIP3 | tones of -40 dBm at 5.0 and 5.1 GHz | -10.23 | -7.72 | -6.58 | dBm | ss_cold | at least -12 | extracted | ci-ee36a6b |
+| IIP3 at the higher level | tones of -34 dBm at 5.0 and 5.1 GHz | -10.68 | -8.04 | -6.92 | dBm | ss_cold | | extracted | ci-ee36a6b |
+| IM3 slope | third-order products from -40 to -34 dBm per tone | 3.102 | 3.108 | 3.155 | dB/dB | ss_cold | 2.7 to 3.3 | extracted | ci-ee36a6b |
+| Rollett K, lowest | 0.1 to 20 GHz, 50 ohm ports | 10.9 | 12.9 | 15.9 | | ss_hot | at least 1 | extracted | ci-ee36a6b |
+| abs(Delta), highest | 0.1 to 20 GHz, 50 ohm ports | 0.378 | 0.406 | 0.458 | | ss_cold | below 1 | extracted | ci-ee36a6b |
+| Supply power, active | clock running, after READY | | 26.66 | | mW | tt | at most 32, at tt only | extracted | ci-ee36a6b |
+| Supply current, powered down | EN low, clock running | | | 0.791 | uA | ff_hot | at most 5, at ff_hot only | extracted | ci-ee36a6b |
+| EN to READY | worst of six EN phases | 218.94 | 219.07 | 219.31 | ns | ss_cold | at most 300 | extracted | ci-ee36a6b |
+| Gain step at READY | 5 GHz, against steady state, worst of six EN phases | 0.157 | 0.272 | 0.297 | dB | ff_cold | at most 0.5 | extracted | ci-ee36a6b |
+| Gain at 5 GHz after READY | transient, 2.5 mV available | 23.52 | 24.26 | 24.76 | dB | ss_hot | at least 11 | extracted | ci-ee36a6b |
+| Bias start-up | supply and EN ramped in 200 ns, to within 10% of final current | 184.5 | 381.6 | 497.3 | ns | ss_cold | at most 1000 | extracted | ci-ee36a6b |
 
-The power and powered-down rows are judged at one corner each by the specification (tt and ff_hot), so their limits bind only there. The IM3 slope limit is not the specification's. The project holds it at every corner to keep the IIP3 row in the small-signal range, and the slope is worst where it is farthest from 3. The mismatch samples of sheet-noise at the other corners are outside the specification. At ss_hot they read 4.78 to 5.02 dB, and sample 7 is above 5.0 dB. At ff_cold, sample 11 stopped with "timestep too small" at its operating point and gave no figure.
+The power and powered-down rows are judged at one corner each by the specification (tt and ff_hot), so the sign-off run holds them there only. The IM3 slope limit and the mismatch row at ss_hot are not the specification's. The project holds the slope at every corner to keep the IIP3 row in the small-signal range, and the noise figure at ss_hot at most 4.7 dB (4.55 dB) and at most 5.0 dB at mean plus three sigma over 20 samples (sigma 0.040 dB), so that the wiring resistance of section 10.3 and the spread keep room. The gain step at READY is worst at ff_cold and about 0.2 dB of it comes from the wake bench's trapezoidal integration at the clock edge that raises READY (design failure 44).
 
-The gain, noise figure, Sdd11 and stability curves at the five corners are shown in the following figures (runs sheet-ac, sheet-noise and sheet-sp). The dashed line is the specification's limit, over the band where it applies.
+The gain, noise figure, Sdd11 and stability curves at the five corners are shown in the following figures (run ci-ee36a6b, drawn by `make datasheet-plots`). The dashed line is the specification's limit, over the band where it applies.
 
 ![Gain over frequency at the five corners](gain_corners.png)
 
@@ -140,27 +131,27 @@ The gain, noise figure, Sdd11 and stability curves at the five corners are shown
 
 ![Sdd11 over frequency at the five corners](sdd11_corners.png)
 
-The two-tone output spectrum at tt is shown below (run iip3-levels, the two 10 ns periods of the lower level's transient). With -40 dBm per tone, the third-order products at 4.9 and 5.2 GHz lie about 68 dB below the tones.
+The two-tone output spectrum at tt is shown below (run ci-ee36a6b, the two 10 ns periods of the lower level's transient). With -40 dBm per tone, the third-order products at 4.9 and 5.2 GHz lie about 64 dB below the tones.
 
 ![Two-tone output spectrum at tt](two_tone_tt.png)
 
 ## 7. Supply power at every corner
 
-The specification states the active supply power at tt only. The power bench (EN high, clock running, averaged from 375 to 500 ns) was run at all five corners, and its figures are given in the following table (run sheet-power, extracted).
+The specification states the active supply power at tt only, so the sign-off run holds the power bench at tt. The supply current at every corner is taken from the S-parameter bench's operating point in the same run, whose ports are AC-coupled and which drew within 0.01 mA of the power bench at tt (22.22 against 22.22 mA). The figures are given in the following table (run ci-ee36a6b, extracted).
 
 | Corner | VDD | Temperature | Supply current | Supply power |
 |---|---|---|---|---|
-| tt | 1.20 V | 27 C | 22.11 mA | 26.54 mW |
-| ss_cold | 1.08 V | -40 C | 13.40 mA | 14.47 mW |
-| ss_hot | 1.08 V | 85 C | 16.77 mA | 18.11 mW |
-| ff_cold | 1.32 V | -40 C | 27.89 mA | 36.81 mW |
-| ff_hot | 1.32 V | 85 C | 33.03 mA | 43.60 mW |
+| tt | 1.20 V | 27 C | 22.22 mA | 26.66 mW |
+| ss_cold | 1.08 V | -40 C | 13.47 mA | 14.55 mW |
+| ss_hot | 1.08 V | 85 C | 16.86 mA | 18.21 mW |
+| ff_cold | 1.32 V | -40 C | 28.01 mA | 36.98 mW |
+| ff_hot | 1.32 V | 85 C | 33.23 mA | 43.86 mW |
 
-The current rises with temperature at both process corners, as a constant-gm bias does, and is highest at the fast corners, which pair fast transistors with best-case resistors and 1.32 V. The fast corners draw more than the 32 mW that the specification allows at tt, by 4.8 mW at ff_cold and 11.6 mW at ff_hot. A supply budget for the tag must take the ff_hot figure. The S-parameter bench, whose ports are AC-coupled, drew the same current at its operating point to within 0.02 mA at every corner (run sheet-sp, i_supply_ma).
+The current rises with temperature at both process corners, as a constant-gm bias does, and is highest at the fast corners, which pair fast transistors with best-case resistors and 1.32 V. The fast corners draw more than the 32 mW that the specification allows at tt, by 5.0 mW at ff_cold and 11.9 mW at ff_hot. A supply budget for the tag must take the ff_hot figure.
 
 ## 8. Power-down and wake-up
 
-With EN low, EN_A is low, the beta multiplier's gates are pulled to the rails, the replica feeds are open, every bias line is clamped and the follower sinks are switched off. The clock gate idles high while EN is low, so the sequencer's flops do not toggle on a running clock. The powered-down current is 0.14 to 0.79 uA over the corners (run sheet-pd).
+With EN low, EN_A is low, the beta multiplier's gates are pulled to the rails, the replica feeds are open, every bias line is clamped and the follower sinks are switched off. The clock gate idles high while EN is low, so the sequencer's flops do not toggle on a running clock. The powered-down current is 0.79 uA at ff_hot (run ci-ee36a6b), the corner at which the specification states it. Over the crossings of the ranges it is 0.15 to 0.68 uA (the project's crossings document).
 
 The wake-up sequence is listed in the following table, for a 32 MHz clock.
 
@@ -172,35 +163,35 @@ The wake-up sequence is listed in the following table, for a 32 MHz clock.
 | 4 | READY rises | 7th rising CLK edge, 188 to 219 ns |
 | 5 | EN falls, FC and READY fall with it at once, EN_A clamps the bias | asynchronous |
 
-When EN rises on a clock edge, inside the first synchroniser flop's aperture, that edge may or may not be counted, and a synchroniser that resolves late can cost one more period. READY is therefore bounded at 188 to 250 ns after EN at 32 MHz, against the 300 ns limit. The wake bench runs six EN phases at every corner (EN just ahead of an edge, just after one, on one, 1 ns before the clock falls, a second burst after 53 ns low, and a 10 ns low pulse in mid-count), and its figures are given in the following table (run sheet-wake, extracted).
+When EN rises on a clock edge, inside the first synchroniser flop's aperture, that edge may or may not be counted, and a synchroniser that resolves late can cost one more period. READY is therefore bounded at 188 to 250 ns after EN at 32 MHz, against the 300 ns limit. The wake bench runs six EN phases at every corner (EN just ahead of an edge, just after one, on one, 1 ns before the clock falls, a second burst after 53 ns low, and a 10 ns low pulse in mid-count), and its figures are given in the following table (run ci-ee36a6b, extracted). The sign-off run prints the worst of the six phases.
 
-| Corner | EN to READY, shortest | EN to READY, longest | Gain step at READY, worst | Gain at 5 GHz after READY |
-|---|---|---|---|---|
-| tt | 188.87 ns | 219.07 ns | 0.030 dB | 21.80 dB |
-| ss_cold | 189.11 ns | 219.31 ns | 0.097 dB | 21.89 dB |
-| ss_hot | 189.09 ns | 219.29 ns | 0.037 dB | 21.12 dB |
-| ff_cold | 188.74 ns | 218.94 ns | 0.015 dB | 22.05 dB |
-| ff_hot | 188.75 ns | 218.95 ns | 0.042 dB | 21.32 dB |
+| Corner | EN to READY, longest | Gain step at READY, worst | Gain at 5 GHz after READY |
+|---|---|---|---|
+| tt | 219.07 ns | 0.272 dB | 24.26 dB |
+| ss_cold | 219.31 ns | 0.204 dB | 23.84 dB |
+| ss_hot | 219.29 ns | 0.157 dB | 23.52 dB |
+| ff_cold | 218.94 ns | 0.297 dB | 24.76 dB |
+| ff_hot | 218.95 ns | 0.252 dB | 24.39 dB |
 
-The shortest time belongs to EN just ahead of an edge and the longest to EN on an edge, where the first edge was not counted at any corner. The largest gain step belongs to EN just ahead of an edge at ss_cold, where the fast charge is shortest.
+The longest time belongs to EN on an edge, where the first edge was not counted at any corner. The gain step of 0.16 to 0.30 dB is mostly the bench's own integration at the clock edge that raises READY (design failure 44), which came with the higher-Q load tank.
 
-The wake-up at tt with EN just ahead of a clock edge is shown below (run sheet-wake). The upper panel shows EN, FC and READY, the middle panel the bias lines, and the lower panel the amplitude of the 5 GHz output. The tone is on from 244 to 266 ns, around READY, and again from 505.5 ns for the steady-state reference.
+The wake-up at tt with EN just ahead of a clock edge is shown below (run ci-ee36a6b). The upper panel shows EN, FC and READY, the middle panel the bias lines, and the lower panel the amplitude of the 5 GHz output. The tone is on from 244 to 266 ns, around READY, and again from 505.5 ns for the steady-state reference.
 
 ![Wake-up at tt](wake_tt.png)
 
 ## 9. Stability
 
-The amplifier is unconditionally stable between 50 ohm differential ports from 0.1 to 20 GHz at every corner, with the 200 fF loads in the circuit and the ports AC-coupled. The lowest K and the highest abs(Delta) are given in the following table (run sheet-sp, extracted).
+The amplifier is unconditionally stable between 50 ohm differential ports from 0.1 to 20 GHz at every corner, with the 200 fF loads in the circuit and the ports AC-coupled. The lowest K and the highest abs(Delta) are given in the following table (run ci-ee36a6b, extracted).
 
 | Corner | K, lowest | abs(Delta), highest | Sdd21 at 5 GHz |
 |---|---|---|---|
-| tt | 66.3 | 0.359 | 18.10 dB |
-| ss_cold | 89.4 | 0.407 | 17.00 dB |
-| ss_hot | 61.5 | 0.398 | 16.53 dB |
-| ff_cold | 77.4 | 0.337 | 19.03 dB |
-| ff_hot | 52.2 | 0.335 | 18.38 dB |
+| tt | 12.9 | 0.406 | 21.23 dB |
+| ss_cold | 11.8 | 0.458 | 20.24 dB |
+| ss_hot | 10.9 | 0.449 | 19.80 dB |
+| ff_cold | 15.9 | 0.380 | 22.20 dB |
+| ff_hot | 13.2 | 0.378 | 21.73 dB |
 
-K is lowest at 4.9 to 5.0 GHz, near the gain peak, and abs(Delta) is highest at 20 GHz, the end of the sweep. Sdd21 is taken between 50 ohm ports and so differs from the gain of section 6, which is taken across the 200 fF load.
+K stays above 10 and abs(Delta) below 0.46 over the whole sweep at every corner. Sdd21 is taken between 50 ohm ports and so differs from the gain of section 6, which is taken across the 200 fF load.
 
 ![Rollett K and abs(Delta) over frequency at the five corners](stability_corners.png)
 
@@ -331,7 +322,7 @@ Every line and cut of the drawn leaves is sized for its current at ff_hot (1.32 
 | Strip of a switch, half of 0.43 mA | 0.22 mA | | 0.66 mA |
 | via2 on a strip of a switch | 0.43 mA | 3 | 1.2 mA |
 
-The cascode strap and the VSS strap of the lowest row are the closest to their limits, at 96% and 88%, and their widths are variables of the script. The TopVia1 arrays carry no DC current, since they land gates and capacitor plates only.
+The currents were read before the noise-figure redesign, which changed no bias current. Its longer load resistors take a smaller DC share beside the inductors than the 0.45 mA of the table, and the widths and cut counts are those that `make layout` prints for the final sizes. The cascode strap and the VSS strap of the lowest row are the closest to their limits, at 96% and 88%, and their widths are variables of the script. The TopVia1 arrays carry no DC current, since they land gates and capacitor plates only.
 
 ### 10.5 Sequencer
 
@@ -376,26 +367,26 @@ The post script of the sp bench writes the four-port S-parameters of each corner
 
 ## 13. Real-number model and long records
 
-`model/nailna_model.sv` is a real-number SystemVerilog model of gain, noise figure, power state and wake-up, described with its equations in the model's own document. Its parameters are taken at each corner from simulations of the blocks by the model bench (operating-point conductances and 100 MHz capacitance and loss matrices of each RF device at its bias, the passives from the netlists, the bias lines' settling after EN), and never from a gain in the band. The bench compares the model's gain with a small-signal run of the whole circuit, extracted core included, at the same corner. Its figures are given in the following table (run model-corners, `signoff sim signoff/nailna.toml model --corner C -j 1` at each corner on 2026-12-23; the model_agree row is judged at 5 GHz).
+`model/nailna_model.sv` is a real-number SystemVerilog model of gain, noise figure, power state and wake-up, described with its equations in the model's own document. Its parameters are taken at each corner from simulations of the blocks by the model bench (operating-point conductances and 100 MHz capacitance and loss matrices of each RF device at its bias, the passives from the netlists, the bias lines' settling after EN), and never from a gain in the band. The bench compares the model's gain with a small-signal run of the whole circuit, extracted core included, at the same corner. Its figures are given in the following table (run ci-ee36a6b of section 6.1; the model_agree row is judged at 5 GHz).
 
 | Corner | Circuit, 5 GHz | Model, 5 GHz | Error, 3.5 GHz | Error, 5 GHz | Error, 7 GHz | Model NF, 5 / 7 GHz |
 |---|---|---|---|---|---|---|
-| tt | 21.926 dB | 21.933 dB | 0.003 dB | 0.008 dB | 0.022 dB | 3.74 / 3.99 dB |
-| ss_cold | 21.941 dB | 21.950 dB | 0.003 dB | 0.009 dB | 0.032 dB | 3.14 / 3.49 dB |
-| ss_hot | 21.254 dB | 21.260 dB | 0.003 dB | 0.006 dB | 0.029 dB | 4.37 / 4.79 dB |
-| ff_cold | 22.182 dB | 22.190 dB | 0.003 dB | 0.008 dB | 0.016 dB | 3.15 / 3.30 dB |
-| ff_hot | 21.562 dB | 21.568 dB | 0.003 dB | 0.006 dB | 0.016 dB | 4.38 / 4.57 dB |
+| tt | 23.453 dB | 23.489 dB | 0.002 dB | 0.036 dB | 0.065 dB | 3.57 / 3.79 dB |
+| ss_cold | 22.961 dB | 23.005 dB | 0.001 dB | 0.044 dB | 0.097 dB | 2.95 / 3.27 dB |
+| ss_hot | 22.653 dB | 22.695 dB | 0.001 dB | 0.042 dB | 0.091 dB | 4.14 / 4.52 dB |
+| ff_cold | 24.017 dB | 24.049 dB | 0.003 dB | 0.032 dB | 0.046 dB | 3.01 / 3.14 dB |
+| ff_hot | 23.727 dB | 23.760 dB | 0.003 dB | 0.033 dB | 0.045 dB | 4.20 / 4.38 dB |
 
-The model's noise figure leaves out induced gate noise, the substrate resistors and the bias lines, so it reads about 0.05 dB below the noise bench at 7 GHz. The planted slip of the beta multiplier's resistor (ten times too long) takes the transistors' lowest in-band gain to -5.6 to 4.3 dB over the corners, and the gain row catches it at every corner.
+The model's noise figure leaves out induced gate noise, the substrate resistors and the bias lines, so it reads about 0.03 dB below the noise bench at 7 GHz. With the higher-Q load tank of the final sizes its error at 7 GHz grew from 0.03 to at most 0.10 dB. The planted slip of the beta multiplier's resistor (ten times too long) takes the transistors' lowest in-band gain to -5.1 to 5.6 dB over the corners, and the gain row catches it at every corner (run ci-ee36a6b).
 
 The long records are made by make targets on the model, outside CI, and are listed in the following table with the command that made each.
 
 | Record | Command | Result | Label |
 |---|---|---|---|
-| Wake-up at 2,000 EN phases over one clock period, tt parameters | `make record-wake` | READY 187.5 to 218.8 ns after EN, largest gain step at READY 0.045 dB, no phase above 300 ns or 0.5 dB | model with sequencer RTL |
-| Gain and noise figure from 3.5 to 7 GHz (71 points), five corners at 1.08, 1.20 and 1.32 V and -40, 27 and 85 C | `make record-band` | 45 points, all with model_agree met (0.003 to 0.011 dB). Lowest in-band gain 15.56 dB and highest noise figure 4.79 dB, both at slow MOS, 85 C and 1.08 V; highest supply current 33.0 mA at fast MOS, 85 C and 1.32 V | model |
-| IIP3 from 3.5 to 7 GHz at the same points | `make record-band` | -12.5 to -37.4 dBm as the lowest in band at each point, 1.4 to 28 dB below the transistors' iip3 bench at the five corners, so a failed prediction (see below) | model |
+| Wake-up at 2,000 EN phases over one clock period, tt parameters | `make record-wake` | READY 187.5 to 218.8 ns after EN, largest gain step at READY 0.026 dB, no phase above 300 ns or 0.5 dB | model with sequencer RTL |
+| Gain and noise figure from 3.5 to 7 GHz (71 points), five corners at 1.08, 1.20 and 1.32 V and -40, 27 and 85 C | `make record-band` | 43 of 45 points. At fast MOS, 27 C and 1.32 V (listed under ff_cold and ff_hot, the same point) the model bench stopped, because its device deck wrote no value for M5's gate-drain capacitance, and that point has no figures; the cause was not found. Lowest in-band gain 13.17 dB and highest noise figure 4.52 dB, both at slow MOS, 85 C and 1.08 V; highest supply current 33.2 mA at fast MOS, 85 C and 1.32 V | model |
+| IIP3 from 3.5 to 7 GHz at the same points | `make record-band` | -23.2 to -26.8 dBm as the lowest in band at each point, far below the transistors' iip3 bench (-6.6 to -10.2 dBm at 5 GHz at the five corners), so a failed prediction (see below) | model |
 
-The records were made on 2026-12-23 (`make record-wake`, and `make record-band BAND_JOBS=8` in 5.4 minutes on 8 cores); their tables are left in `build/records/`, which is not kept in the repository. The model's IIP3 is a failed prediction. It carries the cubic terms of M1, M3, M5 and the followers one device at a time, and the circuit cancels much of them through terms the model leaves out, so the model reads well below the transistors (-37.1 against -9.3 dBm at ss_hot, 5 GHz, run sheet-iip3). The iip3 bench on transistors (section 6) stays the IIP3 figure of this datasheet.
+The records were made on 2026-12-24 at commit ee36a6b (`make record-wake`, and `make record-band BAND_JOBS=8`); their tables are left in `build/records/`, which is not kept in the repository. The model's IIP3 is a failed prediction. It carries the cubic terms of M1, M3, M5 and the followers one device at a time, and the circuit cancels much of them through terms the model leaves out, so the model reads well below the transistors (-15.5 against -10.1 dBm at ss_hot, 5 GHz, run ci-ee36a6b). The iip3 bench on transistors (section 6) stays the IIP3 figure of this datasheet.
 
 The wake record runs the sequencer as RTL with zero delays, so EN inside the first flop's aperture is not in it; the wake bench covers that case on transistors (section 8).
