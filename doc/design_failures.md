@@ -196,3 +196,11 @@ The sizes of sections 40 to 44 were chosen on the landed layout. Drawn with the 
 | c6 | 4 x 9 um | 4.8 nH | 4.573 dB | -9.65 dBm | 13.08 dB | 14.26 dB | 15.27 dB |
 
 The core_ac bench still loaded LP and LN with the 40 fF of the follower before the RF redesign, while the extracted follower loads them with several times that, so its core gain at 3.5 GHz read low and held the loads at 5.2 nH. The bench now takes the extracted sf_buffer itself as the load, into 200 fF per side, and the loads are 4.8 nH with RL1 and RL2 at 4 x 10 um (candidate c2), which keeps 1.8 dB of IIP3 and 0.15 dB of noise figure below the 4.7 dB row at ss_hot.
+
+## 46. Via1 spacing at the gate resistors' heads
+
+When the redesign's gate resistors (1 x 20 um) were drawn by the redrawn layout script, KLayout's deck found eight V1.b violations (via1 space 0.22 um) at the heads of RG1 and RG2 (run main/core1 of `signoff run signoff/core.toml`). The kit's rppd generator draws its own via1 over the head's contacts, two cuts at 1 um, and the script stacked a 0.26 um via area on the head's centre line, whose single cut fell 15 nm from each of the generator's. The script's stacks now cover the whole head, where their cuts fall on the generator's, as they already did at the load resistors. The planted VBNC fault patch was rewritten for the new lines and is caught by LVS again (run main/core3).
+
+## 47. Model bench stopped at one point of the band record
+
+`make record-band` on the final sizes ran 43 of its 45 points. At fast MOS, 27 C and 1.32 V (one point, listed under ff_cold and ff_hot) the model bench stopped with "devices.log: no value for m5_1_dgd", because its standalone device deck printed no gate-drain capacitance for the single M5 finger there (run records/band, model only). The same point ran in the record of the landed design. The cause was not found and the point stands without figures in the datasheet's record. No sign-off row reads this point.
