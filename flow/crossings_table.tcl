@@ -12,6 +12,7 @@ if {[llength $argv] != 2} {
     exit 2
 }
 lassign $argv folder label
+source [file join [file dirname [info script]] sim_log.tcl]
 set logs [lsort [glob -nocomplain -directory $folder *.log]]
 if {[llength $logs] == 0} {
     puts stderr "crossings_table: no logs in $folder"
@@ -26,20 +27,12 @@ set benches {}
 set verdicts {}
 foreach log $logs {
     set run [file rootname [file tail $log]]
-    set handle [open $log]
-    foreach line [split [read $handle] "\n"] {
-        if {[regexp {^row } $line]} {
-            lappend verdicts "$run: $line"
+    foreach entry [read_sim_log $log] {
+        if {[lindex $entry 0] eq "row"} {
+            lappend verdicts "$run: [lindex $entry 1]"
             continue
         }
-        if {![regexp {^(\S+) ([^:]+): (\S+=.*)$} $line -> bench where figures]} {
-            continue
-        }
-        set values {}
-        foreach pair [split $figures ,] {
-            lassign [split [string trim $pair] =] name value
-            dict set values $name $value
-        }
+        lassign $entry - bench where values
         if {![dict exists $benches $bench]} {
             dict set benches $bench names [dict keys $values]
             dict set benches $bench rows {}
@@ -48,7 +41,6 @@ foreach log $logs {
             lappend rows [list $run $where $values]
         }
     }
-    close $handle
 }
 if {[dict size $benches] == 0} {
     puts stderr "crossings_table: no figures in the logs of $folder"

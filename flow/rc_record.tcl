@@ -13,6 +13,7 @@ if {[llength $argv] < 2 || [llength $argv] > 3} {
     exit 2
 }
 lassign $argv folder datasheet jobs
+source [file join [file dirname [info script]] sim_log.tcl]
 if {$jobs eq ""} { set jobs 4 }
 if {![string is integer -strict $jobs] || $jobs < 1} {
     puts stderr "rc_record: JOBS must be a whole number of at least 1, not '$jobs'"
@@ -100,20 +101,18 @@ foreach run $runs {
 # Figures
 # ------------------------------------------------------------------------------
 
-# bench figures as BENCH CORNER: NAME=VALUE, ...; rows as "row NAME, STATUS: ..."
+# figures by bench, corner and name, and rows as {NAME STATUS}
 proc read_log {path} {
     set figures [dict create]
     set rows {}
     if {![file readable $path]} { return [list $figures $rows] }
-    foreach line [split [slurp $path] "\n"] {
-        if {[regexp {^row (\S+), (.*)$} $line -> row rest]} {
-            lappend rows [list $row $rest]
-        } elseif {[regexp {^(\S+) ([^:]+): (\S+=.*)$} $line -> bench where list]} {
-            foreach pair [split $list ,] {
-                lassign [split [string trim $pair] =] key value
-                dict set figures $bench $where $key $value
-            }
+    foreach entry [read_sim_log $path] {
+        if {[lindex $entry 0] eq "row"} {
+            if {[regexp {^row (\S+), (.*)$} [lindex $entry 1] -> row rest]} { lappend rows [list $row $rest] }
+            continue
         }
+        lassign $entry - bench where values
+        dict for {key value} $values { dict set figures $bench $where $key $value }
     }
     return [list $figures $rows]
 }
