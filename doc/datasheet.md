@@ -229,7 +229,7 @@ The sign-off rows simulate the drawn leaves extracted with capacitance only. `ma
 
 <!-- rc-record begin: written by flow/rc_record.tcl, do not edit -->
 
-The figures below come from `make rc-record`, run on 2026-12-24 at commit 20de23d. It copies `signoff/nailna.toml` with `parasitics = "rc"` on lna_core and sf_buffer, so that Magic extracts their wiring and via resistance as well as capacitance, and runs noise, ac, sp at tt,ss_hot on the copy (column "rc"). The noise bench also runs on the sign-off configuration itself, capacitance only (column "c"). cgm_bias, pd_switch and the sequencer stay schematics in both. The figures are listed in the following table.
+The figures below come from `make rc-record`, run on 2026-12-24 at commit c738924. It copies `signoff/nailna.toml` with `parasitics = "rc"` on lna_core and sf_buffer, so that Magic extracts their wiring and via resistance as well as capacitance, and runs noise, ac, sp at tt,ss_hot on the copy (column "rc"). The noise bench also runs on the sign-off configuration itself, capacitance only (column "c"). cgm_bias, pd_switch and the sequencer stay schematics in both. The figures are listed in the following table.
 
 | Bench | Figure | Corner | rc | c |
 |---|---|---|---|---|
@@ -246,22 +246,22 @@ The figures below come from `make rc-record`, run on 2026-12-24 at commit 20de23
 | sp | i_supply_ma | tt | 21.276 | - |
 | sp | s11_max_db | tt | -13.549 | - |
 | sp | k_min | tt | 13.328 | - |
-| sp | delta_max | tt | 0.40453 | - |
+| sp | delta_max | tt | 0.40454 | - |
 | sp | gain_sdd21_5g_db | tt | 20.868 | - |
 | sp | i_supply_ma | ss_hot | 16.296 | - |
-| sp | s11_max_db | ss_hot | -11.924 | - |
+| sp | s11_max_db | ss_hot | -11.923 | - |
 | sp | k_min | ss_hot | 11.181 | - |
-| sp | delta_max | ss_hot | 0.44731 | - |
+| sp | delta_max | ss_hot | 0.44733 | - |
 | sp | gain_sdd21_5g_db | ss_hot | 19.443 | - |
 
 The rows that the record's benches judged with resistance are listed below, as signoff printed them. signoff calls them "on the schematic" because the run mixes extracted and schematic blocks.
 
-- gain, met on the schematic: 12.96832 dB (at least 11) at ss_hot; 2 values from 12.968 to 14.364
+- gain, met on the schematic: 12.96833 dB (at least 11) at ss_hot; 2 values from 12.968 to 14.364
 - nf, met on the schematic: 4.67003 dB (at most 5) at ss_hot; 2 values from 3.9141 to 4.67
 - nf_stretch, missed on the schematic: 4.67003 dB (at most 4) at ss_hot; 2 values from 3.9141 to 4.67, 1 outside
-- s11, met on the schematic: -11.9237 dB (at most -7) at ss_hot; 2 values from -13.549 to -11.924
-- k_min, met on the schematic: 11.1813 (at least 1) at ss_hot; 2 values from 11.181 to 13.328
-- delta_max, met on the schematic: 0.447314 (at most 0.999) at ss_hot; 2 values from 0.40453 to 0.44731
+- s11, met on the schematic: -11.9234 dB (at most -7) at ss_hot; 2 values from -13.549 to -11.923
+- k_min, met on the schematic: 11.1812 (at least 1) at ss_hot; 2 values from 11.181 to 13.328
+- delta_max, met on the schematic: 0.447331 (at most 0.999) at ss_hot; 2 values from 0.40454 to 0.44733
 - nf_margin, met on the schematic: 4.67003 dB (at most 4.7) at ss_hot; 2 values from 3.9141 to 4.67
 
 With resistance the noise figure at ss_hot is 0.119 dB above the capacitance-only figure, against at most 0.2 dB for the record.
