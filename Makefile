@@ -284,3 +284,17 @@ record-band: all layout venv
 	@grep '^row ' $(RECORD_DIR)/band_sim.log
 	iverilog -g2012 -o $(RECORD_DIR)/band.vvp model/nailna_model.sv tb/nailna_band_tb.sv
 	tclsh tb/record_band.tcl $(RECORD_DIR)/band.vvp $(RECORD_DIR)/band | tee $(RECORD_DIR)/band.md
+
+# ------------------------------------------------------------------------------
+# Match and noise with an ESD pair on the inputs, outside CI
+# ------------------------------------------------------------------------------
+
+# No ESD protection is drawn. This record shows what a typical RF ESD pair's
+# capacitance does to Sdd11 and the noise figure at tt.
+ESD_DIR ?= build/esd
+ESD_CAP ?= 100f
+
+.PHONY: record-esd
+
+record-esd: all layout venv
+	tclsh flow/esd_record.tcl $(ESD_DIR) $(ESD_CAP) 4

@@ -27,8 +27,8 @@ the finding, its severity, the fix taken into the design and what covers it.
        tank Q was 8 to 15, the gain peaked near 38 dB at 5 GHz and fell 15 dB
        at the band edges, and IIP3 fell near -20 dBm.
      - blocks gain and IIP3
-     - rppd load resistors from LP and LN to VDD inside lna_core (390 ohm in
-       this design), with 9 nH loads.
+     - rppd load resistors from LP and LN to VDD inside lna_core (4 x 10 um,
+       about 670 ohm, in this design), with 4.8 nH load inductors.
      - ``ac`` (gain_min_db, gain_max_db), ``iip3`` and ``sp`` (k_min) at every
        corner
    * - R2
@@ -36,7 +36,7 @@ the finding, its severity, the fix taken into the design and what covers it.
        Sdd11 = -6.3 dB and a complex source seen by M1, so the cancellation
        failed and NF rose near 5.5 dB.
      - blocks S11 and NF
-     - 10 nH chokes resonate the real input node near 5 GHz. The VBCG replica
+     - 9 nH chokes resonate the real input node near 5 GHz. The VBCG replica
        copies their DC drop with a scaled rppd in its source.
      - ``sp`` (s11_max_db over the band) and ``noise`` (nf_max_db over the band)
        at every corner
@@ -286,9 +286,9 @@ the test or run that is planned to cover it.
        ss_hot.
      - margin
      - Load resistors from about 390 to 670 ohm with the load inductors
-       from 6.5 to 5.2 nH, so the tank peaks above the IIP3 tones; C1 and C2
-       from 28 x 28 to 34 x 34 um with the gate resistors halved, so the gate
-       node still settles before READY (derivation, section 9).
+       from 6.5 to 4.8 nH, so the tank peaks above the IIP3 tones, and C1 and
+       C2 from 28 x 28 to 34 x 34 um with the gate resistors halved, so the
+       gate node still settles before READY (derivation, section 9).
      - own rows ``nf_margin`` (at most 4.7 dB at ss_hot) and
        ``nf_margin_mismatch`` (20 samples at ss_hot, mean plus three sigma at
        most 5.0 dB) in

@@ -14,13 +14,16 @@ The core is a differential cascode common-gate stage. A cross-coupled pair sense
         9 nH     │  lna_core  │         │ sf_buffer │
   INN ──┬──────► │ M1..M6     │ ──────► │           │ ──► OUTN ─┤├ 200 fF
         9 nH     │ C1 C2      │         └───────────┘
-                 └────────────┘               ▲ VBSF, EN_A
-                   ▲ VBCG VBNC VCAS           │
-               ┌───┴──────────┐  _RAW  ┌──────┴──────┐
-               │   cgm_bias   │ ─────► │  pd_switch  │ ◄── EN_A, FC
-               └──────────────┘        └─────────────┘        ▲
-                       ▲ EN_A                                 │
-          CLK, RST_N, EN ──► nailna_seq ──────────────────────┴──► READY
+                 └────────────┘           ▲      ▲
+                   ▲ VBCG VBNC VCAS       │ VBSF │ EN_A
+                 ┌─┴──────────────────────┴──┐   │
+                 │         pd_switch         │ ◄─┤ EN_A, FC
+                 └───────────────────────────┘   │
+                   ▲ VBCG_RAW VBNC_RAW VBSF_RAW  │
+                 ┌─┴────────────┐                │
+                 │   cgm_bias   │ ◄──────────────┤ EN_A
+                 └──────────────┘                │
+          CLK, RST_N, EN ──► nailna_seq ─────────┴──► READY
 ```
 
 The blocks are listed in the following table.
@@ -44,7 +47,7 @@ The top-level ports are listed in the following table.
 | OUTP, OUTN | out | buffer output, loaded by the mixer's 200 fF per side |
 | EN | in | enable, asserted high, asynchronous |
 | CLK | in | 32 MHz reference clock, may run while powered down |
-| RST_N | in | reset, asserted low, asynchronous |
+| RST_N | in | reset, asserted low, asynchronous. Low powers the amplifier down, as EN low does |
 | READY | out | asserted on the 7th rising CLK edge after EN, falls with EN |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 

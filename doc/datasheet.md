@@ -27,13 +27,16 @@ The block diagram below shows the signal path from the inputs to the buffered ou
         9 nH     │  lna_core  │         │ sf_buffer │
   INN ──┬──────► │ M1..M6     │ ──────► │           │ ──► OUTN ─┤├ 200 fF
         9 nH     │ C1 C2      │         └───────────┘
-                 └────────────┘               ▲ VBSF, EN_A
-                   ▲ VBCG VBNC VCAS           │
-               ┌───┴──────────┐  _RAW  ┌──────┴──────┐
-               │   cgm_bias   │ ─────► │  pd_switch  │ ◄── EN_A, FC
-               └──────────────┘        └─────────────┘        ▲
-                       ▲ EN_A                                 │
-          CLK, RST_N, EN ──► nailna_seq ──────────────────────┴──► READY
+                 └────────────┘           ▲      ▲
+                   ▲ VBCG VBNC VCAS       │ VBSF │ EN_A
+                 ┌─┴──────────────────────┴──┐   │
+                 │         pd_switch         │ ◄─┤ EN_A, FC
+                 └───────────────────────────┘   │
+                   ▲ VBCG_RAW VBNC_RAW VBSF_RAW  │
+                 ┌─┴────────────┐                │
+                 │   cgm_bias   │ ◄──────────────┤ EN_A
+                 └──────────────┘                │
+          CLK, RST_N, EN ──► nailna_seq ─────────┴──► READY
 ```
 
 The 9 nH chokes (Q 10) return the input devices' current from INP and INN to VSS and resonate the input node near 5 GHz. The load of each half is a 4.8 nH inductor with a 670 ohm rppd resistor in lna_core. cgm_bias makes the unfiltered bias lines, and pd_switch filters them, shorts the filters during the fast charge (FC high) and clamps every line when EN_A is low.
@@ -51,13 +54,13 @@ The ports of the top level (`nailna` in `ip/nailna.spice`) are listed in the fol
 | OUTP | output | RF, DC 0.31 to 0.49 V | positive buffer output, for the mixer's 200 fF |
 | OUTN | output | RF, DC 0.31 to 0.49 V | negative buffer output, for the mixer's 200 fF |
 | CLK | input | CMOS, VSS to VDD | 32 MHz reference clock, may run while powered down |
-| RST_N | input | CMOS, VSS to VDD | reset, asserted low, asynchronous |
+| RST_N | input | CMOS, VSS to VDD | reset, asserted low, asynchronous. Low clears the sequencer and powers the amplifier down, as EN low does |
 | EN | input | CMOS, VSS to VDD | enable, asserted high, asynchronous |
 | READY | output | CMOS, VSS to VDD | asserted on the 7th rising CLK edge after EN rises, falls with EN |
 
 The DC levels of the RF pins are the operating points of run sheet-op at tt, ss_cold and ff_hot, on the extracted core, made on 2026-12-23 with `ngspice -b` on copies of the power bench's decks with EN held high and the transient replaced by an operating point. The lowest values belong to ss_cold and the highest to ff_hot. That run was made before the noise-figure redesign, which changed no bias current. Its shorter load inductors have less series resistance, which lifts LP and LN by about 15 to 25 mV (the derivation, section 9.3), and the levels were not read again.
 
-## 5. Operating conditions
+## 5. Operating conditions and ratings
 
 The conditions under which every figure of this datasheet holds are given in the following table. The specification's five corners span them.
 
@@ -79,6 +82,19 @@ The corners are listed in the following table.
 | ss_hot | slow | 1.08 V | 85 C | worst case |
 | ff_cold | fast | 1.32 V | -40 C | best case |
 | ff_hot | fast | 1.32 V | 85 C | best case |
+
+The absolute maximum ratings are listed in the following table. They come from the kit's *SG13G2 Process Specification* (Rev. 1.2), whose sg13_lv MOS parameters (sections 2.1 and 2.2) hold for a gate-source voltage of at most 1.65 V at 125 C. Every switch, clamp and logic cell of nailna can see the full supply across its gate, so the supply carries that limit. Stress beyond these values can damage the devices, and operation between the operating conditions and these ratings was not simulated.
+
+| Parameter | Rating | Source in the process specification |
+|---|---|---|
+| Supply VDD to VSS | 1.65 V | sections 2.1 and 2.2, gate-source voltage of the sg13_lv MOS |
+| Any pin | VSS to VDD | no figure given, and the pins have no ESD diodes or clamps (section 11.4) |
+| Drain-source voltage of any MOS | 1.65 V, set by the supply | sections 2.1 and 2.2, breakdown at least 2.0 V (NMOS) and 2.2 V (PMOS) |
+| Voltage across C1, C2 and the decoupling capacitors | 1.65 V, set by the supply | section 2.12, MIM breakdown at least 15 V |
+| Junction temperature | 125 C | sections 2.1 and 2.2, the condition of the ratings above |
+| Current density in the drawn lines | 1 mA/um Metal1, 2 mA/um Metal2 to Metal5 | section 2.15, for 11 years at 105 C (section 10.4 gives the drawn lines' use) |
+
+No maximum RF input power is given. The process specification gives none, and the benches drive at most -34 dBm per tone (the iip3 bench).
 
 ## 6. Electrical characteristics
 
@@ -350,6 +366,17 @@ The sequencer counts rising edges of CLK, so every wake-up time scales with the 
 
 The followers are designed for the mixer's input of 200 fF from each output to VSS, and every figure of this datasheet was simulated with that load. No other load was simulated. The outputs sit at 0.31 to 0.49 V DC, so a load with a DC path must be AC-coupled.
 
+### 11.4 ESD
+
+No ESD protection is included. INP and INN reach the sources of the input devices and the bottom plates of C1 and C2 directly, OUTP and OUTN the sources of the followers, and CLK, RST_N and EN the inputs of kit logic cells. Protection must be placed at the pads. A typical RF ESD pair (a diode to VDD and one to VSS at each input) adds about 100 fF from each input to AC ground, which detunes the input match. The effect was simulated once at tt with 100 fF from each input to VSS (run esd-59e4986, `make record-esd`, on the extracted core with capacitance only, commit 59e4986 with this section's edits). The results are listed in the following table.
+
+| Figure, 3.5 to 7 GHz, tt | Without | With 100 fF a side |
+|---|---|---|
+| Sdd11, highest | -13.5 dB | -10.2 dB |
+| Noise figure, highest | 3.81 dB | 3.98 dB |
+
+Both stay inside the specification's limits at tt (-7 dB and 5.0 dB), but the other corners were not run with the pair, and the chokes were not retuned for it.
+
 ## 12. Making the figures
 
 The figures of sections 6 to 9 come from the runs of section 6.1. Every bench is run at the five corners with its own output folder, one bench at a time with at most two simulations at once. Each bench's curve is left in its folder, under `spec/BENCH/CORNER/`: `ac.txt` (gain), `noise.txt` (input-referred noise), `sp.txt` (single-ended S-parameters), `iip3_low.txt` and `iip3_high.txt` (two-tone transients at the two levels) and, for the wake bench, `wake_*.txt` and `bias_ahead.txt`.
@@ -363,7 +390,7 @@ The figures of sections 6 to 9 come from the runs of section 6.1. Every bench is
 
 `make datasheet-plots` reads one or more output folders of `signoff sim --out` or of `signoff run` (`build/signoff/nailna`), and writes gain_corners.png, nf_corners.png, sdd11_corners.png, stability_corners.png, two_tone_tt.png and wake_tt.png into `doc/`. It stops with an error, and draws nothing, when any file that a picture needs is missing or unreadable. The layout pictures are made by `make layout-png`.
 
-The post script of the sp bench writes the four-port S-parameters of each corner as a Touchstone file, `spec/sp/CORNER/nailna.s4p` in the output folder. The file holds single-ended S-parameters at 50 ohm from 0.1 to 20 GHz, in real and imaginary form, with the ports in the order of the bench (1 INP, 2 INN, 3 OUTP, 4 OUTN), which its comment lines name. The Touchstone files and the curves are not kept in the repository.
+The post script of the sp bench writes the four-port S-parameters of each corner as a Touchstone file, `spec/sp/CORNER/nailna.s4p` in the output folder. The file holds single-ended S-parameters at 50 ohm from 0.1 to 20 GHz, in real and imaginary form, with the ports in the order of the bench (1 INP, 2 INN, 3 OUTP, 4 OUTN), which its comment lines name. The ports are the bench's, not the bare pins. Each port reaches its pin through the bench's 100 pF DC block, and the 200 fF mixer loads stay on OUTP and OUTN, so the file describes nailna with those parts in place. The Touchstone files and the curves are not kept in the repository.
 
 ## 13. Real-number model and long records
 

@@ -6,9 +6,13 @@ Each failure met while building the design is kept here with its cause and its f
 
 The first core (C1 and C2 of 384 fF, 280 ohm rppd loads) read 4.87 to 5.05 dB across the band at ss, 1.08 V, 85 C, against the 5.0 dB limit. The cause was the noise of the cancelling pair M5 and M6, which is not cancelled and grows as γ / α, together with 11% from the load resistors. C1 and C2 were raised to 864 fF (α from 0.93 to 0.96) and the loads to 390 ohm (Rs / RL from 0.18 to 0.13). The same run then read 4.20 to 4.54 dB, with the gain up by 2 dB. These figures come from the schematic with the replica bias fed by ideal currents, in a design run outside the project's benches.
 
+*Superseded.* The sizes of this fix no longer stand. C1 and C2 are now 34 x 34 um and the loads 4 x 10 um of rppd (about 670 ohm) with 4.8 nH (sections 42 and 45).
+
 ## 2. Gain read low in the wake bench
 
 The first wake bench read a 5 GHz gain of 14.4 dB where the AC bench gave 17.0 dB. The transient was run with a 50 ps maximum step, four points a cycle of the tone, and the solver lost amplitude. The maximum step is now 5 ps, and the same scenario read 17.0 dB.
+
+*Superseded.* The wake benches now integrate with the trapezoidal method at `trtol=1`, whose step the truncation error holds small while the tone is on (section 44 and the benches' own notes).
 
 ## 3. Bench cells counted in the supply current
 
@@ -37,6 +41,8 @@ A 48 um single-finger sg13_lv_pmos carried about 1% of the current of its 8-fing
 ## 9. Estimated wire loads refused by LVS
 
 The first LVS of lna_core and sf_buffer stopped at once because the schematics hold the kit's cparasitic capacitors (XCW1 to XCW8 and XCW1 to XCW3), which LVS treats as ideal elements that no layout can match. The drawn leaves must lose them, since extraction gives the real wire loads. Until the schematics are changed, LVS was run against copies of the two netlists without the cparasitic lines, kept under build/layout/nowire.
+
+*Superseded.* The cparasitic capacitors were taken out of lna_core and sf_buffer once they were drawn, and LVS now matches the layouts against the leaf netlists built from the schematics. No copies under build/layout/nowire are made.
 
 ## 10. Capacitor arrays left open
 
@@ -86,13 +92,19 @@ The cascode's terminals were swapped, so that the smaller inner diffusions of it
 
 With the noise figure at 4.68 dB at ss_hot, IIP3 at ss_cold read -12.4 dBm (run D2, iip3 bench, tones at -31.0 dBm available), against the -12 dBm limit. The core alone, measured across LP and LN in the same run, gave -8.5 dBm, so the buffer set the figure. At ss_cold the follower sink sits near 0.26 V and the tones swing it into triode. Larger sinks alone gave -11.9 and -12.0 dBm (runs V2 and V3). The followers were widened to 4 x 30 um and the EN switches to 108 um, which lifts OUTP, and the load tank was retuned from 8 nH to 6.5 nH, which lowers the 5 GHz peak of the gain. IIP3 at ss_cold then read -10.6 dBm (run X2).
 
+*Superseded.* The load tank was changed again after this (sections 23, 40 and 45). The loads are now 4.8 nH.
+
 ## 22. Gain short at READY with large coupling capacitors
 
 With C1 and C2 at 40 x 40 um (2.4 pF each), the wake bench read a gain step of 0.53 dB at tt and 2.47 dB at ss_cold when READY rose (run final_wake, schematic), against the 0.5 dB limit. The VBNC line charges CD3 and, through RG1 and RG2, both coupling capacitors. Its 88 uA feed slewed 6.7 pF for most of the fast-charge window, and after FC fell the line filter in pd_switch left a time constant near 100 ns. A transient of the EN-ahead case at ss_cold showed GP 171 mV short when FC fell and 86 mV short at READY (run diag_wake). With C1 and C2 at 28 x 28 um, GP was 15 mV short at READY (run diag_A). With the feed doubled at 40 x 40 um, it was 39 mV short (run diag_B). The design now uses 28 x 28 um and a doubled VBNC feed (MF2 of 30 units, MR2 of 3.8 um), which costs 0.16 dB of noise figure at ss_hot (4.87 dB, run final2_fast).
 
+*Superseded.* C1 and C2 are now 34 x 34 um with the gate resistors halved (section 42).
+
 ## 23. IIP3 at the slow, cold corner on the extracted core
 
 The first whole-circuit sign-off on the extracted core read an IIP3 of -12.08 dBm at ss_cold (tones at -25 dBm available), against the -12 dBm limit, while every other binding row held. The same bench at -31 and -37 dBm read -11.38 and -10.73 dBm, so the figure was not an artefact of the level. The load resistors were shortened from 4 x 6.6 um to 4 x 5.8 um (about 430 to 380 ohm), which lowers the 5 GHz gain peak by 0.8 dB. The extracted core then read -10.65 dBm at ss_cold and a noise figure of 4.84 dB at ss_hot, against 4.80 dB before (run rl58 of the integration, signoff sim of iip3, noise and ac at ss_cold and ss_hot).
+
+*Superseded.* The load resistors are now 4 x 10 um with 4.8 nH (sections 40 and 45).
 
 ## 24. Clock gate lost in the stock flow's synthesis settings
 
@@ -166,6 +178,8 @@ Joining the units of each capacitor array by one TopMetal1 sheet over the whole 
 
 To lower the load and follower shares of the noise at ss_hot, RL1 and RL2 were lengthened from 4 x 5.8 um to 4 x 10 um (about 390 to 670 ohm) with the 6.5 nH loads kept. The noise figure at ss_hot fell from 4.84 to 4.69 dB, but IIP3 at ss_cold read -15.67 dBm with tones at -40 dBm each (run i40_rl100_ss_cold), against the -12 dBm limit. The tank peaks near 5.3 GHz, so the longer resistor raised the 5 GHz gain at ss_cold by 4.7 dB (run rl100_ss_cold), and IIP3 fell by 1.4 dB for each dB of gain there. The loads were retuned to 5.2 nH, which moves the peak above the tones and keeps most of the gain at 7 GHz (section 9 of the derivation). Both figures are from the extracted core with the new values written into its netlist.
 
+*Superseded.* On the redrawn layout the loads became 4.8 nH (section 45).
+
 ## 41. Cancelling pair at a higher current
 
 The unused power at tt was first spent on M5 and M6. MR2 was narrowed from 3.8 um to 3.0 um, which raises the pair's current by about a quarter (0.7 mA a side at ss_hot) and adds 1.5 mW there. The noise figure at ss_hot fell only from 4.84 to 4.78 dB (run mr2_30_ss_hot), because the pair's own channel term rose from 1.01 to 1.07 of F - 1 while the other terms fell by 0.10. IIP3 at ss_cold fell by 1.1 dB at -40 dBm per tone (run i40s_m30_ss_cold), because the larger cascode current lowers XP and so the drain-source voltage of M1. A narrower MR2 (2.6 um) read 4.78 dB as well (run mr2_26_ss_hot). The pair's current was left as it was. These figures are from the extracted core with the new values written into its netlist.
@@ -177,6 +191,8 @@ With C1 and C2 at 34 x 34 um (1.73 pF) and the 10 kohm gate resistors, the EN-ah
 ## 43. Core gain with 5.0 nH loads
 
 With 5.0 nH loads, RL1 and RL2 at 4 x 10 um and C1 and C2 at 34 x 34 um, the drawn core met DRC and LVS but read a core gain of 14.72 dB at ss_hot in the core_ac bench (run core1 of `signoff run signoff/core.toml`), against the 15 dB row. The tank centred higher, and the gain at 3.5 GHz fell with it. Longer chokes (10 and 11 nH) did not raise it. The loads are 5.2 nH, which reads 15.16 dB there (run core2).
+
+*Superseded.* The 5.2 nH loads of this section read low only because core_ac loaded the core with the old follower's 40 fF. The bench now takes the extracted follower, and the loads are 4.8 nH (section 45).
 
 ## 44. Gain step at READY from the wake bench's integration
 
