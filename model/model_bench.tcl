@@ -26,7 +26,8 @@ set kit     [file join $::env(PDK_ROOT) ihp-sg13g2]
 set cells   [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set top     [file join $root ip nailna.spice]
 
-foreach path [list $header $netlist $cells $top [file join $root build seq nailna_seq.spice]] {
+foreach path [list $header $netlist $cells $top [file join $root build seq nailna_seq.spice] \
+                   [file join $root rtl nailna_seq.sv] [file join $root model nailna_ready_tb.sv]] {
   if {![file readable $path]} {
     fail "cannot read $path"
   }
@@ -358,27 +359,6 @@ foreach label {rl rg cc ll lc} {
 
 append control "ac lin 1 $loss_freq $loss_freq\n$loss_control"
 
-# Third-order terms. M1 is driven at its source, M3 at its drain and M5 and
-# the follower at their gates, each by a five-point DC sweep in 10 mV steps
-# about the bias, and the third derivative of the drain current comes from
-# central differences.
-set sweep_step 0.01
-foreach {role driven} {m1 s m3 d m5 g mf g} {
-  set net [lindex $terminals($role) [lsearch {d g s} $driven]]
-  set bias [dict get $voltage $net]
-  foreach {index count} [dict get $geometry $role] {
-    set name ${role}_${index}_$driven
-    append control "dc v${name}_$driven [number [expr {$bias - 2 * $sweep_step}]]"
-    append control " [number [expr {$bias + 2 * $sweep_step}]] $sweep_step\n"
-    append control "let id_$name = -i(v${name}_d)\n"
-    set key ${role}_${index}_a3
-    append control "let $key = (id_$name\[4\] - 2 * id_$name\[3\] + 2 * id_$name\[1\] - id_$name\[0\])"
-    append control " / (12 * $sweep_step^3)\n"
-    append control "echo \"$key = \$&$key\"\n"
-    lappend keys $key
-  }
-}
-
 set parts [run_deck devices "* nailna model bench, devices and parts, $corner
 .include $header
 .include $netlist
@@ -599,9 +579,6 @@ foreach role {m1 m3 m5 mf} {
   lappend params {*}[device_params $parts $geometry $role [list gm gmb gds sid {*}$matrix]]
 }
 lappend params {*}[device_params $parts $geometry m5 {rg}]
-foreach role {m1 m3 m5 mf} {
-  lappend params {*}[device_params $parts $geometry $role {a3}]
-}
 lappend params {*}[device_params $parts $geometry ms {gm gmb gds cdd sid}]
 lappend params {*}[device_params $parts $geometry mw {gds}]
 
@@ -689,10 +666,39 @@ if {[catch {exec iverilog -g2012 -o model_run.vvp {*}$sources >& iverilog.log}]}
 if {[catch {exec vvp -n model_run.vvp +nailna_params=nailna_params.txt >& model.log}]} {
   fail "the model run failed (log in [file join $dir model.log])"
 }
-set model_keys {ipd_ua settled_gap_db supply_ua gain_3g5_db nf_3g5_db iip3_3g5_dbm gain_5g_db nf_5g_db iip3_5g_dbm
-                gain_7g_db nf_7g_db iip3_7g_dbm}
+set model_keys {ipd_ua settled_gap_db supply_ua gain_3g5_db nf_3g5_db gain_5g_db nf_5g_db gain_7g_db nf_7g_db}
 if {[catch {read_figures model.log $model_keys} model]} {
   fail $model
+}
+
+# ------------------------------------------------------------------------------
+# Gain at READY, sequencer RTL around the model
+# ------------------------------------------------------------------------------
+
+# The enable leads are those of the sequencer testbench: 1 ns ahead of a
+# rising clk edge, 1 ns after one, 1 ns before a falling edge, and a sweep in
+# 0.25 ns steps over the period. The shortest lead gives the shortest fast
+# charge and so the largest gap.
+set clock_period 31.25
+set leads [list 1.0 [expr {$clock_period - 1.0}] [expr {$clock_period / 2 + 1.0}]]
+for {set step 1} {$step < 125} {incr step} {
+  lappend leads [expr {$clock_period - 0.25 * $step}]
+}
+write_file ready_leads.txt "[join $leads \n]\n"
+
+set sources [list [file join $root rtl nailna_seq.sv] [file join $root model nailna_model.sv] \
+                  [file join $root model nailna_ready_tb.sv]]
+if {[catch {exec iverilog -g2012 -o ready.vvp {*}$sources >& iverilog_ready.log}]} {
+  fail "iverilog failed on the READY testbench (log in [file join $dir iverilog_ready.log])"
+}
+if {[catch {exec vvp -n ready.vvp +nailna_params=nailna_params.txt +leads=ready_leads.txt >& ready.log}]} {
+  fail "the READY run failed (log in [file join $dir ready.log])"
+}
+if {[catch {read_figures ready.log {ready_wakes ready_gap_db ready_gap_lead_ns}} ready]} {
+  fail $ready
+}
+if {[dict get $ready ready_wakes] != [llength $leads]} {
+  fail "the READY run woke [dict get $ready ready_wakes] times for [llength $leads] leads"
 }
 
 # ------------------------------------------------------------------------------
@@ -714,11 +720,10 @@ foreach {tag frequency} $frequencies {
 puts [format "nf_5g_db = %.4f" [dict get $model nf_5g_db]]
 puts [format "nf_3g5_db = %.4f" [dict get $model nf_3g5_db]]
 puts [format "nf_7g_db = %.4f" [dict get $model nf_7g_db]]
-puts [format "iip3_5g_dbm = %.3f" [dict get $model iip3_5g_dbm]]
-puts [format "iip3_3g5_dbm = %.3f" [dict get $model iip3_3g5_dbm]]
-puts [format "iip3_7g_dbm = %.3f" [dict get $model iip3_7g_dbm]]
 puts [format "supply_ma = %.4f" [expr {1e-3 * [dict get $model supply_ua]}]]
 puts [format "ipd_ua = %.4f" [dict get $model ipd_ua]]
 puts [format "tau_fc_ns = %.3f" $tau_fc]
 puts [format "tau_slow_ns = %.3f" $tau_slow]
 puts [format "delay_ns = %.3f" $delay]
+puts [format "ready_gap_db = %.4f" [dict get $ready ready_gap_db]]
+puts [format "ready_gap_lead_ns = %.3f" [dict get $ready ready_gap_lead_ns]]

@@ -11,8 +11,7 @@ module nailna_model (
   output real  gain_db,       // gain at freq_hz in the present bias state
   output real  gain_final_db, // steady-state gain at freq_hz
   output real  nf_db,         // steady-state noise figure at freq_hz
-  output real  supply_ua,     // supply current in the present state
-  output real  iip3_dbm       // steady-state input IP3 at freq_hz, per tone
+  output real  supply_ua      // supply current in the present state
 );
 
   localparam real PI        = 3.14159265358979;
@@ -42,11 +41,6 @@ module nailna_model (
   real cap [0:DEVICES-1][0:2][0:2];
   real loss [0:DEVICES-1][0:2][0:2];
   real rg_m5;
-
-  // third-order coefficients of the drain current against M1's source, M3's
-  // drain, M5's gate and the follower's gate (the a3 of i = ... + a3 v^3 about
-  // the bias), sums over one side's fingers
-  real a3_m1, a3_m3, a3_m5, a3_mf;
 
   // sink and its enable switch
   real gm_ms, gmb_ms, gds_ms, c_dd_ms, sid_ms, gds_mw;
@@ -170,10 +164,6 @@ module nailna_model (
         end
     end
     rg_m5 = param("rg_m5");
-    a3_m1 = param("a3_m1");
-    a3_m3 = param("a3_m3");
-    a3_m5 = param("a3_m5");
-    a3_mf = param("a3_mf");
 
     gm_ms   = param("gm_ms");
     gmb_ms  = param("gmb_ms");
@@ -472,65 +462,6 @@ module nailna_model (
     result = 10.0 * $log10(total / source);
   endtask
 
-  // Third-order intercept. Each device's cubic term, driven by its own node
-  // voltages at the fundamental, injects a 2f1 - f2 current of 3/4 a3 |v|^2 v
-  // (two equal tones) into the node its drain or source faces, and the model's
-  // own transfer carries it to OUT. M1 is driven by v(INP) and M6 by -v(GP),
-  // both at XP; M3 by v(LP) at LP; the follower by v(LP) - v(OUT) at OUT. The
-  // available power per tone of the differential source is Vs^2 / (4 Rs).
-  // The loads are linear, and the cross terms between a device's terminals
-  // are not carried.
-  real nv_r [0:NODES-1];
-  real nv_i [0:NODES-1];
-
-  task automatic cube(input real vr, vi, a3, output real cr, ci);
-    cr = 0.75 * a3 * (vr * vr + vi * vi) * vr;
-    ci = 0.75 * a3 * (vr * vr + vi * vi) * vi;
-  endtask
-
-  task automatic steady_iip3_dbm(input real f, output real result);
-    real w, hr, hi, zr, zi, jr, ji, cr, ci, sr, si, tr, ti;
-    w = 2.0 * PI * f;
-    build_matrix(w);
-    response(IN, NONE, hr, hi);
-    hr = hr / rs;
-    hi = hi / rs;
-    for (int a = 0; a < NODES; a++) begin
-      nv_r[a] = xr[a] / rs;
-      nv_i[a] = xi[a] / rs;
-    end
-    sr = 0.0;
-    si = 0.0;
-
-    // XP: M1 and M6 drain currents leave the node
-    cube(nv_r[IN], nv_i[IN], a3_m1, cr, ci);
-    jr = -cr;
-    ji = -ci;
-    cube(-nv_r[GP], -nv_i[GP], a3_m5, cr, ci);
-    jr -= cr;
-    ji -= ci;
-    response(XP, NONE, zr, zi);
-    sr += zr * jr - zi * ji;
-    si += zr * ji + zi * jr;
-
-    // LP: M3 drain current leaves the node
-    cube(nv_r[LP], nv_i[LP], a3_m3, cr, ci);
-    response(LP, NONE, zr, zi);
-    sr -= zr * cr - zi * ci;
-    si -= zr * ci + zi * cr;
-
-    // OUT: follower current enters the node
-    tr = nv_r[LP] - nv_r[OUT];
-    ti = nv_i[LP] - nv_i[OUT];
-    cube(tr, ti, a3_mf, cr, ci);
-    response(OUT, NONE, zr, zi);
-    sr += zr * cr - zi * ci;
-    si += zr * ci + zi * cr;
-
-    if (sr == 0.0 && si == 0.0) $fatal(1, "nailna_model: no third-order term");
-    result = 10.0 * $log10($sqrt(power_gain(hr, hi) / power_gain(sr, si)) / (4.0 * rs) / 1.0e-3);
-  endtask
-
   // ----------------------------------------------------------------------------
   // Bias state
   // ----------------------------------------------------------------------------
@@ -570,7 +501,6 @@ module nailna_model (
       if (!(freq_hz > 0.0)) $fatal(1, "nailna_model: freq_hz must be positive, got %g", freq_hz);
       steady_gain_db(freq_hz, gain_final_db);
       steady_nf_db(freq_hz, nf_db);
-      steady_iip3_dbm(freq_hz, iip3_dbm);
       last_freq = freq_hz;
     end
 
@@ -587,7 +517,6 @@ module nailna_model (
     gain_final_db = FLOOR_DB;
     nf_db         = 0.0;
     supply_ua     = 0.0;
-    iip3_dbm      = 0.0;
     read_params();
     take_params();
     loaded = 1;

@@ -9,7 +9,7 @@ module nailna_model_run;
   logic en_a = 1'b0;
   logic fc   = 1'b0;
   real  freq_hz = 5e9;
-  real  gain_db, gain_final_db, nf_db, supply_ua, iip3_dbm;
+  real  gain_db, gain_final_db, nf_db, supply_ua;
 
   nailna_model dut (
     .en_a          (en_a),
@@ -18,8 +18,7 @@ module nailna_model_run;
     .gain_db       (gain_db),
     .gain_final_db (gain_final_db),
     .nf_db         (nf_db),
-    .supply_ua     (supply_ua),
-    .iip3_dbm      (iip3_dbm)
+    .supply_ua     (supply_ua)
   );
 
   task automatic report(input real frequency, input string tag);
@@ -27,7 +26,6 @@ module nailna_model_run;
     #1;
     $display("gain_%s_db = %.6f", tag, gain_final_db);
     $display("nf_%s_db = %.6f", tag, nf_db);
-    $display("iip3_%s_dbm = %.6f", tag, iip3_dbm);
   endtask
 
   // Enable with a 100 ns fast charge, then wait for the bias to settle.

@@ -1,5 +1,5 @@
 // ==============================================================================
-// nailna_band_tb.sv  model gain, noise figure and IIP3 across the band
+// nailna_band_tb.sv  model gain and noise figure across the band
 // ==============================================================================
 
 `timescale 1ns / 1ps
@@ -17,7 +17,6 @@ module nailna_band_tb;
   real  gain_final_db;
   real  nf_db;
   real  supply_ua;
-  real  iip3_dbm;
 
   nailna_model amplifier (
     .en_a          (en_a),
@@ -26,14 +25,12 @@ module nailna_band_tb;
     .gain_db       (gain_db),
     .gain_final_db (gain_final_db),
     .nf_db         (nf_db),
-    .supply_ua     (supply_ua),
-    .iip3_dbm      (iip3_dbm)
+    .supply_ua     (supply_ua)
   );
 
   real gain_min = 1.0e9;
   real gain_max = -1.0e9;
   real nf_max   = -1.0e9;
-  real iip3_min = 1.0e9;
 
   initial begin
     #10;
@@ -43,21 +40,19 @@ module nailna_band_tb;
     fc = 1'b0;
     #5000;
 
-    $display("freq_ghz gain_db nf_db iip3_dbm");
+    $display("freq_ghz gain_db nf_db");
     for (int index = 0; index < POINTS; index++) begin
       freq_hz = FREQ_START + (FREQ_STOP - FREQ_START) * index / (POINTS - 1);
       #1;
-      $display("%0.3f %0.4f %0.4f %0.3f", freq_hz / 1.0e9, gain_db, nf_db, iip3_dbm);
+      $display("%0.3f %0.4f %0.4f", freq_hz / 1.0e9, gain_db, nf_db);
       if (gain_db < gain_min) gain_min = gain_db;
       if (gain_db > gain_max) gain_max = gain_db;
       if (nf_db > nf_max)     nf_max   = nf_db;
-      if (iip3_dbm < iip3_min) iip3_min = iip3_dbm;
     end
 
     $display("gain_min_db = %0.3f", gain_min);
     $display("gain_max_db = %0.3f", gain_max);
     $display("nf_max_db = %0.3f", nf_max);
-    $display("iip3_min_dbm = %0.3f", iip3_min);
     $display("supply_ma = %0.3f", supply_ua / 1000.0);
     $finish;
   end

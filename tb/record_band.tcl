@@ -25,9 +25,9 @@ if {[llength $params] == 0} {
 # One band sweep per point
 # ------------------------------------------------------------------------------
 
-set figures {gain_min_db gain_max_db nf_max_db iip3_min_dbm supply_ma}
-puts "| Point | Gain min (dB) | Gain max (dB) | NF max (dB) | IIP3 min (dBm) | Supply (mA) |"
-puts "|---|---|---|---|---|---|"
+set figures {gain_min_db gain_max_db nf_max_db supply_ma}
+puts "| Point | Gain min (dB) | Gain max (dB) | NF max (dB) | Supply (mA) |"
+puts "|---|---|---|---|---|"
 foreach path $params {
   set point [file tail [file dirname $path]]
   if {[catch {exec vvp -n $program +nailna_params=[file normalize $path] 2>@1} output]} {

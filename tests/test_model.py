@@ -14,7 +14,6 @@ from conftest import ROOT
 MODEL = ROOT / "model" / "nailna_model.sv"
 RUNNER = ROOT / "model" / "nailna_model_run.sv"
 LIBRARY = ROOT / "model" / "model_lib.tcl"
-PARAMS_TT = ROOT / "model" / "nailna_params_tt.txt"
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 LIMIT_DB = 0.5
@@ -84,41 +83,6 @@ def test_known_answer(tmp_path):
         assert figures[f"gain_{tag}_db"] == pytest.approx(closed_form_db(values, frequency), abs=0.1)
 
 
-def closed_form_iip3_dbm(values):
-    """Input IP3 per tone of the known-answer set, M1's cubic term alone."""
-    g1 = values["gm_m1"] + values["gmb_m1"]
-    share = 1 / (1 + g1 * values["rs"])
-    source_squared = (g1 + values["gm_m5"]) / (0.75 * abs(values["a3_m1"]) * share ** 2)
-    return 10 * math.log10(source_squared / (4 * values["rs"]) / 1e-3)
-
-
-def test_iip3_known_answer(tmp_path):
-    params = CASES / "model_known_answer.txt"
-    completed, figures = run_model(tmp_path, params)
-    assert completed.returncode == 0, completed.stdout + completed.stderr
-    expected = closed_form_iip3_dbm(read_params(params))
-    for tag in ("3g5", "5g", "7g"):
-        assert figures[f"iip3_{tag}_dbm"] == pytest.approx(expected, abs=0.1)
-
-
-@pytest.mark.parametrize("name", ["a3_m1", "a3_m3", "a3_m5", "a3_mf"])
-def test_iip3_follows_each_cubic_term(tmp_path, name):
-    """Four times a lone cubic term lowers the intercept by 6.02 dB."""
-    base = read_params(CASES / "model_known_answer.txt")
-    results = []
-    for scale in (1.0, 4.0):
-        values = dict(base, a3_m1=0.0)
-        values[name] = 1e-2 * scale
-        path = tmp_path / f"{name}_{scale:g}.txt"
-        path.write_text("".join(f"{key} {value:.9e}\n" for key, value in values.items()))
-        folder = tmp_path / f"{name}_{scale:g}"
-        folder.mkdir()
-        completed, figures = run_model(folder, path)
-        assert completed.returncode == 0, completed.stdout + completed.stderr
-        results.append(figures["iip3_5g_dbm"])
-    assert results[0] - results[1] == pytest.approx(10 * math.log10(4), abs=0.01)
-
-
 def test_wake_and_power_state(tmp_path):
     completed, figures = run_model(tmp_path, CASES / "model_known_answer.txt")
     assert completed.returncode == 0, completed.stdout + completed.stderr
@@ -160,23 +124,10 @@ def test_wake_follows_fast_charge(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# A factor-of-2 slip against a recorded reference
+# A factor-of-2 slip against the known answer
 # ------------------------------------------------------------------------------
 
-def reference_gain_db():
-    text = (CASES / "model_reference_tt.txt").read_text()
-    match = re.search(r"^gain_ref_5g_db = (\S+)$", text, re.MULTILINE)
-    assert match, "no gain_ref_5g_db in model_reference_tt.txt"
-    return float(match.group(1))
-
-
-def test_clean_model_agrees(tmp_path):
-    completed, figures = run_model(tmp_path, PARAMS_TT)
-    assert completed.returncode == 0, completed.stdout + completed.stderr
-    assert abs(figures["gain_5g_db"] - reference_gain_db()) <= LIMIT_DB
-
-
-def test_slip_fails_comparison(tmp_path):
+def test_slip_fails_known_answer(tmp_path):
     copy = tmp_path / "copy"
     (copy / "model").mkdir(parents=True)
     shutil.copy(MODEL, copy / "model" / MODEL.name)
@@ -184,9 +135,10 @@ def test_slip_fails_comparison(tmp_path):
     assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
     subprocess.run([tool("patch"), "-p1", "-d", str(copy), "-i", str(patch)],
                    check=True, capture_output=True, text=True, timeout=60)
-    completed, figures = run_model(tmp_path, PARAMS_TT, model=copy / "model" / MODEL.name)
+    params = CASES / "model_known_answer.txt"
+    completed, figures = run_model(tmp_path, params, model=copy / "model" / MODEL.name)
     assert completed.returncode == 0, completed.stdout + completed.stderr
-    error = abs(figures["gain_5g_db"] - reference_gain_db())
+    error = abs(figures["gain_5g_db"] - closed_form_db(read_params(params), 5e9))
     assert error > LIMIT_DB
     assert error == pytest.approx(20 * math.log10(2), abs=0.1)
 
