@@ -13,8 +13,8 @@ module nailna_seq_tb;
   localparam int  READY_EDGES = 7;
   localparam int  MAX_EDGES   = 15;
   localparam int  MAX_REPORTS = 20;
-  localparam real GAIN_STEP   = 0.5;
   localparam real TONE_HZ     = 5.0e9;
+  localparam real FLOOR_DB    = -100.0;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -28,10 +28,10 @@ module nailna_seq_tb;
   real  nf_db;
   real  supply_ua;
 
-  int failures    = 0;
-  int checks      = 0;
-  int wakes       = 0;
-  int gain_checks = 0;
+  int failures     = 0;
+  int checks       = 0;
+  int wakes        = 0;
+  int power_checks = 0;
 
   nailna_seq dut (
     .clk   (clk),
@@ -95,6 +95,7 @@ module nailna_seq_tb;
       begin
         #(SETTLE);
         compare();
+        check_power();
       end
     join_none
 
@@ -116,16 +117,30 @@ module nailna_seq_tb;
   endfunction
 
   // ----------------------------------------------------------------------------
-  // Gain at ready
+  // Model power state
   // ----------------------------------------------------------------------------
+  // With en_a low the model must draw the parameter set's powered-down current
+  // with its gain at the floor. With ready high it must draw at least 90% of
+  // the way to the active current, which the hand-written set reaches within
+  // six clock periods. Between the two the bias is settling and is not judged.
 
-  always @(posedge ready) begin
-    #(SETTLE);
-    gain_checks++;
-    if (!(distance(gain_db, gain_final_db) <= GAIN_STEP))
-      fail($sformatf("model gain %0.3f dB at ready, %0.3f dB steady, more than %0.1f dB apart",
-                     gain_db, gain_final_db, GAIN_STEP));
-  end
+  real idle_ua;
+  real active_ua;
+
+  task automatic check_power();
+    if (en_a === 1'b0) begin
+      power_checks++;
+      if (supply_ua != idle_ua || gain_db != FLOOR_DB)
+        fail($sformatf("model draws %0.3f uA with gain %0.3f dB while en_a is low, expected %0.3f uA",
+                       supply_ua, gain_db, idle_ua));
+    end else if (ready === 1'b1) begin
+      power_checks++;
+      if (!(supply_ua >= idle_ua + 0.9 * (active_ua - idle_ua) && supply_ua <= active_ua)
+          || !(gain_db > FLOOR_DB))
+        fail($sformatf("model draws %0.3f uA with gain %0.3f dB at ready, active is %0.3f uA",
+                       supply_ua, gain_db, active_ua));
+    end
+  endtask
 
   // ----------------------------------------------------------------------------
   // Stimulus helpers
@@ -179,6 +194,11 @@ module nailna_seq_tb;
   real phases [2] = '{8.0, PERIOD / 2 + 4.0};
 
   initial begin
+    if (!$value$plusargs("idle_ua=%f", idle_ua) || !$value$plusargs("active_ua=%f", active_ua))
+      $fatal(1, "no +idle_ua= or +active_ua=");
+    if (!(active_ua > idle_ua && idle_ua >= 0.0))
+      $fatal(1, "active current %0.3f uA must exceed idle current %0.3f uA", active_ua, idle_ua);
+
     // Power-on reset
     // The inputs leave X just after time zero, so the asynchronous clear is
     // seen as an edge and not lost in the start-up race.
@@ -262,8 +282,8 @@ module nailna_seq_tb;
     #(200.0);
     disable_for(3 * PERIOD);
 
-    if (checks == 0 || wakes == 0 || gain_checks == 0)
-      $fatal(1, "%0d checks, %0d wakes and %0d gain checks ran", checks, wakes, gain_checks);
+    if (checks == 0 || wakes == 0 || power_checks == 0)
+      $fatal(1, "%0d checks, %0d wakes and %0d power checks ran", checks, wakes, power_checks);
 
     $display("failures = %0d", failures);
     $finish;

@@ -29,7 +29,7 @@ foreach argument $argv {
 # ------------------------------------------------------------------------------
 
 set model_sources [list model/nailna_model.sv]
-set params        model/nailna_params_tt.txt
+set params        tests/cases/seq_model_params.txt
 
 if {$design eq "rtl"} {
   set sources [list rtl/nailna_seq.sv]
@@ -47,6 +47,21 @@ foreach path [concat $sources $model_sources [list $params]] {
     fail "cannot read $path"
   }
 }
+
+# The powered-down and active currents of the parameter set, which the bench
+# expects the model to draw in each power state
+proc param_value {path name} {
+  set handle [open $path r]
+  set text [read $handle]
+  close $handle
+  set found [regexp -all -inline -line "^$name\\s+(\\S+)\\s*\$" $text]
+  if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+    fail "$path: no single readable value for $name"
+  }
+  return [lindex $found 1]
+}
+set idle_ua   [param_value $params i_pd_ua]
+set active_ua [param_value $params i_active_ua]
 
 if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
   set work [file join $::env(SIGNOFF_DIR) sim_$design]
@@ -76,7 +91,7 @@ foreach {bench figure uses} $benches {
   set plusargs      {}
   if {$uses eq "model"} {
     lappend bench_sources {*}$model_sources
-    lappend plusargs +nailna_params=[file normalize $params]
+    lappend plusargs +nailna_params=[file normalize $params] +idle_ua=$idle_ua +active_ua=$active_ua
   }
 
   set status [catch {exec iverilog -g2012 -o $program {*}$bench_sources 2>@1} output]
