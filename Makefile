@@ -252,14 +252,19 @@ datasheet-plots: venv
 # ------------------------------------------------------------------------------
 
 RECORD_DIR    := build/records
-MODEL_PARAMS  ?= model/nailna_params_tt.txt
 WAKE_PHASES   ?= 2000
+MODEL_CORNER  ?= tt
+MODEL_PARAMS   = $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/nailna_params.txt
 
 .PHONY: record-wake
 
+# The parameters come from a run of the model bench, given as the folder that
+# signoff sim --out wrote (make record-wake MODEL_RUN=DIR [MODEL_CORNER=tt]).
 # The sequencer runs as RTL with zero delays, so the first flop's aperture is
 # not in this record; the wake bench covers it on transistors.
 record-wake: rtl/nailna_seq.sv model/nailna_model.sv tb/nailna_wake_phases_tb.sv
+	@test -n "$(MODEL_RUN)" || { echo "error: give MODEL_RUN=<folder of signoff sim signoff/nailna.toml model --out>" >&2; exit 1; }
+	@test -f "$(MODEL_PARAMS)" || { echo "error: no $(MODEL_PARAMS) (run the model bench at $(MODEL_CORNER) with --out $(MODEL_RUN))" >&2; exit 1; }
 	@mkdir -p $(RECORD_DIR)
 	iverilog -g2012 -o $(RECORD_DIR)/wake_phases.vvp $^
 	vvp -n $(RECORD_DIR)/wake_phases.vvp +phases=$(WAKE_PHASES) +nailna_params=$(abspath $(MODEL_PARAMS)) \
@@ -267,8 +272,8 @@ record-wake: rtl/nailna_seq.sv model/nailna_model.sv tb/nailna_wake_phases_tb.sv
 	@grep -E '^(phases|t_ready|gain_step|misses)' $(RECORD_DIR)/wake_phases.txt
 
 # Every corner at three supplies and three temperatures. The model bench runs
-# the block simulations at each point; the model then sweeps gain, noise figure
-# and IIP3 across the band there.
+# the block simulations at each point; the model then sweeps gain and noise
+# figure across the band there.
 # A missed model_agree row is part of the record, so signoff's exit status is
 # printed and the sweep goes on with every point that left its parameters.
 BAND_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
