@@ -1,6 +1,6 @@
 # nailna: real-number model
 
-`model/nailna_model.sv` is a real-number SystemVerilog model of the LNA for the sequencer's testbenches in Icarus (`iverilog -g2012`). It gives the differential gain and the noise figure at any frequency from the small-signal equations of the core and the buffer, the supply current in the present power state, and the gain during wake-up as the bias lines settle. READY is not modelled, because it comes from the sequencer. Every parameter is read at time 0 from a text file that the model bench writes at each corner from simulations of the blocks, and the bench checks the model's gain against the whole circuit's.
+`model/nailna_model.sv` is a real-number SystemVerilog model of the LNA for the sequencer's testbenches in Icarus (`iverilog -g2012`). It gives the differential gain and the noise figure at any frequency from the small-signal equations of the core and the buffer, the supply current in the present power state, and the gain during wake-up as the bias lines settle. READY is not modelled, because it comes from the sequencer. Every parameter is read at time 0 from a text file that the model bench writes at each corner from simulations of the blocks. The bench checks the model's gain against the whole circuit's and, with the sequencer RTL around the model, the gain when READY rises.
 
 ## 1. Ports
 
@@ -16,10 +16,13 @@ The ports are listed in the following table. The outputs are updated every 1 ns 
 | nf_db | out | real | steady-state noise figure, source at 290 K |
 | supply_ua | out | real | supply current in the present state |
 
-The parameter file is named by the plusarg `+nailna_params=PATH` and holds one `name value` pair a line, with `#` comments. A missing file, a missing or repeated parameter, an unknown name or an unreadable line stops the simulation with `$fatal`. The file of the typical corner is kept as `model/nailna_params_tt.txt`, so that other testbenches can run the model without ngspice:
+The parameter file is named by the plusarg `+nailna_params=PATH` and holds one `name value` pair a line, with `#` comments. A missing file, a missing or repeated parameter, an unknown name or an unreadable line stops the simulation with `$fatal`. No parameter file is kept in the repository, because a kept copy goes stale as soon as a block changes. A testbench that needs the figures of the circuit takes `nailna_params.txt` from the corner's folder of a model bench run (`spec/model/CORNER/` under the folder given to `signoff sim --out`), as `make record-wake MODEL_RUN=DIR` does:
 
+    signoff sim signoff/nailna.toml model --corner tt --out DIR
     iverilog -g2012 -o tb.vvp model/nailna_model.sv TESTBENCH.sv
-    vvp -n tb.vvp +nailna_params=model/nailna_params_tt.txt
+    vvp -n tb.vvp +nailna_params=DIR/spec/model/tt/nailna_params.txt
+
+The sequencer bench (`tb/run_seq.tcl`, bench seq) judges only the sequencer's counts and the model's power state, and runs the model on a parameter set written by hand for it, `tests/cases/seq_model_params.txt`.
 
 ## 2. Gain
 
@@ -27,7 +30,7 @@ The gain is that of the specification: the differential voltage at the buffer ou
 
     A = 2 |V(OUT)| / Vs.
 
-Kirchhoff's current law at each node reads as follows, with s = jω and i_x(M) the current into terminal x of device M. The wiring terms are the extracted capacitances (section 5).
+Kirchhoff's current law at each node reads as follows, with s = jω and i_x(M) the current into terminal x of device M. The wiring terms are the extracted capacitances (section 6).
 
     INP:  (1/Rs + 1/(Rch + s Lch)) Vin + s C1 (Vin - Vg) + i_s(M1)                    = Vs/Rs
     GP:   s C1 (Vg - Vin) + (1/RG + s CRG) Vg + i_g(M5)                               = 0
@@ -82,13 +85,21 @@ The gain and the supply current follow it:
 
 Taking the gain amplitude in proportion to the bias current is slower than gm grows in strong inversion, so the model errs towards a low gain during wake-up.
 
-## 5. Third-order intercept
+## 5. Gain at READY
 
-The model gives an input IP3 per tone (output iip3_dbm) from the cubic terms of four devices, each driven by its own node voltages at the fundamental: M1 by v(INP) at its source, M6 by -v(GP) at its gate, M3 by v(LP) at its drain and the follower by v(LP) - v(OUT) at its gate. Each term injects a 2f1 - f2 current of 3/4 a3 |v|^2 v into the node that its drain or source faces (XP, XP, LP and OUT), and the linear half circuit carries it to OUT:
+After it has written a corner's parameters, the model bench runs the sequencer RTL (`rtl/nailna_seq.sv`) around the model in Icarus (`model/nailna_ready_tb.sv`) and wakes it from power-down once for each enable lead, the time from the rise of EN to the next rising CLK edge. The leads are those of the sequencer testbench, 127 in all: 1 ns ahead of a rising edge, 1 ns after one, 1 ns before a falling edge, and 0.25 to 31.0 ns in 0.25 ns steps. FC falls on the fourth rising edge after EN and READY rises on the seventh, so the shortest lead gives the shortest fast charge and the largest gap. The gain is read 0.1 ns after READY rises, and the largest absolute difference from the steady-state gain at 5 GHz is printed as ready_gap_db, with its lead. The model's outputs are updated every 1 ns, so the reading can lag by up to 1 ns, which makes the gap read slightly large. A wake in which READY does not rise within 300 ns, or a count of wakes other than the number of leads, stops the bench.
 
-    v3(OUT) = Σ Z(OUT, k) i3,k,    Vs,IIP3^2 = |v1(OUT) / Vs| / |v3(OUT) / Vs^3|,    IIP3 = Vs,IIP3^2 / (4 Rs).
+The row model_ready_gap of `signoff/nailna.toml`, a row of the project's own, holds ready_gap_db to the specification's 0.5 dB for the gain step at READY at every corner. The ready_gain row of the specification judges the same step on the transistors with the wake bench. The figures are given in the following table (run model/after/model_corners of section 7, commit 1ae69de).
 
-The cubic coefficients a3 are third derivatives of the drain current (divided by 6) from five-point DC sweeps of each standalone device about its bias. The loads are linear, and neither the second-order interaction (a2 terms meeting through the circuit) nor the cross terms between a device's terminals are carried. Section 7 shows what that leaves out.
+| Corner | td (ns) | τfc (ns) | τslow (ns) | ready_gap_db | Lead (ns) |
+|---|---|---|---|---|---|
+| tt | 20.3 | 14.7 | 116.1 | 0.026 | 0.25 |
+| ss_cold | 39.5 | 19.8 | 142.6 | 0.293 | 0.25 |
+| ss_hot | 31.2 | 19.0 | 141.8 | 0.167 | 0.25 |
+| ff_cold | 13.9 | 11.3 | 93.4 | 0.003 | 0.25 |
+| ff_hot | 13.3 | 10.7 | 92.0 | 0.002 | 0.25 |
+
+The testbench is checked with a known answer (`tests/test_ready_gap.py`). With td = 10 ns, τfc = 20 ns and τslow = 100 ns, the gap at a lead of 0.25 ns is 0.0512 to 0.0517 dB, depending on the 1 ns lag, and the bench reads 0.0515 dB. A bias three times slower (td = 40 ns, τfc = 60 ns, τslow = 300 ns) reads 3.07 dB and would miss the row.
 
 ## 6. Parameters
 
@@ -104,7 +115,6 @@ The model bench (`tclsh model/model_bench.tcl`, the bench `model` of `signoff/na
 | LL, RLs, Lch, Rch | 100 MHz AC analysis of the top level's ind_q10 instances |
 | wiring | the extracted capacitors of lna_core and sf_buffer, folded into the half circuit |
 | Ipd | analog blocks powered down at their operating point, plus the sequencer in reset with the clock running (transient) |
-| a3 (cubic terms) | five-point DC sweeps in 10 mV steps of the same devices, M1 at its source, M3 at its drain, M5 and the follower at their gates |
 | td, τfc, τslow | transients of the analog blocks after EN_A, FC held high and held low, read from the core's supply current |
 
 The extracted netlist renumbers the devices, so their operating point cannot be read in place, and the standalone devices stand in for them. The RF model's operating-point capacitances leave out most of the non-quasi-static channel charge (a 5 um finger of M1 at tt reads 3.9 fF of gate capacitance there against 5.8 fF at 100 MHz), which is why the capacitance matrix is read from an AC analysis. Up to 7 GHz the capacitances stay within 0.3% and the loss coefficients within 1% of the readings.
@@ -113,36 +123,51 @@ The wiring capacitors are folded as follows. A capacitor to a net held at AC gro
 
 ## 7. Agreement with the circuit
 
-The bench compares the model with the whole circuit's small-signal gain, computed in ngspice at 3.5, 5 and 7 GHz from the same netlists. The row model_agree of the specification judges the 5 GHz difference, and the differences at 3.5 and 7 GHz are printed. The figures below come from `signoff sim signoff/nailna.toml model --corner CORNER`, run once at each corner, with lna_core and sf_buffer extracted (Magic, capacitance only) and cgm_bias, pd_switch and the sequencer as schematics. Gains are in dB.
+The bench compares the model with the whole circuit's small-signal gain, computed in ngspice at 3.5, 5 and 7 GHz from the same netlists. The row model_agree of the specification judges the 5 GHz difference, and the differences at 3.5 and 7 GHz are printed. The figures below come from `signoff sim signoff/nailna.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` at commit 1ae69de (run model/after/model_corners), with lna_core and sf_buffer extracted (Magic, capacitance only) and cgm_bias, pd_switch and the sequencer as schematics. Gains are in dB.
 
 | Corner | Circuit 3.5 GHz | Model 3.5 GHz | Circuit 5 GHz | Model 5 GHz | Circuit 7 GHz | Model 7 GHz | Error 5 GHz (judged) | Error 3.5 GHz | Error 7 GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 16.745 | 16.748 | 21.926 | 21.933 | 18.056 | 18.034 | 0.008 | 0.003 | 0.022 |
-| ss_hot | 15.558 | 15.561 | 21.254 | 21.260 | 16.193 | 16.164 | 0.006 | 0.003 | 0.029 |
-| ss_cold | 15.863 | 15.867 | 21.941 | 21.950 | 16.907 | 16.875 | 0.009 | 0.003 | 0.032 |
-| ff_cold | 17.538 | 17.542 | 22.182 | 22.190 | 19.155 | 19.139 | 0.008 | 0.003 | 0.016 |
-| ff_hot | 17.201 | 17.204 | 21.562 | 21.568 | 18.218 | 18.203 | 0.006 | 0.003 | 0.016 |
+| tt | 14.580 | 14.582 | 23.453 | 23.489 | 21.927 | 21.861 | 0.036 | 0.002 | 0.065 |
+| ss_cold | 13.444 | 13.445 | 22.961 | 23.005 | 20.214 | 20.117 | 0.044 | 0.001 | 0.097 |
+| ss_hot | 13.166 | 13.167 | 22.653 | 22.695 | 19.543 | 19.452 | 0.042 | 0.001 | 0.091 |
+| ff_cold | 15.646 | 15.649 | 24.017 | 24.049 | 23.359 | 23.314 | 0.032 | 0.003 | 0.046 |
+| ff_hot | 15.327 | 15.330 | 23.727 | 23.760 | 22.265 | 22.219 | 0.033 | 0.003 | 0.045 |
 
-The model's other figures from the same runs are given in the following table. The noise figure and the currents are the model's, the time constants the bench's readings.
+The model's other figures from the same runs are given in the following table. The noise figure and the currents are the model's.
 
-| Corner | NF 3.5 GHz (dB) | NF 5 GHz (dB) | NF 7 GHz (dB) | Iactive (mA) | Ipd (uA) | td (ns) | τfc (ns) | τslow (ns) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3.78 | 3.74 | 3.99 | 22.11 | 0.164 | 19.5 | 17.5 | 92.7 |
-| ss_hot | 4.38 | 4.37 | 4.79 | 16.77 | 0.156 | 29.7 | 21.6 | 112.7 |
-| ss_cold | 3.15 | 3.14 | 3.49 | 13.41 | 0.144 | 37.0 | 21.9 | 113.8 |
-| ff_cold | 3.19 | 3.15 | 3.30 | 27.88 | 0.187 | 13.4 | 14.0 | 74.9 |
-| ff_hot | 4.42 | 4.38 | 4.57 | 33.03 | 0.790 | 12.6 | 13.2 | 73.5 |
+| Corner | NF 3.5 GHz (dB) | NF 5 GHz (dB) | NF 7 GHz (dB) | Iactive (mA) | Ipd (uA) |
+|---|---|---|---|---|---|
+| tt | 3.66 | 3.57 | 3.79 | 22.22 | 0.164 |
+| ss_cold | 3.06 | 2.95 | 3.27 | 13.47 | 0.144 |
+| ss_hot | 4.27 | 4.14 | 4.52 | 16.86 | 0.156 |
+| ff_cold | 3.08 | 3.01 | 3.14 | 28.01 | 0.187 |
+| ff_hot | 4.29 | 4.20 | 4.38 | 33.23 | 0.790 |
 
-The bench takes about 40 s of one core at each corner. A factor of 2 between the single-ended and the differential output, planted in a copy of the model, moves the 5 GHz gain by 6.0 dB and fails the comparison (tests of the model).
+The bench took 45 s of wall time and 44.6 s of user CPU time at tt (run model/after/model_tt), against 51 s and 49.4 s before the third-order sweeps were taken out and the READY run was added (run base/model, commit 59e4986). The five corners on two cores took 126 s and 210 s, against 141 s and 230 s before (run model/before/model_corners). A factor of 2 between the single-ended and the differential output, planted in a copy of the model, moves the 5 GHz gain by 6.0 dB from the known answer (tests of the model).
 
-The model's IIP3 at 5 GHz is compared in the following table with the iip3 bench's two-tone transient on the transistors at the same corner (tones at 5.0 and 5.1 GHz, run sheet-iip3 of the datasheet). The model's figures come from `signoff sim signoff/nailna.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5`, run once on 2026-12-23.
+### 7.1 What model_agree checks
+
+The model does not describe the circuit independently. It solves a five-node reduction of the half circuit, built at each corner from each device's operating-point conductances and its measured capacitance and loss matrices, all read from the same netlists that the whole-circuit run uses. A slip in a block (a wrong size, a wrong resistor, a wrong bias) therefore moves the model and the transistors together, and model_agree does not see it. The row guards the reduction (the node equations, the roles of the devices, the folding of the wiring and the parts' readings) and the model's code. Slips in the blocks are caught by the rows on the transistors.
+
+This was shown with the planted slip of the beta multiplier's resistor (`tests/faults/bias_resistor_decimal.patch`, ten times too long). The patch was applied to a copy of the tree at commit 1ae69de, cgm_bias was netlisted again (`make netlists`), and the model bench was run at tt and ss_cold (`signoff sim signoff/nailna.toml model --corner tt,ss_cold -j 2`, run model/bias_fault/model). As committed, the bench stopped at both corners before writing the parameters, because the core current had not settled 300 ns after EN_A with FC high. With the two settling transients lengthened to 3 and 5 us in that copy only, it ran through (run model/bias_fault/model_long). Its figures are listed in the following table, with the clean circuit's 5 GHz gain from section 7 beside them.
+
+| Corner | Circuit 5 GHz, clean | Circuit 5 GHz, slip | Model 5 GHz, slip | model_agree | ready_gap_db |
+|---|---|---|---|---|---|
+| tt | 23.453 dB | 12.911 dB | 12.911 dB | 0.001 dB | 3.22 dB |
+| ss_cold | 22.961 dB | 10.043 dB | 10.037 dB | 0.006 dB | 30.27 dB |
+
+The gain fell by 10.5 and 12.9 dB in the model and in the transistors alike, and model_agree was met. The slip is caught by the gain row on the transistors, and on the model side by the bench stopping at the settling check or, with longer settling transients, by model_ready_gap.
+
+## 8. Third-order intercept, taken out
+
+Earlier versions of the model gave an input IP3 per tone from the cubic terms of M1, M3, M5 and the followers, each taken from a five-point DC sweep of the standalone device about its bias and carried to the output one device at a time through the linear half circuit. The second-order interaction and the cross terms between a device's terminals were not carried, and the circuit evidently cancels much of the device-by-device cubic terms through them. The last figures at 5 GHz, from the model bench at commit 59e4986 (run model/before/model_corners), are compared in the following table with the iip3 bench on the transistors (tones of -40 dBm at 5.0 and 5.1 GHz, CI run ci-ee36a6b of the datasheet).
 
 | Corner | Model IIP3, 5 GHz | Transistors, 5.0 and 5.1 GHz | Model minus transistors |
 |---|---|---|---|
-| tt | -14.99 dBm | -7.80 dBm | -7.2 dB |
-| ss_cold | -12.10 dBm | -10.65 dBm | -1.4 dB |
-| ss_hot | -37.14 dBm | -9.33 dBm | -27.8 dB |
-| ff_cold | -15.79 dBm | -6.47 dBm | -9.3 dB |
-| ff_hot | -19.14 dBm | -7.66 dBm | -11.5 dB |
+| tt | -16.84 dBm | -7.72 dBm | -9.1 dB |
+| ss_cold | -13.49 dBm | -10.23 dBm | -3.3 dB |
+| ss_hot | -15.54 dBm | -10.08 dBm | -5.5 dB |
+| ff_cold | -17.89 dBm | -6.58 dBm | -11.3 dB |
+| ff_hot | -21.04 dBm | -8.90 dBm | -12.1 dB |
 
-The model's IIP3 is not a usable prediction. It reads 1.4 to 28 dB below the transistors, and it is worst at ss_hot, where one device's cubic term taken alone at its bias is large while the whole circuit's distortion is not. The terms that section 5 leaves out (second-order interaction, cross terms, the devices' own feedback) evidently cancel much of the device-by-device cubic terms in the circuit. The iip3 bench on transistors stays the only IIP3 figure of the specification, and the model's figure is recorded, not used.
+On the sizes before the load change the same model read 1.4 to 27.8 dB below the transistors (-37.1 against -9.3 dBm at ss_hot), and across the band its lowest IIP3 at each point of the band record was -23.2 to -26.8 dBm. The prediction failed, and a band record built on it would mislead, so IIP3 was taken out of the model, of the model bench (the DC sweeps and the a3 parameters), of `make record-band` and of the model's tests. No transistor figure is copied into the model in its place. The iip3 bench on the transistors remains the only IIP3 figure of the specification, and IIP3 across the band is recorded on the transistors.
