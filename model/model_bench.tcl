@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# model_bench.tcl  model parameters from the blocks and the model's gain error
+# model_bench.tcl  model parameters, gain error and gain at READY
 # ==============================================================================
 
 proc fail {message} {
