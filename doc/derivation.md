@@ -253,3 +253,32 @@ The figures of the final sizes on the redrawn layout are listed in the following
 | IIP3 at -40 dBm per tone | -7.72 dBm | -10.23 dBm | -10.08 dBm | -6.58 dBm | -8.90 dBm |
 | IM3 slope, -40 to -34 dBm | 3.11 | 3.16 | 3.10 | 3.11 | 3.11 |
 
+
+## 10. Bias design current
+
+The beta multiplier in cgm_bias sets the current of every bias branch. MA (0.625/0.13 um, one finger) is a diode, MB is eight fingers of the same size (K = 8) with RM (rppd, 1 x 26.04 um) in its source, and MC and MD mirror the two branches 1:1. With square-law devices of equal threshold the loop settles where the transconductance of MA is
+
+    gmA = 2 (1 - 1/sqrt(K)) / RM = 1.293 / RM,
+
+whatever the mobility, and each branch carries the current at which MA has this gm. The start-up bench compares its settled branch current with this design current.
+
+The closed form I = 2 (1 - 1/sqrt(K))^2 / (µn Cox (W/L) RM^2) is not used. With the kit's low-field values (UO = 0.0456 m2/Vs, TOXO = 2.24 nm, so µn Cox = 703 uA/V2) it gives 5.4 uA at tt, about a quarter of the current at which MA reaches gmA, because velocity saturation and mobility reduction lower the effective β of a 0.13 um channel that much. The design current is therefore read from the kit's models of the two devices alone, outside the circuit, at each corner's process, resistor corner and temperature:
+
+- RM alone at 1 V gives its resistance.
+- MA alone as a diode (drain and gate together, source and bulk at VSS), swept in 0.5 mV steps of gate voltage, gives gm against drain current, and the design current is the drain current at which gm equals gmA.
+
+No part of cgm_bias takes part, so a start-up that never lets go or a mirror that is wired wrong cannot move the design value. The figures are listed in the following table.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| RM | 6760 ohm | 7363 ohm | 7508 ohm | 6038 ohm | 6155 ohm |
+| gmA | 191.3 uS | 175.6 uS | 172.2 uS | 214.1 uS | 210.1 uS |
+| Design current | 22.18 uA | 17.82 uA | 21.18 uA | 23.97 uA | 27.97 uA |
+
+The formula holds only as well as its three assumptions, and each departure can be estimated from the loop equation gmA = 2 (1 - 1/sqrt(K)) / RM alone:
+
+- MB's source sits I RM (0.12 to 0.20 V) above its bulk. With gmb near 15% of gm (section 2) its threshold rises by 20 to 30 mV, against an overdrive of MA near 0.24 V. To first order the current falls by 2 ΔVth / ((1 - 1/sqrt(K)) Vov), which is about 30%.
+- MA runs in moderate inversion (gm/ID of 8 to 10 per volt). There gm RM rises from the square law's 1.29 towards ln K = 2.08 in weak inversion, so the same RM holds a larger current, by a similar amount and in the opposite direction.
+- MC and MD see drain voltages up to 0.2 V apart, which moves the 1:1 mirror by a few percent.
+
+The first two are of opposite sign and each near 30%, so the design current is a fair reference within 30% and no closer. The own row startup_current holds the settled branch current between 0.7 and 1.3 times the design current at every corner.
