@@ -6,11 +6,11 @@ import os
 
 import numpy as np
 
-from meas.common import MeasError, load_table, make_parser, read_level, report, require_rows
+from meas.common import MeasError, load_table, make_parser, read_levels, report, require_rows
 from meas.common import run, run_dir, split_vectors
 
-FILE_NAME  = "startup.txt"
-LEVEL_NAME = "record_ns"
+FILE_NAME   = "startup.txt"
+LEVEL_NAMES = ["record_ns", "vdd"]
 
 # Design current of the beta multiplier at each corner, in A (derivation,
 # section 10)
@@ -56,21 +56,29 @@ def measure(argv=None):
         raise MeasError(f"no design current for corner '{corner}'")
     design = DESIGN_CURRENT[corner]
 
-    record = read_level(folder, LEVEL_NAME) * 1e-9
+    levels = read_levels(folder, LEVEL_NAMES)
+    record = levels["record_ns"] * 1e-9
+    vdd = levels["vdd"]
     if not record > SETTLED_WINDOW:
         raise MeasError(f"{folder / 'level.txt'}: record of {record * 1e9:g} ns is too short")
+    if not vdd > 0:
+        raise MeasError(f"{folder / 'level.txt'}: supply must be positive, got {vdd}")
 
     # Record at the solver's own time points
     # A linearized vector runs to the end of the analysis even when ngspice
     # stopped early, so the deck writes the raw points and the end is checked.
     path = folder / FILE_NAME
-    table = load_table(path, 4)
+    table = load_table(path, 6)
     require_rows(path, table, MIN_POINTS)
-    time, (branch, kicker) = split_vectors(path, table, 2)
-    branch, kicker = branch[:, 0], kicker[:, 0]
+    time, (branch, kicker, ready) = split_vectors(path, table, 2)
+    branch, kicker, ready = branch[:, 0], kicker[:, 0], ready[:, 0]
     if time[0] != 0 or abs(time[-1] - record) > END_MATCH * record:
         raise MeasError(f"{path}: record runs {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns, "
                         f"expected 0 to {record * 1e9:g} ns")
+
+    # The bench stops its clock after the sequencer's count, which must be done.
+    if ready[-1] < vdd / 2:
+        raise MeasError(f"{path}: ready is low at the end of the record, the sequencer did not finish")
 
     # Settled value and start
     window = time >= time[-1] - SETTLED_WINDOW

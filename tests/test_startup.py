@@ -24,11 +24,24 @@ def rise(time, final, start, tau):
     return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
 
 
-def write_record(folder, time, branch, kicker=None, record_ns=2000):
+VDD = 1.2
+
+
+def ready_edge(time, at=330e-9):
+    return np.where(time < at, 0.0, VDD)
+
+
+def write_level(folder, record_ns=2000, vdd=VDD):
+    (folder / "level.txt").write_text(f"record_ns = {record_ns}\nvdd = {vdd}\n")
+
+
+def write_record(folder, time, branch, kicker=None, ready=None, record_ns=2000):
     if kicker is None:
         kicker = np.zeros_like(time)
-    (folder / "level.txt").write_text(f"record_ns = {record_ns}\n")
-    return write_wrdata(folder / "startup.txt", time, branch, kicker)
+    if ready is None:
+        ready = ready_edge(time)
+    write_level(folder, record_ns)
+    return write_wrdata(folder / "startup.txt", time, branch, kicker, ready)
 
 
 def run_startup(measure, folder, corner="tt"):
@@ -147,14 +160,27 @@ def test_dead_bias_reads_record_length(tmp_path, measure):
 # ------------------------------------------------------------------------------
 
 def test_missing_record(tmp_path, measure):
-    (tmp_path / "level.txt").write_text("record_ns = 2000\n")
+    write_level(tmp_path)
     assert_fails(run_startup(measure, tmp_path), "missing")
 
 
 def test_missing_level(tmp_path, measure):
     time = record_time()
-    write_wrdata(tmp_path / "startup.txt", time, rise(time, DESIGN, 100e-9, 30e-9), 0 * time)
+    write_wrdata(tmp_path / "startup.txt", time, rise(time, DESIGN, 100e-9, 30e-9), 0 * time, ready_edge(time))
     assert_fails(run_startup(measure, tmp_path), "level.txt")
+
+
+def test_level_without_supply(tmp_path, measure):
+    time = record_time()
+    write_record(tmp_path, time, rise(time, DESIGN, 100e-9, 30e-9))
+    (tmp_path / "level.txt").write_text("record_ns = 2000\n")
+    assert_fails(run_startup(measure, tmp_path), "level.txt")
+
+
+def test_ready_never_rises(tmp_path, measure):
+    time = record_time()
+    write_record(tmp_path, time, rise(time, DESIGN, 100e-9, 30e-9), ready=0.02 * np.ones_like(time))
+    assert_fails(run_startup(measure, tmp_path), "ready")
 
 
 def test_garbled_line(tmp_path, measure):
@@ -175,8 +201,8 @@ def test_short_record(tmp_path, measure):
 
 def test_missing_kicker_column(tmp_path, measure):
     time = record_time()
-    (tmp_path / "level.txt").write_text("record_ns = 2000\n")
-    write_wrdata(tmp_path / "startup.txt", time, rise(time, DESIGN, 100e-9, 30e-9))
+    write_level(tmp_path)
+    write_wrdata(tmp_path / "startup.txt", time, rise(time, DESIGN, 100e-9, 30e-9), ready_edge(time))
     assert_fails(run_startup(measure, tmp_path), "columns")
 
 
