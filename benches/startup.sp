@@ -16,10 +16,10 @@ VDDB    vddb  0     pwl(0 0 200n {vdd})
 VEN     en_s  0     pwl(0 0 200n {vdd})
 VRST    rst_s 0     pwl(0 0 200n {vdd})
 
-* The clock runs for 16 periods, to 510 ns, and then stops low. READY rises
-* near 330 ns, after which the sequencer holds its outputs, and the bias loop
-* sees the clock only through them. Each period costs about 1.8 s of
-* simulation, because every flop's edge is resolved in picosecond steps.
+* The clock runs for 16 periods, to 510 ns, and then stops low. READY was high
+* by 260 ns at every corner, after which the sequencer holds its outputs, and
+* the bias loop sees the clock only through them. Each period costs about 1.8 s
+* of simulation, because every flop's edge is resolved in picosecond steps.
 VCLK    clk_s 0     pulse({vdd} 0 10n 100p 100p 15.525n 31.25n 16)
 XBEN    en    en_s  vddb 0 sg13g2_buf_1
 XBRST   rst_n rst_s vddb 0 sg13g2_buf_1
