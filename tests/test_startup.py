@@ -92,8 +92,8 @@ def test_design_current_of_corner(tmp_path, measure):
 
 
 def test_overshoot_settles_late(tmp_path, measure):
-    # 50% above the settled value at 200 ns, back inside 10% only at 1200 ns,
-    # while the supply-current reading of old crossed 90% on the way up.
+    # 50% above the settled value at 200 ns and back inside 10% only at 1200 ns,
+    # though it first crossed 90% of the settled value near 160 ns
     time = record_time()
     bump = np.interp(time, [0, 100e-9, 200e-9, 1200e-9, 1400e-9], [0, 0, 0.5, 0.1, 0.0])
     branch = np.where(time < 100e-9, 0.0, DESIGN * (1 + bump) * np.clip((time - 100e-9) / 100e-9, 0, 1))
