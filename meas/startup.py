@@ -13,13 +13,19 @@ FILE_NAME   = "startup.txt"
 LEVEL_NAMES = ["record_ns", "vdd"]
 
 # Design current of the beta multiplier at each corner, in A (derivation,
-# section 10)
+# section 10), the crossings of make crossings included
 DESIGN_CURRENT = {
-    "tt":      22.18e-6,
-    "ss_cold": 17.82e-6,
-    "ss_hot":  21.18e-6,
-    "ff_cold": 23.97e-6,
-    "ff_hot":  27.97e-6,
+    "tt":          22.18e-6,
+    "ss_cold":     17.82e-6,
+    "ss_hot":      21.18e-6,
+    "ff_cold":     23.97e-6,
+    "ff_hot":      27.97e-6,
+    "ss_rc_best":  29.98e-6,
+    "ff_rc_worst": 17.61e-6,
+    "sf_cold":     20.77e-6,
+    "sf_hot":      24.54e-6,
+    "fs_cold":     20.58e-6,
+    "fs_hot":      23.94e-6,
 }
 
 # Settling

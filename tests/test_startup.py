@@ -220,10 +220,11 @@ def test_unknown_corner(tmp_path, measure, monkeypatch, corner):
 
 def test_design_currents_match_derivation():
     text = (ROOT / "doc" / "derivation.md").read_text()
-    row = re.search(r"^\| Design current \|(.*)\|$", text, re.MULTILINE)
-    assert row, "no design current row in doc/derivation.md"
-    values = [float(cell.split()[0]) for cell in row.group(1).split("|")]
-    headers = re.findall(r"^\| Figure \|(.*)\|$", text[:row.start()], re.MULTILINE)
-    assert headers, "no corner header above the design current row"
-    corners = [cell.strip() for cell in headers[-1].split("|")]
-    assert dict(zip(corners, values)) == pytest.approx({name: value * 1e6 for name, value in DESIGN_CURRENT.items()})
+    tables = re.findall(r"^\| Figure \|(.*)\|$((?:\n\|.*\|$)*?)\n\| Design current \|(.*)\|$", text, re.MULTILINE)
+    assert tables, "no design current row in doc/derivation.md"
+    documented = {}
+    for header, _, row in tables:
+        corners = [cell.strip() for cell in header.split("|")]
+        values = [float(cell.split()[0]) for cell in row.split("|")]
+        documented.update(zip(corners, values))
+    assert documented == pytest.approx({name: value * 1e6 for name, value in DESIGN_CURRENT.items()})

@@ -275,6 +275,14 @@ No part of cgm_bias takes part, so a start-up that never lets go or a mirror tha
 | gmA | 191.3 uS | 175.6 uS | 172.2 uS | 214.1 uS | 210.1 uS |
 | Design current | 22.18 uA | 17.82 uA | 21.18 uA | 23.97 uA | 27.97 uA |
 
+The crossings of the ranges that `make crossings` runs (`flow/crossings.toml`) take their design current from the following table. The formula holds no supply term, so a corner run at the other supply keeps its value.
+
+| Figure | ss_rc_best | ff_rc_worst | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| RM | 6155 ohm | 7363 ohm | 6700 ohm | 6831 ohm | 6700 ohm | 6831 ohm |
+| gmA | 210.1 uS | 175.6 uS | 193.0 uS | 189.3 uS | 193.0 uS | 189.3 uS |
+| Design current | 29.98 uA | 17.61 uA | 20.77 uA | 24.54 uA | 20.58 uA | 23.94 uA |
+
 The formula holds only as well as its three assumptions, and each departure can be estimated from the loop equation gmA = 2 (1 - 1/sqrt(K)) / RM alone:
 
 - MB's source sits I RM (0.12 to 0.20 V) above its bulk. With gmb near 15% of gm (section 2) its threshold rises by 20 to 30 mV, against an overdrive of MA near 0.24 V. To first order the current falls by 2 ΔVth / ((1 - 1/sqrt(K)) Vov), which is about 30%.
