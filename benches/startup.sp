@@ -17,7 +17,7 @@ VEN     en_s  0     pwl(0 0 200n {vdd})
 VRST    rst_s 0     pwl(0 0 200n {vdd})
 
 * The clock runs for 16 periods, to 510 ns, and then stops low. READY was high
-* by 260 ns at every corner, after which the sequencer holds its outputs, and
+* by 292 ns at every corner, after which the sequencer holds its outputs, and
 * the bias loop sees the clock only through them. Each period costs about 1.8 s
 * of simulation, because every flop's edge is resolved in picosecond steps.
 VCLK    clk_s 0     pulse({vdd} 0 10n 100p 100p 15.525n 31.25n 16)
