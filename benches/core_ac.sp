@@ -1,16 +1,16 @@
 * lna_core alone, differential gain to the load nodes
 * ==============================================================================
-* core_ac.sp  core gain with bias lines from bench sources
+* core_ac.sp  core gain, biased by its own bias blocks
 * ==============================================================================
 
 VDD     vdd     0       {vdd}
 
-* bias lines, each behind 10.4 kohm of rppd as the bias block's output
-VBCG    bcg_s   0       {vbcg}
-VBNC    bnc_s   0       {vbnc}
-XRBCG   bcg_s   vbcg    0   rppd w=0.5e-6 l=20e-6 m=1 b=0
-XRBNC   bnc_s   vbnc    0   rppd w=0.5e-6 l=20e-6 m=1 b=0
-XRCAS   vdd     vcas    0   rppd w=0.5e-6 l=20e-6 m=1 b=0
+* bias and power-down blocks as the top level drives them after enable, with
+* FC high as in the signal benches' operating point
+VEN     en      0       {vdd}
+VFC     fc      0       {vdd}
+Xbias   en bcg_raw bnc_raw bsf_raw vdd 0 cgm_bias
+Xpd     en fc bcg_raw bnc_raw bsf_raw vbcg vbnc vbsf vcas vdd 0 pd_switch
 
 * differential 50 ohm source, available voltage is half of vsrc
 Vsrc    sp      sn      dc 0 ac 1
@@ -26,9 +26,6 @@ XLLP    vdd     lp      ind_q10 l=4.8n
 XLLN    vdd     ln      ind_q10 l=4.8n
 
 * the follower as the load, into the mixer input
-VEN     en      0       {vdd}
-VBSF    bsf_s   0       {vbsf}
-XRBSF   bsf_s   vbsf    0   rppd w=0.5e-6 l=20e-6 m=1 b=0
 Xbuf    lp ln outp outn vbsf en vdd 0 sf_buffer
 COP     outp    0       200f
 CON     outn    0       200f
