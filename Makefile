@@ -303,3 +303,19 @@ ESD_CAP ?= 100f
 
 record-esd: all layout venv
 	tclsh flow/esd_record.tcl $(ESD_DIR) $(ESD_CAP) 4
+
+# ------------------------------------------------------------------------------
+# IIP3 across the band on transistors, outside CI
+# ------------------------------------------------------------------------------
+
+# The iip3 bench with its lower tone at 3.5 to 7 GHz in 0.5 GHz steps, at -40
+# and -34 dBm per tone. A point below the specification's -12 dBm is part of
+# the record and is listed.
+IIP3_BAND_DIR     ?= build/iip3-band
+IIP3_BAND_CORNERS ?= tt,ss_cold
+IIP3_BAND_JOBS    ?= 4
+
+.PHONY: record-iip3-band
+
+record-iip3-band: all layout venv
+	tclsh flow/iip3_band.tcl $(IIP3_BAND_DIR) $(IIP3_BAND_CORNERS) $(IIP3_BAND_JOBS)

@@ -237,8 +237,8 @@ shown with a case.
 The review was held on the landed whole circuit, with lna_core and sf_buffer
 drawn and extracted and both configurations passing on a clean clone. The
 landed figures were reproduced with separate decks first. Eight findings were
-measured on that tree and are listed below. G5 to G8 are open, and each names
-the test or run that is planned to cover it.
+measured on that tree and are listed below, each with the test or run that
+now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -309,32 +309,51 @@ the test or run that is planned to cover it.
      - The README's first command stopped on a fresh clone after 24 s (no
        layout built), and with the layout the main job took 14 minutes.
      - user
-     - open: ``make run`` to build what it needs and print every bench but
-       wake within five minutes
-     - planned: ``.ci/run`` runs the README's first command on its clean
-       checkout before the tests
+     - ``make run`` builds the netlists, the sequencer and the layouts, runs
+       every bench at tt with the wake benches last, and prints each bench's
+       figures and rows as it ends.
+     - ``.ci/run`` runs ``make venv run`` on its clean checkout before
+       ``make venv test``, so a missing build step fails CI. The time of the
+       main job on a fresh clone is given in the README.
    * - G6
      - Clean-clone CI took 45 minutes and 194 core-minutes, the fault stage
        16 minutes with the start-up fault's long bench at five corners in
        series.
      - CI
-     - open: faults on short benches and shorter wake records
-     - planned: CI's wall time and core-minutes, at most 30 minutes and 150
-       core-minutes on 8 cores
+     - The wake scenarios run as separate benches, each judged against a
+       short steady-state record that starts at the enabled operating point.
+       The iip3 records read one period after settling, and the startup bench
+       takes about a minute a corner.
+     - CI's wall time and core-minutes on a clean clone with 8 cores, at most
+       30 minutes and 150 core-minutes, given with the cost of each bench in
+       the README
    * - G7
      - The seq bench read a committed copy of the model bench's tt output,
        stale once a block changes, and the model's gain at READY was
        checked at tt only.
      - benches share no results
-     - open: the seq bench runs on a parameter set written for the test, and
-       the model bench checks the gap at READY at every corner
-     - planned: an own row on the READY gap in the model bench, and a test
-       that no committed parameter file is read
+     - The seq bench runs the model on a parameter set written for that test
+       (``tests/cases/seq_model_params.txt``) and checks READY, FC and the
+       model's power state. The model bench wakes the model with the
+       sequencer RTL at every corner, on the parameters it has just made, and
+       prints the largest gap at READY over 127 enable leads.
+     - own row ``model_ready_gap`` (at most 0.5 dB at every corner);
+       ``tests/test_seq_bench.py`` (planted parameter files at
+       ``model/nailna_params_*.txt`` change nothing, and no tracked file names
+       one); ``tests/test_ready_gap.py`` (known answer, and a bias three times
+       slower that fails)
    * - G8
      - The startup bench compared the supply current with its own final
        average, so a bias that settles 30% off or overshoots passed.
      - measurement
-     - open: time the branch current against the derivation's design current
-       from both sides, and the start-up device's own current
-     - planned: measurement tests on an overshooting record and on one whose
-       start-up current stays on, both failing
+     - The startup bench reads the beta multiplier's branch current (MB's
+       drain current) and the kicker's own current. Its figure is the time
+       after which the branch current stays within 10% of its settled value
+       from both sides and the kicker carries less than 1% of it. The settled
+       current is printed beside the design current of the derivation,
+       section 10.
+     - ``tests/test_startup.py`` (a record that overshoots by 50% and settles
+       late, and one whose kicker stays on, both fail the row; a clean record
+       reads its known time); own row ``startup_current`` (settled current
+       within 30% of the design current at every corner); the kicker fault,
+       caught by both rows at every corner

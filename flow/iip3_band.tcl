@@ -1,0 +1,112 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# iip3_band.tcl  two-tone IIP3 across the band on transistors
+# ==============================================================================
+
+# usage: tclsh flow/iip3_band.tcl RUN_FOLDER CORNERS [JOBS]
+# Runs the iip3 bench of the sign-off configuration with its lower tone at
+# each point of the band, and writes the figures, misses too, to
+# RUN_FOLDER/table.md. Exits 1 when a point has no figure.
+
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    puts stderr "usage: iip3_band.tcl RUN_FOLDER CORNERS \[JOBS\]"
+    exit 2
+}
+lassign $argv folder corners jobs
+source [file join [file dirname [info script]] sim_log.tcl]
+if {$jobs eq ""} { set jobs 4 }
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "iip3_band: JOBS must be a whole number of at least 1, not '$jobs'"
+    exit 2
+}
+if {![regexp {^[a-z_]+(,[a-z_]+)*$} $corners]} {
+    puts stderr "iip3_band: CORNERS must be corner names joined by commas, as tt,ss_cold, not '$corners'"
+    exit 2
+}
+
+# The upper tone sits 100 MHz above the lower, so the 7 GHz point is read with
+# 6.9 and 7.0 GHz to keep both tones in the band.
+set config    signoff/nailna.toml
+set tones     {3.5e9 4.0e9 4.5e9 5.0e9 5.5e9 6.0e9 6.5e9 6.9e9}
+set limit_dbm -12.0
+
+proc fail {text} {
+    puts stderr "iip3_band: $text"
+    exit 1
+}
+
+# Only an earlier record's folder is emptied
+if {[file exists $folder] && !([file isdirectory $folder] && ([file exists $folder/sim.log] || [llength [glob -nocomplain -directory $folder *]] == 0))} {
+    fail "$folder exists and holds no earlier record; give a new or empty folder"
+}
+file delete -force $folder
+file mkdir $folder
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+# signoff sim exits 1 on a missed row as well, so the log is read either way
+set log $folder/sim.log
+set command [list signoff sim $config iip3 --corner $corners --at tone_low=[join $tones ,] \
+                 --samples 0 -j $jobs --out $folder/run]
+puts "iip3_band: [join $command]"
+set status [catch {exec {*}$command > $log 2>@1}]
+
+# figures by corner and lower tone in Hz
+set figures [dict create]
+foreach entry [read_sim_log $log] {
+    if {[lindex $entry 0] ne "figures"} { continue }
+    lassign $entry - bench where values
+    if {$bench ne "iip3"} { continue }
+    if {![regexp {^(\S+).*tone_low=(\S+)} $where -> corner tone]} {
+        fail "unreadable line for '$where' in $log"
+    }
+    dict set figures $corner [expr {double($tone)}] $values
+}
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+set corner_list [split $corners ,]
+set header "| Tones |"
+set rule   "|---|"
+foreach corner $corner_list {
+    append header " IIP3, $corner | IM3 slope, $corner |"
+    append rule "---|---|"
+}
+set lines [list $header $rule]
+set missing {}
+set missed  {}
+foreach tone $tones {
+    set low [expr {double($tone)}]
+    set row [format "| %.1f and %.1f GHz |" [expr {$low / 1e9}] [expr {($low + 100e6) / 1e9}]]
+    foreach corner $corner_list {
+        if {[dict exists $figures $corner $low iip3_dbm] && [dict exists $figures $corner $low im3_slope]} {
+            set iip3  [dict get $figures $corner $low iip3_dbm]
+            set slope [dict get $figures $corner $low im3_slope]
+            set mark ""
+            if {$iip3 < $limit_dbm} {
+                set mark " (below $limit_dbm)"
+                lappend missed [format "%s at %.1f GHz: %.2f dBm" $corner [expr {$low / 1e9}] $iip3]
+            }
+            append row [format " %.2f dBm%s | %.2f |" $iip3 $mark $slope]
+        } else {
+            append row " - | - |"
+            lappend missing [format "%s at %.1f GHz" $corner [expr {$low / 1e9}]]
+        }
+    }
+    lappend lines $row
+}
+set handle [open $folder/table.md w]
+puts $handle [join $lines \n]
+if {[llength $missed]} {
+    puts $handle "\nBelow the specification's $limit_dbm dBm, which it states for tones at 5.0 and 5.1 GHz: [join $missed {; }]."
+}
+close $handle
+puts [join $lines \n]
+if {[llength $missed]} { puts "iip3_band: below $limit_dbm dBm at [join $missed {; }]" }
+if {[llength $missing]} {
+    fail "no figure for [join $missing {, }] (signoff sim exit status $status, log $log)"
+}

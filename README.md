@@ -47,7 +47,7 @@ The top-level ports are listed in the following table.
 | OUTP, OUTN | out | buffer output, loaded by the mixer's 200 fF per side |
 | EN | in | enable, asserted high, asynchronous |
 | CLK | in | 32 MHz reference clock, may run while powered down |
-| RST_N | in | reset, asserted low, asynchronous. Low powers the amplifier down, as EN low does |
+| RST_N | in | reset, asserted low, asynchronous. Low powers the amplifier down, as EN low does. Hold RST_N or EN low until VDD is up |
 | READY | out | asserted on the 7th rising CLK edge after EN, falls with EN |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 

@@ -377,6 +377,10 @@ No ESD protection is included. INP and INN reach the sources of the input device
 
 Both stay inside the specification's limits at tt (-7 dB and 5.0 dB), but the other corners were not run with the pair, and the chokes were not retuned for it.
 
+### 11.5 Power-up
+
+The sequencer has no power-on clear. RST_N or EN must be held low until VDD is within its operating range, so that the sequencer's flops are cleared before they count. When VDD, EN and RST_N ramp up together, the flops start from whatever state they reach during the ramp, and READY was seen after the 4th or 6th clock edge instead of the 7th (107 ns at tt, before the bias had settled at 174 ns) in the startup bench. The bias start-up itself does not depend on the sequencer.
+
 ## 12. Making the figures
 
 The figures of sections 6 to 9 come from the runs of section 6.1. Every bench is run at the five corners with its own output folder, one bench at a time with at most two simulations at once. Each bench's curve is left in its folder, under `spec/BENCH/CORNER/`: `ac.txt` (gain), `noise.txt` (input-referred noise), `sp.txt` (single-ended S-parameters), `iip3_low.txt` and `iip3_high.txt` (two-tone transients at the two levels) and, for the wake bench, `wake_*.txt` and `bias_ahead.txt`.

@@ -224,3 +224,5 @@ When the redesign's gate resistors (1 x 20 um) were drawn by the redrawn layout 
 ## 48. READY ahead of the bias after a supply ramp with EN high
 
 In the startup bench, where VDD, EN and RST_N ramp together from 0 to VDD in 200 ns with the clock running, READY rose at 107 ns at tt and 167 ns at ss_cold, against 260 to 292 ns at the other three corners (runs startup/new_tt to new_ff_hot). That is after the 4th and 6th rising clock edge from the start of the ramp, where the 7th after EN is expected, and at tt it comes before the branch current of cgm_bias has settled (174 ns). EN and RST_N never fall below the logic threshold once the logic has supply, so the sequencer's clear is never asserted and its flops start from whatever state they reached during the ramp. No row judges READY in this case and it was not examined further. Nothing was changed, and either a power-on clear in the sequencer or a rule that RST_N or EN is held low until VDD is up is needed.
+
+The sequencer was left as it is, and the datasheet (section 11.5) now requires RST_N or EN to be held low until VDD is within its operating range.
