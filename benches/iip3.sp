@@ -1,16 +1,23 @@
 * nailna two-tone intermodulation, whole circuit enabled
 * ==============================================================================
-* iip3.sp  tones at 5.0 and 5.1 GHz at two levels, FFT in meas.iip3
+* iip3.sp  two tones 100 MHz apart at two levels, spectra in meas.iip3
 * ==============================================================================
 
 * tone levels, available power of each tone from the differential source
-* Each run writes the level it ran at to level.txt, where meas.iip3 reads it.
+* Each run writes the level it ran at to level.txt, and the deck writes the
+* tone frequencies after them, where meas.iip3 reads them.
 .param pavail_low  = -40
 .param pavail_high = -34
 .param pavail_dbm  = {pavail_low}
 .param rsource     = 100
 .param tone        = {sqrt(8 * rsource * 1m * pow(10, pavail_dbm / 10))}
 .csparam pavail_dbm = {pavail_dbm}
+
+* tone frequencies, on the 100 MHz grid so that 10 ns holds whole periods of both
+.param tone_low  = 5.0e9
+.param tone_high = {tone_low + 100e6}
+.csparam tone_low  = {tone_low}
+.csparam tone_high = {tone_high}
 
 * supplies, the bench's own cells on vddb
 VDD     vdd   0     {vdd}
@@ -23,8 +30,8 @@ XBRST   rst_n rst_s vddb 0 sg13g2_buf_1
 XICLK   clk   clk_s vddb 0 sg13g2_inv_1
 
 * two tones in series, differential 50 ohm source
-V5g0    sp    smid  dc 0 sin(0 {tone} 5.0e9)
-V5g1    smid  sn    dc 0 sin(0 {tone} 5.1e9)
+Vlow    sp    smid  dc 0 sin(0 {tone} {tone_low})
+Vhigh   smid  sn    dc 0 sin(0 {tone} {tone_high})
 Rsp     sp    inp   {rsource / 2}
 Rsn     sn    inn   {rsource / 2}
 
@@ -34,14 +41,22 @@ Xdut    vdd 0 inp inn outp outn clk rst_n en ready nailna
 CLP     outp  0     200f
 CLN     outn  0     200f
 
+* The sequencer starts in its state after wake-up. Left to the operating point,
+* it can start with FC high and drop it a few ns later, which kicks the bias
+* lines and leaves them drifting through the record.
+.param seq_done = 1
+.include seq_state.spice
+
 .include ../ip/nailna.spice
 
 .control
 set num_threads=1
 save outp outn
 
-* lower level, 10 ns to settle the coupling networks, then two 10 ns periods
-tran 4p 30n 10n 4p
+* lower level, 10 ns to settle, then one 10 ns period
+* The record starts 1 ns early, so that meas.iip3 can check that the tones no
+* longer move.
+tran 4p 20n 9n 4p
 linearize outp outn
 let vout = v(outp) - v(outn)
 wrdata iip3_low.txt vout
@@ -51,10 +66,12 @@ echo "pavail_low = $&pavail_dbm" > level.txt
 * Give alterparam one assignment a line, because ngspice takes only the first.
 alterparam pavail_dbm = {pavail_high}
 reset
-tran 4p 30n 10n 4p
+tran 4p 20n 9n 4p
 linearize outp outn
 let vout = v(outp) - v(outn)
 wrdata iip3_high.txt vout
 echo "pavail_high = $&pavail_dbm" >> level.txt
+echo "tone_low = $&tone_low" >> level.txt
+echo "tone_high = $&tone_high" >> level.txt
 .endc
 .end

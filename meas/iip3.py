@@ -7,62 +7,91 @@ import numpy as np
 from meas.common import LEVEL_FILE, MeasError, db20, load_table, make_parser, read_levels, report
 from meas.common import require_rows, run, run_dir, split_vectors, uniform_step
 
-# One record for each run of the deck, lower level first
+# One record for each run of the deck, lower level first, and the tone
+# frequencies after the levels in level.txt
 RECORDS              = {"pavail_low": "iip3_low.txt", "pavail_high": "iip3_high.txt"}
-TONE_LOW             = 5.0e9
-TONE_HIGH            = 5.1e9
-IM3_LOW              = 2 * TONE_LOW - TONE_HIGH     # 4.9 GHz
-IM3_HIGH             = 2 * TONE_HIGH - TONE_LOW     # 5.2 GHz
-PERIOD               = 10e-9                        # common period of both tones
+TONES                = ("tone_low", "tone_high")
+GRID                 = 100e6                        # tone spacing, and the grid they sit on
+PERIOD               = 1 / GRID                     # common period of both tones
+GRID_MATCH           = 1e-6                         # relative
 PERIOD_MATCH         = 0.01
-MIN_PERIODS          = 2
+CHECK_SHIFT          = 1e-9                         # window shift of the drift check
+MAX_LEAK             = 0.02                         # of the smaller product, from the tones' drift
 MIN_POINTS_PER_CYCLE = 4
 TONE_MOVE_MATCH      = 0.5                          # of the level step
 
 
-def tone_amplitudes(path, time, signal):
-    """Output amplitudes at 4.9, 5.0, 5.1 and 5.2 GHz over the last whole periods."""
+def read_setup(folder):
+    """Levels in dBm and the tone frequencies that the deck wrote to level.txt."""
+    values = read_levels(folder, [*RECORDS, *TONES])
+    low, high = values["tone_low"], values["tone_high"]
+    for name in TONES:
+        steps = values[name] / GRID
+        if not values[name] > 0 or abs(steps - round(steps)) > GRID_MATCH * steps:
+            raise MeasError(f"{folder / LEVEL_FILE}: {name} = {values[name]:g} Hz is not on the "
+                            f"{GRID / 1e6:g} MHz grid")
+    if abs(high - low - GRID) > GRID_MATCH * high:
+        raise MeasError(f"{folder / LEVEL_FILE}: tone_high must be {GRID / 1e6:g} MHz above tone_low, "
+                        f"got {low / 1e9:g} and {high / 1e9:g} GHz")
+    return {name: values[name] for name in RECORDS}, (low, high)
+
+
+def products(tones):
+    low, high = tones
+    return 2 * low - high, 2 * high - low
+
+
+def window_spectrum(time, signal, freqs):
+    """Complex amplitudes at the given frequencies over the whole samples given."""
+    return {freq: 2 * np.sum(signal * np.exp(-2j * np.pi * freq * time)) / len(signal) for freq in freqs}
+
+
+def tone_amplitudes(path, time, signal, tones):
+    """Output amplitudes at the tones and third-order products over the last
+    whole period, with a rectangular window."""
     step = uniform_step(path, time)
-    periods = (time[-1] - time[0]) / PERIOD
-    whole = round(periods)
-    if periods < MIN_PERIODS - PERIOD_MATCH:
-        raise MeasError(f"{path}: record is {periods * PERIOD * 1e9:.4g} ns, "
-                        f"at least {MIN_PERIODS} periods of {PERIOD * 1e9:g} ns needed")
-    if abs(periods - whole) > PERIOD_MATCH:
-        raise MeasError(f"{path}: record is {periods:.4f} periods of {PERIOD * 1e9:g} ns, "
-                        f"not a whole number")
-    if 1 / step < MIN_POINTS_PER_CYCLE * IM3_HIGH:
-        raise MeasError(f"{path}: step {step * 1e12:.4g} ps is too coarse for {IM3_HIGH / 1e9:g} GHz")
+    span = time[-1] - time[0]
+    im3_low, im3_high = products(tones)
+    if span < (1 - PERIOD_MATCH) * PERIOD:
+        raise MeasError(f"{path}: record is {span * 1e9:.4g} ns, one period of {PERIOD * 1e9:g} ns needed")
+    if 1 / step < MIN_POINTS_PER_CYCLE * im3_high:
+        raise MeasError(f"{path}: step {step * 1e12:.4g} ps is too coarse for {im3_high / 1e9:g} GHz")
 
-    # A record of n periods holds one sample more than n periods need. Only the
-    # last samples that span the periods exactly are taken.
-    count = int(round(whole * PERIOD / step))
+    # A record of whole periods holds one sample more than they need, so the
+    # last samples that span one period exactly are taken.
+    count = int(round(PERIOD / step))
+    if abs(count * step - PERIOD) > PERIOD_MATCH * PERIOD:
+        raise MeasError(f"{path}: step {step * 1e12:.4g} ps does not divide the {PERIOD * 1e9:g} ns period")
     if count > len(signal):
-        raise MeasError(f"{path}: {len(signal)} points, {count} needed for {whole} periods")
-    samples = signal[-count:]
-    offsets = step * np.arange(count)
+        raise MeasError(f"{path}: {len(signal)} points, {count} needed for one period")
+    freqs = (im3_low, *tones, im3_high)
+    last = window_spectrum(time[-count:], signal[-count:], freqs)
 
-    # Ramp the window over one period at each end, because the circuit's bias
-    # still drifts slowly and a rectangular window leaks the drifting tones into
-    # the product bins. This window has double zeros on the 100 MHz grid.
-    period = int(round(PERIOD / step))
-    window = np.append(np.convolve(np.ones(period), np.ones(count - period)), 0.0)
+    # A tone that still drifts leaks into the product bins of a rectangular
+    # window, by about its change over one period divided by 2 pi. The drift is
+    # read between the last period and the one that ends CHECK_SHIFT earlier.
+    shift = int(round(CHECK_SHIFT / step))
+    if count + shift > len(signal):
+        raise MeasError(f"{path}: record is {span * 1e9:.4g} ns, at least {(PERIOD + CHECK_SHIFT) * 1e9:g} ns "
+                        f"needed to check the tones for drift")
+    earlier = window_spectrum(time[-count - shift:-shift], signal[-count - shift:-shift], tones)
+    leak = sum(abs(last[tone] - earlier[tone]) for tone in tones) * PERIOD / (shift * step) / (2 * np.pi)
+    smaller = min(abs(last[im3_low]), abs(last[im3_high]))
+    if leak > MAX_LEAK * smaller:
+        raise MeasError(f"{path}: the tones still drift, and leak about {leak / smaller:.1%} of the smaller "
+                        f"third-order product into its bin (at most {MAX_LEAK:.0%})")
+    print(f"{path.name}: drift of the tones leaks {leak / smaller:.2%} of the smaller product")
+    return {freq: float(abs(value)) for freq, value in last.items()}
 
-    amplitudes = {}
-    for freq in (IM3_LOW, TONE_LOW, TONE_HIGH, IM3_HIGH):
-        weighted = np.sum(window * samples * np.exp(-2j * np.pi * freq * offsets))
-        amplitudes[freq] = 2 * abs(weighted) / np.sum(window)
-    return amplitudes
 
-
-def record_levels(path, name, pin_dbm):
+def record_levels(path, name, pin_dbm, tones):
     """Output levels in dBV at the tones and third-order products of one run."""
     if not path.is_file():
         raise MeasError(f"{path}: file missing, the run at {name} = {pin_dbm:g} dBm wrote no record")
     table = load_table(path, 2)
     require_rows(path, table, 16)
     time, (output,) = split_vectors(path, table, 2)
-    amplitudes = tone_amplitudes(path, time, output[:, 0])
+    amplitudes = tone_amplitudes(path, time, output[:, 0], tones)
 
     for freq, amplitude in amplitudes.items():
         if amplitude <= 0:
@@ -72,36 +101,39 @@ def record_levels(path, name, pin_dbm):
 
 def measure(argv=None):
     parser = make_parser("Input IP3 and IM3 slope from two-tone transients at two levels, "
-                         "with the levels in level.txt")
+                         "with the levels and tone frequencies in level.txt")
     args = parser.parse_args(argv)
     folder = run_dir(args)
-    levels = read_levels(folder, list(RECORDS))
+    levels, tones = read_setup(folder)
+    tone_low, tone_high = tones
+    im3_low, im3_high = products(tones)
     low, high = levels["pavail_low"], levels["pavail_high"]
     if high <= low:
         raise MeasError(f"{folder / LEVEL_FILE}: pavail_high ({high:g} dBm) must be above "
                         f"pavail_low ({low:g} dBm)")
-    spectra = {name: record_levels(folder / file, name, levels[name]) for name, file in RECORDS.items()}
+    spectra = {name: record_levels(folder / file, name, levels[name], tones) for name, file in RECORDS.items()}
 
     # An alterparam that did not take leaves the second run at the first level.
     step = high - low
-    for tone in (TONE_LOW, TONE_HIGH):
+    for tone in tones:
         moved = spectra["pavail_high"][tone] - spectra["pavail_low"][tone]
         if abs(moved - step) > TONE_MOVE_MATCH * step:
             raise MeasError(f"{folder / RECORDS['pavail_high']}: the {tone / 1e9:g} GHz tone moved "
                             f"{moved:.2f} dB from the lower run, against a level step of {step:g} dB")
 
-    # Lower side against 5.0 GHz, upper side against 5.1 GHz
+    # Lower side against the lower tone, upper side against the upper tone
     intercepts = {}
     for name, pin_dbm in levels.items():
         level = spectra[name]
-        lower = pin_dbm + (level[TONE_LOW] - level[IM3_LOW]) / 2
-        upper = pin_dbm + (level[TONE_HIGH] - level[IM3_HIGH]) / 2
+        lower = pin_dbm + (level[tone_low] - level[im3_low]) / 2
+        upper = pin_dbm + (level[tone_high] - level[im3_high]) / 2
         print(f"iip3 at {pin_dbm:g} dBm per tone: lower side {lower:.3f} dBm, upper side {upper:.3f} dBm")
         intercepts[name] = min(lower, upper)
 
     # Slope of each product, the side farther from 3 reported
     slopes = [(spectra["pavail_high"][freq] - spectra["pavail_low"][freq]) / step
-              for freq in (IM3_LOW, IM3_HIGH)]
+              for freq in (im3_low, im3_high)]
+    print(f"tones at {tone_low / 1e9:g} and {tone_high / 1e9:g} GHz")
     print(f"im3 slope from {low:g} to {high:g} dBm: lower side {slopes[0]:.3f}, upper side {slopes[1]:.3f}")
     slope = max(slopes, key=lambda value: abs(value - 3))
 

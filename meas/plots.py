@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from meas import iip3, noise, sp
-from meas.common import MeasError, db20, load_table, read_levels, split_vectors, uniform_step
+from meas.common import MeasError, db20, load_table, split_vectors, uniform_step
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
@@ -28,7 +28,6 @@ NF_MAX_DB   = 5.0
 S11_MAX_DB  = -7.0
 K_MIN       = 1.0
 DELTA_MAX   = 1.0
-IIP3_TONES  = (4.9e9, 5.0e9, 5.1e9, 5.2e9)
 
 
 # ------------------------------------------------------------------------------
@@ -137,39 +136,43 @@ def stability_plot(curves, path):
 def load_spectrum(runs):
     folder = bench_folder(runs, "iip3", "tt")
     path = folder / iip3.RECORDS["pavail_low"]
-    pin_dbm = read_levels(folder, list(iip3.RECORDS))["pavail_low"]
+    levels, tones = iip3.read_setup(folder)
     time, (vout,) = read_columns(path, 1)
     step = uniform_step(path, time)
 
-    # Whole periods only, as meas.iip3 takes them
-    count = int(round(round((time[-1] - time[0]) / iip3.PERIOD) * iip3.PERIOD / step))
+    # The last whole period, as meas.iip3 takes it
+    count = int(round(iip3.PERIOD / step))
     if count < 16 or count > len(vout):
         raise MeasError(f"{path}: record does not hold a whole {iip3.PERIOD * 1e9:g} ns period")
     spectrum = 2 * np.abs(np.fft.rfft(vout[-count:])) / count
     freq = np.fft.rfftfreq(count, step)
-    return freq, spectrum, pin_dbm
+    return freq, spectrum, levels["pavail_low"], tones
 
 
-def spectrum_plot(freq, spectrum, pin_dbm, path):
+def spectrum_plot(freq, spectrum, pin_dbm, tones, path):
     level = db20(spectrum)
     keep = (freq > 0) & (freq <= 20e9)
     figure, (wide, close) = plt.subplots(1, 2, figsize=(7.0, 3.2), gridspec_kw={"width_ratios": [3, 2]})
     wide.vlines(freq[keep] / 1e9, -200, level[keep], color="tab:blue", linewidth=0.8)
     wide.set_xlim(0, 20)
-    near = (freq >= 4.5e9) & (freq <= 5.6e9)
+    low, high = tones
+    shown = (low - 0.5e9, high + 0.5e9)
+    near = (freq >= shown[0]) & (freq <= shown[1])
     close.vlines(freq[near] / 1e9, -200, level[near], color="tab:blue", linewidth=1.2)
-    tones = [level[int(np.argmin(np.abs(freq - tone)))] for tone in IIP3_TONES]
-    close.text(0.03, 0.04, f"tones {tones[1]:.1f} and {tones[2]:.1f} dBV\n"
-               f"IM3 {tones[0]:.1f} and {tones[3]:.1f} dBV", transform=close.transAxes, fontsize=7,
+    im3_low, im3_high = iip3.products(tones)
+    marks = [level[int(np.argmin(np.abs(freq - line)))] for line in (im3_low, low, high, im3_high)]
+    close.text(0.03, 0.04, f"tones {marks[1]:.1f} and {marks[2]:.1f} dBV\n"
+               f"IM3 {marks[0]:.1f} and {marks[3]:.1f} dBV", transform=close.transAxes, fontsize=7,
                bbox={"facecolor": "white", "edgecolor": "0.7"})
-    close.set_xlim(4.5, 5.6)
+    close.set_xlim(shown[0] / 1e9, shown[1] / 1e9)
     floor = max(np.min(level[keep]), -160)
     for axis in (wide, close):
         axis.set_ylim(floor - 5, np.max(level[keep]) + 10)
         axis.set_xlabel("frequency (GHz)")
         axis.grid(True, linewidth=0.4, color="0.8")
     wide.set_ylabel("differential output (dBV)")
-    figure.suptitle(f"tt, two tones of {pin_dbm:g} dBm available at 5.0 and 5.1 GHz", fontsize=9)
+    figure.suptitle(f"tt, two tones of {pin_dbm:g} dBm available at {low / 1e9:g} and {high / 1e9:g} GHz",
+                    fontsize=9)
     save(figure, path)
 
 

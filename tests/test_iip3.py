@@ -17,15 +17,16 @@ TONES = {"im3_low": 4.9e9, "low": 5.0e9, "high": 5.1e9, "im3_high": 5.2e9}
 RECORDS = ["iip3_low.txt", "iip3_high.txt"]
 
 
-def record(periods=2, start=0.0, step=STEP):
+def record(periods=1.1, start=0.0, step=STEP):
+    """Times of a record, by default one period plus the 1 ns of the drift check."""
     count = int(round(periods * 10e-9 / step))
     return start + step * np.arange(count + 1)
 
 
-def two_tone(time, amplitudes, offset=0.01):
+def two_tone(time, amplitudes, offset=0.01, tones=TONES):
     signal = np.full_like(time, offset)
     for index, (name, amplitude) in enumerate(amplitudes.items()):
-        signal += amplitude * np.cos(2 * np.pi * TONES[name] * time + 0.3 * index)
+        signal += amplitude * np.cos(2 * np.pi * tones[name] * time + 0.3 * index)
     return signal
 
 
@@ -40,9 +41,10 @@ CUBIC_STAGE = ROOT / "tests" / "cases" / "cubic_stage.sp"
 FIFTH_ORDER_STAGE = ROOT / "tests" / "cases" / "fifth_order_stage.sp"
 
 
-def write_level(folder, pin, text=None):
+def write_level(folder, pin, text=None, tone_low=5.0e9):
     if text is None:
-        text = f"pavail_low = {pin}\npavail_high = {pin + LEVEL_STEP}\n"
+        text = (f"pavail_low = {pin}\npavail_high = {pin + LEVEL_STEP}\n"
+                f"tone_low = {tone_low:g}\ntone_high = {tone_low + 100e6:g}\n")
     (folder / "level.txt").write_text(text)
 
 
@@ -123,32 +125,56 @@ def test_cubic_nonlinearity(tmp_path, measure, cubic):
     assert result["im3_slope"] == pytest.approx(3.0, abs=0.01)
 
 
-def test_whole_periods_within_one_percent(tmp_path, measure):
-    time = record(periods=2.005)
-    tones = {"im3_low": 1e-3, "low": 0.1, "high": 0.1, "im3_high": 1e-3}
-    write_tones(tmp_path, time, tones)
-    assert iip3(measure, tmp_path) == pytest.approx(-10.0, abs=0.01)
-
-
-@pytest.mark.parametrize("periods", [2, 3])
-def test_drifting_tones(tmp_path, measure, periods):
-    # Tones whose gain drifts by 0.3% a period, products 60 dB below them
-    time = record(periods=periods, start=10e-9)
-    drift = 1 + 3e-3 * (time - time.mean()) / 10e-9
+def drifting(time, drift):
+    """Tones whose gain drifts by drift a period, products 60 dB below them."""
+    scale = 1 + drift * (time - time[-1]) / 10e-9
     tones = {"low": 0.1, "high": 0.1}
     products = {"im3_low": 1e-4, "im3_high": 1e-4}
-    low = two_tone(time, tones) * drift + two_tone(time, products, offset=0)
-    high = two_tone(time, raised(tones)) * drift + two_tone(time, raised(products), offset=0)
-    write_iip3(tmp_path, time, low, high)
+    low = two_tone(time, tones) * scale + two_tone(time, products, offset=0)
+    high = two_tone(time, raised(tones)) * scale + two_tone(time, raised(products), offset=0)
+    return low, high
+
+
+def test_slow_drift_passes(tmp_path, measure):
+    # 1e-5 a period leaks about 0.2% of a product
+    time = record(start=10e-9)
+    write_iip3(tmp_path, time, *drifting(time, 1e-5))
     result = figures(measure, tmp_path)
-    assert result["iip3_dbm"] == pytest.approx(0.0, abs=0.01)
+    assert result["iip3_dbm"] == pytest.approx(0.0, abs=0.02)
     assert result["im3_slope"] == pytest.approx(3.0, abs=0.01)
 
-    # A rectangular window over the same record misses by far more
-    count = len(time) - 1
+
+@pytest.mark.parametrize("drift", [3e-3, -3e-3, 2e-4])
+def test_drifting_tones_fail(tmp_path, measure, drift):
+    # A rectangular window over one period reads such a record far off
+    time = record(start=10e-9)
+    low, high = drifting(time, drift)
+    write_iip3(tmp_path, time, low, high)
+    assert_fails(measure("iip3", "--dir", tmp_path), "iip3_low.txt", "still drift")
+
+    count = 5000
     spectrum = 20 * np.log10(2 * np.abs(np.fft.rfft(low[-count:])) / count)
-    rectangular = -30 + (spectrum[50 * periods] - spectrum[49 * periods]) / 2
-    assert abs(rectangular) > 0.3
+    rectangular = -30 + (spectrum[50] - spectrum[49]) / 2
+    assert abs(rectangular) > 0.1
+
+
+@pytest.mark.parametrize("tone_low", [3.5e9, 6.0e9])
+def test_tones_from_level_file(tmp_path, measure, tone_low):
+    # Products at twice one tone less the other, on the bins of the level file
+    tones = {"im3_low": tone_low - 100e6, "low": tone_low, "high": tone_low + 100e6, "im3_high": tone_low + 200e6}
+    time = record()
+    amplitudes = {"im3_low": 1e-3, "low": 0.1, "high": 0.1, "im3_high": 2e-3}
+    write_iip3(tmp_path, time, two_tone(time, amplitudes, tones=tones),
+               two_tone(time, raised(amplitudes), tones=tones))
+    write_level(tmp_path, -30, tone_low=tone_low)
+    result = measure("iip3", "--dir", tmp_path)
+    assert result.code == 0, result.err
+    assert result.figures["iip3_dbm"] == pytest.approx(-10.0 - 3.0103, abs=0.01)
+    assert f"tones at {tone_low / 1e9:g} and {(tone_low + 100e6) / 1e9:g} GHz" in result.out
+
+    # Read on the 5.0 GHz bins, the same record has no tones at all
+    write_level(tmp_path, -30)
+    assert measure("iip3", "--dir", tmp_path).code != 0
 
 
 @pytest.mark.parametrize("slope", [2.5, 3.0, 3.4])
@@ -241,19 +267,12 @@ def test_non_uniform_step(tmp_path, measure, name):
 
 
 @pytest.mark.parametrize("name", RECORDS)
-@pytest.mark.parametrize("periods", [2.5, 2.05, 2.97])
-def test_not_whole_periods(tmp_path, measure, periods, name):
+@pytest.mark.parametrize("periods, words", [(0.45, "one period"), (0.98, "one period"),
+                                            (1, "to check the tones"), (1.09, "to check the tones")])
+def test_too_short(tmp_path, measure, name, periods, words):
     time = record(periods=periods)
     replace_record(tmp_path, name, time, good_signal(time))
-    assert_fails(measure("iip3", "--dir", tmp_path), name, "not a whole number")
-
-
-@pytest.mark.parametrize("name", RECORDS)
-@pytest.mark.parametrize("periods", [0.45, 1, 1.5, 1.97])
-def test_too_short(tmp_path, measure, name, periods):
-    time = record(periods=periods)
-    replace_record(tmp_path, name, time, good_signal(time))
-    assert_fails(measure("iip3", "--dir", tmp_path), name, "at least 2 periods")
+    assert_fails(measure("iip3", "--dir", tmp_path), name, words)
 
 
 @pytest.mark.parametrize("name", RECORDS)
@@ -286,20 +305,30 @@ def test_level_missing(tmp_path, measure):
     assert_fails(measure("iip3", "--dir", tmp_path), "level.txt", "missing")
 
 
+TONE_LINES = "tone_low = 5e+09\ntone_high = 5.1e+09\n"
+
+
 @pytest.mark.parametrize("text, words", [
     ("", ("0 lines",)),
-    ("pavail_low = -40\n", ("1 line,", "'pavail_high = number'")),
-    ("pavail_low = -40\npavail_high = -34\npavail_high = -28\n", ("3 lines",)),
-    ("pavail_low = -4x0\npavail_high = -34\n", ("unreadable",)),
-    ("pavail_low = -40\npavail_high = -3 4\n", ("unreadable",)),
-    ("pavail_low -40\npavail_high = -34\n", ("expected 'pavail_low = number'",)),
-    ("pavail_high = -34\npavail_low = -40\n", ("expected 'pavail_low = number'",)),
-    ("pavail_low = -40\npavail_dbm = -34\n", ("expected 'pavail_high = number'",)),
-    ("pavail_dbm = -25\npavail_dbm = -31\n", ("expected 'pavail_low = number'",)),
-    ("pavail_low = nan\npavail_high = -34\n", ("not finite",)),
-    ("pavail_low = -40\npavail_high = inf\n", ("not finite",)),
-    ("pavail_low = -40\npavail_high = -40\n", ("must be above",)),
-    ("pavail_low = -34\npavail_high = -40\n", ("must be above",)),
+    ("pavail_low = -40\n", ("1 line,", "'pavail_high = number'", "'tone_high = number'")),
+    ("pavail_low = -40\npavail_high = -34\n", ("2 lines,", "'tone_low = number'")),
+    ("pavail_low = -40\npavail_high = -34\npavail_high = -28\n" + TONE_LINES, ("5 lines",)),
+    ("pavail_low = -4x0\npavail_high = -34\n" + TONE_LINES, ("unreadable",)),
+    ("pavail_low = -40\npavail_high = -3 4\n" + TONE_LINES, ("unreadable",)),
+    ("pavail_low -40\npavail_high = -34\n" + TONE_LINES, ("expected 'pavail_low = number'",)),
+    ("pavail_high = -34\npavail_low = -40\n" + TONE_LINES, ("expected 'pavail_low = number'",)),
+    ("pavail_low = -40\npavail_dbm = -34\n" + TONE_LINES, ("expected 'pavail_high = number'",)),
+    ("pavail_dbm = -25\npavail_dbm = -31\n" + TONE_LINES, ("expected 'pavail_low = number'",)),
+    ("pavail_low = nan\npavail_high = -34\n" + TONE_LINES, ("not finite",)),
+    ("pavail_low = -40\npavail_high = inf\n" + TONE_LINES, ("not finite",)),
+    ("pavail_low = -40\npavail_high = -40\n" + TONE_LINES, ("must be above",)),
+    ("pavail_low = -34\npavail_high = -40\n" + TONE_LINES, ("must be above",)),
+    ("pavail_low = -40\npavail_high = -34\ntone_high = 5.1e+09\ntone_low = 5e+09\n",
+     ("expected 'tone_low = number'",)),
+    ("pavail_low = -40\npavail_high = -34\ntone_low = 5.05e+09\ntone_high = 5.15e+09\n", ("not on the 100 MHz grid",)),
+    ("pavail_low = -40\npavail_high = -34\ntone_low = 5e+09\ntone_high = 5.2e+09\n", ("100 MHz above",)),
+    ("pavail_low = -40\npavail_high = -34\ntone_low = 5.1e+09\ntone_high = 5e+09\n", ("100 MHz above",)),
+    ("pavail_low = -40\npavail_high = -34\ntone_low = 0\ntone_high = 1e+08\n", ("not on the 100 MHz grid",)),
 ])
 def test_level_garbled(tmp_path, measure, text, words):
     good_pair(tmp_path)
@@ -324,9 +353,12 @@ IIP3_DECK = """iip3 layout check with a cubic source
 .param level_high = -14
 .param level      = {level_low}
 .param amplitude  = {0.05 * pow(10, (level - level_low) / 20)}
+.param tone_low   = 5e9
 .csparam level = {level}
-Vlow  a 0 dc 0 sin(0 {amplitude} 5e9)
-Vhigh b a dc 0 sin(0 {amplitude} 5.1e9)
+.csparam tone_low = {tone_low}
+.csparam tone_high = {tone_low + 100e6}
+Vlow  a 0 dc 0 sin(0 {amplitude} {tone_low})
+Vhigh b a dc 0 sin(0 {amplitude} {tone_low + 100e6})
 Bp outp 0 v = 0.5 * (v(b) - 2 * v(b) * v(b) * v(b))
 Bn outn 0 v = -0.5 * (v(b) - 2 * v(b) * v(b) * v(b))
 Rp outp 0 1k
@@ -343,6 +375,8 @@ tran 2p 30n 10n 0.5p
 linearize
 wrdata iip3_high.txt v(outp)-v(outn)
 echo "pavail_high = $&level" >> level.txt
+echo "tone_low = $&tone_low" >> level.txt
+echo "tone_high = $&tone_high" >> level.txt
 .endc
 .end
 """
@@ -350,7 +384,8 @@ echo "pavail_high = $&level" >> level.txt
 
 def test_ngspice_layout(tmp_path, measure):
     run_ngspice(tmp_path, IIP3_DECK)
-    assert (tmp_path / "level.txt").read_text().split() == ["pavail_low", "=", "-20", "pavail_high", "=", "-14"]
+    assert (tmp_path / "level.txt").read_text().split() == ["pavail_low", "=", "-20", "pavail_high", "=", "-14",
+                                                            "tone_low", "=", "5E+09", "tone_high", "=", "5.1E+09"]
 
     result = measure("iip3", "--dir", tmp_path)
     assert result.code == 0, result.err
@@ -393,8 +428,11 @@ def cubic_a3(intercept, a1, rin=RIN):
 
 
 def bench_on(stage, edit=None):
+    """The bench with a stand-in stage for the top level, which has no sequencer to hold."""
     deck, count = re.subn(r"(?m)^\.include \.\./ip/nailna\.spice$", f".include {stage.name}",
                           BENCH.read_text())
+    assert count == 1
+    deck, count = re.subn(r"(?m)^\.include seq_state\.spice$", "", deck)
     assert count == 1
     return edit(deck) if edit else deck
 
@@ -574,3 +612,31 @@ def test_fifth_order_stage_fails_slope_row(tmp_path, measure, slope):
     result = run_bench_on_fifth_order(tmp_path, measure, a5)
     assert result["im3_slope"] == pytest.approx(expected, abs=0.05)
     assert not minimum <= result["im3_slope"] <= maximum
+
+
+# ------------------------------------------------------------------------------
+# Tone frequencies from one parameter
+# ------------------------------------------------------------------------------
+
+def test_bench_holds_the_sequencer_done():
+    deck = BENCH.read_text()
+    assert re.search(r"(?m)^\.param seq_done = 1$", deck)
+    assert re.search(r"(?m)^\.include seq_state\.spice$", deck)
+
+
+def test_bench_tone_parameter(tmp_path, measure):
+    # signoff puts a parameter given with --at after the deck, and the last one wins
+    def moved(deck):
+        return deck.replace("\n.end\n", "\n.param tone_low=6.0e9\n.end\n")
+
+    low, high = bench_levels_dbm()
+    a3 = cubic_a3(low + 17, CUBIC_A1)
+    result = run_bench_on_cubic(tmp_path, measure, a3=a3, edit=moved)
+    levels = (tmp_path / "level.txt").read_text().split()
+    assert levels[6:] == ["tone_low", "=", "6E+09", "tone_high", "=", "6.1E+09"]
+    assert result["iip3_dbm"] == pytest.approx(cubic_iip3_dbm(low, CUBIC_A1, a3), abs=0.2)
+
+    # The record holds no tones at 5.0 and 5.1 GHz
+    (tmp_path / "level.txt").write_text(" ".join(levels[:6]).replace(" pavail_high", "\npavail_high") + "\n"
+                                        + "tone_low = 5e9\ntone_high = 5.1e9\n")
+    assert measure("iip3", "--dir", tmp_path).code != 0

@@ -37,7 +37,7 @@ def make_run(run):
                for freq, amplitude in [(4.9e9, 1e-4), (5.0e9, 0.05), (5.1e9, 0.05), (5.2e9, 1e-4)])
     write_wrdata(folder / "iip3_low.txt", time, vout)
     write_wrdata(folder / "iip3_high.txt", time, 2 * vout)
-    (folder / "level.txt").write_text("pavail_low = -40\npavail_high = -34\n")
+    (folder / "level.txt").write_text("pavail_low = -40\npavail_high = -34\ntone_low = 5e9\ntone_high = 5.1e9\n")
 
     # Wake-up with a tone that starts at READY
     folder = bench(run, "wake", "tt")

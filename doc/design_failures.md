@@ -204,3 +204,7 @@ When the redesign's gate resistors (1 x 20 um) were drawn by the redrawn layout 
 ## 47. Model bench stopped at one point of the band record
 
 `make record-band` on the final sizes ran 43 of its 45 points. At fast MOS, 27 C and 1.32 V (one point, listed under ff_cold and ff_hot) the model bench stopped with "devices.log: no value for m5_1_dgd", because its standalone device deck printed no gate-drain capacitance for the single M5 finger there (run records/band, model only). The same point ran in the record of the landed design. The cause was not found and the point stands without figures in the datasheet's record. No sign-off row reads this point.
+
+## 48. Bias drift in the two-tone records from the sequencer's operating point
+
+The iip3 bench holds EN high and CLK still and leaves the sequencer's flops to the operating point. At ss_cold ngspice settled them with FC high, and the flops resolved 6.9 ns into the run. FC then fell, and the fast-charge switches kicked VBCG by 0.6 mV, VBNC by 0.4 mV and VBSF by 1.2 mV, which relaxed over tens of ns (run exp_iip3, the ss_cold deck run for 40 ns at -40 dBm per tone, extracted). This was the drift of section 35. The tone's phase moved by about 1e-3 rad between 10 and 40 ns, and the reading of a one-period rectangular window swung by 0.3 dB with the window's start. The bench now holds the slave latches of the sync, fc_done and ready_q flops in their state after wake-up while the operating point is found (`benches/seq_state.spice`), so FC is low from the start. The 5.0 GHz tone then stays within 1e-6 of its amplitude from 9 to 20 ns, and one-period windows starting from 9 to 10 ns read -10.248 to -10.250 dBm. The bench now reads one 10 ns period after 10 ns of settling with a rectangular window, -10.247 dBm at ss_cold against -10.229 dBm from the two-period ramped window of the former bench (runs iip3_ic_ss_cold and iip3_old_ss_cold). The same hold gives the wake benches their steady-state reference.
