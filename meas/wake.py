@@ -10,9 +10,11 @@ from meas.common import MeasError, db20, load_table, make_parser, read_level, re
 from meas.common import run, run_dir, split_vectors, uniform_step
 
 FILE_PATTERN         = "wake_*.txt"
+STEADY_FILE          = "steady.txt"
 LEVEL_NAME           = "vavail"   # available differential source amplitude, V peak
 READY_HOLDOFF        = 2e-9       # ready must still be low this long after en
 MIN_POINTS_PER_CYCLE = 4
+MIN_AMPLITUDE        = 1e-6       # V, below this the reference has no tone
 
 
 def rising_crossings(time, signal, level):
@@ -37,9 +39,7 @@ def scenario(path, name, vdd, freq, window):
     require_rows(path, table, 16)
     time, (enable, ready, output) = split_vectors(path, table, 2)
     enable, ready, output = enable[:, 0], ready[:, 0], output[:, 0]
-    step = uniform_step(path, time)
-    if 1 / step < MIN_POINTS_PER_CYCLE * freq:
-        raise MeasError(f"scenario {name}: step {step * 1e12:.4g} ps is too coarse for {freq / 1e9:g} GHz")
+    check_step(path, time, freq, f"scenario {name}")
 
     # Enable and ready edges
     level = vdd / 2
@@ -60,18 +60,48 @@ def scenario(path, name, vdd, freq, window):
     if t_ready + window > time[-1]:
         raise MeasError(f"scenario {name}: record ends less than {window * 1e9:g} ns after ready")
     amplitude_ready = tone_amplitude(time, output, freq, t_ready, t_ready + window)
-    amplitude_final = tone_amplitude(time, output, freq, time[-1] - window, time[-1])
+    return t_ready - t_enable, amplitude_ready
 
-    return t_ready - t_enable, t_ready, amplitude_ready, amplitude_final, time[-1]
+
+def check_step(path, time, freq, what):
+    step = uniform_step(path, time)
+    if 1 / step < MIN_POINTS_PER_CYCLE * freq:
+        raise MeasError(f"{what}: step {step * 1e12:.4g} ps is too coarse for {freq / 1e9:g} GHz")
+
+
+def steady_state(path, vdd, freq, window, settle):
+    """Tone amplitude at the end of the reference record, which starts enabled
+    and done, with the tone on from its first point."""
+    if not path.is_file():
+        raise MeasError(f"{path}: file missing, the deck must write the steady-state reference")
+    table = load_table(path, 8)
+    require_rows(path, table, 16)
+    time, (enable, ready, fast_charge, output) = split_vectors(path, table, 2)
+    enable, ready, fast_charge, output = enable[:, 0], ready[:, 0], fast_charge[:, 0], output[:, 0]
+    check_step(path, time, freq, "reference")
+
+    # The reference is only steady if nothing switches inside it
+    level = vdd / 2
+    for name, signal, high in (("en", enable, True), ("ready", ready, True), ("fc", fast_charge, False)):
+        if (np.min(signal) < level) if high else (np.max(signal) > level):
+            raise MeasError(f"{path}: {name} is not {'high' if high else 'low'} throughout the reference")
+
+    length = time[-1] - time[0]
+    if length - window < settle:
+        raise MeasError(f"{path}: reference is {length * 1e9:.4g} ns long, its last {window * 1e9:g} ns "
+                        f"window must start at least {settle * 1e9:g} ns after the tone")
+    amplitude = tone_amplitude(time, output, freq, time[-1] - window, time[-1])
+    if not amplitude > MIN_AMPLITUDE:
+        raise MeasError(f"{path}: no output at {freq / 1e9:g} GHz")
+    return amplitude
 
 
 def measure(argv=None):
-    parser = make_parser("Wake-up time and gain from wake_*.txt and the tone level in level.txt")
+    parser = make_parser("Wake-up time and gain step from wake_*.txt against the reference in steady.txt, "
+                         "with the tone level in level.txt")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--reference", required=True,
-                        help="scenario that runs on to steady state, e.g. ahead for wake_ahead.txt")
-    parser.add_argument("--settle-ns", type=float, default=200.0,
-                        help="time the reference must run after ready, in ns (default 200)")
+    parser.add_argument("--settle-ns", type=float, default=5.0,
+                        help="least time from the reference's start to its fit window, in ns (default 5)")
     parser.add_argument("--tone-ghz", type=float, default=5.0, help="tone frequency in GHz (default 5)")
     parser.add_argument("--window-ns", type=float, default=1.0,
                         help="amplitude fit window in ns (default 1)")
@@ -99,34 +129,26 @@ def measure(argv=None):
     paths = sorted(folder.glob(FILE_PATTERN))
     if not paths:
         raise MeasError(f"{folder}: no {FILE_PATTERN} files")
-    names = [path.stem[len("wake_"):] for path in paths]
-    if args.reference not in names:
-        raise MeasError(f"{folder}: no wake_{args.reference}.txt for the reference scenario")
     vavail = read_level(folder, LEVEL_NAME)
     if not vavail > 0:
         raise MeasError(f"{folder / 'level.txt'}: {LEVEL_NAME} must be positive, got {vavail}")
 
-    results = {name: scenario(path, name, vdd, freq, window) for path, name in zip(paths, names)}
-
-    # Steady state from the reference alone
+    # Steady state from the reference
     # A short record's own end would hide a slow recovery after ready, so every
-    # scenario is judged against the reference's last window.
-    _, ready_at, _, amplitude_steady, end = results[args.reference]
-    if end - ready_at < args.settle_ns * 1e-9:
-        raise MeasError(f"scenario {args.reference}: reference ends {(end - ready_at) * 1e9:.4g} ns "
-                        f"after ready, at least {args.settle_ns:g} ns needed for steady state")
-    if amplitude_steady <= 0:
-        raise MeasError(f"scenario {args.reference}: no output at {freq / 1e9:g} GHz")
+    # scenario is judged against the reference that ran in the same deck.
+    amplitude_steady = steady_state(folder / STEADY_FILE, vdd, freq, window, args.settle_ns * 1e-9)
 
     # Worst over scenarios
     delays, steps = [], []
-    for name, (delay, _, amplitude_ready, _, _) in results.items():
+    for path in paths:
+        name = path.stem[len("wake_"):]
+        delay, amplitude_ready = scenario(path, name, vdd, freq, window)
         step_db = abs(float(db20(amplitude_ready / amplitude_steady)))
         print(f"scenario {name}: t_ready {delay * 1e9:.3f} ns, gain step {step_db:.3f} dB")
         delays.append(delay * 1e9)
         steps.append(step_db)
     gain_db = float(db20(amplitude_steady / vavail))
-    print(f"steady state from scenario {args.reference}: gain {gain_db:.3f} dB at {vavail:g} V available")
+    print(f"steady state: gain {gain_db:.3f} dB at {vavail:g} V available")
 
     report({
         "t_ready_ns":   max(delays),

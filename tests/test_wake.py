@@ -4,6 +4,7 @@
 
 import math
 import re
+import tomllib
 
 import numpy as np
 import pytest
@@ -53,10 +54,16 @@ def write_scenario(folder, name, en_edges, ready_edges, amplitude_ready=0.38, am
     return write_wrdata(folder / f"wake_{name}.txt", time, enable, ready, output)
 
 
-def write_reference(folder, amplitude=0.4, name="ref", ready=200e-9):
-    """A reference that runs 250 ns past ready with a flat envelope."""
-    return write_scenario(folder, name, [10e-9], [ready], amplitude_ready=amplitude,
-                          amplitude_final=amplitude, end=ready + 250e-9)
+def write_reference(folder, amplitude=0.4, length=8e-9, step=STEP, ready_drop=None, fc_rise=None,
+                    en_drop=None):
+    """steady.txt: enabled, ready and done from the start, the tone on at a
+    flat amplitude. The *_drop and *_rise times put a switching edge in it."""
+    time = step * np.arange(int(round(length / step)) + 1)
+    enable = VDD - logic(time, [en_drop] if en_drop else [])
+    ready = VDD - logic(time, [ready_drop] if ready_drop else [])
+    fast_charge = logic(time, [fc_rise] if fc_rise else [])
+    output = 0.03 + amplitude * np.sin(2 * np.pi * TONE * time + 0.2)
+    return write_wrdata(folder / "steady.txt", time, enable, ready, fast_charge, output)
 
 
 def crossing(edge, ramp=EDGE):
@@ -67,11 +74,13 @@ def write_level(folder, vavail=0.1, text=None):
     (folder / "level.txt").write_text(text if text is not None else f"vavail = {vavail}\n")
 
 
-def run_wake(measure, folder, *extra, vdd=VDD, vavail=0.1, reference="tt", settle=10):
+def run_wake(measure, folder, *extra, vdd=VDD, vavail=0.1, reference=0.4):
+    """Runs meas.wake, with a flat reference of the given amplitude unless it is None."""
     if vavail is not None:
         write_level(folder, vavail)
-    return measure("wake", "--dir", folder, "--vdd", vdd, "--reference", reference,
-                   "--settle-ns", settle, *extra)
+    if reference is not None:
+        write_reference(folder, reference)
+    return measure("wake", "--dir", folder, "--vdd", vdd, *extra)
 
 
 def db(ratio):
@@ -108,14 +117,13 @@ def test_available_amplitude(tmp_path, measure):
 def test_worst_over_scenarios(tmp_path, measure, swap):
     # Each short record ends flat at its own ready amplitude, and only the
     # reference's 0.5 counts as steady state.
-    write_reference(tmp_path, amplitude=0.5)
     slow = dict(en_edges=[10e-9], ready_edges=[210e-9], amplitude_ready=0.45, amplitude_final=0.45)
     fast = dict(en_edges=[10e-9], ready_edges=[90e-9], amplitude_ready=0.4, amplitude_final=0.4)
     first, second = (fast, slow) if swap else (slow, fast)
     write_scenario(tmp_path, "phase_a", **first)
     write_scenario(tmp_path, "phase_b", **second)
 
-    result = run_wake(measure, tmp_path, reference="ref")
+    result = run_wake(measure, tmp_path, reference=0.5)
     assert result.code == 0, result.err
     assert result.figures["t_ready_ns"] == pytest.approx(200.0, abs=1e-3)
     assert result.figures["gain_step_db"] == pytest.approx(abs(db(0.4 / 0.5)), abs=1e-3)
@@ -125,24 +133,22 @@ def test_worst_over_scenarios(tmp_path, measure, swap):
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_step_above_and_below_reference(tmp_path, measure, swap):
-    write_reference(tmp_path, amplitude=0.4)
     high = dict(en_edges=[10e-9], ready_edges=[100e-9], amplitude_ready=0.4 * 10 ** (0.2 / 20))
     low = dict(en_edges=[10e-9], ready_edges=[100e-9], amplitude_ready=0.4 * 10 ** (-0.3 / 20))
     first, second = (low, high) if swap else (high, low)
     write_scenario(tmp_path, "phase_a", **first)
     write_scenario(tmp_path, "phase_b", **second)
-    result = run_wake(measure, tmp_path, reference="ref")
+    result = run_wake(measure, tmp_path)
     assert result.figures["gain_step_db"] == pytest.approx(0.3, abs=1e-3)
 
 
 def test_slow_recovery_in_short_record(tmp_path, measure):
     # 0.9 dB short at ready, recovering with 16 ns, the record ending 5 ns after
     # ready. Against its own end it would read about 0.2 dB and pass.
-    write_reference(tmp_path, amplitude=0.4)
     shortfall = 1 - 10 ** (-0.9 / 20)
     write_scenario(tmp_path, "burst", [10e-9], [100e-9], amplitude_ready=0.4 * (1 - shortfall),
                    amplitude_final=0.4, recovery=16e-9, end=105e-9)
-    result = run_wake(measure, tmp_path, reference="ref", settle=200)
+    result = run_wake(measure, tmp_path, reference=0.4)
     assert result.code == 0, result.err
 
     window_mean = 1 - shortfall * 16 * (1 - math.exp(-1 / 16))
@@ -154,31 +160,68 @@ def test_slow_recovery_in_short_record(tmp_path, measure):
 
 
 def test_reference_too_short(tmp_path, measure):
-    write_scenario(tmp_path, "ref", [10e-9], [100e-9], end=250e-9)
-    result = run_wake(measure, tmp_path, reference="ref", settle=200)
-    assert_fails(result, "scenario ref", "150 ns after ready", "steady state")
+    write_scenario(tmp_path, "tt", [10e-9], [60e-9])
+    write_level(tmp_path)
+    write_reference(tmp_path, length=5.5e-9)
+    result = measure("wake", "--dir", tmp_path, "--vdd", VDD)
+    assert_fails(result, "steady.txt", "5.5 ns long", "at least 5 ns")
 
-
-def test_reference_long_enough(tmp_path, measure):
-    write_reference(tmp_path, amplitude=0.4, ready=100e-9)
-    result = measure("wake", "--dir", tmp_path, "--vdd", VDD, "--reference", "ref")
-    assert_fails(result, "level.txt", "missing")
-    write_level(tmp_path, 0.1)
-    result = measure("wake", "--dir", tmp_path, "--vdd", VDD, "--reference", "ref")
+    # The same record passes once the fit window may start earlier
+    result = measure("wake", "--dir", tmp_path, "--vdd", VDD, "--settle-ns", 4)
     assert result.code == 0, result.err
-    assert result.figures["gain_on_db"] == pytest.approx(db(4.0), abs=1e-3)
+
+
+def test_reference_sets_the_step(tmp_path, measure):
+    # The scenario's own end is 0.4, the reference 0.45
+    write_scenario(tmp_path, "tt", [10e-9], [60e-9], amplitude_ready=0.4, amplitude_final=0.4)
+    result = run_wake(measure, tmp_path, reference=0.45)
+    assert result.figures["gain_step_db"] == pytest.approx(db(0.45 / 0.4), abs=1e-3)
+    assert result.figures["gain_on_db"] == pytest.approx(db(4.5), abs=1e-3)
 
 
 def test_reference_missing(tmp_path, measure):
     write_scenario(tmp_path, "tt", [10e-9], [60e-9])
-    assert_fails(run_wake(measure, tmp_path, reference="ahead"), "wake_ahead.txt", "reference")
+    assert_fails(run_wake(measure, tmp_path, reference=None), "steady.txt", "missing")
 
 
-def test_reference_required(tmp_path, measure):
+@pytest.mark.parametrize("edge", [dict(ready_drop=6e-9), dict(fc_rise=3e-9), dict(en_drop=7.5e-9)])
+def test_reference_not_steady(tmp_path, measure, edge):
     write_scenario(tmp_path, "tt", [10e-9], [60e-9])
-    write_level(tmp_path, 0.1)
+    write_level(tmp_path)
+    write_reference(tmp_path, **edge)
+    name = next(iter(edge)).split("_")[0]
+    assert_fails(measure("wake", "--dir", tmp_path, "--vdd", VDD), "steady.txt", f"{name} is not",
+                 "throughout the reference")
+
+
+def test_reference_garbled(tmp_path, measure):
+    write_scenario(tmp_path, "tt", [10e-9], [60e-9])
+    write_level(tmp_path)
+    path = write_reference(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e-", "e--", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(measure("wake", "--dir", tmp_path, "--vdd", VDD), "steady.txt", "line 301", "unreadable")
+
+
+def test_reference_wrong_columns(tmp_path, measure):
+    write_scenario(tmp_path, "tt", [10e-9], [60e-9])
+    write_level(tmp_path)
+    time = STEP * np.arange(2000)
+    write_wrdata(tmp_path / "steady.txt", time, time * 0 + VDD, time * 0 + VDD, np.sin(2 * np.pi * TONE * time))
+    assert_fails(measure("wake", "--dir", tmp_path, "--vdd", VDD), "steady.txt", "6 columns, expected 8")
+
+
+def test_reference_without_tone(tmp_path, measure):
+    write_scenario(tmp_path, "tt", [10e-9], [60e-9])
+    assert_fails(run_wake(measure, tmp_path, reference=0.0), "steady.txt", "no output")
+
+
+def test_reference_option_refused(tmp_path, measure):
+    # The reference is the deck's own steady.txt, never a scenario
+    write_scenario(tmp_path, "tt", [10e-9], [60e-9])
     with pytest.raises(SystemExit) as stop:
-        measure("wake", "--dir", tmp_path, "--vdd", VDD)
+        run_wake(measure, tmp_path, "--reference", "tt")
     assert stop.value.code != 0
 
 
@@ -193,7 +236,8 @@ def test_supply_from_environment(tmp_path, measure, monkeypatch):
     write_scenario(tmp_path, "tt", [10e-9], [100e-9], en_ramp=10e-9, ready_ramp=2e-9, vdd=1.0)
     monkeypatch.setenv("SIGNOFF_VDD", "1.0")
     write_level(tmp_path, 0.1)
-    result = measure("wake", "--dir", tmp_path, "--reference", "tt", "--settle-ns", 10)
+    write_reference(tmp_path)
+    result = measure("wake", "--dir", tmp_path)
     assert result.code == 0, result.err
     assert result.figures["t_ready_ns"] == pytest.approx(86.0, abs=1e-3)
 
@@ -239,27 +283,27 @@ def test_first_ready_edge_after_enable(tmp_path, measure):
 def test_ready_stuck_high(tmp_path, measure):
     write_scenario(tmp_path, "good", [10e-9], [60e-9])
     write_scenario(tmp_path, "stuck", [10e-9], [], ready_high=True, end=100e-9)
-    assert_fails(run_wake(measure, tmp_path, reference="good"), "scenario stuck", "already high")
+    assert_fails(run_wake(measure, tmp_path), "scenario stuck", "already high")
 
 
 def test_ready_within_holdoff(tmp_path, measure):
     write_scenario(tmp_path, "early", [10e-9], [11e-9])
-    assert_fails(run_wake(measure, tmp_path, reference="early"), "scenario early", "already high")
+    assert_fails(run_wake(measure, tmp_path), "scenario early", "already high")
 
 
 def test_ready_never_rises(tmp_path, measure):
     write_scenario(tmp_path, "dead", [10e-9], [5e-9, 8e-9], end=100e-9)
-    assert_fails(run_wake(measure, tmp_path, reference="dead"), "scenario dead", "never rises")
+    assert_fails(run_wake(measure, tmp_path), "scenario dead", "never rises")
 
 
 def test_enable_never_rises(tmp_path, measure):
     write_scenario(tmp_path, "off", [], [60e-9])
-    assert_fails(run_wake(measure, tmp_path, reference="off"), "scenario off", "en never rises")
+    assert_fails(run_wake(measure, tmp_path), "scenario off", "en never rises")
 
 
 def test_record_ends_inside_ready_window(tmp_path, measure):
     write_scenario(tmp_path, "short", [10e-9], [60e-9], end=60.5e-9)
-    assert_fails(run_wake(measure, tmp_path, reference="short"), "scenario short", "record ends")
+    assert_fails(run_wake(measure, tmp_path), "scenario short", "record ends")
 
 
 def test_step_too_coarse(tmp_path, measure):
@@ -278,7 +322,7 @@ def test_no_files(tmp_path, measure):
 def test_empty_file(tmp_path, measure):
     write_scenario(tmp_path, "good", [10e-9], [60e-9])
     (tmp_path / "wake_blank.txt").write_text("")
-    assert_fails(run_wake(measure, tmp_path, reference="good"), "wake_blank.txt", "empty")
+    assert_fails(run_wake(measure, tmp_path), "wake_blank.txt", "empty")
 
 
 def test_garbled_line(tmp_path, measure):
@@ -307,14 +351,16 @@ def test_non_uniform_step(tmp_path, measure):
 def test_supply_required(tmp_path, measure):
     write_scenario(tmp_path, "tt", [10e-9], [60e-9])
     write_level(tmp_path, 0.1)
-    assert_fails(measure("wake", "--dir", tmp_path, "--reference", "tt"), "SIGNOFF_VDD")
+    write_reference(tmp_path)
+    assert_fails(measure("wake", "--dir", tmp_path), "SIGNOFF_VDD")
 
 
 def test_supply_not_a_number(tmp_path, measure, monkeypatch):
     write_scenario(tmp_path, "tt", [10e-9], [60e-9])
     write_level(tmp_path, 0.1)
+    write_reference(tmp_path)
     monkeypatch.setenv("SIGNOFF_VDD", "high")
-    assert_fails(measure("wake", "--dir", tmp_path, "--reference", "tt"), "SIGNOFF_VDD")
+    assert_fails(measure("wake", "--dir", tmp_path), "SIGNOFF_VDD")
 
 
 def test_level_missing(tmp_path, measure):
@@ -347,8 +393,10 @@ def test_level_option_refused(tmp_path, measure):
 # ------------------------------------------------------------------------------
 
 WAKE_DECK = """wake layout check
-Ven  en    0 pwl(0 0 10n 0 10.05n 1.2)
-Vrdy ready 0 pwl(0 0 60n 0 60.05n 1.2)
+.param steady = 0
+Ven  en    0 pwl(0 {1.2 * steady} 10n {1.2 * steady} 10.05n 1.2)
+Vrdy ready 0 pwl(0 {1.2 * steady} 60n {1.2 * steady} 60.05n 1.2)
+Vfc  fc    0 pwl(0 0 20n 0 20.05n {1.2 - 1.2 * steady})
 Vp   outp  0 dc 0.6 sin(0.6 0.2 5e9)
 Vn   outn  0 dc 0.6 sin(0.6 -0.2 5e9)
 .control
@@ -356,6 +404,11 @@ set num_threads=1
 tran 5p 80n 0 1p
 linearize
 wrdata wake_tt.txt v(en) v(ready) v(outp)-v(outn)
+alterparam steady=1
+reset
+tran 5p 8n 0 1p
+linearize
+wrdata steady.txt v(en) v(ready) v(fc) v(outp)-v(outn)
 .endc
 .end
 """
@@ -363,7 +416,7 @@ wrdata wake_tt.txt v(en) v(ready) v(outp)-v(outn)
 
 def test_ngspice_layout(tmp_path, measure):
     run_ngspice(tmp_path, WAKE_DECK)
-    result = run_wake(measure, tmp_path)
+    result = run_wake(measure, tmp_path, reference=None)
     assert result.code == 0, result.err
     assert result.figures["t_ready_ns"] == pytest.approx(50.0, abs=1e-3)
     assert result.figures["gain_step_db"] == pytest.approx(0.0, abs=0.01)
@@ -371,8 +424,13 @@ def test_ngspice_layout(tmp_path, measure):
 
 
 # ------------------------------------------------------------------------------
-# Scenario parameters in the decks
+# Scenarios and references in the decks
 # ------------------------------------------------------------------------------
+
+WAKE_DECKS = sorted((ROOT / "benches").glob("wake*.sp"))
+SCENARIOS = {"ahead", "after", "aperture", "falling", "burst", "pulse"}
+FIRST_CLOCK_EDGE = 10.0   # ns
+
 
 # ngspice 45 applies only the first assignment of an alterparam line, so a
 # scenario that sets several parameters on one line runs with stale ones.
@@ -383,28 +441,91 @@ def test_one_assignment_per_alterparam(deck):
             assert line.count("=") == 1, f"{deck.name}, line {number}: {line}"
 
 
-def nanoseconds(text):
-    assert text.endswith("n"), text
-    return float(text[:-1])
+def value(text):
+    """A time in ns as the decks write it (71.5n), or a plain number."""
+    return float(text[:-1]) if text.endswith("n") else float(text)
 
 
-def test_wake_gate_times_rise_in_every_scenario():
-    # A PWL whose times go backwards voids the run
-    deck = (ROOT / "benches" / "wake.sp").read_text()
+def deck_runs(deck):
+    """Parameters in force at each tran of a deck, with the run's stop time and output."""
+    text = deck.read_text()
+    head, control = text.split(".control")
     values = {}
-    for match in re.finditer(r"(\w+) = ([\d.]+n)", deck.split(".control")[0]):
-        values[match.group(1)] = nanoseconds(match.group(2))
+    for match in re.finditer(r"(\w+) = ([\d.]+n?)(?=\s|$)", head):
+        values[match.group(1)] = value(match.group(2))
 
-    runs = 0
-    for line in deck.split(".control")[1].splitlines():
+    runs, current = [], None
+    for line in control.splitlines():
+        words = line.split()
         if line.startswith("alterparam "):
-            name, text = line.split()[1].split("=")
-            values[name] = nanoseconds(text)
+            name, text = words[1].split("=")
+            values[name] = value(text)
         elif line.startswith("tran "):
-            stop = nanoseconds(line.split()[2])
-            gate = [values["tgate"], values["tgate"] + 1, values["toff"], values["toff"] + 1,
-                    values["tref"], values["tref"] + 1]
-            assert all(later > earlier for earlier, later in zip(gate, gate[1:])), (line, values)
-            assert values["tgate"] + 1 < stop, (line, values)
-            runs += 1
-    assert runs == 6
+            current = dict(values, stop=value(words[2]), files=[])
+            runs.append(current)
+        elif line.startswith("wrdata ") and current is not None:
+            current["files"].append(words[1])
+    return runs
+
+
+def test_every_scenario_kept():
+    names = set()
+    for deck in WAKE_DECKS:
+        for run in deck_runs(deck):
+            names |= {file[len("wake_"):-len(".txt")] for file in run["files"] if file.startswith("wake_")}
+    assert names == SCENARIOS
+
+
+def test_each_bench_is_a_wake_deck():
+    config = tomllib.loads((ROOT / "signoff" / "nailna.toml").read_text())
+    benches = {bench["name"]: bench for bench in config["bench"] if bench["name"].startswith("wake")}
+    assert {bench["deck"] for bench in benches.values()} == {f"benches/{deck.name}" for deck in WAKE_DECKS}
+    for bench in benches.values():
+        assert bench["post"].split()[-1] == "meas.wake"
+
+
+@pytest.mark.parametrize("deck", WAKE_DECKS, ids=lambda path: path.name)
+def test_times_in_every_run(deck):
+    # A PWL whose times go backwards voids the run
+    runs = deck_runs(deck)
+    assert "wake_circuit.spice" in deck.read_text()
+    assert runs[0]["steady"] == 0
+
+    for run in runs:
+        enable = [run["t1"], run["t1"] + 0.1, run["t2"], run["t2"] + 0.1, run["t3"], run["t3"] + 0.1]
+        assert 0 < enable[0] and all(later > earlier for earlier, later in zip(enable, enable[1:])), run
+        assert run["tgate"] > 0, run
+        if run["steady"] == 0:
+            assert run["tgate"] + 1 < run["stop"], run
+            assert all(file.startswith("wake_") or file.startswith("bias_") for file in run["files"]), run
+
+    # The deck's own reference, last, ahead of the first clock edge and past
+    # the settling time that meas.wake asks of it
+    steady = runs[-1]
+    assert steady["steady"] == 1 and steady["files"] == ["steady.txt"]
+    assert 5.0 + 1.0 <= steady["stop"] < FIRST_CLOCK_EDGE
+    assert sum(run["steady"] for run in runs) == 1
+
+
+def test_held_flops_are_the_sequencer_state():
+    # The .ic lines name flops by instance, and synthesis numbers them
+    netlist = ROOT / "build" / "seq" / "nailna_seq.spice"
+    assert netlist.is_file(), "build/seq/nailna_seq.spice is missing, run make seq"
+    flops = {}
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[-1] == "sg13g2_dfrbpq_1":
+            flops[words[1]] = words[0].lower()
+    wanted = {flops[net] for net in ("sync.0", "sync.1", "fc_done", "ready_q")}
+
+    state = (ROOT / "benches" / "seq_state.spice").read_text()
+    held = set(re.findall(r"v\(xdut\.xseq\.(x\d+)\.net5\)=\{seq_done\*vdd\}", state))
+    inverted = set(re.findall(r"v\(xdut\.xseq\.(x\d+)\.net2\)=\{vdd-seq_done\*vdd\}", state))
+    assert held == inverted == wanted
+    assert len(re.findall(r"(?m)^\.ic ", state)) == len(wanted)
+
+
+def test_reference_alone_holds_the_sequencer_done():
+    circuit = (ROOT / "benches" / "wake_circuit.spice").read_text()
+    assert re.search(r"(?m)^\.param seq_done = \{steady\}$", circuit)
+    assert re.search(r"(?m)^\.include seq_state\.spice$", circuit)

@@ -1,0 +1,39 @@
+* nailna wake-up, EN on the clock edge, whole circuit with the sequencer acting
+* ==============================================================================
+* wake_aperture.sp  enable inside the first flop's aperture, and gain when ready rises
+* ==============================================================================
+
+* EN on the clock edge, inside the first flop's aperture. Ready comes near
+* 291.6 ns or one period later, and the record covers both.
+* The tone comes on 8 ns ahead of the expected ready edge, and the scenario
+* stops 2.5 ns after the last ready edge it covers.
+.param steady = 0
+.param t1 = 72.55n  t2 = 5000n  t3 = 5001n
+.param tgate = 283.5n
+
+.include wake_circuit.spice
+
+.control
+set num_threads=1
+save en ready outp outn xdut.fc
+echo "vavail = $&vavail" > level.txt
+
+* The integration and step limit are those of wake.sp, repeated after each reset.
+reset
+option method=trap trtol=1
+tran 10p 325n 0 1n
+linearize en ready outp outn
+let vout = v(outp) - v(outn)
+wrdata wake_aperture.txt v(en) v(ready) vout
+
+* Steady state, enabled and done from the start with the tone on. The record
+* ends ahead of the first clock edge at 10 ns.
+alterparam steady=1
+reset
+option method=trap trtol=1
+tran 10p 8n 0 1n
+linearize en ready outp outn xdut.fc
+let vout = v(outp) - v(outn)
+wrdata steady.txt v(en) v(ready) v(xdut.fc) vout
+.endc
+.end

@@ -1,0 +1,39 @@
+* nailna wake-up, second burst, whole circuit with the sequencer acting
+* ==============================================================================
+* wake_burst.sp  second burst after 53 ns low, and gain when ready rises
+* ==============================================================================
+
+* Second burst, enabled again just ahead of an edge after 53 ns low, ready
+* near 541.6 ns.
+* The tone comes on 8 ns ahead of the expected ready edge, and the scenario
+* stops 2.5 ns after the last ready edge it covers.
+.param steady = 0
+.param t1 = 71.5n  t2 = 300n  t3 = 352.8n
+.param tgate = 533.5n
+
+.include wake_circuit.spice
+
+.control
+set num_threads=1
+save en ready outp outn xdut.fc
+echo "vavail = $&vavail" > level.txt
+
+* The integration and step limit are those of wake.sp, repeated after each reset.
+reset
+option method=trap trtol=1
+tran 10p 543.75n 0 1n
+linearize en ready outp outn
+let vout = v(outp) - v(outn)
+wrdata wake_burst.txt v(en) v(ready) vout
+
+* Steady state, enabled and done from the start with the tone on. The record
+* ends ahead of the first clock edge at 10 ns.
+alterparam steady=1
+reset
+option method=trap trtol=1
+tran 10p 8n 0 1n
+linearize en ready outp outn xdut.fc
+let vout = v(outp) - v(outn)
+wrdata steady.txt v(en) v(ready) v(xdut.fc) vout
+.endc
+.end
