@@ -12,7 +12,6 @@ PYTHON3  ?= /usr/bin/python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES   := lna_core sf_buffer cgm_bias pd_switch
 NETLISTS := $(LEAVES:%=build/ip/%.spice)
-BENCHES  := ac sp noise iip3 power pd wake startup
 CONFIGS  := $(wildcard signoff/*.toml)
 
 .PHONY: all netlists seq venv run test pytest seq-test signoff pending opoint clean
@@ -64,16 +63,30 @@ venv: .venv/.installed
 # Main job: the whole circuit at typical
 # ------------------------------------------------------------------------------
 
-# Every bench runs at once in its own folder, without mismatch samples, and its
-# figures are printed as it ends. pipefail keeps a failing bench's exit status.
+# Every bench of signoff/nailna.toml runs at tt in its own folder, without
+# mismatch samples, and its figures and rows are printed as it ends. make starts
+# the benches in the order listed, the longest of the short ones first and the
+# wake benches last. pipefail keeps a failing bench's exit status, and signoff
+# sim exits non-zero on a failed run or a missed row.
 RUN_DIR     := build/run
 RUN_JOBS    ?= 8
-RUN_TARGETS := $(BENCHES:%=run-%)
+RUN_SHORT   := iip3 startup flow model noise sp ac power pd seq
+RUN_WAKE    := wake wake_aperture wake_burst wake_falling wake_pulse
+RUN_TARGETS := $(RUN_SHORT:%=run-%) $(RUN_WAKE:%=run-%)
 
-.PHONY: $(RUN_TARGETS)
+.PHONY: run-build $(RUN_TARGETS)
 
-run: all venv
+# The builds run in parallel too, because a fresh clone has none of them.
+run:
+	@$(MAKE) --no-print-directory -j$(RUN_JOBS) run-build
+	@rm -rf $(RUN_DIR)
 	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(RUN_TARGETS)
+
+run-build: all layout venv
+
+# The flow bench takes up to four cores by itself, and is held to one here
+# beside the other benches.
+run-flow: export NUM_CORES = 1
 
 $(RUN_TARGETS): SHELL := /bin/bash
 $(RUN_TARGETS): .SHELLFLAGS := -o pipefail -c
