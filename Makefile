@@ -67,7 +67,8 @@ venv: .venv/.installed
 # mismatch samples, and its figures and rows are printed as it ends. make starts
 # the benches in the order listed, the longest of the short ones first and the
 # wake benches last. pipefail keeps a failing bench's exit status, and signoff
-# sim exits non-zero on a failed run or a missed row.
+# sim exits non-zero on a failed run or a missed row. Each bench's wall time is
+# printed after its figures.
 RUN_DIR     := build/run
 RUN_JOBS    ?= 8
 RUN_SHORT   := iip3 startup flow model noise sp ac power pd seq
@@ -92,8 +93,10 @@ $(RUN_TARGETS): SHELL := /bin/bash
 $(RUN_TARGETS): .SHELLFLAGS := -o pipefail -c
 $(RUN_TARGETS): run-%:
 	@mkdir -p $(RUN_DIR)
-	@signoff sim signoff/nailna.toml $* --corner tt --samples 0 -j 1 --out $(RUN_DIR)/$* 2>&1 \
-	  | tee $(RUN_DIR)/$*.log | sed -u '/^Not a sign-off/d'
+	@start=$$SECONDS; \
+	signoff sim signoff/nailna.toml $* --corner tt --samples 0 -j 1 --out $(RUN_DIR)/$* 2>&1 \
+	  | tee $(RUN_DIR)/$*.log | sed -u '/^Not a sign-off/d'; \
+	status=$$?; echo "$*: $$((SECONDS - start)) s"; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -16,7 +16,7 @@ PERIOD               = 1 / GRID                     # common period of both tone
 GRID_MATCH           = 1e-6                         # relative
 PERIOD_MATCH         = 0.01
 CHECK_SHIFT          = 1e-9                         # window shift of the drift check
-MAX_LEAK             = 0.02                         # of the smaller product, from the tones' drift
+MAX_CHANGE           = 0.01                         # of a product, between the shifted windows
 MIN_POINTS_PER_CYCLE = 4
 TONE_MOVE_MATCH      = 0.5                          # of the level step
 
@@ -68,19 +68,19 @@ def tone_amplitudes(path, time, signal, tones):
     last = window_spectrum(time[-count:], signal[-count:], freqs)
 
     # A tone that still drifts leaks into the product bins of a rectangular
-    # window, by about its change over one period divided by 2 pi. The drift is
-    # read between the last period and the one that ends CHECK_SHIFT earlier.
+    # window, and the leak turns by 0.63 rad against a steady product when the
+    # window moves by 1 ns. The products are therefore read once more 1 ns
+    # earlier, and a change of 1% stands for about 1.7% of leak (0.07 dB of IIP3).
     shift = int(round(CHECK_SHIFT / step))
     if count + shift > len(signal):
         raise MeasError(f"{path}: record is {span * 1e9:.4g} ns, at least {(PERIOD + CHECK_SHIFT) * 1e9:g} ns "
                         f"needed to check the tones for drift")
-    earlier = window_spectrum(time[-count - shift:-shift], signal[-count - shift:-shift], tones)
-    leak = sum(abs(last[tone] - earlier[tone]) for tone in tones) * PERIOD / (shift * step) / (2 * np.pi)
-    smaller = min(abs(last[im3_low]), abs(last[im3_high]))
-    if leak > MAX_LEAK * smaller:
-        raise MeasError(f"{path}: the tones still drift, and leak about {leak / smaller:.1%} of the smaller "
-                        f"third-order product into its bin (at most {MAX_LEAK:.0%})")
-    print(f"{path.name}: drift of the tones leaks {leak / smaller:.2%} of the smaller product")
+    earlier = window_spectrum(time[-count - shift:-shift], signal[-count - shift:-shift], (im3_low, im3_high))
+    change = max(abs(last[freq] - earlier[freq]) / max(abs(last[freq]), 1e-300) for freq in (im3_low, im3_high))
+    if change > MAX_CHANGE:
+        raise MeasError(f"{path}: the third-order products change by {change:.1%} when the window starts "
+                        f"{CHECK_SHIFT * 1e9:g} ns earlier (at most {MAX_CHANGE:.0%}), so the tones still drift")
+    print(f"{path.name}: products {change:.2%} apart in windows {CHECK_SHIFT * 1e9:g} ns apart")
     return {freq: float(abs(value)) for freq, value in last.items()}
 
 

@@ -136,7 +136,7 @@ def drifting(time, drift):
 
 
 def test_slow_drift_passes(tmp_path, measure):
-    # 1e-5 a period leaks about 0.2% of a product
+    # 1e-5 a period leaks about 0.2% of a product, which turns by 0.1% in 1 ns
     time = record(start=10e-9)
     write_iip3(tmp_path, time, *drifting(time, 1e-5))
     result = figures(measure, tmp_path)
@@ -150,7 +150,7 @@ def test_drifting_tones_fail(tmp_path, measure, drift):
     time = record(start=10e-9)
     low, high = drifting(time, drift)
     write_iip3(tmp_path, time, low, high)
-    assert_fails(measure("iip3", "--dir", tmp_path), "iip3_low.txt", "still drift")
+    assert_fails(measure("iip3", "--dir", tmp_path), "iip3_low.txt", "1 ns earlier", "still drift")
 
     count = 5000
     spectrum = 20 * np.log10(2 * np.abs(np.fft.rfft(low[-count:])) / count)
