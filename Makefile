@@ -77,11 +77,12 @@ RUN_TARGETS := $(RUN_SHORT:%=run-%) $(RUN_WAKE:%=run-%)
 
 .PHONY: run-build $(RUN_TARGETS)
 
-# The builds run in parallel too, because a fresh clone has none of them.
+# The builds run in parallel too, because a fresh clone has none of them. -k
+# lets every bench run and print after one has failed.
 run:
 	@$(MAKE) --no-print-directory -j$(RUN_JOBS) run-build
 	@rm -rf $(RUN_DIR)
-	@$(MAKE) --no-print-directory -j$(RUN_JOBS) $(RUN_TARGETS)
+	@$(MAKE) --no-print-directory -k -j$(RUN_JOBS) $(RUN_TARGETS)
 
 run-build: all layout venv
 
@@ -91,10 +92,13 @@ run-flow: export NUM_CORES = 1
 
 $(RUN_TARGETS): SHELL := /bin/bash
 $(RUN_TARGETS): .SHELLFLAGS := -o pipefail -c
+# The stock flow runs a make of its own, which fails when it inherits this
+# make's job server, so MAKEFLAGS is not passed on.
 $(RUN_TARGETS): run-%:
 	@mkdir -p $(RUN_DIR)
 	@start=$$SECONDS; \
-	signoff sim signoff/nailna.toml $* --corner tt --samples 0 -j 1 --out $(RUN_DIR)/$* 2>&1 \
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+	  signoff sim signoff/nailna.toml $* --corner tt --samples 0 -j 1 --out $(RUN_DIR)/$* 2>&1 \
 	  | tee $(RUN_DIR)/$*.log | sed -u '/^Not a sign-off/d'; \
 	status=$$?; echo "$*: $$((SECONDS - start)) s"; exit $$status
 
