@@ -4,11 +4,11 @@
 * ==============================================================================
 
 * The IP's clock rises at 10 ns plus k times 31.25 ns (plus the inverter delay).
-* The tone comes on at tgate, 8 ns ahead of the expected ready edge, and each
-* scenario stops 2.5 ns after that edge.
+* The tone comes on at tgate, about 16 ns ahead of the expected ready edge, and
+* each scenario stops 2.5 ns after that edge.
 .param steady = 0
 .param t1 = 71.5n  t2 = 5000n  t3 = 5001n
-.param tgate = 252n
+.param tgate = 244n
 
 .include wake_circuit.spice
 
@@ -29,7 +29,7 @@ echo "vavail = $&vavail" > level.txt
 * EN just ahead of a clock edge, ready near 260.4 ns: shortest fast charge,
 * worst for gain at ready
 alterparam t1=71.5n
-alterparam tgate=252n
+alterparam tgate=244n
 reset
 option method=trap trtol=1
 tran 10p 262.5n 0 1n
@@ -44,7 +44,7 @@ wrdata wake_ahead.txt v(en) v(ready) vout
 
 * EN just after a clock edge, ready near 291.6 ns: longest count
 alterparam t1=73.5n
-alterparam tgate=283.5n
+alterparam tgate=275.5n
 reset
 option method=trap trtol=1
 tran 10p 293.75n 0 1n

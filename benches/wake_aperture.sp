@@ -5,11 +5,11 @@
 
 * EN on the clock edge, inside the first flop's aperture. Ready comes near
 * 291.6 ns or one period later, and the record covers both.
-* The tone comes on 8 ns ahead of the expected ready edge, and the scenario
-* stops 2.5 ns after the last ready edge it covers.
+* The tone comes on about 16 ns ahead of the expected ready edge, and the
+* scenario stops 2.5 ns after the last ready edge it covers.
 .param steady = 0
 .param t1 = 72.55n  t2 = 5000n  t3 = 5001n
-.param tgate = 283.5n
+.param tgate = 275.5n
 
 .include wake_circuit.spice
 

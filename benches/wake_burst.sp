@@ -5,11 +5,11 @@
 
 * Second burst, enabled again just ahead of an edge after 53 ns low, ready
 * near 541.6 ns.
-* The tone comes on 8 ns ahead of the expected ready edge, and the scenario
-* stops 2.5 ns after the last ready edge it covers.
+* The tone comes on about 16 ns ahead of the expected ready edge, and the
+* scenario stops 2.5 ns after the last ready edge it covers.
 .param steady = 0
 .param t1 = 71.5n  t2 = 300n  t3 = 352.8n
-.param tgate = 533.5n
+.param tgate = 525.5n
 
 .include wake_circuit.spice
 

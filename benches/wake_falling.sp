@@ -5,11 +5,11 @@
 
 * EN 1 ns before the clock falls, where an AND clock gate would make an edge.
 * Ready near 291.6 ns.
-* The tone comes on 8 ns ahead of the expected ready edge, and the scenario
-* stops 2.5 ns after the last ready edge it covers.
+* The tone comes on about 16 ns ahead of the expected ready edge, and the
+* scenario stops 2.5 ns after the last ready edge it covers.
 .param steady = 0
 .param t1 = 87.2n  t2 = 5000n  t3 = 5001n
-.param tgate = 283.5n
+.param tgate = 275.5n
 
 .include wake_circuit.spice
 

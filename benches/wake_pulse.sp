@@ -4,11 +4,11 @@
 * ==============================================================================
 
 * 10 ns EN low pulse between two edges in mid-count, ready near 354.1 ns.
-* The tone comes on 8 ns ahead of the expected ready edge, and the scenario
-* stops 2.5 ns after the last ready edge it covers.
+* The tone comes on about 16 ns ahead of the expected ready edge, and the
+* scenario stops 2.5 ns after the last ready edge it covers.
 .param steady = 0
 .param t1 = 71.5n  t2 = 150n  t3 = 160n
-.param tgate = 346n
+.param tgate = 338n
 
 .include wake_circuit.spice
 
