@@ -19,6 +19,12 @@
 .csparam tone_low  = {tone_low}
 .csparam tone_high = {tone_high}
 
+* Each run settles for settle, then records one 10 ns period. The record starts
+* 1 ns early, so that meas.iip3 can check that the products no longer move.
+.param settle = 10n
+.csparam record_start = {settle - 1n}
+.csparam record_stop  = {settle + 10n}
+
 * supplies, the bench's own cells on vddb
 VDD     vdd   0     {vdd}
 VDDB    vddb  0     {vdd}
@@ -53,10 +59,8 @@ CLN     outn  0     200f
 set num_threads=1
 save outp outn
 
-* lower level, 10 ns to settle, then one 10 ns period
-* The record starts 1 ns early, so that meas.iip3 can check that the tones no
-* longer move.
-tran 4p 20n 9n 4p
+* lower level
+tran 4p $&record_stop $&record_start 4p
 linearize outp outn
 let vout = v(outp) - v(outn)
 wrdata iip3_low.txt vout
@@ -66,7 +70,7 @@ echo "pavail_low = $&pavail_dbm" > level.txt
 * Give alterparam one assignment a line, because ngspice takes only the first.
 alterparam pavail_dbm = {pavail_high}
 reset
-tran 4p 20n 9n 4p
+tran 4p $&record_stop $&record_start 4p
 linearize outp outn
 let vout = v(outp) - v(outn)
 wrdata iip3_high.txt vout

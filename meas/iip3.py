@@ -79,7 +79,7 @@ def tone_amplitudes(path, time, signal, tones):
     change = max(abs(last[freq] - earlier[freq]) / max(abs(last[freq]), 1e-300) for freq in (im3_low, im3_high))
     if change > MAX_CHANGE:
         raise MeasError(f"{path}: the third-order products change by {change:.1%} when the window starts "
-                        f"{CHECK_SHIFT * 1e9:g} ns earlier (at most {MAX_CHANGE:.0%}), so the tones still drift")
+                        f"{CHECK_SHIFT * 1e9:g} ns earlier (at most {MAX_CHANGE:.0%}), so the run has not settled")
     print(f"{path.name}: products {change:.2%} apart in windows {CHECK_SHIFT * 1e9:g} ns apart")
     return {freq: float(abs(value)) for freq, value in last.items()}
 

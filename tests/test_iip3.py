@@ -150,7 +150,7 @@ def test_drifting_tones_fail(tmp_path, measure, drift):
     time = record(start=10e-9)
     low, high = drifting(time, drift)
     write_iip3(tmp_path, time, low, high)
-    assert_fails(measure("iip3", "--dir", tmp_path), "iip3_low.txt", "1 ns earlier", "still drift")
+    assert_fails(measure("iip3", "--dir", tmp_path), "iip3_low.txt", "1 ns earlier", "not settled")
 
     count = 5000
     spectrum = 20 * np.log10(2 * np.abs(np.fft.rfft(low[-count:])) / count)
@@ -640,3 +640,16 @@ def test_bench_tone_parameter(tmp_path, measure):
     (tmp_path / "level.txt").write_text(" ".join(levels[:6]).replace(" pavail_high", "\npavail_high") + "\n"
                                         + "tone_low = 5e9\ntone_high = 5.1e9\n")
     assert measure("iip3", "--dir", tmp_path).code != 0
+
+
+def test_bench_settle_parameter(tmp_path, measure):
+    # A longer settle moves the record, which still holds one period and 1 ns
+    def longer(deck):
+        return deck.replace("\n.end\n", "\n.param settle=25n\n.end\n")
+
+    low, _ = bench_levels_dbm()
+    result = run_bench_on_cubic(tmp_path, measure, edit=longer)
+    time = np.loadtxt(tmp_path / "iip3_low.txt")[:, 0]
+    assert time[0] == pytest.approx(24e-9, abs=10e-12)
+    assert time[-1] == pytest.approx(35e-9, abs=1e-12)
+    assert result["iip3_dbm"] == pytest.approx(cubic_iip3_dbm(low, CUBIC_A1, CUBIC_A3), abs=0.2)
