@@ -226,3 +226,7 @@ When the redesign's gate resistors (1 x 20 um) were drawn by the redrawn layout 
 In the startup bench, where VDD, EN and RST_N ramp together from 0 to VDD in 200 ns with the clock running, READY rose at 107 ns at tt and 167 ns at ss_cold, against 260 to 292 ns at the other three corners (runs startup/new_tt to new_ff_hot). That is after the 4th and 6th rising clock edge from the start of the ramp, where the 7th after EN is expected, and at tt it comes before the branch current of cgm_bias has settled (174 ns). EN and RST_N never fall below the logic threshold once the logic has supply, so the sequencer's clear is never asserted and its flops start from whatever state they reached during the ramp. No row judges READY in this case and it was not examined further. Nothing was changed, and either a power-on clear in the sequencer or a rule that RST_N or EN is held low until VDD is up is needed.
 
 The sequencer was left as it is, and the datasheet (section 11.5) now requires RST_N or EN to be held low until VDD is within its operating range.
+
+## 49. Bias drift in the two-tone records from the sequencer's operating point
+
+The iip3 bench holds EN high and CLK still and leaves the sequencer's flops to the operating point. At ss_cold ngspice settled them with FC high, and the flops resolved 6.9 ns into the run. FC then fell, and the fast-charge switches kicked VBCG by 0.6 mV, VBNC by 0.4 mV and VBSF by 1.2 mV, which relaxed over tens of ns (run exp_iip3, the ss_cold deck run for 40 ns at -40 dBm per tone, extracted). This was the drift of section 35. The tone's phase moved by about 1e-3 rad between 10 and 40 ns, and the reading of a one-period rectangular window swung by 0.3 dB with the window's start. The bench now holds the slave latches of the sync, fc_done and ready_q flops in their state after wake-up while the operating point is found (`benches/seq_state.spice`), so FC is low from the start. The 5.0 GHz tone then stays within 1e-6 of its amplitude from 9 to 20 ns, and one-period windows starting from 9 to 10 ns read -10.248 to -10.250 dBm. The bench now reads one 10 ns period after 10 ns of settling with a rectangular window, -10.247 dBm at ss_cold against -10.229 dBm from the two-period ramped window of the former bench (runs iip3_ic_ss_cold and iip3_old_ss_cold). The same hold gives the wake benches their steady-state reference.
