@@ -53,8 +53,16 @@ set command [list signoff sim $config iip3 --corner $corners --at tone_low=[join
 puts "iip3_band: [join $command]"
 set status [catch {exec {*}$command > $log 2>@1}]
 
-# figures by corner and lower tone in Hz
+# figures by corner and lower tone in Hz, and the reason where a run gave none
 set figures [dict create]
+set reasons [dict create]
+set handle [open $log]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^iip3 (\S+) .*tone_low=([0-9.eE+]+): .*error: \S+: (.*?)(; see .*)?$} $line -> corner tone reason]} {
+        dict set reasons $corner [expr {double($tone)}] $reason
+    }
+}
+close $handle
 foreach entry [read_sim_log $log] {
     if {[lindex $entry 0] ne "figures"} { continue }
     lassign $entry - bench where values
@@ -93,8 +101,10 @@ foreach tone $tones {
             }
             append row [format " %.2f dBm%s | %.2f |" $iip3 $mark $slope]
         } else {
-            append row " - | - |"
-            lappend missing [format "%s at %.1f GHz" $corner [expr {$low / 1e9}]]
+            append row " no figure | - |"
+            set reason "no figure in the log"
+            if {[dict exists $reasons $corner $low]} { set reason [dict get $reasons $corner $low] }
+            lappend missing [format "%s at %.1f GHz (%s)" $corner [expr {$low / 1e9}] $reason]
         }
     }
     lappend lines $row
@@ -104,9 +114,12 @@ puts $handle [join $lines \n]
 if {[llength $missed]} {
     puts $handle "\nBelow the specification's $limit_dbm dBm, which it states for tones at 5.0 and 5.1 GHz: [join $missed {; }]."
 }
+if {[llength $missing]} {
+    puts $handle "\nNo figure: [join $missing {; }]."
+}
 close $handle
 puts [join $lines \n]
 if {[llength $missed]} { puts "iip3_band: below $limit_dbm dBm at [join $missed {; }]" }
 if {[llength $missing]} {
-    fail "no figure for [join $missing {, }] (signoff sim exit status $status, log $log)"
+    fail "no figure for [join $missing {; }] (signoff sim exit status $status, log $log)"
 }
