@@ -50,8 +50,8 @@ the finding, its severity, the fix taken into the design and what covers it.
        the synchroniser (D tied high), the counter, FC and READY, and FC and
        READY are gated with EN so that they fall with it at once.
      - Icarus testbench (pulses of 5 to 30 ns at every count, EN falling
-       mid-count, reset while enabled, two bursts) and ``wake`` (scenarios
-       burst and pulse)
+       mid-count, reset while enabled, two bursts), and ``wake_burst`` and
+       ``wake_pulse`` with their own rows at every corner
    * - R4
      - Power-down stopped only the start-up of the beta multiplier, so the
        replica feeds poured at least 40 uA into the clamps.
@@ -71,8 +71,11 @@ the finding, its severity, the fix taken into the design and what covers it.
        gives the shortest fast charge, EN just after one the latest READY, and
        EN inside the first flop's aperture can lose an edge.
      - a row judged at its easy case
-     - The wake bench runs every phase and prints the worst of each figure.
-     - ``wake`` (scenarios ahead, after and aperture) at every corner
+     - The wake benches run every phase. ``wake`` holds EN just ahead of and
+       just after an edge and prints the worst of each figure, and EN inside
+       the aperture has a bench and rows of its own.
+     - ``wake`` (scenarios ahead and after) and ``wake_aperture`` (own rows
+       ``t_ready_aperture`` and ``ready_gain_aperture``) at every corner
    * - R7
      - ngspice 45 takes a resistor's ``temp=`` 27 K high in noise, so a 5.00 dB
        noise figure reads 4.74 dB.
@@ -113,8 +116,8 @@ form.
      - can hide a failing ready_gain row
      - The gate is CLK or not EN, so the gated clock idles high and EN can
        never make a rising edge.
-     - Icarus testbench (EN 1 ns before CLK falls) and ``wake`` (scenario
-       falling, with the tone)
+     - Icarus testbench (EN 1 ns before CLK falls) and ``wake_falling``
+       (with the tone, own rows at every corner)
 
 3. Changes to the plan
 ----------------------
@@ -206,8 +209,9 @@ shown with a case.
        the end of its own record reads a 0.87 dB shortfall with a 16 ns
        recovery as 0.11 dB, so the row cannot fail.
      - a row that cannot fail
-     - Every scenario is judged against that corner's steady state from the
-       one long scenario.
+     - Every scenario is judged against that corner's steady state, from a
+       record in the same deck that starts at the enabled operating point with
+       the tone on, and never against the end of its own record.
      - ``tests/test_wake.py``: a short record with a 0.9 dB shortfall that
        recovers slowly fails the row
    * - P3

@@ -150,6 +150,8 @@ The model bench's netlist reader first stopped on `Rfloat0 net_29_75_n11_19 0 1e
 
 The first IIP3 of the model took the cubic terms of M1 and M5 only and read +16.2 dBm at tt and 5 GHz, 24 dB above the iip3 bench's -7.8 dBm, because the distortion of the circuit does not come from the input pair. The cubic terms of M3 (against its drain) and of the followers were added, each carried to the output by the model's own transfer. The model then reads -15.0 dBm at tt, but 1.4 to 28 dB below the transistors over the corners (-37.1 dBm against -9.3 dBm at ss_hot), because the second-order interaction and the cross terms that the circuit cancels are not carried. The model's IIP3 stays a recorded figure, not a prediction, and the model document says so.
 
+*Superseded.* IIP3 was taken out of the model, its bench and its records, and IIP3 across the band is recorded on the transistors (`make record-iip3-band`, datasheet section 6).
+
 ## 35. IIP3 read past the small-signal range
 
 The iip3 row was read with tones of -25 dBm available each, the level quoted in section 23. At ss_cold on the extracted core that level gave -10.65 dBm (run iip3/before_ss_cold), while -40 and -32 dBm gave -8.97 and -9.65 dBm with the third-order products rising 3.16 dB for each dB (*nailna plan: design review*, section "Review of the drawn core", finding G4b), so the -25 dBm figure was a large-signal ratio, and the load resistors of section 23 were shortened on it. The bench now runs its deck twice from a fresh start, at -40 and -34 dBm per tone, and the IIP3 row reads the lower level. A row of the project's own holds the IM3 slope between the two levels to 2.7 to 3.3 at every corner.
@@ -157,6 +159,8 @@ The iip3 row was read with tones of -25 dBm available each, the level quoted in 
 At -40 dBm a single 10 ns record did not give a stable figure. With the records starting at 10, 13 and 20 ns the intercept read -9.09, -9.54 and -8.93 dBm, and the spread did not shrink in records up to 60 ns (runs iip3/exp/A_m40_2p and iip3/exp/B2_m40_4p_60n, ngspice on the ss_cold deck of iip3/before_ss_cold with a longer transient, extracted). The bias lines still move by 0.15 to 0.37 mV between 10 and 40 ns (run iip3/exp/E_drift), and the products lie 62 dB below the tones, so the slowly drifting tones leak into the product bins of a rectangular window. The script now takes two periods under a window that ramps over one period at each end, whose transform has double zeros on the 100 MHz grid, and a linear drift of the tones no longer leaks. The figure then stays within 0.04 dB for any record start from 10 to 40 ns, and at -25 dBm the two windows agree within 0.01 dB. The earlier -8.97 dBm at -40 dBm was 0.28 dB high for this reason.
 
 With that window, the former step and settling (2 ps, 20 ns) read -9.25 dBm at -40 dBm and -9.51 dBm at -34 dBm, a slope of 3.08 (runs iip3/exp/A_m40_2p and iip3/exp/C_m34_2p). The bench now uses 4 ps and 10 ns and reads -9.29 and -9.56 dBm, a slope of 3.08 (run iip3/after_ss_cold). One corner takes 5.9 minutes in `signoff sim` against 7.9 minutes before. At the five corners the bench reads -4.60 to -9.29 dBm at -40 dBm and slopes of 3.035 to 3.083 (run iip3/final_corners, extracted).
+
+*Superseded in part.* The drift came from the sequencer's flops resolving after the operating point and dropping FC (section 49). The bench now holds the sequencer in its state after wake-up and reads one 10 ns period after 10 ns of settling with a rectangular window, checked for drift by a second window 1 ns earlier.
 
 ## 36. Single cuts on the drawn RF path
 
@@ -230,3 +234,7 @@ The sequencer was left as it is, and the datasheet (section 11.5) now requires R
 ## 49. Bias drift in the two-tone records from the sequencer's operating point
 
 The iip3 bench holds EN high and CLK still and leaves the sequencer's flops to the operating point. At ss_cold ngspice settled them with FC high, and the flops resolved 6.9 ns into the run. FC then fell, and the fast-charge switches kicked VBCG by 0.6 mV, VBNC by 0.4 mV and VBSF by 1.2 mV, which relaxed over tens of ns (run exp_iip3, the ss_cold deck run for 40 ns at -40 dBm per tone, extracted). This was the drift of section 35. The tone's phase moved by about 1e-3 rad between 10 and 40 ns, and the reading of a one-period rectangular window swung by 0.3 dB with the window's start. The bench now holds the slave latches of the sync, fc_done and ready_q flops in their state after wake-up while the operating point is found (`benches/seq_state.spice`), so FC is low from the start. The 5.0 GHz tone then stays within 1e-6 of its amplitude from 9 to 20 ns, and one-period windows starting from 9 to 10 ns read -10.248 to -10.250 dBm. The bench now reads one 10 ns period after 10 ns of settling with a rectangular window, -10.247 dBm at ss_cold against -10.229 dBm from the two-period ramped window of the former bench (runs iip3_ic_ss_cold and iip3_old_ss_cold). The same hold gives the wake benches their steady-state reference.
+
+## 50. Leaf gain rows refused in the analog configuration
+
+The gain rows of `signoff/core.toml` (core_gain and buffer_gain) took their bias lines from voltage sources whose levels were typed in from an operating-point run at three corners, so they went stale with any change to the bias. With cgm_bias and pd_switch in the same decks, listed as cells without a layout, both rows were met at all five corners (15.36 dB and -2.57 dB at ss_hot, the same as with the typed levels to 0.01 dB), but `signoff run signoff/core.toml` failed them, because a configuration of kind analog holds a row open while a block that its bench simulates has no layout. What stays a schematic is judged in the configuration of kind models. The self-biased core_ac and buffer_ac benches and their rows therefore moved to `signoff/nailna.toml`, at every corner. `signoff/core.toml` keeps DRC, LVS and the layout fault, and judges each drawn leaf alone powered down (core_off and buffer_off), where every bias line of the leaf sits at VSS and no level is typed in (0.157 uA and 0.097 uA at ff_hot, run main/off, extracted).
