@@ -361,3 +361,59 @@ now covers it.
        reads its known time); own row ``startup_current`` (settled current
        within 30% of the design current at every corner); the kicker fault,
        caught by both rows at every corner
+
+7. Review of the repair plans
+-----------------------------
+
+The plans for the repairs of G1 to G8 were read against the requirements, the
+lock and the landed tree before the work began. The five findings are listed
+below with what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A five-minute main job cannot hold the wake bench, whose scenarios
+       ran one after another in one deck.
+     - user
+     - The main job starts the short benches first and the wake benches
+       last, and the README gives the time of each.
+     - ``make run``, run by ``.ci/run`` on its clean checkout
+   * - Q2
+     - The CI budget named levers that did not exist, and the kicker fault
+       reruns the startup bench at five corners.
+     - CI
+     - Each wake scenario is a bench of its own with a reference that starts
+       at the enabled operating point, and the startup bench takes about a
+       minute a corner.
+     - the cost of each bench, before and after, and CI's time on a clean
+       clone, in the README
+   * - Q3
+     - Two tone pairs in one IIP3 record cross-modulate and are not the
+       specification's test.
+     - measurement
+     - The deck runs twice from a fresh start, each run with its tones at
+       5.0 and 5.1 GHz.
+     - ``iip3`` and the own row ``im3_slope`` at every corner
+   * - Q4
+     - A resistance record could spend the whole noise-figure margin on
+       wiring and leave gain, Sdd11 and K unjudged.
+     - margin
+     - Every row of the record's benches must be met at tt and ss_hot, and
+       the noise figure with resistance may rise at most 0.2 dB.
+     - ``make rc-record`` (datasheet, section 10.3)
+   * - Q5
+     - A design current taken from the same circuit's operating point moves
+       with a stuck start-up.
+     - measurement
+     - The kicker's own current must fall below 1% of the branch current,
+       the branch current must stay within 10% from both sides, and the
+       derivation's design current is printed beside the settled one.
+     - ``tests/test_startup.py`` (a kicker that stays on fails), own row
+       ``startup_current``
