@@ -151,6 +151,23 @@ The two-tone output spectrum at tt is shown below (run ci-ee36a6b, the two 10 ns
 
 ![Two-tone output spectrum at tt](two_tone_tt.png)
 
+### 6.3 IIP3 across the band
+
+The specification states IIP3 with tones at 5.0 and 5.1 GHz, where the row is met at every corner. Across the rest of the band it is missed. The iip3 bench was run with its lower tone at 0.5 GHz steps from 3.5 to 7 GHz and the upper tone 100 MHz above it (6.9 and 7.0 GHz for the top point), at -40 and -34 dBm per tone, at tt and ss_cold (run iip3-band, `make record-iip3-band` on 2026-12-24 at commit 2edae3b, extracted). The results are listed in the following table, misses included.
+
+| Tones | IIP3, tt | IM3 slope, tt | IIP3, ss_cold | IM3 slope, ss_cold |
+|---|---|---|---|---|
+| 3.5 and 3.6 GHz | no figure | | no figure | |
+| 4.0 and 4.1 GHz | no figure | | no figure | |
+| 4.5 and 4.6 GHz | no figure | | no figure | |
+| 5.0 and 5.1 GHz | -7.72 dBm | 3.11 | -10.25 dBm | 3.16 |
+| 5.5 and 5.6 GHz | -14.64 dBm, below -12 | 3.23 | -20.30 dBm, below -12 | 3.32 |
+| 6.0 and 6.1 GHz | -15.47 dBm, below -12 | 3.08 | -20.20 dBm, below -12 | 2.83 |
+| 6.5 and 6.6 GHz | -11.81 dBm | 3.03 | -14.31 dBm, below -12 | 2.98 |
+| 6.9 and 7.0 GHz | -8.85 dBm | 3.02 | -10.90 dBm | 3.00 |
+
+IIP3 falls below the specification's -12 dBm from about 5.5 to 6.5 GHz, around the gain peak near 5.8 GHz, by up to 8.3 dB at ss_cold. The design holds the specification's IIP3 only at its stated tones, and a redesign of the load tank for a flatter gain is needed for IIP3 to hold across the band. From 3.5 to 4.5 GHz the bench gave no figure. Its third-order products, about 90 dB below the tones there, moved by 1.3 to 19.7% when the one-period window started 1 ns earlier, against at most 1%, so the bench refused the reading. A run at 3.5 GHz, ss_cold, with 20 ns of settling still moved by 4.7%. Those points are not read, and no figure stands for them.
+
 ## 7. Supply power at every corner
 
 The specification states the active supply power at tt only, so the sign-off run holds the power bench at tt. The supply current at every corner is taken from the S-parameter bench's operating point in the same run, whose ports are AC-coupled and which drew within 0.01 mA of the power bench at tt (22.22 against 22.22 mA). The figures are given in the following table (run ci-ee36a6b, extracted).
