@@ -166,7 +166,7 @@ The specification states IIP3 with tones at 5.0 and 5.1 GHz, where the row is me
 | 6.5 and 6.6 GHz | -11.81 dBm | 3.03 | -14.31 dBm, below -12 | 2.98 |
 | 6.9 and 7.0 GHz | -8.85 dBm | 3.02 | -10.90 dBm | 3.00 |
 
-IIP3 falls below the specification's -12 dBm from about 5.5 to 6.5 GHz, around the gain peak near 5.8 GHz, by up to 8.3 dB at ss_cold. The design holds the specification's IIP3 only at its stated tones, and a redesign of the load tank for a flatter gain is needed for IIP3 to hold across the band. From 3.5 to 4.5 GHz the bench gave no figure. Its third-order products, about 90 dB below the tones there, moved by 1.3 to 19.7% when the one-period window started 1 ns earlier, against at most 1%, so the bench refused the reading. A run at 3.5 GHz, ss_cold, with 20 ns of settling still moved by 4.7%. Those points are not read, and no figure stands for them.
+IIP3 falls below the specification's -12 dBm from about 5.5 to 6.5 GHz, around the gain peak near 5.8 GHz, by up to 8.3 dB at ss_cold. The design holds the specification's IIP3 only at its stated tones, and a redesign of the load tank for a flatter gain is needed for IIP3 to hold across the band. From 3.5 to 4.5 GHz the bench gave no figure. Its third-order products lie far below the tones there (97 dB at tt and 3.5 GHz, read once from the record), and they moved by 1.3 to 19.7% when the one-period window started 1 ns earlier, against at most 1%, so the bench refused the reading. A run at 3.5 GHz, ss_cold, with 20 ns of settling still moved by 4.7%. Those points are not read, and no figure stands for them.
 
 ## 7. Supply power at every corner
 
