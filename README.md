@@ -55,7 +55,7 @@ The inputs carry the chokes' DC drop (tens of millivolts) and must be driven thr
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of `.ci/run` at commit ee36a6b on 2026-12-24 (SIGNOFF PASS for `signoff/core.toml` and `signoff/nailna.toml`, 26.9 minutes and 116.7 core-minutes on 8 cores, empty HOME), at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at tt and at ss_hot. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the limit.
+The figures below come from the clean-clone CI run of `.ci/run` at commit e5c43bd on 2026-12-24 (run ci-e5c43bd: SIGNOFF PASS for `signoff/core.toml` and `signoff/nailna.toml`, 15.2 minutes and 92.0 core-minutes on 8 cores with the main job included, empty HOME), at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at tt and at ss_hot. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the limit.
 
 | Row | Specification | Typical | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -63,41 +63,50 @@ The figures below come from the clean-clone CI run of `.ci/run` at commit ee36a6
 | nf | Noise figure 3.5 to 7 GHz, at most 5.0 dB | 3.81 dB | 4.55 dB | ss_hot | 0.45 dB | met, extracted |
 | nf_mismatch | Noise figure, 20 mismatch samples at tt, at most 5.0 dB | 3.81 to 3.86 dB | 3.86 dB | tt sample 7 | 1.14 dB | met, extracted |
 | s11 | Sdd11 3.5 to 7 GHz, at most -7 dB | -13.5 dB | -12.0 dB | ss_hot | 5.0 dB | met, extracted |
-| iip3 | IIP3, tones of -40 dBm at 5.0 and 5.1 GHz, at least -12 dBm | -7.72 dBm | -10.23 dBm | ss_cold | 1.77 dB | met, extracted |
+| iip3 | IIP3, tones of -40 dBm at 5.0 and 5.1 GHz, at least -12 dBm | -7.72 dBm | -10.25 dBm | ss_cold | 1.75 dB | met, extracted |
 | k_min | Rollett K, 0.1 to 20 GHz, at least 1 | 12.9 | 10.9 | ss_hot | 9.9 | met, extracted |
 | delta_max | abs(Delta), 0.1 to 20 GHz, below 1 | 0.406 | 0.458 | ss_cold | 0.54 | met, extracted |
-| startup | Bias start-up on a supply ramp, at most 1000 ns | 382 ns | 497 ns | ss_cold | 503 ns | met |
+| startup | Bias start-up on a supply ramp, at most 1000 ns | 174 ns | 182 ns | ss_cold | 818 ns | met |
 | power | Active supply power, tt only, at most 32 mW | 26.7 mW | 26.7 mW | tt | 5.3 mW | met, extracted |
 | ipd | Powered-down current, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.791 uA | ff_hot | 4.2 uA | met, extracted |
-| t_ready | Enable to READY, worst clock phase, at most 300 ns | 219.1 ns | 219.3 ns | ss_cold | 80.7 ns | met, extracted |
-| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.272 dB | 0.297 dB | ff_cold | 0.20 dB | met, extracted |
+| t_ready | Enable to READY, worst clock phase, at most 300 ns | 218.1 ns | 218.4 ns | ss_cold | 81.6 ns | met, extracted |
+| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.263 dB | 0.317 dB | ff_cold | 0.18 dB | met, extracted |
 | function | 5 GHz gain after READY, transient, at least 11 dB | 24.3 dB | 23.5 dB | ss_hot | 12.5 dB | met, extracted |
 | nf_stretch | Stretch: noise figure, worst corner, at most 4.0 dB | 3.81 dB | 4.55 dB | ss_hot | -0.55 dB | missed (stretch) |
 | ipd_stretch | Stretch: powered-down current, at most 0.5 uA | ff_hot only | 0.791 uA | ff_hot | -0.29 uA | missed (stretch) |
 
-The project holds three rows of its own in the same run, listed in the following table. They are not the specification's limits.
+The t_ready and ready_gain rows read the `wake` bench, which holds the two clock-phase extremes (EN just ahead of a clock edge, the shortest fast charge, and just after one, the longest count). The four mode changes of the wake-up have benches of their own and are judged by rows of the project with the specification's limits, in the table below. EN inside the first flop's aperture gives the longest time to READY, 219.3 ns at ss_cold.
+
+The project holds rows of its own in the same run, listed in the following table. They are not the specification's limits.
 
 | Row | Own limit | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|
 | nf_margin | Noise figure at ss_hot, at most 4.7 dB | 4.55 dB | ss_hot | 0.15 dB | met, extracted |
 | nf_margin_mismatch | Noise figure at ss_hot, 20 mismatch samples, mean plus three sigma at most 5.0 dB | 4.68 dB (samples 4.52 to 4.69 dB) | ss_hot | 0.32 dB | met, extracted |
-| im3_slope | IM3 slope between -40 and -34 dBm per tone, 2.7 to 3.3 | 3.10 to 3.16 | ss_cold | 0.15 | met, extracted |
+| im3_slope | IM3 slope between -40 and -34 dBm per tone, 2.7 to 3.3 | 3.10 to 3.16 | ss_cold | 0.14 | met, extracted |
+| t_ready_aperture, _falling, _burst, _pulse | Enable to READY in each mode change, at most 300 ns | 219.3, 204.7, 189.1, 194.4 ns | ss_cold | 80.7 ns | met, extracted |
+| ready_gain_aperture, _falling, _burst, _pulse | Gain step at READY in each mode change, at most 0.5 dB | 0.286, 0.286, 0.286, 0.288 dB | ff_cold | 0.21 dB | met, extracted |
+| startup_current | Settled branch current of the beta multiplier over its design current (derivation, section 10), 0.7 to 1.3 | 0.90 to 1.18 | ff_hot | 0.12 | met |
+| core_gain | Core gain 3.5 to 7 GHz into the extracted follower, biased by cgm_bias and pd_switch, at least 15 dB | 15.36 dB | ss_hot | 0.36 dB | met, extracted |
+| buffer_gain | Follower gain 3.5 to 7 GHz into 200 fF, input level from a biased core, at least -4 dB | -2.57 dB | ss_hot | 1.43 dB | met, extracted |
+| core_off, buffer_off | Each drawn leaf alone powered down, at most 0.5 uA (`signoff/core.toml`) | 0.157 and 0.097 uA | ff_hot | 0.34 uA | met, extracted |
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures as minimum, typical and maximum over the corners, with their curves, the supply power at every corner and the pins.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures as minimum, typical and maximum over the corners, with their curves, the supply power at every corner and the pins. IIP3 holds at the specification's tones only. With the tones at 5.5 to 6.5 GHz, around the gain peak near 5.8 GHz, it falls below -12 dBm, to -15.5 dBm at tt and -20.3 dBm at ss_cold (`make record-iip3-band`, datasheet section 6.3).
 
 Every binding transistor row is met at every corner with the core extracted, function_tt (24.3 dB at tt) included. The noise figure keeps 0.45 dB at ss_hot and 7 GHz, where the cancelling pair's own noise is about two thirds of the amplifier's (derivation, section 9.1). With wire and via resistance extracted as well, `make rc-record` reads 4.67 dB there, 0.12 dB above the capacitance-only figure, and every row of the noise, ac and sp benches is met at tt and ss_hot (datasheet, section 10.3). The layout script prints 0.86 ohm from each input to the cancelling pair's gates and 0.80 ohm to the input devices' sources. The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 18,821 um2 and sf_buffer on 1,457 um2, and the kit's antenna deck, which signoff does not run, finds no violation on either (`make antenna` in the same CI run). The crossings of the ranges, the noise figure included, are recorded in `doc/crossings.md`.
 
-The real-number model (`model/nailna_model.sv`, described in `doc/model.md`) takes its parameters at each corner from block simulations of the same netlists (operating-point conductances and 100 MHz capacitance matrices of each RF device at its bias, the passives, the bias lines' settling) and computes the gain from them. The model bench compares its 5 GHz gain with a small-signal run of the whole circuit, extracted core included. The rows of the model and of the sequencer are listed in the following table, from the same CI run.
+The real-number model (`model/nailna_model.sv`, described in `doc/model.md`) takes its parameters at each corner from block simulations of the same netlists (operating-point conductances and 100 MHz capacitance and loss matrices of each RF device at its bias, the passives, the bias lines' settling) and solves a five-node reduction of the half circuit for gain and noise figure. The model bench compares its 5 GHz gain with a small-signal run of the whole circuit, extracted core included. Because the model is built from the same netlists, a slip in a block moves the model and the transistors together (with the beta multiplier's resistor ten times too long, both read 12.91 dB at tt), so model_agree guards the reduction and the model's code, and the rows on the transistors catch slips in the blocks. The model bench then wakes the model with the sequencer RTL at 127 EN leads and holds its gain at READY within 0.5 dB of steady state. The seq bench runs the RTL around the model on a parameter set written for that test, and no bench reads a committed result. The model carries no IIP3, since its prediction missed the transistors by 3 to 12 dB. The rows of the model and of the sequencer are listed in the following table, from the same CI run.
 
 | Row | Specification | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|
 | model_agree | Model's 5 GHz gain against the transistors', at most 0.5 dB | 0.044 dB | ss_cold | 0.46 dB | met, model against extracted |
+| model_ready_gap | Own row: model's 5 GHz gain step at READY with the sequencer RTL, at most 0.5 dB | 0.293 dB | ss_cold | 0.21 dB | met, model |
 | seq_bench | Sequencer bench failures around the model, at most 0 | 0 | tt (no corner) | 0 | met, RTL and model |
 | seq_reset | Unknown outputs after reset, at most 0 | 0 | tt (no corner) | 0 | met, RTL |
 
-The errors at 3.5 and 7 GHz, which no row judges, are at most 0.003 and 0.097 dB. The four planted faults of the specification are `[[fault]]` entries: the start-up kicker on the wrong node (caught by startup) and the beta multiplier's resistor ten times too long (caught by gain at every corner, -5.1 to 5.6 dB), both in cgm_bias, which stays a schematic; a missing via on VBNC in the drawn core (caught by LVS in `signoff/core.toml`); and READY one clock early in the RTL (caught by seq_bench).
+The errors at 3.5 and 7 GHz, which no row judges, are at most 0.003 and 0.097 dB. The four planted faults of the specification are `[[fault]]` entries: the start-up kicker on the wrong node (caught by startup and startup_current at every corner) and the beta multiplier's resistor ten times too long (caught by gain at every corner, -5.1 to 5.6 dB), both in cgm_bias, which stays a schematic; a missing via on VBNC in the drawn core (caught by LVS in `signoff/core.toml`); and READY one clock early in the RTL (caught by seq_bench).
 
-The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (first in `signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s, and again with the same figures in the CI run at ee36a6b) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
+The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (first in `signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s, and again with the same figures in the CI run at e5c43bd) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
 
 | Row | Specification | Slow | Fast | Margin | Status |
 |---|---|---|---|---|---|
@@ -116,11 +125,11 @@ The two commands below do the whole set-up on a fresh machine. The first runs th
     make venv run
     make venv test
 
-`make run` starts the eight benches at once (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples, and prints each bench's figures and rows as it ends. It fails if any bench fails or misses a row.
+`make run` builds the netlists, the sequencer and the layouts, then runs every bench of `signoff/nailna.toml` at tt (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples. The short benches start first and the five wake benches last, and each bench's figures, rows and wall time are printed as it ends. It fails if any bench fails or misses a row, after every bench has run. MAIN_JOB_TIMES
 
-Some targets stay outside CI. `make record-wake` runs the sequencer RTL around the model at 2,000 EN phases, and `make record-band` runs the model bench at every corner, supply and temperature and sweeps the model's gain, noise figure and IIP3 across the band there; their results are recorded in the datasheet, section 13. `make datasheet-plots RUN=<folders>` draws the datasheet's curves into `doc/` from the output folders of `signoff sim --out` or `signoff run` (the datasheet, section 12, gives the commands). `make flow` takes the sequencer through the stock flow in `build/flow` and prints its slacks and violations, as the flow bench does in sign-off, on `NUM_CORES` cores from the environment or on at most four. `make flow-png` then copies the flow's own picture of the routed block to `doc/nailna_seq_layout.png`. `make layout-png` draws `doc/lna_core_layout.png` and `doc/sf_buffer_layout.png` from the layouts. `make rc-record` runs the noise, ac and sp benches at tt and ss_hot on a copy of `signoff/nailna.toml` whose drawn leaves are extracted with wire resistance as well, runs the noise bench on the sign-off configuration beside it, and writes their figures and rows, misses too, into the datasheet, section 10.3. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
+Some targets stay outside CI. `make record-wake MODEL_RUN=<folder>` runs the sequencer RTL around the model at 2,000 EN phases, on the parameters that a run of the model bench (`signoff sim signoff/nailna.toml model --out <folder>`) left in that folder, and `make record-band` runs the model bench at every corner, supply and temperature and sweeps the model's gain and noise figure across the band there. Their results are recorded in the datasheet, section 13. `make record-iip3-band` runs the iip3 bench on the transistors with its tones at 0.5 GHz steps across the band at tt and ss_cold (datasheet, section 6.3), and `make record-esd` runs the noise and sp benches at tt with 100 fF from each input to VSS, as a typical RF ESD pair adds (datasheet, section 11.4). Both list their misses. `make datasheet-plots RUN=<folders>` draws the datasheet's curves into `doc/` from the output folders of `signoff sim --out` or `signoff run` (the datasheet, section 12, gives the commands). `make flow` takes the sequencer through the stock flow in `build/flow` and prints its slacks and violations, as the flow bench does in sign-off, on `NUM_CORES` cores from the environment or on at most four. `make flow-png` then copies the flow's own picture of the routed block to `doc/nailna_seq_layout.png`. `make layout-png` draws `doc/lna_core_layout.png` and `doc/sf_buffer_layout.png` from the layouts. `make rc-record` runs the noise, ac and sp benches at tt and ss_hot on a copy of `signoff/nailna.toml` whose drawn leaves are extracted with wire resistance as well, runs the noise bench on the sign-off configuration beside it, and writes their figures and rows, misses too, into the datasheet, section 10.3. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
 
-`make test` builds the leaf netlists from the xschem schematics, the layouts of lna_core and sf_buffer from `layout/core.tcl` (`make layout`, headless Magic) and the sequencer's gate netlist from the RTL, then runs the measurement tests (pytest, including the noise-figure known-answer deck), the sequencer's Icarus testbenches on the gate netlist, the kit's KLayout antenna deck on both drawn leaves (`make antenna`, because signoff runs no antenna rules), and `signoff run` (whose seq bench runs them on the RTL around the model) on every configuration in `signoff/`, and prints the pending list. `signoff/core.toml` holds the drawn leaves alone (DRC, LVS, extraction, a gain row on each and the planted layout fault), and `signoff/nailna.toml` the whole circuit, with those two leaves simulated from their extracted layouts.
+`make test` builds the leaf netlists from the xschem schematics, the layouts of lna_core and sf_buffer from `layout/core.tcl` (`make layout`, headless Magic) and the sequencer's gate netlist from the RTL, then runs the measurement tests (pytest, including the noise-figure known-answer deck), the sequencer's Icarus testbenches on the gate netlist, the kit's KLayout antenna deck on both drawn leaves (`make antenna`, because signoff runs no antenna rules), and `signoff run` (whose seq bench runs them on the RTL around the model) on every configuration in `signoff/`, and prints the pending list. `signoff/core.toml` holds the drawn leaves alone (DRC, LVS, extraction, a powered-down current row on each at the five corners and the planted layout fault), and `signoff/nailna.toml` the whole circuit and each drawn leaf biased by cgm_bias and pd_switch, with those two leaves simulated from their extracted layouts.
 
 ## 4. Repository
 
