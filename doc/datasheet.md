@@ -9,10 +9,10 @@ nailna is a differential low-noise amplifier for the 3.5 to 7 GHz receive path o
 - Differential gain of at least 13.1 dB across 3.5 to 7 GHz at every corner, 22.6 to 24.0 dB at 5 GHz
 - Noise figure of 3.8 dB (tt) and at most 4.55 dB across the band at every corner, by noise cancelling of the input devices
 - Sdd11 below -12 dB across the band into 100 ohm differential
-- IIP3 of -7.7 dBm (tt) and at least -10.3 dBm at every corner, read with tones of -40 dBm
+- IIP3 of -7.7 dBm (tt) and at least -10.3 dBm at every corner with tones of -40 dBm at 5.0 and 5.1 GHz, but below -12 dBm with the tones near the gain peak (section 6.3)
 - Unconditionally stable from 0.1 to 20 GHz (K above 10, |Delta| below 0.46)
 - 26.7 mW at 1.2 V and 27 C, 0.8 uA or less when powered down with the clock running
-- READY 188 to 250 ns after enable from a 32 MHz clock (219 ns the longest simulated), with the gain within 0.3 dB of its final value when READY rises
+- READY 188 to 250 ns after enable from a 32 MHz clock (219 ns the longest simulated), with the gain within 0.32 dB of its final value when READY rises
 - Drawn core and buffer of 18,821 um2 and 1,457 um2, with under 1 ohm of wiring from each input to the cancelling pair's gates and to the input devices' sources
 
 ## 3. Block diagram
@@ -98,7 +98,7 @@ No maximum RF input power is given. The process specification gives none, and th
 
 ## 6. Electrical characteristics
 
-Every figure in this section comes from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit ee36a6b (run ci-ee36a6b), at the five corners and, for the mismatch rows, over 20 fixed-seed samples at tt and at ss_hot. In these runs lna_core and sf_buffer are simulated from their Magic-extracted layouts with capacitance only, every RF finger as its own device, while cgm_bias, pd_switch and the sequencer (as kit cells) stay schematics with estimated wire loads. These figures are labelled "extracted" below. Note that signoff labels every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). Only section 13 holds figures of the real-number model, and they are labelled so.
+Every figure in this section comes from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit e5c43bd (run ci-e5c43bd), at the five corners and, for the mismatch rows, over 20 fixed-seed samples at tt and at ss_hot. In these runs lna_core and sf_buffer are simulated from their Magic-extracted layouts with capacitance only, every RF finger as its own device, while cgm_bias, pd_switch and the sequencer (as kit cells) stay schematics with estimated wire loads. These figures are labelled "extracted" below. Note that signoff labels every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). Only section 13 holds figures of the real-number model, and they are labelled so.
 
 ### 6.1 Runs
 
@@ -106,10 +106,10 @@ The run behind the figures is listed in the following table. It was made on 2026
 
 | Run | Command |
 |---|---|
-| ci-ee36a6b | `bash .ci/run`, whose `make test` runs `signoff run signoff/nailna.toml` after `make all layout` |
+| ci-e5c43bd | `bash .ci/run`, whose `make test` runs `signoff run signoff/nailna.toml` after `make all layout` |
 | f-ac | `signoff sim signoff/nailna.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1 --out DIR` at the same design, for the gain peak, which the CI log does not keep |
 
-The iip3 bench runs its deck once at -40 dBm and once at -34 dBm per tone, and the row reads the intercept at the lower level. The earlier datasheet runs (sheet-*, 2026-12-23) were made on the design before the RF path was redrawn and the loads were changed. Only sheet-op is still quoted, for the DC levels of section 4.
+The iip3 bench runs its deck once at -40 dBm and once at -34 dBm per tone, each time reading one 10 ns period after 10 ns of settling with the sequencer held in its state after wake-up, and the row reads the intercept at the lower level. The wake figures come from five benches (section 8). The earlier datasheet runs (sheet-*, 2026-12-23) were made on the design before the RF path was redrawn and the loads were changed. Only sheet-op is still quoted, for the DC levels of section 4.
 
 ### 6.2 Characteristics
 
@@ -117,29 +117,29 @@ The characteristics over the five corners are given in the following table. The 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Worst at | Limit | Label | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Gain, lowest in band | 3.5 to 7 GHz, output across 200 fF over available source voltage | 13.17 | 14.58 | 15.65 | dB | ss_hot | at least 11 | extracted | ci-ee36a6b |
+| Gain, lowest in band | 3.5 to 7 GHz, output across 200 fF over available source voltage | 13.17 | 14.58 | 15.65 | dB | ss_hot | at least 11 | extracted | ci-e5c43bd |
 | Gain, peak | 3.5 to 7 GHz, near 5.6 GHz | 27.45 | 28.70 | 30.41 | dB | | | extracted | f-ac |
-| Gain at 5 GHz | small signal | 22.65 | 23.45 | 24.02 | dB | | | extracted | ci-ee36a6b |
-| Noise figure, highest in band | 3.5 to 7 GHz, source at 290 K | 3.16 | 3.81 | 4.55 | dB | ss_hot | at most 5.0 | extracted | ci-ee36a6b |
-| Noise figure at 5 GHz | source at 290 K | 2.97 | 3.60 | 4.25 | dB | | | extracted | ci-ee36a6b |
-| Noise figure with mismatch | tt, 20 fixed-seed samples, highest in band | 3.81 | | 3.86 | dB | tt, sample 7 | at most 5.0 | extracted | ci-ee36a6b |
-| Noise figure with mismatch at ss_hot | 20 fixed-seed samples, highest in band, mean plus three sigma | 4.52 | 4.56 (mean) | 4.69 | dB | 4.68 at 3 sigma | at most 5.0 at 3 sigma | extracted | ci-ee36a6b |
-| Sdd11, highest in band | 3.5 to 7 GHz, 100 ohm differential | -13.48 | -13.48 | -12.05 | dB | ss_hot | at most -7 | extracted | ci-ee36a6b |
-| IIP3 | tones of -40 dBm at 5.0 and 5.1 GHz | -10.23 | -7.72 | -6.58 | dBm | ss_cold | at least -12 | extracted | ci-ee36a6b |
-| IIP3 at the higher level | tones of -34 dBm at 5.0 and 5.1 GHz | -10.68 | -8.04 | -6.92 | dBm | ss_cold | | extracted | ci-ee36a6b |
-| IM3 slope | third-order products from -40 to -34 dBm per tone | 3.102 | 3.108 | 3.155 | dB/dB | ss_cold | 2.7 to 3.3 | extracted | ci-ee36a6b |
-| Rollett K, lowest | 0.1 to 20 GHz, 50 ohm ports | 10.9 | 12.9 | 15.9 | | ss_hot | at least 1 | extracted | ci-ee36a6b |
-| abs(Delta), highest | 0.1 to 20 GHz, 50 ohm ports | 0.378 | 0.406 | 0.458 | | ss_cold | below 1 | extracted | ci-ee36a6b |
-| Supply power, active | clock running, after READY | | 26.66 | | mW | tt | at most 32, at tt only | extracted | ci-ee36a6b |
-| Supply current, powered down | EN low, clock running | | | 0.791 | uA | ff_hot | at most 5, at ff_hot only | extracted | ci-ee36a6b |
-| EN to READY | worst of six EN phases | 218.94 | 219.07 | 219.31 | ns | ss_cold | at most 300 | extracted | ci-ee36a6b |
-| Gain step at READY | 5 GHz, against steady state, worst of six EN phases | 0.157 | 0.272 | 0.297 | dB | ff_cold | at most 0.5 | extracted | ci-ee36a6b |
-| Gain at 5 GHz after READY | transient, 2.5 mV available | 23.52 | 24.26 | 24.76 | dB | ss_hot | at least 11 | extracted | ci-ee36a6b |
-| Bias start-up | supply and EN ramped in 200 ns, to within 10% of final current | 184.5 | 381.6 | 497.3 | ns | ss_cold | at most 1000 | extracted | ci-ee36a6b |
+| Gain at 5 GHz | small signal | 22.65 | 23.45 | 24.02 | dB | | | extracted | ci-e5c43bd |
+| Noise figure, highest in band | 3.5 to 7 GHz, source at 290 K | 3.16 | 3.81 | 4.55 | dB | ss_hot | at most 5.0 | extracted | ci-e5c43bd |
+| Noise figure at 5 GHz | source at 290 K | 2.97 | 3.60 | 4.25 | dB | | | extracted | ci-e5c43bd |
+| Noise figure with mismatch | tt, 20 fixed-seed samples, highest in band | 3.81 | | 3.86 | dB | tt, sample 7 | at most 5.0 | extracted | ci-e5c43bd |
+| Noise figure with mismatch at ss_hot | 20 fixed-seed samples, highest in band, mean plus three sigma | 4.52 | 4.56 (mean) | 4.69 | dB | 4.68 at 3 sigma | at most 5.0 at 3 sigma | extracted | ci-e5c43bd |
+| Sdd11, highest in band | 3.5 to 7 GHz, 100 ohm differential | -13.48 | -13.48 | -12.05 | dB | ss_hot | at most -7 | extracted | ci-e5c43bd |
+| IIP3 | tones of -40 dBm at 5.0 and 5.1 GHz | -10.25 | -7.72 | -6.59 | dBm | ss_cold | at least -12 | extracted | ci-e5c43bd |
+| IIP3 at the higher level | tones of -34 dBm at 5.0 and 5.1 GHz | -10.70 | -8.04 | -6.92 | dBm | ss_cold | | extracted | ci-e5c43bd |
+| IM3 slope | third-order products from -40 to -34 dBm per tone | 3.104 | 3.114 | 3.164 | dB/dB | ss_cold | 2.7 to 3.3 | extracted | ci-e5c43bd |
+| Rollett K, lowest | 0.1 to 20 GHz, 50 ohm ports | 10.9 | 12.9 | 15.9 | | ss_hot | at least 1 | extracted | ci-e5c43bd |
+| abs(Delta), highest | 0.1 to 20 GHz, 50 ohm ports | 0.378 | 0.406 | 0.458 | | ss_cold | below 1 | extracted | ci-e5c43bd |
+| Supply power, active | clock running, after READY | | 26.66 | | mW | tt | at most 32, at tt only | extracted | ci-e5c43bd |
+| Supply current, powered down | EN low, clock running | | | 0.791 | uA | ff_hot | at most 5, at ff_hot only | extracted | ci-e5c43bd |
+| EN to READY | worst of six EN phases | 218.94 | 219.07 | 219.31 | ns | ss_cold | at most 300 | extracted | ci-e5c43bd |
+| Gain step at READY | 5 GHz, against steady state, worst of six EN phases | 0.163 | 0.278 | 0.317 | dB | ff_cold | at most 0.5 | extracted | ci-e5c43bd |
+| Gain at 5 GHz after READY | transient, 2.5 mV available | 23.53 | 24.26 | 24.78 | dB | ss_hot | at least 11 | extracted | ci-e5c43bd |
+| Bias start-up | supply and EN ramped in 200 ns, branch current within 10% of its settled value and kicker below 1% of it | 168.1 | 174.3 | 181.9 | ns | ss_cold | at most 1000 | extracted | ci-e5c43bd |
 
 The power and powered-down rows are judged at one corner each by the specification (tt and ff_hot), so the sign-off run holds them there only. The IM3 slope limit and the mismatch row at ss_hot are not the specification's. The project holds the slope at every corner to keep the IIP3 row in the small-signal range, and the noise figure at ss_hot at most 4.7 dB (4.55 dB) and at most 5.0 dB at mean plus three sigma over 20 samples (sigma 0.040 dB), so that the wiring resistance of section 10.3 and the spread keep room. The gain step at READY is worst at ff_cold and about 0.2 dB of it comes from the wake bench's trapezoidal integration at the clock edge that raises READY (design failure 44).
 
-The gain, noise figure, Sdd11 and stability curves at the five corners are shown in the following figures (run ci-ee36a6b, drawn by `make datasheet-plots`). The dashed line is the specification's limit, over the band where it applies.
+The gain, noise figure, Sdd11 and stability curves at the five corners are shown in the following figures (run ci-e5c43bd, drawn by `make datasheet-plots`). The dashed line is the specification's limit, over the band where it applies.
 
 ![Gain over frequency at the five corners](gain_corners.png)
 
@@ -147,7 +147,7 @@ The gain, noise figure, Sdd11 and stability curves at the five corners are shown
 
 ![Sdd11 over frequency at the five corners](sdd11_corners.png)
 
-The two-tone output spectrum at tt is shown below (run ci-ee36a6b, the two 10 ns periods of the lower level's transient). With -40 dBm per tone, the third-order products at 4.9 and 5.2 GHz lie about 64 dB below the tones.
+The two-tone output spectrum at tt is shown below (run ci-e5c43bd, the 10 ns period of the lower level's transient). With -40 dBm per tone, the third-order products at 4.9 and 5.2 GHz lie about 64 dB below the tones.
 
 ![Two-tone output spectrum at tt](two_tone_tt.png)
 
@@ -170,7 +170,7 @@ IIP3 falls below the specification's -12 dBm from about 5.5 to 6.5 GHz, around t
 
 ## 7. Supply power at every corner
 
-The specification states the active supply power at tt only, so the sign-off run holds the power bench at tt. The supply current at every corner is taken from the S-parameter bench's operating point in the same run, whose ports are AC-coupled and which drew within 0.01 mA of the power bench at tt (22.22 against 22.22 mA). The figures are given in the following table (run ci-ee36a6b, extracted).
+The specification states the active supply power at tt only, so the sign-off run holds the power bench at tt. The supply current at every corner is taken from the S-parameter bench's operating point in the same run, whose ports are AC-coupled and which drew within 0.01 mA of the power bench at tt (22.22 against 22.22 mA). The figures are given in the following table (run ci-e5c43bd, extracted).
 
 | Corner | VDD | Temperature | Supply current | Supply power |
 |---|---|---|---|---|
@@ -184,7 +184,7 @@ The current rises with temperature at both process corners, as a constant-gm bia
 
 ## 8. Power-down and wake-up
 
-With EN low, EN_A is low, the beta multiplier's gates are pulled to the rails, the replica feeds are open, every bias line is clamped and the follower sinks are switched off. The clock gate idles high while EN is low, so the sequencer's flops do not toggle on a running clock. The powered-down current is 0.79 uA at ff_hot (run ci-ee36a6b), the corner at which the specification states it. Over the crossings of the ranges it is 0.15 to 0.68 uA (the project's crossings document).
+With EN low, EN_A is low, the beta multiplier's gates are pulled to the rails, the replica feeds are open, every bias line is clamped and the follower sinks are switched off. The clock gate idles high while EN is low, so the sequencer's flops do not toggle on a running clock. The powered-down current is 0.79 uA at ff_hot (run ci-e5c43bd), the corner at which the specification states it. Over the crossings of the ranges it is 0.15 to 0.68 uA (the project's crossings document).
 
 The wake-up sequence is listed in the following table, for a 32 MHz clock.
 
@@ -196,25 +196,25 @@ The wake-up sequence is listed in the following table, for a 32 MHz clock.
 | 4 | READY rises | 7th rising CLK edge, 188 to 219 ns |
 | 5 | EN falls, FC and READY fall with it at once, EN_A clamps the bias | asynchronous |
 
-When EN rises on a clock edge, inside the first synchroniser flop's aperture, that edge may or may not be counted, and a synchroniser that resolves late can cost one more period. READY is therefore bounded at 188 to 250 ns after EN at 32 MHz, against the 300 ns limit. The wake bench runs six EN phases at every corner (EN just ahead of an edge, just after one, on one, 1 ns before the clock falls, a second burst after 53 ns low, and a 10 ns low pulse in mid-count), and its figures are given in the following table (run ci-ee36a6b, extracted). The sign-off run prints the worst of the six phases.
+When EN rises on a clock edge, inside the first synchroniser flop's aperture, that edge may or may not be counted, and a synchroniser that resolves late can cost one more period. READY is therefore bounded at 188 to 250 ns after EN at 32 MHz, against the 300 ns limit. Six EN phases are run at every corner, in five benches. The `wake` bench holds EN just ahead of an edge (the shortest fast charge) and just after one (the longest count), and prints the worst of the two for the specification's rows. `wake_aperture` (EN on an edge), `wake_falling` (EN 1 ns before the clock falls), `wake_burst` (a second burst after 53 ns low) and `wake_pulse` (a 10 ns low pulse in mid-count) each hold one mode change, judged by the project's rows with the specification's limits. Each bench judges the 5 GHz amplitude in the 1 ns after READY against its own steady-state reference, an 8 ns record in the same deck that starts enabled, with the sequencer in its state after wake-up and the tone on, so that no scenario is judged against the end of its own record. The figures are given in the following table (run ci-e5c43bd, extracted), as EN to READY and gain step at READY.
 
-| Corner | EN to READY, longest | Gain step at READY, worst | Gain at 5 GHz after READY |
-|---|---|---|---|
-| tt | 219.07 ns | 0.272 dB | 24.26 dB |
-| ss_cold | 219.31 ns | 0.204 dB | 23.84 dB |
-| ss_hot | 219.29 ns | 0.157 dB | 23.52 dB |
-| ff_cold | 218.94 ns | 0.297 dB | 24.76 dB |
-| ff_hot | 218.95 ns | 0.252 dB | 24.39 dB |
+| Corner | ahead and after (`wake`) | aperture | falling | burst | pulse | Gain at 5 GHz after READY |
+|---|---|---|---|---|---|---|
+| tt | 218.12 ns, 0.263 dB | 219.07 ns, 0.278 dB | 204.42 ns, 0.278 dB | 188.82 ns, 0.278 dB | 194.12 ns, 0.273 dB | 24.26 dB |
+| ss_cold | 218.36 ns, 0.213 dB | 219.31 ns, 0.144 dB | 204.66 ns, 0.174 dB | 189.06 ns, 0.215 dB | 194.36 ns, 0.147 dB | 23.84 dB |
+| ss_hot | 218.34 ns, 0.158 dB | 219.29 ns, 0.130 dB | 204.64 ns, 0.147 dB | 189.04 ns, 0.163 dB | 194.35 ns, 0.132 dB | 23.53 dB |
+| ff_cold | 217.99 ns, 0.317 dB | 218.94 ns, 0.286 dB | 204.29 ns, 0.286 dB | 188.69 ns, 0.286 dB | 193.99 ns, 0.288 dB | 24.78 dB |
+| ff_hot | 218.00 ns, 0.252 dB | 218.95 ns, 0.252 dB | 204.30 ns, 0.252 dB | 188.70 ns, 0.252 dB | 194.00 ns, 0.253 dB | 24.39 dB |
 
-The longest time belongs to EN on an edge, where the first edge was not counted at any corner. The gain step of 0.16 to 0.30 dB is mostly the bench's own integration at the clock edge that raises READY (design failure 44), which came with the higher-Q load tank.
+The longest time belongs to EN on an edge, where the first edge was not counted at any corner. The gain step of 0.13 to 0.32 dB is mostly the benches' own trapezoidal integration at the clock edge that raises READY (design failure 44), which came with the higher-Q load tank. It has not yet been compared with Gear integration at a 5 ps step limit at every corner and scenario. The real-number model, woken by the sequencer RTL at 127 EN leads on each corner's parameters, reads a gap at READY of 0.002 to 0.293 dB (section 13).
 
-The wake-up at tt with EN just ahead of a clock edge is shown below (run ci-ee36a6b). The upper panel shows EN, FC and READY, the middle panel the bias lines, and the lower panel the amplitude of the 5 GHz output. The tone is on from 244 to 266 ns, around READY, and again from 505.5 ns for the steady-state reference.
+The wake-up at tt with EN just ahead of a clock edge is shown below (run ci-e5c43bd). The upper panel shows EN, FC and READY, the middle panel the bias lines, and the lower panel the amplitude of the 5 GHz output. The tone is on from 244 ns, about 16 ns ahead of READY, to the end of the record at 262.5 ns.
 
 ![Wake-up at tt](wake_tt.png)
 
 ## 9. Stability
 
-The amplifier is unconditionally stable between 50 ohm differential ports from 0.1 to 20 GHz at every corner, with the 200 fF loads in the circuit and the ports AC-coupled. The lowest K and the highest abs(Delta) are given in the following table (run ci-ee36a6b, extracted).
+The amplifier is unconditionally stable between 50 ohm differential ports from 0.1 to 20 GHz at every corner, with the 200 fF loads in the circuit and the ports AC-coupled. The lowest K and the highest abs(Delta) are given in the following table (run ci-e5c43bd, extracted).
 
 | Corner | K, lowest | abs(Delta), highest | Sdd21 at 5 GHz |
 |---|---|---|---|
@@ -400,10 +400,10 @@ The sequencer has no power-on clear. RST_N or EN must be held low until VDD is w
 
 ## 12. Making the figures
 
-The figures of sections 6 to 9 come from the runs of section 6.1. Every bench is run at the five corners with its own output folder, one bench at a time with at most two simulations at once. Each bench's curve is left in its folder, under `spec/BENCH/CORNER/`: `ac.txt` (gain), `noise.txt` (input-referred noise), `sp.txt` (single-ended S-parameters), `iip3_low.txt` and `iip3_high.txt` (two-tone transients at the two levels) and, for the wake bench, `wake_*.txt` and `bias_ahead.txt`.
+The figures of sections 6 to 9 come from the runs of section 6.1. Every bench is run at the five corners with its own output folder, one bench at a time with at most two simulations at once. Each bench's curve is left in its folder, under `spec/BENCH/CORNER/`: `ac.txt` (gain), `noise.txt` (input-referred noise), `sp.txt` (single-ended S-parameters), `iip3_low.txt` and `iip3_high.txt` (two-tone transients at the two levels) and, for the wake benches, `wake_*.txt`, `steady.txt` (the steady-state reference) and, in the `wake` bench, `bias_ahead.txt`.
 
     make all layout venv
-    for bench in ac noise sp iip3 power pd wake startup; do
+    for bench in ac noise sp iip3 power pd wake wake_aperture wake_falling wake_burst wake_pulse startup; do
       signoff sim signoff/nailna.toml $bench --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
         --samples 0 -j 2 --out DIR/$bench
     done
@@ -415,26 +415,25 @@ The post script of the sp bench writes the four-port S-parameters of each corner
 
 ## 13. Real-number model and long records
 
-`model/nailna_model.sv` is a real-number SystemVerilog model of gain, noise figure, power state and wake-up, described with its equations in the model's own document. Its parameters are taken at each corner from simulations of the blocks by the model bench (operating-point conductances and 100 MHz capacitance and loss matrices of each RF device at its bias, the passives from the netlists, the bias lines' settling after EN), and never from a gain in the band. The bench compares the model's gain with a small-signal run of the whole circuit, extracted core included, at the same corner. Its figures are given in the following table (run ci-ee36a6b of section 6.1; the model_agree row is judged at 5 GHz).
+`model/nailna_model.sv` is a real-number SystemVerilog model of gain, noise figure, power state and wake-up, described with its equations in the model's own document. Its parameters are taken at each corner from simulations of the blocks by the model bench (operating-point conductances and 100 MHz capacitance and loss matrices of each RF device at its bias, the passives from the netlists, the bias lines' settling after EN), and never from a gain in the band. The bench compares the model's gain with a small-signal run of the whole circuit, extracted core included, at the same corner, and then wakes the model with the sequencer RTL at 127 EN leads and reads the largest gap between its 5 GHz gain when READY rises and its steady state. Its figures are given in the following table (run ci-e5c43bd of section 6.1; the model_agree row is judged at 5 GHz, and the project's model_ready_gap row holds the gap at READY at most 0.5 dB).
 
-| Corner | Circuit, 5 GHz | Model, 5 GHz | Error, 3.5 GHz | Error, 5 GHz | Error, 7 GHz | Model NF, 5 / 7 GHz |
-|---|---|---|---|---|---|---|
-| tt | 23.453 dB | 23.489 dB | 0.002 dB | 0.036 dB | 0.065 dB | 3.57 / 3.79 dB |
-| ss_cold | 22.961 dB | 23.005 dB | 0.001 dB | 0.044 dB | 0.097 dB | 2.95 / 3.27 dB |
-| ss_hot | 22.653 dB | 22.695 dB | 0.001 dB | 0.042 dB | 0.091 dB | 4.14 / 4.52 dB |
-| ff_cold | 24.017 dB | 24.049 dB | 0.003 dB | 0.032 dB | 0.046 dB | 3.01 / 3.14 dB |
-| ff_hot | 23.727 dB | 23.760 dB | 0.003 dB | 0.033 dB | 0.045 dB | 4.20 / 4.38 dB |
+| Corner | Circuit, 5 GHz | Model, 5 GHz | Error, 3.5 GHz | Error, 5 GHz | Error, 7 GHz | Model NF, 5 / 7 GHz | Gap at READY |
+|---|---|---|---|---|---|---|---|
+| tt | 23.453 dB | 23.489 dB | 0.002 dB | 0.036 dB | 0.065 dB | 3.57 / 3.79 dB | 0.026 dB |
+| ss_cold | 22.961 dB | 23.005 dB | 0.001 dB | 0.044 dB | 0.097 dB | 2.95 / 3.27 dB | 0.293 dB |
+| ss_hot | 22.653 dB | 22.695 dB | 0.001 dB | 0.042 dB | 0.091 dB | 4.14 / 4.52 dB | 0.167 dB |
+| ff_cold | 24.017 dB | 24.049 dB | 0.003 dB | 0.032 dB | 0.046 dB | 3.01 / 3.14 dB | 0.003 dB |
+| ff_hot | 23.727 dB | 23.760 dB | 0.003 dB | 0.033 dB | 0.045 dB | 4.20 / 4.38 dB | 0.002 dB |
 
-The model's noise figure leaves out induced gate noise, the substrate resistors and the bias lines, so it reads about 0.03 dB below the noise bench at 7 GHz. With the higher-Q load tank of the final sizes its error at 7 GHz grew from 0.03 to at most 0.10 dB. The planted slip of the beta multiplier's resistor (ten times too long) takes the transistors' lowest in-band gain to -5.1 to 5.6 dB over the corners, and the gain row catches it at every corner (run ci-ee36a6b).
+The model is built from the same netlists as the circuit, so a slip in a block moves the model and the transistors together, and model_agree guards the five-node reduction and the model's code rather than the blocks. With the beta multiplier's resistor ten times too long, the model and the transistors both read 12.91 dB at 5 GHz at tt (the model's own document, section 7.1), and the slip is caught by the gain row on the transistors at every corner. The model's noise figure leaves out induced gate noise, the substrate resistors and the bias lines, so it reads about 0.03 dB below the noise bench at 7 GHz. The model carries no IIP3. Its device-by-device prediction missed the iip3 bench by 3.3 to 12.1 dB at 5 GHz, and IIP3 across the band is recorded on the transistors instead (section 6.3).
 
 The long records are made by make targets on the model, outside CI, and are listed in the following table with the command that made each.
 
 | Record | Command | Result | Label |
 |---|---|---|---|
-| Wake-up at 2,000 EN phases over one clock period, tt parameters | `make record-wake` | READY 187.5 to 218.8 ns after EN, largest gain step at READY 0.026 dB, no phase above 300 ns or 0.5 dB | model with sequencer RTL |
-| Gain and noise figure from 3.5 to 7 GHz (71 points), five corners at 1.08, 1.20 and 1.32 V and -40, 27 and 85 C | `make record-band` | 43 of 45 points. At fast MOS, 27 C and 1.32 V (listed under ff_cold and ff_hot, the same point) the model bench stopped, because its device deck wrote no value for M5's gate-drain capacitance, and that point has no figures; the cause was not found. Lowest in-band gain 13.17 dB and highest noise figure 4.52 dB, both at slow MOS, 85 C and 1.08 V; highest supply current 33.2 mA at fast MOS, 85 C and 1.32 V | model |
-| IIP3 from 3.5 to 7 GHz at the same points | `make record-band` | -23.2 to -26.8 dBm as the lowest in band at each point, far below the transistors' iip3 bench (-6.6 to -10.2 dBm at 5 GHz at the five corners), so a failed prediction (see below) | model |
+| Wake-up at 2,000 EN phases over one clock period, tt parameters | `make record-wake MODEL_RUN=<folder of a model bench run at tt>` | READY 187.5 to 218.8 ns after EN, largest gain step at READY 0.026 dB, no phase above 300 ns or 0.5 dB | model with sequencer RTL |
+| Gain and noise figure from 3.5 to 7 GHz (71 points), five corners at 1.08, 1.20 and 1.32 V and -40, 27 and 85 C | `make record-band` | 43 of 45 points. At fast MOS, 27 C and 1.32 V (listed under ff_cold and ff_hot, the same point) the model bench stopped, because its device deck wrote no value for M5's gate-drain capacitance, and that point has no figures. The cause was not found. Lowest in-band gain 13.17 dB and highest noise figure 4.52 dB, both at slow MOS, 85 C and 1.08 V, and highest supply current 33.2 mA at fast MOS, 85 C and 1.32 V | model |
 
-The records were made on 2026-12-24 at commit ee36a6b (`make record-wake`, and `make record-band BAND_JOBS=8`); their tables are left in `build/records/`, which is not kept in the repository. The model's IIP3 is a failed prediction. It carries the cubic terms of M1, M3, M5 and the followers one device at a time, and the circuit cancels much of them through terms the model leaves out, so the model reads well below the transistors (-15.5 against -10.1 dBm at ss_hot, 5 GHz, run ci-ee36a6b). The iip3 bench on transistors (section 6) stays the IIP3 figure of this datasheet.
+The wake record was made on 2026-12-24 at commit 1ae69de on the parameters of a model bench run at tt, after the model lost its IIP3. The band record was made at commit ee36a6b (`make record-band BAND_JOBS=8`), before IIP3 was taken out, and was not run again. Its gain and noise-figure parts are unchanged by that. Their tables are left in `build/records/`, which is not kept in the repository.
 
-The wake record runs the sequencer as RTL with zero delays, so EN inside the first flop's aperture is not in it; the wake bench covers that case on transistors (section 8).
+The wake record runs the sequencer as RTL with zero delays, so EN inside the first flop's aperture is not in it. The `wake_aperture` bench covers that case on transistors (section 8).
