@@ -38,29 +38,12 @@ proc fail {text} {
     exit 1
 }
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spill {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # ------------------------------------------------------------------------------
 # Decks and configuration with the ESD capacitance
 # ------------------------------------------------------------------------------
 
 # Only an earlier record's folder is emptied
-if {[file exists $folder] && !([file isdirectory $folder] && ([file exists $folder/nailna_esd.toml] || [llength [glob -nocomplain -directory $folder *]] == 0))} {
-    fail "$folder exists and holds no earlier record; give a new or empty folder"
-}
-file delete -force $folder
-file mkdir $folder
+if {[catch {clear_record_folder $folder nailna_esd.toml} message]} { fail $message }
 
 # The copies sit two folders below the project, so the top level's include
 # moves with them.
@@ -103,11 +86,7 @@ foreach name {esd plain} path [list $esd_config $config] {
     set command [list signoff sim $path {*}$benches --corner $corner --samples 0 -j $jobs --out $folder/$name]
     puts "esd_record: [join $command]"
     catch {exec {*}$command > $log 2>@1}
-    foreach entry [read_sim_log $log] {
-        if {[lindex $entry 0] ne "figures"} { continue }
-        lassign $entry - bench where values
-        dict for {key value} $values { dict set figures $name $bench $key $value }
-    }
+    dict set figures $name [lindex [read_sim_figures $log] 0]
 }
 
 # ------------------------------------------------------------------------------
@@ -120,8 +99,8 @@ set missing {}
 foreach {bench key} $wanted {
     set row "| $bench.$key |"
     foreach name {plain esd} {
-        if {[dict exists $figures $name $bench $key]} {
-            append row " [dict get $figures $name $bench $key] |"
+        if {[dict exists $figures $name $bench $corner $key]} {
+            append row " [dict get $figures $name $bench $corner $key] |"
         } else {
             append row " - |"
             lappend missing "$bench.$key ($name, log $folder/$name.log)"

@@ -36,11 +36,7 @@ proc fail {text} {
 }
 
 # Only an earlier record's folder is emptied
-if {[file exists $folder] && !([file isdirectory $folder] && ([file exists $folder/sim.log] || [llength [glob -nocomplain -directory $folder *]] == 0))} {
-    fail "$folder exists and holds no earlier record; give a new or empty folder"
-}
-file delete -force $folder
-file mkdir $folder
+if {[catch {clear_record_folder $folder sim.log} message]} { fail $message }
 
 # ------------------------------------------------------------------------------
 # Run
@@ -56,21 +52,19 @@ set status [catch {exec {*}$command > $log 2>@1}]
 # figures by corner and lower tone in Hz, and the reason where a run gave none
 set figures [dict create]
 set reasons [dict create]
-set handle [open $log]
-foreach line [split [read $handle] \n] {
+foreach line [split [slurp $log] \n] {
     if {[regexp {^iip3 (\S+) .*tone_low=([0-9.eE+]+): .*error: \S+: (.*?)(; see .*)?$} $line -> corner tone reason]} {
         dict set reasons $corner [expr {double($tone)}] $reason
     }
 }
-close $handle
-foreach entry [read_sim_log $log] {
-    if {[lindex $entry 0] ne "figures"} { continue }
-    lassign $entry - bench where values
-    if {$bench ne "iip3"} { continue }
-    if {![regexp {^(\S+).*tone_low=(\S+)} $where -> corner tone]} {
-        fail "unreadable line for '$where' in $log"
+set by_where [lindex [read_sim_figures $log] 0]
+if {[dict exists $by_where iip3]} {
+    dict for {where values} [dict get $by_where iip3] {
+        if {![regexp {^(\S+).*tone_low=(\S+)} $where -> corner tone]} {
+            fail "unreadable line for '$where' in $log"
+        }
+        dict set figures $corner [expr {double($tone)}] $values
     }
-    dict set figures $corner [expr {double($tone)}] $values
 }
 
 # ------------------------------------------------------------------------------

@@ -33,19 +33,6 @@ proc fail {text} {
     exit 1
 }
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spill {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # The datasheet is read before anything runs, so a missing block stops the
 # record before an hour of simulation
 foreach path [list $config $datasheet] {
@@ -63,11 +50,7 @@ if {$first < 0 || $last < $first} {
 # ------------------------------------------------------------------------------
 
 # Only an earlier record's folder is emptied
-if {[file exists $folder] && !([file isdirectory $folder] && ([file exists $folder/nailna_rc.toml] || [llength [glob -nocomplain -directory $folder *]] == 0))} {
-    fail "$folder exists and holds no earlier record; give a new or empty folder"
-}
-file delete -force $folder
-file mkdir $folder
+if {[catch {clear_record_folder $folder nailna_rc.toml} message]} { fail $message }
 set text [slurp $config]
 set count [regsub -all -line {^parasitics = "c"$} $text {parasitics = "rc"} text]
 if {$count != 2} {
@@ -101,24 +84,8 @@ foreach run $runs {
 # Figures
 # ------------------------------------------------------------------------------
 
-# figures by bench, corner and name, and rows as {NAME STATUS}
-proc read_log {path} {
-    set figures [dict create]
-    set rows {}
-    if {![file readable $path]} { return [list $figures $rows] }
-    foreach entry [read_sim_log $path] {
-        if {[lindex $entry 0] eq "row"} {
-            if {[regexp {^row (\S+), (.*)$} [lindex $entry 1] -> row rest]} { lappend rows [list $row $rest] }
-            continue
-        }
-        lassign $entry - bench where values
-        dict for {key value} $values { dict set figures $bench $where $key $value }
-    }
-    return [list $figures $rows]
-}
-
-lassign [read_log $folder/rc.log] rc_figures rc_rows
-lassign [read_log $folder/c.log]  c_figures  c_rows
+lassign [read_sim_figures $folder/rc.log] rc_figures rc_rows
+lassign [read_sim_figures $folder/c.log]  c_figures  c_rows
 
 set missed {}
 foreach name {rc c} rows [list $rc_rows $c_rows] {

@@ -1,5 +1,5 @@
 # ==============================================================================
-# sim_log.tcl  figure and row lines of a signoff sim log
+# sim_log.tcl  signoff sim logs and the records made from them
 # ==============================================================================
 
 # Entries in the log's order: {row LINE} for each row verdict, and
@@ -23,4 +23,44 @@ proc read_sim_log {path} {
         }
     }
     return $entries
+}
+
+# Figures by bench, where and name, and rows as {NAME STATUS}. A missing log
+# gives neither, and the caller reports the figures that it lacks.
+proc read_sim_figures {path} {
+    set figures [dict create]
+    set rows {}
+    if {![file readable $path]} { return [list $figures $rows] }
+    foreach entry [read_sim_log $path] {
+        if {[lindex $entry 0] eq "row"} {
+            if {[regexp {^row (\S+), (.*)$} [lindex $entry 1] -> row rest]} { lappend rows [list $row $rest] }
+            continue
+        }
+        lassign $entry - bench where values
+        dict for {key value} $values { dict set figures $bench $where $key $value }
+    }
+    return [list $figures $rows]
+}
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spill {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Empties a record's folder and makes it anew. Only a folder that holds an
+# earlier record (its file MARKER) or nothing is emptied.
+proc clear_record_folder {folder marker} {
+    if {[file exists $folder] && !([file isdirectory $folder] && ([file exists [file join $folder $marker]] || [llength [glob -nocomplain -directory $folder *]] == 0))} {
+        return -code error "$folder exists and holds no earlier record; give a new or empty folder"
+    }
+    file delete -force $folder
+    file mkdir $folder
 }
