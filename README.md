@@ -66,7 +66,7 @@ The figures below come from the clean-clone CI run of `.ci/run` at commit e5c43b
 | iip3 | IIP3, tones of -40 dBm at 5.0 and 5.1 GHz, at least -12 dBm | -7.72 dBm | -10.25 dBm | ss_cold | 1.75 dB | met, extracted |
 | k_min | Rollett K, 0.1 to 20 GHz, at least 1 | 12.9 | 10.9 | ss_hot | 9.9 | met, extracted |
 | delta_max | abs(Delta), 0.1 to 20 GHz, below 1 | 0.406 | 0.458 | ss_cold | 0.54 | met, extracted |
-| startup | Bias start-up on a supply ramp, at most 1000 ns | 174 ns | 182 ns | ss_cold | 818 ns | met |
+| startup | Bias start-up on a supply ramp, at most 1000 ns | 174 ns | 182 ns | ss_cold | 818 ns | met, schematic cgm_bias in the whole circuit |
 | power | Active supply power, tt only, at most 32 mW | 26.7 mW | 26.7 mW | tt | 5.3 mW | met, extracted |
 | ipd | Powered-down current, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.791 uA | ff_hot | 4.2 uA | met, extracted |
 | t_ready | Enable to READY, worst clock phase, at most 300 ns | 218.1 ns | 218.4 ns | ss_cold | 81.6 ns | met, extracted |
@@ -86,7 +86,7 @@ The project holds rows of its own in the same run, listed in the following table
 | im3_slope | IM3 slope between -40 and -34 dBm per tone, 2.7 to 3.3 | 3.10 to 3.16 | ss_cold | 0.14 | met, extracted |
 | t_ready_aperture, _falling, _burst, _pulse | Enable to READY in each mode change, at most 300 ns | 219.3, 204.7, 189.1, 194.4 ns | ss_cold | 80.7 ns | met, extracted |
 | ready_gain_aperture, _falling, _burst, _pulse | Gain step at READY in each mode change, at most 0.5 dB | 0.286, 0.286, 0.286, 0.288 dB | ff_cold | 0.21 dB | met, extracted |
-| startup_current | Settled branch current of the beta multiplier over its design current (derivation, section 10), 0.7 to 1.3 | 0.90 to 1.18 | ff_hot | 0.12 | met |
+| startup_current | Settled branch current of the beta multiplier over its design current (derivation, section 10), 0.7 to 1.3 | 0.90 to 1.18 | ff_hot | 0.12 | met, schematic cgm_bias in the whole circuit |
 | core_gain | Core gain 3.5 to 7 GHz into the extracted follower, biased by cgm_bias and pd_switch, at least 15 dB | 15.36 dB | ss_hot | 0.36 dB | met, extracted |
 | buffer_gain | Follower gain 3.5 to 7 GHz into 200 fF, input level from a biased core, at least -4 dB | -2.57 dB | ss_hot | 1.43 dB | met, extracted |
 | core_off, buffer_off | Each drawn leaf alone powered down, at most 0.5 uA (`signoff/core.toml`) | 0.157 and 0.097 uA | ff_hot | 0.34 uA | met, extracted |
