@@ -29,11 +29,20 @@ CLN     outn  0     200f
 .control
 set num_threads=1
 save outp outn
+
+* wide sweep for the datasheet curves
 ac lin 200 0.1e9 20e9
 let gain = db(2*(v(outp)-v(outn)))
+wrdata ac.txt gain
+
+* band at 10 MHz, where the rows and meas.band read the gain and its phase.
+* A coarser grid misses a peak by up to half its step.
+ac lin 351 3.5e9 7e9
+let gain  = db(2*(v(outp)-v(outn)))
+let phase = cph(v(outp)-v(outn))
 meas ac gain_min_db min gain from=3.5e9 to=7e9
 meas ac gain_max_db max gain from=3.5e9 to=7e9
 meas ac gain_5g_db  find gain at=5e9
-wrdata ac.txt gain
+wrdata ac_band.txt gain phase
 .endc
 .end
