@@ -12,7 +12,7 @@ from conftest import ROOT, assert_fails, run_ngspice, write_wrdata
 from meas import band
 
 BENCH   = ROOT / "benches" / "ac.sp"
-NETWORK = ROOT / "tests" / "cases" / "tank_network.sp"
+NETWORK = ROOT / "tests" / "cases" / "band_network.sp"
 GRID    = np.linspace(3.5e9, 7.0e9, 351)
 
 

@@ -1,5 +1,5 @@
 * ==============================================================================
-* tank_network.sp  two-tank linear stand-in for the ac bench
+* band_network.sp  two-tank linear stand-in for the ac bench
 * ==============================================================================
 
 * The ac bench includes this file in place of the top level. Two
