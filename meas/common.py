@@ -134,19 +134,21 @@ def read_levels(folder: Path, names: list) -> dict:
         found = "1 line" if len(lines) == 1 else f"{len(lines)} lines"
         raise MeasError(f"{path}: {found}, expected {count} {wanted}")
 
-    values = {}
-    for name, line in zip(names, lines):
-        key, sign, text = line.partition("=")
-        if not sign or key.strip() != name:
-            raise MeasError(f"{path}: expected '{name} = number', got '{line[:60]}'")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasError(f"{path}: unreadable number in '{line[:60]}'") from None
-        if not math.isfinite(value):
-            raise MeasError(f"{path}: {name} is not finite")
-        values[name] = value
-    return values
+    return {name: level_value(path, name, line) for name, line in zip(names, lines)}
+
+
+def level_value(path: Path, name: str, line: str) -> float:
+    """The number of one 'name = number' line of level.txt."""
+    key, sign, text = line.partition("=")
+    if not sign or key.strip() != name:
+        raise MeasError(f"{path}: expected '{name} = number', got '{line[:60]}'")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasError(f"{path}: unreadable number in '{line[:60]}'") from None
+    if not math.isfinite(value):
+        raise MeasError(f"{path}: {name} is not finite")
+    return value
 
 
 # ------------------------------------------------------------------------------

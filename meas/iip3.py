@@ -24,16 +24,21 @@ TONE_MOVE_MATCH      = 0.5                          # of the level step
 def read_setup(folder):
     """Levels in dBm and the tone frequencies that the deck wrote to level.txt."""
     values = read_levels(folder, [*RECORDS, *TONES])
-    low, high = values["tone_low"], values["tone_high"]
-    for name in TONES:
-        steps = values[name] / GRID
-        if not values[name] > 0 or abs(steps - round(steps)) > GRID_MATCH * steps:
-            raise MeasError(f"{folder / LEVEL_FILE}: {name} = {values[name]:g} Hz is not on the "
-                            f"{GRID / 1e6:g} MHz grid")
+    tones = tuple(values[name] for name in TONES)
+    check_tones(folder / LEVEL_FILE, TONES, tones)
+    return {name: values[name] for name in RECORDS}, tones
+
+
+def check_tones(path, names, tones):
+    """Both tones on the grid, the upper one grid step above the lower."""
+    for name, value in zip(names, tones):
+        steps = value / GRID
+        if not value > 0 or abs(steps - round(steps)) > GRID_MATCH * steps:
+            raise MeasError(f"{path}: {name} = {value:g} Hz is not on the {GRID / 1e6:g} MHz grid")
+    (low_name, high_name), (low, high) = names, tones
     if abs(high - low - GRID) > GRID_MATCH * high:
-        raise MeasError(f"{folder / LEVEL_FILE}: tone_high must be {GRID / 1e6:g} MHz above tone_low, "
+        raise MeasError(f"{path}: {high_name} must be {GRID / 1e6:g} MHz above {low_name}, "
                         f"got {low / 1e9:g} and {high / 1e9:g} GHz")
-    return {name: values[name] for name in RECORDS}, (low, high)
 
 
 def products(tones):
@@ -99,6 +104,33 @@ def record_levels(path, name, pin_dbm, tones):
     return {freq: float(db20(amplitude)) for freq, amplitude in amplitudes.items()}
 
 
+def check_step(path, lower_run, higher_run, tones, step):
+    """Both tones of the higher run up by the level step, within TONE_MOVE_MATCH of it."""
+    # An alterparam that did not take leaves the second run at the first level.
+    for tone in tones:
+        moved = higher_run[tone] - lower_run[tone]
+        if abs(moved - step) > TONE_MOVE_MATCH * step:
+            raise MeasError(f"{path}: the {tone / 1e9:g} GHz tone moved {moved:.2f} dB from the lower run, "
+                            f"against a level step of {step:g} dB")
+
+
+def sides(level, pin_dbm, tones):
+    """Intercepts of the lower side against the lower tone and of the upper side against the upper tone."""
+    tone_low, tone_high = tones
+    im3_low, im3_high = products(tones)
+    lower = pin_dbm + (level[tone_low] - level[im3_low]) / 2
+    upper = pin_dbm + (level[tone_high] - level[im3_high]) / 2
+    return lower, upper
+
+
+def im3_slopes(lower_run, higher_run, tones, step):
+    return [(higher_run[freq] - lower_run[freq]) / step for freq in products(tones)]
+
+
+def farthest_from_three(slopes):
+    return max(slopes, key=lambda value: abs(value - 3))
+
+
 def measure(argv=None):
     parser = make_parser("Input IP3 and IM3 slope from two-tone transients at two levels, "
                          "with the levels and tone frequencies in level.txt")
@@ -106,36 +138,25 @@ def measure(argv=None):
     folder = run_dir(args)
     levels, tones = read_setup(folder)
     tone_low, tone_high = tones
-    im3_low, im3_high = products(tones)
     low, high = levels["pavail_low"], levels["pavail_high"]
     if high <= low:
         raise MeasError(f"{folder / LEVEL_FILE}: pavail_high ({high:g} dBm) must be above "
                         f"pavail_low ({low:g} dBm)")
     spectra = {name: record_levels(folder / file, name, levels[name], tones) for name, file in RECORDS.items()}
 
-    # An alterparam that did not take leaves the second run at the first level.
     step = high - low
-    for tone in tones:
-        moved = spectra["pavail_high"][tone] - spectra["pavail_low"][tone]
-        if abs(moved - step) > TONE_MOVE_MATCH * step:
-            raise MeasError(f"{folder / RECORDS['pavail_high']}: the {tone / 1e9:g} GHz tone moved "
-                            f"{moved:.2f} dB from the lower run, against a level step of {step:g} dB")
+    check_step(folder / RECORDS["pavail_high"], spectra["pavail_low"], spectra["pavail_high"], tones, step)
 
-    # Lower side against the lower tone, upper side against the upper tone
     intercepts = {}
     for name, pin_dbm in levels.items():
-        level = spectra[name]
-        lower = pin_dbm + (level[tone_low] - level[im3_low]) / 2
-        upper = pin_dbm + (level[tone_high] - level[im3_high]) / 2
+        lower, upper = sides(spectra[name], pin_dbm, tones)
         print(f"iip3 at {pin_dbm:g} dBm per tone: lower side {lower:.3f} dBm, upper side {upper:.3f} dBm")
         intercepts[name] = min(lower, upper)
 
-    # Slope of each product, the side farther from 3 reported
-    slopes = [(spectra["pavail_high"][freq] - spectra["pavail_low"][freq]) / step
-              for freq in (im3_low, im3_high)]
+    slopes = im3_slopes(spectra["pavail_low"], spectra["pavail_high"], tones, step)
     print(f"tones at {tone_low / 1e9:g} and {tone_high / 1e9:g} GHz")
     print(f"im3 slope from {low:g} to {high:g} dBm: lower side {slopes[0]:.3f}, upper side {slopes[1]:.3f}")
-    slope = max(slopes, key=lambda value: abs(value - 3))
+    slope = farthest_from_three(slopes)
 
     report({"iip3_dbm": intercepts["pavail_low"], "iip3_high_dbm": intercepts["pavail_high"],
             "im3_slope": slope})
