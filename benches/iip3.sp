@@ -59,7 +59,12 @@ CLN     outn  0     200f
 set num_threads=1
 save outp outn
 
+* Each run integrates with the trapezoidal rule, repeated after the reset.
+* Gear at a 4 ps step damps the tank and read IIP3 0.49 dB low at 5.0 GHz and
+* ss_cold, against 0.13 dB for the trapezoidal rule (design failure 51).
+
 * lower level
+option method=trap
 tran 4p $&record_stop $&record_start 4p
 linearize outp outn
 let vout = v(outp) - v(outn)
@@ -70,6 +75,7 @@ echo "pavail_low = $&pavail_dbm" > level.txt
 * Give alterparam one assignment a line, because ngspice takes only the first.
 alterparam pavail_dbm = {pavail_high}
 reset
+option method=trap
 tran 4p $&record_stop $&record_start 4p
 linearize outp outn
 let vout = v(outp) - v(outn)

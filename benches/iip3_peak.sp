@@ -158,6 +158,7 @@ echo "pairs = $pairs" >> level.txt
 * Tone pairs at the lower level
 * ------------------------------------------------------------------------------
 
+* Each run integrates with the trapezoidal rule, as the iip3 bench does.
 * Each run estimates its intercept from the last period as meas.iip3 reads it,
 * to choose the pair that runs again at the higher level.
 foreach run 1 2
@@ -165,6 +166,7 @@ foreach run 1 2
     let pick = tones[$run - 1]
     alterparam tone_low = $&pick
     reset
+    option method=trap
     tran $&record_step $&record_stop $&record_start $&record_step
     linearize outp outn
     let vout = v(outp) - v(outn)
@@ -203,6 +205,7 @@ if $pairs ge 1
   alterparam tone_low = $&pick
   alterparam pavail_dbm = {pavail_high}
   reset
+  option method=trap
   tran $&record_step $&record_stop $&record_start $&record_step
   linearize outp outn
   let vout = v(outp) - v(outn)
