@@ -339,3 +339,19 @@ IIP3_BAND_JOBS    ?= 4
 
 record-iip3-band: all layout venv
 	tclsh flow/iip3_band.tcl $(IIP3_BAND_DIR) $(IIP3_BAND_CORNERS) $(IIP3_BAND_JOBS)
+
+# ------------------------------------------------------------------------------
+# Wake gain steps against Gear at a 5 ps step limit, outside CI
+# ------------------------------------------------------------------------------
+
+# Each wake scenario on the benches' own integration beside a copy of it, with
+# its reference, on Gear at a 5 ps step limit. A scenario more than 0.02 dB from
+# Gear is part of the record and is listed. A Gear run takes 10 to 40 minutes.
+WAKE_INTEGRATION_DIR     ?= build/wake-integration
+WAKE_INTEGRATION_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+WAKE_INTEGRATION_JOBS    ?= 4
+
+.PHONY: record-wake-integration
+
+record-wake-integration: all layout venv
+	tclsh flow/wake_integration.tcl $(WAKE_INTEGRATION_DIR) $(WAKE_INTEGRATION_CORNERS) $(WAKE_INTEGRATION_JOBS)

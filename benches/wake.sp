@@ -4,11 +4,11 @@
 * ==============================================================================
 
 * The IP's clock rises at 10 ns plus k times 31.25 ns (plus the inverter delay).
-* The tone comes on at tgate, about 16 ns ahead of the expected ready edge, and
+* The tone comes on at tgate, about 6 ns ahead of the expected ready edge, and
 * each scenario stops 2.5 ns after that edge.
 .param steady = 0
 .param t1 = 71.5n  t2 = 5000n  t3 = 5001n
-.param tgate = 244n
+.param tgate = 254n
 
 .include wake_circuit.spice
 
@@ -16,23 +16,29 @@
 set num_threads=1
 save en ready outp outn xdut.vbcg xdut.vbnc xdut.vbsf xdut.vcas xdut.fc
 echo "vavail = $&vavail" > level.txt
+echo "record method trtol tick" > integration.txt
 
 * alterparam applies only the first assignment of its line in ngspice 45, so
 * every parameter gets its own line.
 
-* Each run uses trapezoidal integration with trtol=1. Gear damps the 5 GHz tone
-* unless the step is held near 5 ps, and this keeps the tone's amplitude within
-* 0.1 dB of such a run at a sixth of its time. The option is repeated after
-* every reset so that each run is sure to have it. The step limit is 1 ns
-* because the truncation error holds the step far below it while the tone is on.
+* Each run uses trapezoidal integration with trtol=1 and a 1 ns step limit, and
+* the 25 ps breakpoints of wake_circuit.spice hold the steps at 2.5 to 10 ps while
+* the tone is on. Left to itself, trapezoidal integration takes 17 ps steps
+* there, which read the 5 GHz gain 0.7 dB high, and cuts them at the clock edge
+* that raises READY, which read as a gain step of 0.25 dB. Each scenario's step
+* is compared with Gear at a 5 ps limit, which takes about five times as long,
+* by make record-wake-integration. The option is repeated after every reset so
+* that each run is sure to have it, and each run writes its settings to
+* integration.txt for meas.wake.
 
 * EN just ahead of a clock edge, ready near 260.4 ns: shortest fast charge,
 * worst for gain at ready
 alterparam t1=71.5n
-alterparam tgate=244n
+alterparam tgate=254n
 reset
 option method=trap trtol=1
 tran 10p 262.5n 0 1n
+echo "ahead method=$method trtol=$trtol tick=$&tick" >> integration.txt
 
 * Bias lines and FC for the datasheet, at the solver's own steps. The name
 * stays outside wake_*.txt, which meas.wake reads as scenarios.
@@ -44,10 +50,11 @@ wrdata wake_ahead.txt v(en) v(ready) vout
 
 * EN just after a clock edge, ready near 291.6 ns: longest count
 alterparam t1=73.5n
-alterparam tgate=275.5n
+alterparam tgate=285.5n
 reset
 option method=trap trtol=1
 tran 10p 293.75n 0 1n
+echo "after method=$method trtol=$trtol tick=$&tick" >> integration.txt
 linearize en ready outp outn
 let vout = v(outp) - v(outn)
 wrdata wake_after.txt v(en) v(ready) vout
@@ -58,6 +65,7 @@ alterparam steady=1
 reset
 option method=trap trtol=1
 tran 10p 8n 0 1n
+echo "steady method=$method trtol=$trtol tick=$&tick" >> integration.txt
 linearize en ready outp outn xdut.fc
 let vout = v(outp) - v(outn)
 wrdata steady.txt v(en) v(ready) v(xdut.fc) vout

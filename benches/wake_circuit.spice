@@ -28,6 +28,19 @@ Btone   sp    sn    v = {tone}*v(gate)*sin(6.283185307e9*5*time)
 Rsp     sp    inp   50
 Rsn     sn    inn   50
 
+* step pacing while the tone is on
+* Each corner of this pulse is a breakpoint, so trapezoidal steps stay at 2.5
+* to 10 ps in the same pattern from tgate to the end of every run. In the
+* reference the pulse starts at 4 ns, 3 ns ahead of its fit window. A clock
+* edge then barely changes the steps that the tone sees. Ramps, width and gap
+* are kept equal, because with a zero width ngspice sets breakpoints in the
+* first period only. The decks write tick to integration.txt, where meas.wake
+* checks it.
+.param tick   = 25p
+.csparam tick = {tick}
+VTICK   pacing 0    pulse(0 1 {(1-steady)*tgate + steady*4e-9} {tick} {tick} {tick} {4*tick})
+RTICK   pacing 0    1k
+
 Xdut    vdd 0 inp inn outp outn clk rst_n en ready nailna
 
 * mixer input

@@ -5,11 +5,11 @@
 
 * EN 1 ns before the clock falls, where an AND clock gate would make an edge.
 * Ready near 291.6 ns.
-* The tone comes on about 16 ns ahead of the expected ready edge, and the
+* The tone comes on about 6 ns ahead of the expected ready edge, and the
 * scenario stops 2.5 ns after the last ready edge it covers.
 .param steady = 0
 .param t1 = 87.2n  t2 = 5000n  t3 = 5001n
-.param tgate = 275.5n
+.param tgate = 285.5n
 
 .include wake_circuit.spice
 
@@ -17,11 +17,15 @@
 set num_threads=1
 save en ready outp outn xdut.fc
 echo "vavail = $&vavail" > level.txt
+echo "record method trtol tick" > integration.txt
 
-* The integration and step limit are those of wake.sp, repeated after each reset.
+* Trapezoidal integration with trtol=1, a 1 ns step limit and the 25 ps
+* breakpoints of wake_circuit.spice while the tone is on, as in wake.sp, where
+* the reason is given. It is repeated after each reset.
 reset
 option method=trap trtol=1
 tran 10p 293.75n 0 1n
+echo "falling method=$method trtol=$trtol tick=$&tick" >> integration.txt
 linearize en ready outp outn
 let vout = v(outp) - v(outn)
 wrdata wake_falling.txt v(en) v(ready) vout
@@ -32,6 +36,7 @@ alterparam steady=1
 reset
 option method=trap trtol=1
 tran 10p 8n 0 1n
+echo "steady method=$method trtol=$trtol tick=$&tick" >> integration.txt
 linearize en ready outp outn xdut.fc
 let vout = v(outp) - v(outn)
 wrdata steady.txt v(en) v(ready) v(xdut.fc) vout

@@ -2,6 +2,7 @@
 # wake.py  enable-to-ready time and gain after wake-up
 # ==============================================================================
 
+import math
 import os
 
 import numpy as np
@@ -11,10 +12,17 @@ from meas.common import run, run_dir, split_vectors, uniform_step
 
 FILE_PATTERN         = "wake_*.txt"
 STEADY_FILE          = "steady.txt"
+INTEGRATION_FILE     = "integration.txt"
+INTEGRATION_HEADER   = "record method trtol tick"
 LEVEL_NAME           = "vavail"   # available differential source amplitude, V peak
 READY_HOLDOFF        = 2e-9       # ready must still be low this long after en
 MIN_POINTS_PER_CYCLE = 4
 MIN_AMPLITUDE        = 1e-6       # V, below this the reference has no tone
+
+# Integration of the wake benches. Trapezoidal steps left to themselves read
+# the tone 0.8 dB high and cut at a clock edge, where the gain step then reads
+# the solver, so a run on any other settings is refused.
+BENCH_INTEGRATION = {"method": "trap", "trtol": 1.0, "tick": 25e-12}
 
 
 def rising_crossings(time, signal, level):
@@ -96,7 +104,49 @@ def steady_state(path, vdd, freq, window, settle):
     return amplitude
 
 
-def measure(argv=None):
+def read_integration(folder, records, wanted):
+    """Checks integration.txt, where each run of the deck writes a line
+    'RECORD method=M trtol=T tick=S', against the wanted settings."""
+    path = folder / INTEGRATION_FILE
+    if not path.is_file():
+        raise MeasError(f"{path}: file missing, the deck must write the integration of each run")
+    lines = [line.strip() for line in path.read_text(encoding="utf-8", errors="replace").splitlines()]
+    lines = [line for line in lines if line]
+    if not lines or lines[0] != INTEGRATION_HEADER:
+        raise MeasError(f"{path}: first line must be '{INTEGRATION_HEADER}'")
+
+    runs = {}
+    for line in lines[1:]:
+        record, *pairs = line.split()
+        settings = dict(pair.partition("=")[::2] for pair in pairs)
+        if len(pairs) != len(wanted) or set(settings) != set(wanted):
+            raise MeasError(f"{path}: expected '{record} "
+                            + " ".join(f"{key}=VALUE" for key in wanted) + f"', got '{line[:80]}'")
+        if record in runs:
+            raise MeasError(f"{path}: two runs wrote record {record}")
+        runs[record] = settings
+
+    for record in records:
+        if record not in runs:
+            raise MeasError(f"{path}: no line for record {record}")
+        for key, value in wanted.items():
+            text = runs[record][key]
+            if isinstance(value, str):
+                same = text.lower() == value
+            else:
+                try:
+                    same = math.isclose(float(text), value, rel_tol=1e-6, abs_tol=1e-18)
+                except ValueError:
+                    raise MeasError(f"{path}: record {record}: unreadable {key} '{text[:40]}'") from None
+            if not same:
+                shown = value if isinstance(value, str) else f"{value:g}"
+                raise MeasError(f"{path}: record {record} ran with {key}={text}, expected {key}={shown}")
+    unknown = sorted(set(runs) - set(records))
+    if unknown:
+        raise MeasError(f"{path}: lines for {', '.join(unknown)}, which left no record")
+
+
+def measure(argv=None, integration=BENCH_INTEGRATION):
     parser = make_parser("Wake-up time and gain step from wake_*.txt against the reference in steady.txt, "
                          "with the tone level in level.txt")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
@@ -138,13 +188,16 @@ def measure(argv=None):
     # scenario is judged against the reference that ran in the same deck.
     amplitude_steady = steady_state(folder / STEADY_FILE, vdd, freq, window, args.settle_ns * 1e-9)
 
-    # Worst over scenarios
+    # Worst over scenarios, once every record is known to be on the wanted integration
+    names = [path.stem[len("wake_"):] for path in paths]
+    results = [scenario(path, name, vdd, freq, window) for path, name in zip(paths, names)]
+    read_integration(folder, names + ["steady"], integration)
     delays, steps = [], []
-    for path in paths:
-        name = path.stem[len("wake_"):]
-        delay, amplitude_ready = scenario(path, name, vdd, freq, window)
-        step_db = abs(float(db20(amplitude_ready / amplitude_steady)))
-        print(f"scenario {name}: t_ready {delay * 1e9:.3f} ns, gain step {step_db:.3f} dB")
+    for name, (delay, amplitude_ready) in zip(names, results):
+        change_db = float(db20(amplitude_ready / amplitude_steady))
+        step_db = abs(change_db)
+        print(f"scenario {name}: t_ready {delay * 1e9:.3f} ns, gain step {step_db:.3f} dB, "
+              f"gain at ready {change_db:+.4f} dB from steady state")
         delays.append(delay * 1e9)
         steps.append(step_db)
     gain_db = float(db20(amplitude_steady / vavail))
@@ -157,8 +210,8 @@ def measure(argv=None):
     })
 
 
-def main(argv=None):
-    return run("meas.wake", measure, argv)
+def main(argv=None, integration=BENCH_INTEGRATION, name="meas.wake"):
+    return run(name, lambda args: measure(args, integration), argv)
 
 
 if __name__ == "__main__":

@@ -16,6 +16,12 @@ VDD = 1.2
 EDGE = 50e-12
 TONE = 5e9
 
+# The wake benches' integration, as their decks write it and as it is set in them
+CHOSEN_LINE = "method=trap trtol=1 tick=2.5E-11"
+GEAR_LINE = "method=gear trtol=7 tick=0"
+CHOSEN_OPTION = "option method=trap trtol=1"
+CHOSEN_TICK = "25p"
+
 
 def logic(time, edges, start_high=False, ramp=EDGE, vdd=VDD):
     """Logic level with linear ramps, toggling at every edge time."""
@@ -51,6 +57,7 @@ def write_scenario(folder, name, en_edges, ready_edges, amplitude_ready=0.38, am
         envelope = np.where(time > awake + 1.5e-9,
                             amplitude_ready + (amplitude_final - amplitude_ready) * settle, envelope)
     output = 0.03 + envelope * np.sin(2 * np.pi * TONE * time + 0.7)
+    add_integration(folder, name)
     return write_wrdata(folder / f"wake_{name}.txt", time, enable, ready, output)
 
 
@@ -63,7 +70,16 @@ def write_reference(folder, amplitude=0.4, length=8e-9, step=STEP, ready_drop=No
     ready = VDD - logic(time, [ready_drop] if ready_drop else [])
     fast_charge = logic(time, [fc_rise] if fc_rise else [])
     output = 0.03 + amplitude * np.sin(2 * np.pi * TONE * time + 0.2)
+    add_integration(folder, "steady")
     return write_wrdata(folder / "steady.txt", time, enable, ready, fast_charge, output)
+
+
+def add_integration(folder, record, settings=CHOSEN_LINE):
+    """The record's line in integration.txt, as the decks write it after each run."""
+    path = folder / "integration.txt"
+    lines = path.read_text().splitlines() if path.exists() else ["record method trtol tick"]
+    lines = [line for line in lines if line.split()[0] != record] + [f"{record} {settings}"]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def crossing(edge, ramp=EDGE):
@@ -394,6 +410,8 @@ def test_level_option_refused(tmp_path, measure):
 
 WAKE_DECK = """wake layout check
 .param steady = 0
+.param tick = 25p
+.csparam tick = {tick}
 Ven  en    0 pwl(0 {1.2 * steady} 10n {1.2 * steady} 10.05n 1.2)
 Vrdy ready 0 pwl(0 {1.2 * steady} 60n {1.2 * steady} 60.05n 1.2)
 Vfc  fc    0 pwl(0 0 20n 0 20.05n {1.2 - 1.2 * steady})
@@ -401,12 +419,17 @@ Vp   outp  0 dc 0.6 sin(0.6 0.2 5e9)
 Vn   outn  0 dc 0.6 sin(0.6 -0.2 5e9)
 .control
 set num_threads=1
+echo "record method trtol tick" > integration.txt
+option OPTIONS
 tran 5p 80n 0 1p
+echo "tt method=$method trtol=$trtol tick=$&tick" >> integration.txt
 linearize
 wrdata wake_tt.txt v(en) v(ready) v(outp)-v(outn)
 alterparam steady=1
 reset
+option OPTIONS
 tran 5p 8n 0 1p
+echo "steady method=$method trtol=$trtol tick=$&tick" >> integration.txt
 linearize
 wrdata steady.txt v(en) v(ready) v(fc) v(outp)-v(outn)
 .endc
@@ -415,12 +438,101 @@ wrdata steady.txt v(en) v(ready) v(fc) v(outp)-v(outn)
 
 
 def test_ngspice_layout(tmp_path, measure):
-    run_ngspice(tmp_path, WAKE_DECK)
+    run_ngspice(tmp_path, WAKE_DECK.replace("option OPTIONS", CHOSEN_OPTION))
     result = run_wake(measure, tmp_path, reference=None)
     assert result.code == 0, result.err
     assert result.figures["t_ready_ns"] == pytest.approx(50.0, abs=1e-3)
     assert result.figures["gain_step_db"] == pytest.approx(0.0, abs=0.01)
     assert result.figures["gain_on_db"] == pytest.approx(db(4.0), abs=0.01)
+
+
+# A deck that runs on other settings leaves a record that meas.wake refuses
+@pytest.mark.parametrize("options, words", [
+    ("option method=gear trtol=1", ("record tt ran with method=gear", "expected method=trap")),
+    ("option method=trap trtol=7", ("record tt ran with trtol=7", "expected trtol=1")),
+])
+def test_ngspice_other_integration(tmp_path, measure, options, words):
+    run_ngspice(tmp_path, WAKE_DECK.replace("option OPTIONS", options, 1).replace("option OPTIONS",
+                                                                                  CHOSEN_OPTION))
+    assert_fails(run_wake(measure, tmp_path, reference=None), "integration.txt", *words)
+
+
+def test_ngspice_no_tick(tmp_path, measure):
+    run_ngspice(tmp_path, WAKE_DECK.replace("option OPTIONS", CHOSEN_OPTION).replace(".param tick = 25p",
+                                                                                     ".param tick = 0"))
+    assert_fails(run_wake(measure, tmp_path, reference=None), "integration.txt", "ran with tick=0",
+                 "expected tick=2.5e-11")
+
+
+# ------------------------------------------------------------------------------
+# Integration of each record
+# ------------------------------------------------------------------------------
+
+def test_integration_missing(tmp_path, measure):
+    write_scenario(tmp_path, "tt", [10e-9], [60e-9])
+    write_reference(tmp_path)
+    (tmp_path / "integration.txt").unlink()
+    assert_fails(run_wake(measure, tmp_path, reference=None), "integration.txt", "file missing")
+
+
+@pytest.mark.parametrize("record, settings, words", [
+    ("tt", "method=gear trtol=1 tick=2.5E-11", ("record tt ran with method=gear",)),
+    ("steady", "method=trap trtol=0.1 tick=2.5E-11", ("record steady ran with trtol=0.1",)),
+    ("steady", "method=trap trtol=1 tick=1E-11", ("record steady ran with tick=1E-11",)),
+    ("tt", "method=trap trtol=1", ("expected 'tt method=VALUE trtol=VALUE tick=VALUE'",)),
+    ("tt", "method=trap trtol=1 tick=2.5E-11 tmax=1n", ("expected 'tt method=VALUE",)),
+    ("tt", "method=trap trtol=one tick=2.5E-11", ("unreadable trtol 'one'",)),
+])
+def test_integration_refused(tmp_path, measure, record, settings, words):
+    write_scenario(tmp_path, "tt", [10e-9], [60e-9])
+    write_reference(tmp_path)
+    add_integration(tmp_path, record, settings)
+    assert_fails(run_wake(measure, tmp_path, reference=None), "integration.txt", *words)
+
+
+def test_integration_for_every_record(tmp_path, measure):
+    write_scenario(tmp_path, "phase_a", [10e-9], [60e-9])
+    write_scenario(tmp_path, "phase_b", [10e-9], [90e-9])
+    write_reference(tmp_path)
+    path = tmp_path / "integration.txt"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if not line.startswith("phase_b ")))
+    assert_fails(run_wake(measure, tmp_path, reference=None), "no line for record phase_b")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", ("first line must be 'record method trtol tick'",)),
+    ("record method trtol\n", ("first line must be",)),
+    ("record method trtol tick\ntt " + CHOSEN_LINE + "\ntt " + CHOSEN_LINE + "\nsteady " + CHOSEN_LINE + "\n",
+     ("two runs wrote record tt",)),
+    ("record method trtol tick\ntt " + CHOSEN_LINE + "\nsteady " + CHOSEN_LINE + "\nextra " + CHOSEN_LINE + "\n",
+     ("lines for extra, which left no record",)),
+])
+def test_integration_garbled(tmp_path, measure, text, words):
+    write_scenario(tmp_path, "tt", [10e-9], [60e-9])
+    write_reference(tmp_path)
+    (tmp_path / "integration.txt").write_text(text)
+    assert_fails(run_wake(measure, tmp_path, reference=None), "integration.txt", *words)
+
+
+def test_gear_copies_read_apart(tmp_path, measure):
+    # The record's Gear copies go through meas.wake_reference, which takes
+    # only their settings, and meas.wake refuses them.
+    write_scenario(tmp_path, "tt", [10e-9], [60e-9], amplitude_ready=0.4 * 10 ** (-0.3 / 20))
+    write_reference(tmp_path)
+    for record in ("tt", "steady"):
+        add_integration(tmp_path, record, GEAR_LINE)
+    assert_fails(run_wake(measure, tmp_path, reference=None), "record tt ran with method=gear")
+
+    write_level(tmp_path)
+    result = measure("wake_reference", "--dir", tmp_path, "--vdd", VDD)
+    assert result.code == 0, result.err
+    assert result.figures["gain_step_db"] == pytest.approx(0.3, abs=1e-3)
+    assert "gain at ready -0.3000 dB from steady state" in result.out
+
+    add_integration(tmp_path, "tt")
+    assert_fails(measure("wake_reference", "--dir", tmp_path, "--vdd", VDD), "record tt ran with method=trap",
+                 "expected method=gear")
 
 
 # ------------------------------------------------------------------------------
@@ -529,3 +641,53 @@ def test_reference_alone_holds_the_sequencer_done():
     circuit = (ROOT / "benches" / "wake_circuit.spice").read_text()
     assert re.search(r"(?m)^\.param seq_done = \{steady\}$", circuit)
     assert re.search(r"(?m)^\.include seq_state\.spice$", circuit)
+
+
+# ------------------------------------------------------------------------------
+# Integration in the decks
+# ------------------------------------------------------------------------------
+
+def deck_integration(deck):
+    """Control lines of each run, from its reset, and the lines ahead of the first run."""
+    head, control = deck.read_text().split(".control")
+    ahead, runs = [], []
+    for line in control.splitlines():
+        if line == "reset":
+            runs.append([])
+        elif runs:
+            runs[-1].append(line)
+        else:
+            ahead.append(line)
+    return head, ahead, runs
+
+
+@pytest.mark.parametrize("deck", WAKE_DECKS, ids=lambda path: path.name)
+def test_integration_in_every_run(deck):
+    head, ahead, runs = deck_integration(deck)
+    assert not re.search(r"(?im)^\.options?\b", head)
+    assert not [line for line in ahead if line.startswith(("option", "tran"))]
+    assert 'echo "record method trtol tick" > integration.txt' in ahead
+    assert runs
+
+    for body in runs:
+        options = [line for line in body if line.startswith("option")]
+        trans = [line for line in body if line.startswith("tran")]
+        assert options == [CHOSEN_OPTION], body
+        assert len(trans) == 1 and re.fullmatch(r"tran 10p [\d.]+n 0 1n", trans[0]), body
+        assert body.index(options[0]) < body.index(trans[0])
+
+        records = [line.split()[1] for line in body if re.match(r"wrdata (wake_\w+|steady)\.txt ", line)]
+        assert len(records) == 1, body
+        name = "steady" if records[0] == "steady.txt" else records[0][len("wake_"):-len(".txt")]
+        echo = body[body.index(trans[0]) + 1]
+        assert echo == f'echo "{name} method=$method trtol=$trtol tick=$&tick" >> integration.txt'
+
+
+def test_tick_train_in_the_tone_window():
+    # Equal ramps, width and gap put a breakpoint every tick from tgate, and
+    # from 4 ns in the reference
+    circuit = (ROOT / "benches" / "wake_circuit.spice").read_text()
+    assert re.search(rf"(?m)^\.param tick\s+= {CHOSEN_TICK}$", circuit)
+    assert re.search(r"(?m)^\.csparam tick = \{tick\}$", circuit)
+    sources = re.findall(r"(?m)^V\S+\s+\S+\s+0\s+pulse\(0 1 (\{[^}]*\}) (\S+) (\S+) (\S+) (\S+)\)$", circuit)
+    assert ("{(1-steady)*tgate + steady*4e-9}", "{tick}", "{tick}", "{tick}", "{4*tick}") in sources
