@@ -238,3 +238,7 @@ The iip3 bench holds EN high and CLK still and leaves the sequencer's flops to t
 ## 50. Leaf gain rows refused in the analog configuration
 
 The gain rows of `signoff/core.toml` (core_gain and buffer_gain) took their bias lines from voltage sources whose levels were typed in from an operating-point run at three corners, so they went stale with any change to the bias. With cgm_bias and pd_switch in the same decks, listed as cells without a layout, both rows were met at all five corners (15.36 dB and -2.57 dB at ss_hot, the same as with the typed levels to 0.01 dB), but `signoff run signoff/core.toml` failed them, because a configuration of kind analog holds a row open while a block that its bench simulates has no layout. What stays a schematic is judged in the configuration of kind models. The self-biased core_ac and buffer_ac benches and their rows therefore moved to `signoff/nailna.toml`, at every corner. `signoff/core.toml` keeps DRC, LVS and the layout fault, and judges each drawn leaf alone powered down (core_off and buffer_off), where every bias line of the leaf sits at VSS and no level is typed in (0.157 uA and 0.097 uA at ff_hot, run main/off, extracted).
+
+## 51. IIP3 read through Gear's damping at a 4 ps step
+
+The iip3 bench ran its two-tone records with the configuration's Gear integration at a 4 ps step limit. Halving the step moved IIP3 at 5.0 GHz and ss_cold from -10.247 to -9.882 dBm and halving it again to -9.789 dBm (runs step/iip3_ss_cold_4p, _2p and _1p, extracted), so the bench's figure carried about 0.49 dB of solver error, more than a tenth of the row's margin. With the tones at 5.8 and 5.9 GHz Gear read -21.53 dBm at 4 ps and -21.85 dBm at 2 ps. Gear's numerical damping acts as extra loss in the high-Q load tank and moves gain and intercept together. The trapezoidal rule has no such damping. At 4 ps it read -9.884 dBm at 5.0 GHz and -21.864 dBm at 5.8 GHz, and at 2 ps -9.789 and -21.906 dBm (runs step/trap_ss_cold_4p, _2p, trap58_ss_cold_4p, _2p), which puts its error at 4 ps at about 0.13 and 0.06 dB against the extrapolated step-free figure, for the same run time. The iip3 and iip3_peak benches now set the trapezoidal rule before each transient. The clock is held still in both benches, so no logic edge falls inside their records (the hazard of design failure 44).
