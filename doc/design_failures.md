@@ -202,6 +202,8 @@ With 5.0 nH loads, RL1 and RL2 at 4 x 10 um and C1 and C2 at 34 x 34 um, the dra
 
 With the new loads, the wake bench read a gain step at READY of 0.23 dB at tt in every EN phase (run f_wake_tt), against 0.03 dB before. The bias lines were within 0.2 mV of their final values at READY. READY rises 0.4 ns after a clock edge, and the bench's trapezoidal integration (trtol=1) cuts its step at that edge. The 5 GHz amplitude across LP and LN then dipped by 0.25 dB for about 1 ns, in the fit window that starts at READY, with no common-mode disturbance (run wk_lr_save_tt). The EN-ahead scenario rerun up to 263 ns with Gear integration and a 5 ps step limit read the amplitude in that window within 0.001 dB of its value 3 ns earlier, where the trapezoidal run read 0.245 dB (run wk_lr_gear_tt). The artefact came with the loads alone, since the EN-ahead scenario read 0.23 dB with only RL1, RL2 and the load inductors changed and 0.007 dB with only C1, C2 and the gate resistors changed (runs wk_lr_tt and wk_crg_tt). The higher Q of the new tank is the likely reason, which was not examined further. The bench was left unchanged, because Gear at 5 ps takes about six times as long, and the bench's 0.23 dB stays inside the 0.5 dB row. Both runs are on the extracted core with the new values written into its netlist.
 
+Resolved by the wake-integration record (`make record-wake-integration`, run wake-integration at commit 66876a6, extracted). The wake benches now keep the trapezoidal rule with breakpoints every 25 ps while the tone is on, and every scenario at every corner reads its step within 0.02 dB of a Gear run at a 5 ps step limit whose reference is on Gear as well (largest difference 0.019 dB, ss_hot, EN ahead). The steps now read -0.11 to -0.01 dB. The record is in the datasheet, section 8.
+
 ## 45. IIP3 at ss_cold on the redrawn layout
 
 The sizes of sections 40 to 44 were chosen on the landed layout. Drawn with the redrawn RF path, the same sizes read an IIP3 of -13.77 dBm at ss_cold with the iip3 bench at -40 dBm per tone (run main/iip3, all five corners, -13.29 dBm at ss_hot), against the -12 dBm limit, while the noise figure at ss_hot was 4.57 dB (run main/noise_sshot). The redrawn core loads LP with less lossy wiring, so the tank's peak at ss_cold rose from 27.8 to 29.8 dB at 5.6 GHz and the 5 GHz gain from 23.5 to 24.9 dB (runs nf/f_ac_ss_cold and main/ac). Six candidates were drawn and run at once, each with `make all layout` in its own work tree, the noise bench at ss_hot, ac at ss_cold and ss_hot, iip3 at ss_cold and the core_ac row of `signoff/core.toml`. They are listed in the following table (runs cand/c1 to cand/c6, extracted, capacitance only).
