@@ -417,3 +417,53 @@ below with what covers each.
        derivation's design current is printed beside the settled one.
      - ``tests/test_startup.py`` (a kicker that stays on fails), own row
        ``startup_current``
+
+8. Review of the redrawn RF path
+--------------------------------
+
+The landed redesign was reviewed with lna_core and sf_buffer extracted with
+capacitance only. The three findings below are covered by benches and records
+of this project. The redesign of the core against H1 and H2, with rows of its
+own, is the next piece of work, and until then their figures are printed
+without a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - IIP3 holds only at the specification's 5.0 and 5.1 GHz tones. The gain
+       peaks at 5.8 to 5.9 GHz, where IIP3 is -16.2 dBm at tt and -21.8 dBm
+       at ss_cold.
+     - serious
+     - Benches first: IIP3 read at every gain maximum within 1 dB of the
+       highest, with tones straddling it on the 100 MHz grid. A core whose
+       IIP3 holds at its gain peak comes next, with its row.
+     - ``iip3_peak`` at every corner of the sign-off run (no row yet),
+       ``tests/test_iip3_peak.py`` (two unequal humps in both orders, a peak
+       off the grid, a peak at 7.0 GHz), ``make record-iip3-band``
+       (datasheet, section 6.3)
+   * - H2
+     - The in-band gain ripple is 12 to 17 dB over the corners, with the
+       peak on the 5.725 to 5.850 GHz WLAN band.
+     - serious
+     - Benches first: ripple, peak frequency, the gain's fall inside UWB
+       channels 2 and 5 and the group delay at their centres, from a 10 MHz
+       sweep. A flatter core comes next, with its row.
+     - ``ac`` with ``meas.band`` at every corner of the sign-off run (no row
+       yet), ``tests/test_band.py`` (a closed-form two-tank network through
+       ngspice)
+   * - H3
+     - The wake benches' trapezoidal integration read a gain step at READY of
+       0.27 to 0.30 dB where Gear at a 5 ps step limit reads 0.003 to 0.025 dB.
+     - measurement
+     - Breakpoints every 25 ps while the tone is on, each deck's integration
+       checked by meas.wake on every run.
+     - ``make record-wake-integration`` (every corner and scenario within
+       0.02 dB of Gear at 5 ps, datasheet section 8), ``tests/test_wake.py``
+       (a deck run without the chosen settings fails)

@@ -153,20 +153,20 @@ The two-tone output spectrum at tt is shown below (run ci-e5c43bd, the 10 ns per
 
 ### 6.3 IIP3 across the band
 
-The specification states IIP3 with tones at 5.0 and 5.1 GHz, where the row is met at every corner. Across the rest of the band it is missed. The iip3 bench was run with its lower tone at 0.5 GHz steps from 3.5 to 7 GHz and the upper tone 100 MHz above it (6.9 and 7.0 GHz for the top point), at -40 and -34 dBm per tone, at tt and ss_cold (run iip3-band, `make record-iip3-band` on 2026-12-24 at commit 2edae3b, extracted). The results are listed in the following table, misses included.
+The specification states IIP3 with tones at 5.0 and 5.1 GHz, where the row is met at every corner. Across the rest of the band it is missed. The iip3 bench was run with its lower tone at 0.5 GHz steps from 3.5 to 7 GHz and the upper tone 100 MHz above it (6.9 and 7.0 GHz for the top point), at -40 and -34 dBm per tone, at tt and ss_cold, with the trapezoidal integration that the bench now uses (run iip3-band-trap, `make record-iip3-band` on 2026-12-24 at commit cffd49e, extracted). The results are listed in the following table, misses included.
 
 | Tones | IIP3, tt | IM3 slope, tt | IIP3, ss_cold | IM3 slope, ss_cold |
 |---|---|---|---|---|
-| 3.5 and 3.6 GHz | no figure | | no figure | |
-| 4.0 and 4.1 GHz | no figure | | no figure | |
-| 4.5 and 4.6 GHz | no figure | | no figure | |
-| 5.0 and 5.1 GHz | -7.72 dBm | 3.11 | -10.25 dBm | 3.16 |
-| 5.5 and 5.6 GHz | -14.64 dBm, below -12 | 3.23 | -20.30 dBm, below -12 | 3.32 |
-| 6.0 and 6.1 GHz | -15.47 dBm, below -12 | 3.08 | -20.20 dBm, below -12 | 2.83 |
-| 6.5 and 6.6 GHz | -11.81 dBm | 3.03 | -14.31 dBm, below -12 | 2.98 |
-| 6.9 and 7.0 GHz | -8.85 dBm | 3.02 | -10.90 dBm | 3.00 |
+| 3.5 and 3.6 GHz | no figure | - | no figure | - |
+| 4.0 and 4.1 GHz | no figure | - | no figure | - |
+| 4.5 and 4.6 GHz | no figure | - | no figure | - |
+| 5.0 and 5.1 GHz | -7.44 dBm | 3.11 | -9.88 dBm | 3.16 |
+| 5.5 and 5.6 GHz | -14.43 dBm (below -12.0) | 3.23 | -19.97 dBm (below -12.0) | 3.35 |
+| 6.0 and 6.1 GHz | -15.70 dBm (below -12.0) | 3.09 | -20.66 dBm (below -12.0) | 2.81 |
+| 6.5 and 6.6 GHz | -12.23 dBm (below -12.0) | 3.03 | -14.81 dBm (below -12.0) | 2.97 |
+| 6.9 and 7.0 GHz | -9.26 dBm | 3.02 | -11.32 dBm | 2.99 |
 
-IIP3 falls below the specification's -12 dBm from about 5.5 to 6.5 GHz, around the gain peak near 5.8 GHz, by up to 8.3 dB at ss_cold. The design holds the specification's IIP3 only at its stated tones, and a redesign of the load tank for a flatter gain is needed for IIP3 to hold across the band. From 3.5 to 4.5 GHz the bench gave no figure. Its third-order products lie far below the tones there (97 dB at tt and 3.5 GHz, read once from the record), and they moved by 1.3 to 19.7% when the one-period window started 1 ns earlier, against at most 1%, so the bench refused the reading. A run at 3.5 GHz, ss_cold, with 20 ns of settling still moved by 4.7%. Those points are not read, and no figure stands for them.
+IIP3 falls below the specification's -12 dBm from about 5.5 to 6.5 GHz, around the gain peak near 5.8 GHz, by up to 8.7 dB at ss_cold. The design holds the specification's IIP3 only at its stated tones, and a redesign of the load tank for a flatter gain is needed for IIP3 to hold across the band. The iip3_peak bench reads IIP3 with its tones at the gain maximum itself at every corner of the sign-off run (section 6.4). From 3.5 to 4.5 GHz the bench gave no figure. Its third-order products lie far below the tones there, and they moved by 1.1 to 17.0% when the one-period window started 1 ns earlier, against at most 1%, so the bench refused the reading. Those points are not read, and no figure stands for them. The earlier record of this table (run iip3-band at commit 2edae3b) used Gear integration at 4 ps, which read IIP3 0.1 to 0.5 dB off (design failure 51).
 
 ## 7. Supply power at every corner
 
@@ -206,7 +206,42 @@ When EN rises on a clock edge, inside the first synchroniser flop's aperture, th
 | ff_cold | 217.99 ns, 0.317 dB | 218.94 ns, 0.286 dB | 204.29 ns, 0.286 dB | 188.69 ns, 0.286 dB | 193.99 ns, 0.288 dB | 24.78 dB |
 | ff_hot | 218.00 ns, 0.252 dB | 218.95 ns, 0.252 dB | 204.30 ns, 0.252 dB | 188.70 ns, 0.252 dB | 194.00 ns, 0.253 dB | 24.39 dB |
 
-The longest time belongs to EN on an edge, where the first edge was not counted at any corner. The gain step of 0.13 to 0.32 dB is mostly the benches' own trapezoidal integration at the clock edge that raises READY (design failure 44), which came with the higher-Q load tank. It has not yet been compared with Gear integration at a 5 ps step limit at every corner and scenario. The real-number model, woken by the sequencer RTL at 127 EN leads on each corner's parameters, reads a gap at READY of 0.002 to 0.293 dB (section 13).
+The longest time belongs to EN on an edge, where the first edge was not counted at any corner. The real-number model, woken by the sequencer RTL at 127 EN leads on each corner's parameters, reads a gap at READY of 0.002 to 0.293 dB (section 13).
+
+The wake benches integrate with the trapezoidal rule (trtol=1, 1 ns step limit), and a pulse source holds a breakpoint every 25 ps from the tone's start, so that the step stays small only while the tone is on and no step is cut at the clock edge that raises READY (design failure 44). Each run writes its integration settings beside the tone level, and meas.wake refuses a run made with other settings. The settings were chosen against Gear integration at a 5 ps step limit, with each scenario's steady-state reference on the same integration as the scenario. `make record-wake-integration` runs both at every corner and scenario (run wake-integration at commit 66876a6, extracted), and its results are listed in the following table as the signed gain step at READY. Every difference is within 0.02 dB, the largest 0.019 dB at ss_hot.
+
+| Corner | Scenario | Chosen, dB | Gear 5 ps, dB | Difference, dB | Verdict |
+|---|---|---|---|---|---|
+| tt | ahead | -0.0255 | -0.0221 | -0.0034 | pass |
+| tt | after | -0.0253 | -0.0162 | -0.0091 | pass |
+| tt | aperture | -0.0253 | -0.0161 | -0.0092 | pass |
+| tt | falling | -0.0265 | -0.0175 | -0.0090 | pass |
+| tt | burst | -0.0301 | -0.0218 | -0.0083 | pass |
+| tt | pulse | -0.0260 | -0.0168 | -0.0092 | pass |
+| ss_cold | ahead | -0.1103 | -0.1135 | +0.0032 | pass |
+| ss_cold | after | -0.0322 | -0.0402 | +0.0080 | pass |
+| ss_cold | aperture | -0.0313 | -0.0393 | +0.0080 | pass |
+| ss_cold | falling | -0.0528 | -0.0607 | +0.0079 | pass |
+| ss_cold | burst | -0.0966 | -0.1044 | +0.0078 | pass |
+| ss_cold | pulse | -0.0255 | -0.0335 | +0.0080 | pass |
+| ss_hot | ahead | -0.0632 | -0.0440 | -0.0192 | pass |
+| ss_hot | after | -0.0214 | -0.0088 | -0.0126 | pass |
+| ss_hot | aperture | -0.0210 | -0.0083 | -0.0127 | pass |
+| ss_hot | falling | -0.0313 | -0.0187 | -0.0126 | pass |
+| ss_hot | burst | -0.0532 | -0.0405 | -0.0127 | pass |
+| ss_hot | pulse | -0.0198 | -0.0071 | -0.0127 | pass |
+| ff_cold | ahead | -0.0101 | -0.0022 | -0.0079 | pass |
+| ff_cold | after | -0.0187 | -0.0014 | -0.0173 | pass |
+| ff_cold | aperture | -0.0187 | -0.0014 | -0.0173 | pass |
+| ff_cold | falling | -0.0188 | -0.0015 | -0.0173 | pass |
+| ff_cold | burst | -0.0175 | -0.0020 | -0.0155 | pass |
+| ff_cold | pulse | -0.0163 | -0.0015 | -0.0148 | pass |
+| ff_hot | ahead | -0.0185 | -0.0143 | -0.0042 | pass |
+| ff_hot | after | -0.0183 | -0.0140 | -0.0043 | pass |
+| ff_hot | aperture | -0.0183 | -0.0140 | -0.0043 | pass |
+| ff_hot | falling | -0.0184 | -0.0141 | -0.0043 | pass |
+| ff_hot | burst | -0.0184 | -0.0144 | -0.0040 | pass |
+| ff_hot | pulse | -0.0184 | -0.0141 | -0.0043 | pass |
 
 The wake-up at tt with EN just ahead of a clock edge is shown below (run ci-e5c43bd). The upper panel shows EN, FC and READY, the middle panel the bias lines, and the lower panel the amplitude of the 5 GHz output. The tone is on from 244 ns, about 16 ns ahead of READY, to the end of the record at 262.5 ns.
 
