@@ -93,6 +93,14 @@ The project holds rows of its own in the same run, listed in the following table
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures as minimum, typical and maximum over the corners, with their curves, the supply power at every corner and the pins. IIP3 holds at the specification's tones only. With the tones at 5.5 to 6.5 GHz, around the gain peak near 5.8 GHz, it falls below -12 dBm, to -15.5 dBm at tt and -20.3 dBm at ss_cold (`make record-iip3-band`, datasheet section 6.3).
 
+The figures below judge IIP3 and gain across the band and have no row yet: the next issue redesigns the core against them. They were read at tt while this work was done (runs main/ac_tt and main/trap_iip3_peak_tt, `signoff sim`, extracted). The sign-off run prints them at every corner.
+
+| Figure | Bench | tt | Status |
+|---|---|---|---|
+| iip3_peak_dbm | IIP3 with tones straddling the gain maximum, -40 dBm per tone | -16.18 dBm at 5.8 and 5.9 GHz | no row yet: the next issue redesigns the core against it (below the specification's -12 dBm for its own tones) |
+| gain_ripple_db | highest minus lowest gain, 3.5 to 7 GHz at 10 MHz | 14.15 dB (peak at 5.85 GHz) | no row yet: the next issue redesigns the core against it |
+| ch2_delay_ps, ch5_delay_ps | group delay at 3.9936 and 6.4896 GHz | 47.1 and 141.1 ps | no row yet: the next issue redesigns the core against it |
+
 Every binding transistor row is met at every corner with the core extracted, function_tt (24.3 dB at tt) included. The noise figure keeps 0.45 dB at ss_hot and 7 GHz, where the cancelling pair's own noise is about two thirds of the amplifier's (derivation, section 9.1). With wire and via resistance extracted as well, `make rc-record` reads 4.67 dB there, 0.12 dB above the capacitance-only figure, and every row of the noise, ac and sp benches is met at tt and ss_hot (datasheet, section 10.3). The layout script prints 0.86 ohm from each input to the cancelling pair's gates and 0.80 ohm to the input devices' sources. The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 18,821 um2 and sf_buffer on 1,457 um2, and the kit's antenna deck, which signoff does not run, finds no violation on either (`make antenna` in the same CI run). The crossings of the ranges, the noise figure included, are recorded in `doc/crossings.md`.
 
 The real-number model (`model/nailna_model.sv`, described in `doc/model.md`) takes its parameters at each corner from block simulations of the same netlists (operating-point conductances and 100 MHz capacitance and loss matrices of each RF device at its bias, the passives, the bias lines' settling) and solves a five-node reduction of the half circuit for gain and noise figure. The model bench compares its 5 GHz gain with a small-signal run of the whole circuit, extracted core included. Because the model is built from the same netlists, a slip in a block moves the model and the transistors together (with the beta multiplier's resistor ten times too long, both read 12.91 dB at tt), so model_agree guards the reduction and the model's code, and the rows on the transistors catch slips in the blocks. The model bench then wakes the model with the sequencer RTL at 127 EN leads and holds its gain at READY within 0.5 dB of steady state. The seq bench runs the RTL around the model on a parameter set written for that test, and no bench reads a committed result. The model carries no IIP3, since its prediction missed the transistors by 3 to 12 dB. The rows of the model and of the sequencer are listed in the following table, from the same CI run.
