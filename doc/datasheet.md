@@ -168,6 +168,23 @@ The specification states IIP3 with tones at 5.0 and 5.1 GHz, where the row is me
 
 IIP3 falls below the specification's -12 dBm from about 5.5 to 6.5 GHz, around the gain peak near 5.8 GHz, by up to 8.7 dB at ss_cold. The design holds the specification's IIP3 only at its stated tones, and a redesign of the load tank for a flatter gain is needed for IIP3 to hold across the band. The iip3_peak bench reads IIP3 with its tones at the gain maximum itself at every corner of the sign-off run (section 6.4). From 3.5 to 4.5 GHz the bench gave no figure. Its third-order products lie far below the tones there, and they moved by 1.1 to 17.0% when the one-period window started 1 ns earlier, against at most 1%, so the bench refused the reading. Those points are not read, and no figure stands for them. The earlier record of this table (run iip3-band at commit 2edae3b) used Gear integration at 4 ps, which read IIP3 0.1 to 0.5 dB off (design failure 51).
 
+### 6.4 Gain and IIP3 at the gain maximum
+
+The ac bench reads the gain from 3.5 to 7 GHz at 10 MHz steps, and the iip3_peak bench runs the two-tone test with its tones straddling every gain maximum within 1 dB of the highest. Their figures have no row yet, because the next issue redesigns the core against them. The figures at tt are given in the following table (runs main/ac_tt and main/trap_iip3_peak_tt, `signoff sim`, extracted). The sign-off run prints them at every corner.
+
+| Figure | Condition | tt | Unit |
+|---|---|---|---|
+| IIP3 at the gain maximum | tones at 5.8 and 5.9 GHz, -40 dBm per tone | -16.18 | dBm |
+| IM3 slope there | -40 to -34 dBm per tone | 3.17 | dB/dB |
+| Gain ripple | highest minus lowest, 3.5 to 7 GHz | 14.15 | dB |
+| Frequency of the highest gain | | 5.85 | GHz |
+| Gain fall inside channel 2 | 3.744 to 4.2432 GHz | 2.67 | dB |
+| Gain fall inside channel 5 | 6.240 to 6.7392 GHz | 3.54 | dB |
+| Group delay, channel 2 centre | 3.9936 GHz | 47.1 | ps |
+| Group delay, channel 5 centre | 6.4896 GHz | 141.1 | ps |
+
+IIP3 at the gain maximum is 4.2 dB below the specification's -12 dBm, which the specification states for tones at 5.0 and 5.1 GHz.
+
 ## 7. Supply power at every corner
 
 The specification states the active supply power at tt only, so the sign-off run holds the power bench at tt. The supply current at every corner is taken from the S-parameter bench's operating point in the same run, whose ports are AC-coupled and which drew within 0.01 mA of the power bench at tt (22.22 against 22.22 mA). The figures are given in the following table (run ci-e5c43bd, extracted).
