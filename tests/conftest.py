@@ -82,6 +82,16 @@ def assert_fails(result, *words):
 # ngspice
 # ------------------------------------------------------------------------------
 
+def deck_levels_dbm(deck):
+    """Lower and higher tone levels, in dBm, as a two-tone deck sets them."""
+    levels = []
+    for name in ("pavail_low", "pavail_high"):
+        match = re.search(rf"(?m)^\.param {name}\s*=\s*(\S+)$", deck.read_text())
+        assert match, name
+        levels.append(float(match.group(1)))
+    return levels
+
+
 def run_ngspice(folder, deck_text, name="deck.sp"):
     executable = shutil.which("ngspice")
     assert executable, "ngspice is not on PATH"

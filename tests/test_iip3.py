@@ -9,7 +9,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from conftest import ROOT, assert_fails, run_ngspice, write_wrdata
+from conftest import ROOT, assert_fails, run_ngspice, write_wrdata, deck_levels_dbm
 
 STEP = 2e-12
 LEVEL_STEP = 6.0
@@ -456,12 +456,7 @@ def run_bench_on_cubic(folder, measure, a3=CUBIC_A3, edit=None):
 
 
 def bench_levels_dbm():
-    levels = []
-    for name in ("pavail_low", "pavail_high"):
-        match = re.search(rf"(?m)^\.param {name}\s*=\s*(\S+)$", BENCH.read_text())
-        assert match, name
-        levels.append(float(match.group(1)))
-    return levels
+    return deck_levels_dbm(BENCH)
 
 
 def test_cubic_closed_form():

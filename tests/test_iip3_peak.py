@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 import pytest
 
-from conftest import ROOT, assert_fails, run_ngspice, write_wrdata
+from conftest import ROOT, assert_fails, run_ngspice, write_wrdata, deck_levels_dbm
 
 BENCH = ROOT / "benches" / "iip3_peak.sp"
 CUBIC_STAGE = ROOT / "tests" / "cases" / "cubic_stage.sp"
@@ -162,12 +162,7 @@ def run_bench(folder, case, a3=None):
 
 
 def bench_levels_dbm():
-    levels = []
-    for name in ("pavail_low", "pavail_high"):
-        match = re.search(rf"(?m)^\.param {name}\s*=\s*(\S+)$", BENCH.read_text())
-        assert match, name
-        levels.append(float(match.group(1)))
-    return levels
+    return deck_levels_dbm(BENCH)
 
 
 TWO_HUMPS = {"tank_1_peak": 100.0, "tank_2_peak": 90.0}
