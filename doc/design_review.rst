@@ -444,7 +444,8 @@ without a row.
      - Benches first: IIP3 read at every gain maximum within 1 dB of the
        highest, with tones straddling it on the 100 MHz grid. A core whose
        IIP3 holds at its gain peak comes next, with its row.
-     - ``iip3_peak`` at every corner of the sign-off run (no row yet),
+     - ``iip3_peak`` at every corner of the sign-off run (stretch row
+       ``iip3_peak`` against the specification's -12 dBm, gating nothing),
        ``tests/test_iip3_peak.py`` (two unequal humps in both orders, a peak
        off the grid, a peak at 7.0 GHz), ``make record-iip3-band``
        (datasheet, section 6.3)

@@ -55,7 +55,7 @@ The inputs carry the chokes' DC drop (tens of millivolts) and must be driven thr
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of `.ci/run` at commit e5c43bd on 2026-12-24 (run ci-e5c43bd: SIGNOFF PASS for `signoff/core.toml` and `signoff/nailna.toml`, 15.2 minutes and 92.0 core-minutes on 8 cores with the main job included, empty HOME), at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at tt and at ss_hot. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the limit.
+The figures below come from the clean-clone CI run of `.ci/run` at commit 467279b on 2026-12-24 (run ci-467279b: SIGNOFF PASS for `signoff/core.toml` and `signoff/nailna.toml`, 21.5 minutes and 120.4 core-minutes on 8 cores with the main job included, empty HOME), at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at tt and at ss_hot. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the limit.
 
 | Row | Specification | Typical | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -63,15 +63,15 @@ The figures below come from the clean-clone CI run of `.ci/run` at commit e5c43b
 | nf | Noise figure 3.5 to 7 GHz, at most 5.0 dB | 3.81 dB | 4.55 dB | ss_hot | 0.45 dB | met, extracted |
 | nf_mismatch | Noise figure, 20 mismatch samples at tt, at most 5.0 dB | 3.81 to 3.86 dB | 3.86 dB | tt sample 7 | 1.14 dB | met, extracted |
 | s11 | Sdd11 3.5 to 7 GHz, at most -7 dB | -13.5 dB | -12.0 dB | ss_hot | 5.0 dB | met, extracted |
-| iip3 | IIP3, tones of -40 dBm at 5.0 and 5.1 GHz, at least -12 dBm | -7.72 dBm | -10.25 dBm | ss_cold | 1.75 dB | met, extracted |
+| iip3 | IIP3, tones of -40 dBm at 5.0 and 5.1 GHz, at least -12 dBm | -7.44 dBm | -9.88 dBm | ss_cold | 2.12 dB | met, extracted |
 | k_min | Rollett K, 0.1 to 20 GHz, at least 1 | 12.9 | 10.9 | ss_hot | 9.9 | met, extracted |
 | delta_max | abs(Delta), 0.1 to 20 GHz, below 1 | 0.406 | 0.458 | ss_cold | 0.54 | met, extracted |
 | startup | Bias start-up on a supply ramp, at most 1000 ns | 174 ns | 182 ns | ss_cold | 818 ns | met, schematic cgm_bias in the whole circuit |
 | power | Active supply power, tt only, at most 32 mW | 26.7 mW | 26.7 mW | tt | 5.3 mW | met, extracted |
 | ipd | Powered-down current, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.791 uA | ff_hot | 4.2 uA | met, extracted |
 | t_ready | Enable to READY, worst clock phase, at most 300 ns | 218.1 ns | 218.4 ns | ss_cold | 81.6 ns | met, extracted |
-| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.263 dB | 0.317 dB | ff_cold | 0.18 dB | met, extracted |
-| function | 5 GHz gain after READY, transient, at least 11 dB | 24.3 dB | 23.5 dB | ss_hot | 12.5 dB | met, extracted |
+| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.025 dB | 0.110 dB | ss_cold | 0.39 dB | met, extracted |
+| function | 5 GHz gain after READY, transient, at least 11 dB | 23.6 dB | 22.9 dB | ss_hot | 11.9 dB | met, extracted |
 | nf_stretch | Stretch: noise figure, worst corner, at most 4.0 dB | 3.81 dB | 4.55 dB | ss_hot | -0.55 dB | missed (stretch) |
 | ipd_stretch | Stretch: powered-down current, at most 0.5 uA | ff_hot only | 0.791 uA | ff_hot | -0.29 uA | missed (stretch) |
 
@@ -85,7 +85,7 @@ The project holds rows of its own in the same run, listed in the following table
 | nf_margin_mismatch | Noise figure at ss_hot, 20 mismatch samples, mean plus three sigma at most 5.0 dB | 4.68 dB (samples 4.52 to 4.69 dB) | ss_hot | 0.32 dB | met, extracted |
 | im3_slope | IM3 slope between -40 and -34 dBm per tone, 2.7 to 3.3 | 3.10 to 3.16 | ss_cold | 0.14 | met, extracted |
 | t_ready_aperture, _falling, _burst, _pulse | Enable to READY in each mode change, at most 300 ns | 219.3, 204.7, 189.1, 194.4 ns | ss_cold | 80.7 ns | met, extracted |
-| ready_gain_aperture, _falling, _burst, _pulse | Gain step at READY in each mode change, at most 0.5 dB | 0.286, 0.286, 0.286, 0.288 dB | ff_cold | 0.21 dB | met, extracted |
+| ready_gain_aperture, _falling, _burst, _pulse | Gain step at READY in each mode change, at most 0.5 dB | 0.031, 0.053, 0.097, 0.026 dB | ss_cold (pulse: tt) | 0.40 dB | met, extracted |
 | startup_current | Settled branch current of the beta multiplier over its design current (derivation, section 10), 0.7 to 1.3 | 0.90 to 1.18 | ff_hot | 0.12 | met, schematic cgm_bias in the whole circuit |
 | core_gain | Core gain 3.5 to 7 GHz into the extracted follower, biased by cgm_bias and pd_switch, at least 15 dB | 15.36 dB | ss_hot | 0.36 dB | met, extracted |
 | buffer_gain | Follower gain 3.5 to 7 GHz into 200 fF, input level from a biased core, at least -4 dB | -2.57 dB | ss_hot | 1.43 dB | met, extracted |
@@ -93,15 +93,18 @@ The project holds rows of its own in the same run, listed in the following table
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures as minimum, typical and maximum over the corners, with their curves, the supply power at every corner and the pins. IIP3 holds at the specification's tones only. With the tones at 5.5 to 6.5 GHz, around the gain peak near 5.8 GHz, it falls below -12 dBm, to -15.7 dBm at tt and -20.7 dBm at ss_cold (`make record-iip3-band`, run iip3-band-trap, datasheet section 6.3).
 
-The figures below judge IIP3 and gain across the band and have no row yet: the next issue redesigns the core against them. They were read at tt while this work was done (runs main/ac_tt and main/trap_iip3_peak_tt, `signoff sim`, extracted). The sign-off run prints them at every corner.
+The figures below judge IIP3 and gain across the band and have no row of the specification yet: the next issue redesigns the core against them. The gain figures come from the ac bench of run ci-467279b. iip3_peak_dbm is a stretch row of the project (held against the specification's -12 dBm, printed, gating nothing), added after that run, so its figures come from `signoff sim signoff/nailna.toml iip3_peak` at each corner on the same circuit and bench (runs main/trap_iip3_peak_tt and main/peak_CORNER, extracted).
 
-| Figure | Bench | tt | Status |
-|---|---|---|---|
-| iip3_peak_dbm | IIP3 with tones straddling the gain maximum, -40 dBm per tone | -16.18 dBm at 5.8 and 5.9 GHz | no row yet: the next issue redesigns the core against it (below the specification's -12 dBm for its own tones) |
-| gain_ripple_db | highest minus lowest gain, 3.5 to 7 GHz at 10 MHz | 14.15 dB (peak at 5.85 GHz) | no row yet: the next issue redesigns the core against it |
-| ch2_delay_ps, ch5_delay_ps | group delay at 3.9936 and 6.4896 GHz | 47.1 and 141.1 ps | no row yet: the next issue redesigns the core against it |
+| Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| iip3_peak_dbm | IIP3, -40 dBm per tone straddling the gain maximum | -16.18 dBm | -21.86 dBm | -19.13 dBm | -13.89 dBm | -14.53 dBm | no row yet: the next issue redesigns the core against it; below the specification's -12 dBm at every corner (stretch row missed) |
+| tones of that pair | | 5.8, 5.9 GHz | 5.8, 5.9 GHz | 5.7, 5.8 GHz | 5.9, 6.0 GHz | 5.8, 5.9 GHz | |
+| gain_ripple_db | highest minus lowest gain, 3.5 to 7 GHz at 10 MHz | 14.15 dB | 16.96 dB | 15.50 dB | 12.89 dB | 12.13 dB | no row yet: the next issue redesigns the core against it |
+| gain_peak_ghz | frequency of the highest gain | 5.85 GHz | 5.80 GHz | 5.77 GHz | 5.90 GHz | 5.82 GHz | no row yet |
+| ch2_fall_db, ch5_fall_db | gain fall inside channel 2 and channel 5 | 2.67, 3.54 dB | 2.75, 4.78 dB | 2.77, 4.23 dB | 2.58, 2.81 dB | 2.61, 2.68 dB | no row yet: the next issue redesigns the core against it |
+| ch2_delay_ps, ch5_delay_ps | group delay at 3.9936 and 6.4896 GHz | 47.1, 141.1 ps | 44.9, 122.5 ps | 47.9, 121.5 ps | 47.6, 146.5 ps | 50.9, 132.5 ps | no row yet: the next issue redesigns the core against it |
 
-Every binding transistor row is met at every corner with the core extracted, function_tt (24.3 dB at tt) included. The noise figure keeps 0.45 dB at ss_hot and 7 GHz, where the cancelling pair's own noise is about two thirds of the amplifier's (derivation, section 9.1). With wire and via resistance extracted as well, `make rc-record` reads 4.67 dB there, 0.12 dB above the capacitance-only figure, and every row of the noise, ac and sp benches is met at tt and ss_hot (datasheet, section 10.3). The layout script prints 0.86 ohm from each input to the cancelling pair's gates and 0.80 ohm to the input devices' sources. The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 18,821 um2 and sf_buffer on 1,457 um2, and the kit's antenna deck, which signoff does not run, finds no violation on either (`make antenna` in the same CI run). The crossings of the ranges, the noise figure included, are recorded in `doc/crossings.md`.
+Every binding transistor row is met at every corner with the core extracted, function_tt (23.6 dB at tt) included. The noise figure keeps 0.45 dB at ss_hot and 7 GHz, where the cancelling pair's own noise is about two thirds of the amplifier's (derivation, section 9.1). With wire and via resistance extracted as well, `make rc-record` reads 4.67 dB there, 0.12 dB above the capacitance-only figure, and every row of the noise, ac and sp benches is met at tt and ss_hot (datasheet, section 10.3). The layout script prints 0.86 ohm from each input to the cancelling pair's gates and 0.80 ohm to the input devices' sources. The two stretch rows are missed. The drawn leaves pass DRC and LVS in `signoff/core.toml` (SIGNOFF PASS in the same CI run), lna_core on 18,821 um2 and sf_buffer on 1,457 um2, and the kit's antenna deck, which signoff does not run, finds no violation on either (`make antenna` in the same CI run). The crossings of the ranges, the noise figure included, are recorded in `doc/crossings.md`.
 
 The real-number model (`model/nailna_model.sv`, described in `doc/model.md`) takes its parameters at each corner from block simulations of the same netlists (operating-point conductances and 100 MHz capacitance and loss matrices of each RF device at its bias, the passives, the bias lines' settling) and solves a five-node reduction of the half circuit for gain and noise figure. The model bench compares its 5 GHz gain with a small-signal run of the whole circuit, extracted core included. Because the model is built from the same netlists, a slip in a block moves the model and the transistors together (with the beta multiplier's resistor ten times too long, both read 12.91 dB at tt), so model_agree guards the reduction and the model's code, and the rows on the transistors catch slips in the blocks. The model bench then wakes the model with the sequencer RTL at 127 EN leads and holds its gain at READY within 0.5 dB of steady state. The seq bench runs the RTL around the model on a parameter set written for that test, and no bench reads a committed result. The model carries no IIP3, since its prediction missed the transistors by 3 to 12 dB. The rows of the model and of the sequencer are listed in the following table, from the same CI run.
 
@@ -114,7 +117,7 @@ The real-number model (`model/nailna_model.sv`, described in `doc/model.md`) tak
 
 The errors at 3.5 and 7 GHz, which no row judges, are at most 0.003 and 0.097 dB. The four planted faults of the specification are `[[fault]]` entries: the start-up kicker on the wrong node (caught by startup and startup_current at every corner) and the beta multiplier's resistor ten times too long (caught by gain at every corner, -5.1 to 5.6 dB), both in cgm_bias, which stays a schematic; a missing via on VBNC in the drawn core (caught by LVS in `signoff/core.toml`); and READY one clock early in the RTL (caught by seq_bench).
 
-The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (first in `signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s, and again with the same figures in the CI run at e5c43bd) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
+The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (first in `signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s, and again with the same figures in the CI run at 467279b) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
 
 | Row | Specification | Slow | Fast | Margin | Status |
 |---|---|---|---|---|---|

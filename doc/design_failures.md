@@ -202,7 +202,7 @@ With 5.0 nH loads, RL1 and RL2 at 4 x 10 um and C1 and C2 at 34 x 34 um, the dra
 
 With the new loads, the wake bench read a gain step at READY of 0.23 dB at tt in every EN phase (run f_wake_tt), against 0.03 dB before. The bias lines were within 0.2 mV of their final values at READY. READY rises 0.4 ns after a clock edge, and the bench's trapezoidal integration (trtol=1) cuts its step at that edge. The 5 GHz amplitude across LP and LN then dipped by 0.25 dB for about 1 ns, in the fit window that starts at READY, with no common-mode disturbance (run wk_lr_save_tt). The EN-ahead scenario rerun up to 263 ns with Gear integration and a 5 ps step limit read the amplitude in that window within 0.001 dB of its value 3 ns earlier, where the trapezoidal run read 0.245 dB (run wk_lr_gear_tt). The artefact came with the loads alone, since the EN-ahead scenario read 0.23 dB with only RL1, RL2 and the load inductors changed and 0.007 dB with only C1, C2 and the gate resistors changed (runs wk_lr_tt and wk_crg_tt). The higher Q of the new tank is the likely reason, which was not examined further. The bench was left unchanged, because Gear at 5 ps takes about six times as long, and the bench's 0.23 dB stays inside the 0.5 dB row. Both runs are on the extracted core with the new values written into its netlist.
 
-Resolved by the wake-integration record (`make record-wake-integration`, run wake-integration at commit 66876a6, extracted). The wake benches now keep the trapezoidal rule with breakpoints every 25 ps while the tone is on, and every scenario at every corner reads its step within 0.02 dB of a Gear run at a 5 ps step limit whose reference is on Gear as well (largest difference 0.019 dB, ss_hot, EN ahead). The steps now read -0.11 to -0.01 dB. The record is in the datasheet, section 8.
+Resolved by the wake-integration record (`make record-wake-integration`, run wake-integration at commit 66876a6, extracted). The wake benches now keep the trapezoidal rule with breakpoints every 25 ps while the tone is on, and every scenario at every corner reads its step within 0.02 dB of a Gear run at a 5 ps step limit whose reference is on Gear as well (largest difference 0.019 dB, ss_hot, EN ahead). The steps now read -0.11 to -0.01 dB, and the gain after READY reads 0.67 dB lower at tt than before (23.59 dB), within 0.14 dB of the small-signal gain at 5 GHz. The record is in the datasheet, section 8.
 
 ## 45. IIP3 at ss_cold on the redrawn layout
 
@@ -244,3 +244,7 @@ The gain rows of `signoff/core.toml` (core_gain and buffer_gain) took their bias
 ## 51. IIP3 read through Gear's damping at a 4 ps step
 
 The iip3 bench ran its two-tone records with the configuration's Gear integration at a 4 ps step limit. Halving the step moved IIP3 at 5.0 GHz and ss_cold from -10.247 to -9.882 dBm and halving it again to -9.789 dBm (runs step/iip3_ss_cold_4p, _2p and _1p, extracted), so the bench's figure carried about 0.49 dB of solver error, more than a tenth of the row's margin. With the tones at 5.8 and 5.9 GHz Gear read -21.53 dBm at 4 ps and -21.85 dBm at 2 ps. Gear's numerical damping acts as extra loss in the high-Q load tank and moves gain and intercept together. The trapezoidal rule has no such damping. At 4 ps it read -9.884 dBm at 5.0 GHz and -21.864 dBm at 5.8 GHz, and at 2 ps -9.789 and -21.906 dBm (runs step/trap_ss_cold_4p, _2p, trap58_ss_cold_4p, _2p), which puts its error at 4 ps at about 0.13 and 0.06 dB against the extrapolated step-free figure, for the same run time. The iip3 and iip3_peak benches now set the trapezoidal rule before each transient. The clock is held still in both benches, so no logic edge falls inside their records (the hazard of design failure 44).
+
+## 52. Step limits tried for the wake benches' tone window
+
+Three ways of holding the wake benches' steps small while the tone is on failed at tt on the EN-ahead scenario (runs wake2/price). A tighter trtol of 0.03 stopped the run at 0.1 ps with "timestep too small" at VDDB's branch, because trtol tightens the steps of the whole circuit and the first steps after the operating point no longer converged, and trtol=0.1 still read the step 0.041 dB from Gear at a 5 ps limit. A breakpoint pulse with zero width set breakpoints in its first period only, which a short test deck showed and ngspice does not report. Breakpoints every 30 ps read the step 0.033 dB from Gear. The benches now use a pulse whose ramps, width and gap are all 25 ps, 0.003 dB from Gear there (section 44).
