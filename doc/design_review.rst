@@ -445,7 +445,8 @@ without a row.
        highest, with tones straddling it on the 100 MHz grid. A core whose
        IIP3 holds at its gain peak comes next, with its row.
      - ``iip3_peak`` at every corner of the sign-off run (stretch row
-       ``iip3_peak`` against the specification's -12 dBm, gating nothing),
+       ``iip3_peak_stretch`` against the specification's -12 dBm, gating
+       nothing),
        ``tests/test_iip3_peak.py`` (two unequal humps in both orders, a peak
        off the grid, a peak at 7.0 GHz), ``make record-iip3-band``
        (datasheet, section 6.3)
@@ -456,8 +457,9 @@ without a row.
      - Benches first: ripple, peak frequency, the gain's fall inside UWB
        channels 2 and 5 and the group delay at their centres, from a 10 MHz
        sweep. A flatter core comes next, with its row.
-     - ``ac`` with ``meas.band`` at every corner of the sign-off run (no row
-       yet), ``tests/test_band.py`` (a closed-form two-tank network through
+     - ``ac`` with ``meas.band`` at every corner of the sign-off run (stretch
+       row ``gain_ripple_stretch`` against the 6 dB band budget, gating
+       nothing), ``tests/test_band.py`` (a closed-form two-tank network through
        ngspice)
    * - H3
      - The wake benches' trapezoidal integration read a gain step at READY of

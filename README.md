@@ -93,13 +93,13 @@ The project holds rows of its own in the same run, listed in the following table
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures as minimum, typical and maximum over the corners, with their curves, the supply power at every corner and the pins. IIP3 holds at the specification's tones only. With the tones at 5.5 to 6.5 GHz, around the gain peak near 5.8 GHz, it falls below -12 dBm, to -15.7 dBm at tt and -20.7 dBm at ss_cold (`make record-iip3-band`, run iip3-band-trap, datasheet section 6.3).
 
-The figures below judge IIP3 and gain across the band and have no row of the specification yet: the next issue redesigns the core against them. The gain figures come from the ac bench of run ci-467279b. iip3_peak_dbm is a stretch row of the project (held against the specification's -12 dBm, printed, gating nothing), added after that run, so its figures come from `signoff sim signoff/nailna.toml iip3_peak` at each corner on the same circuit and bench (runs main/trap_iip3_peak_tt and main/peak_CORNER, extracted).
+The figures below judge IIP3 and gain across the band and have no row of the specification yet: the next issue redesigns the core against them. The gain figures come from the ac bench of run ci-467279b. Two stretch rows of the project, printed and gating nothing, hold two of them: iip3_peak_stretch against the specification's -12 dBm, and gain_ripple_stretch against the ripple of at most 6 dB of the architecture's band budget. Both were added after that run. The ripple is the same figure of the same ac bench, and the figures of iip3_peak come from `signoff sim signoff/nailna.toml iip3_peak` at each corner on the same circuit and bench (runs main/trap_iip3_peak_tt and main/peak_CORNER, extracted).
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | iip3_peak_dbm | IIP3, -40 dBm per tone straddling the gain maximum | -16.18 dBm | -21.86 dBm | -19.13 dBm | -13.89 dBm | -14.53 dBm | no row yet: the next issue redesigns the core against it; below the specification's -12 dBm at every corner (stretch row missed) |
 | tones of that pair | | 5.8, 5.9 GHz | 5.8, 5.9 GHz | 5.7, 5.8 GHz | 5.9, 6.0 GHz | 5.8, 5.9 GHz | |
-| gain_ripple_db | highest minus lowest gain, 3.5 to 7 GHz at 10 MHz | 14.15 dB | 16.96 dB | 15.50 dB | 12.89 dB | 12.13 dB | no row yet: the next issue redesigns the core against it |
+| gain_ripple_db | highest minus lowest gain, 3.5 to 7 GHz at 10 MHz | 14.15 dB | 16.96 dB | 15.50 dB | 12.89 dB | 12.13 dB | no row yet: the next issue redesigns the core against it; above the 6 dB budget at every corner (stretch row missed) |
 | gain_peak_ghz | frequency of the highest gain | 5.85 GHz | 5.80 GHz | 5.77 GHz | 5.90 GHz | 5.82 GHz | no row yet |
 | ch2_fall_db, ch5_fall_db | gain fall inside channel 2 and channel 5 | 2.67, 3.54 dB | 2.75, 4.78 dB | 2.77, 4.23 dB | 2.58, 2.81 dB | 2.61, 2.68 dB | no row yet: the next issue redesigns the core against it |
 | ch2_delay_ps, ch5_delay_ps | group delay at 3.9936 and 6.4896 GHz | 47.1, 141.1 ps | 44.9, 122.5 ps | 47.9, 121.5 ps | 47.6, 146.5 ps | 50.9, 132.5 ps | no row yet: the next issue redesigns the core against it |

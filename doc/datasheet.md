@@ -169,7 +169,7 @@ IIP3 falls below the specification's -12 dBm from about 5.5 to 6.5 GHz, around t
 
 ### 6.4 Gain and IIP3 at the gain maximum
 
-The ac bench reads the gain from 3.5 to 7 GHz at 10 MHz steps, and the iip3_peak bench runs the two-tone test with its tones straddling every gain maximum within 1 dB of the highest. Their figures have no row of the specification yet, because the next issue redesigns the core against them; each is marked "no row yet". The gain figures come from the ac bench of run ci-467279b. The iip3_peak bench is held by a stretch row of the project against the specification's -12 dBm, printed and gating nothing, which was added after that run, so its figures come from `signoff sim signoff/nailna.toml iip3_peak --samples 0 -j 1` at each corner on the same circuit and bench (runs main/trap_iip3_peak_tt and main/peak_ss_cold to main/peak_ff_hot, extracted). They are given in the following table.
+The ac bench reads the gain from 3.5 to 7 GHz at 10 MHz steps, and the iip3_peak bench runs the two-tone test with its tones straddling every gain maximum within 1 dB of the highest. Their figures have no row of the specification yet, because the next issue redesigns the core against them; each is marked "no row yet". The gain figures come from the ac bench of run ci-467279b. Two stretch rows of the project, printed and gating nothing, hold two of them: iip3_peak_stretch against the specification's -12 dBm, and gain_ripple_stretch against the ripple of at most 6 dB of the architecture's band budget. Both were added after that run; the ripple is the same figure of the same ac bench, and the figures of the iip3_peak bench come from `signoff sim signoff/nailna.toml iip3_peak --samples 0 -j 1` at each corner on the same circuit and bench (runs main/trap_iip3_peak_tt and main/peak_ss_cold to main/peak_ff_hot, extracted). They are given in the following table.
 
 | Figure | Condition | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|
@@ -185,7 +185,7 @@ The ac bench reads the gain from 3.5 to 7 GHz at 10 MHz steps, and the iip3_peak
 | Group delay, channel 2 centre | 3.9936 GHz, no row yet | 47.1 | 44.9 | 47.9 | 47.6 | 50.9 | ps |
 | Group delay, channel 5 centre | 6.4896 GHz, no row yet | 141.1 | 122.5 | 121.5 | 146.5 | 132.5 | ps |
 
-IIP3 at the gain maximum misses the specification's -12 dBm at every corner, by 1.9 dB at ff_cold and 9.9 dB at ss_cold, although the specification states its limit for tones at 5.0 and 5.1 GHz only. At ss_cold and ss_hot the IM3 slope there falls to 2.79 and 2.93, which suggests that the -34 dBm pair is leaving the small-signal range at the peak (not examined further); the figure is the intercept at -40 dBm. The gain's peak sits at 5.77 to 5.90 GHz, on the 5.725 to 5.850 GHz WLAN band, 12 to 17 dB above the lowest in-band gain.
+IIP3 at the gain maximum misses the specification's -12 dBm at every corner, by 1.9 dB at ff_cold and 9.9 dB at ss_cold, although the specification states its limit for tones at 5.0 and 5.1 GHz only. At ss_cold and ss_hot the IM3 slope there falls to 2.79 and 2.93, which suggests that the -34 dBm pair is leaving the small-signal range at the peak (not examined further); the figure is the intercept at -40 dBm. The gain's peak sits at 5.77 to 5.90 GHz, on the 5.725 to 5.850 GHz WLAN band, 12 to 17 dB above the lowest in-band gain, against the 6 dB of the band budget. The group delays and the falls inside the channels have no budget yet and no row.
 
 ## 7. Supply power at every corner
 
