@@ -21,7 +21,10 @@
 
 * Each run settles for settle, then records one 10 ns period. The record starts
 * 1 ns early, so that meas.iip3 can check that the products no longer move.
-.param settle = 10n
+* 5 ns: at ss_cold, with tones at 5.0/5.1 and at the gain peak 5.8/5.9 GHz,
+* one-period windows starting anywhere from 4.5 to 10 ns read IIP3 within
+* 0.015 dB of each other (design failure 53).
+.param settle = 5n
 .csparam record_start = {settle - 1n}
 .csparam record_stop  = {settle + 10n}
 

@@ -31,8 +31,9 @@
 .csparam tone_high = {tone_high}
 
 * Each run settles for settle, then records one 10 ns period and 1 ns more
-* ahead of it for the drift check of meas.iip3.
-.param settle      = 10n
+* ahead of it for the drift check of meas.iip3. 5 ns, as in the iip3 bench
+* (design failure 53).
+.param settle      = 5n
 .param record_step = 4p
 .csparam record_start  = {settle - 1n}
 .csparam record_stop   = {settle + 10n}

@@ -28,8 +28,10 @@ CLN     outn  0     200f
 .control
 set num_threads=1
 save i(vdd)
-* average over four whole clock periods after the start-up transient
-tran 100p 500n
+* average over four whole clock periods after the start-up transient. No RF
+* tone, so the step may grow to 1 ns; the clock edges are breakpoints. Against
+* a 100 ps limit the current moved by 0.7 nA at ff_hot (design failure 53).
+tran 100p 500n 0 1n
 meas tran i_avg avg i(vdd) from=375n to=500n
 let i_pd_ua = -1e6*i_avg
 print i_pd_ua

@@ -28,7 +28,9 @@ CLN     outn  0     200f
 .control
 set num_threads=1
 save i(vdd) vdd
-tran 100p 500n
+* No RF tone, so the step may grow to 1 ns; the clock edges are breakpoints.
+* Against a 100 ps limit the average moved by 1e-5 mW at tt (design failure 53).
+tran 100p 500n 0 1n
 let supply_mw = -1000*i(vdd)*v(vdd)
 meas tran p_active_mw avg supply_mw from=375n to=500n
 meas tran i_avg avg i(vdd) from=375n to=500n

@@ -248,3 +248,7 @@ The iip3 bench ran its two-tone records with the configuration's Gear integratio
 ## 52. Step limits tried for the wake benches' tone window
 
 Three ways of holding the wake benches' steps small while the tone is on failed at tt on the EN-ahead scenario (runs wake2/price). A tighter trtol of 0.03 stopped the run at 0.1 ps with "timestep too small" at VDDB's branch, because trtol tightens the steps of the whole circuit and the first steps after the operating point no longer converged, and trtol=0.1 still read the step 0.041 dB from Gear at a 5 ps limit. A breakpoint pulse with zero width set breakpoints in its first period only, which a short test deck showed and ngspice does not report. Breakpoints every 30 ps read the step 0.033 dB from Gear. The benches now use a pulse whose ramps, width and gap are all 25 ps, 0.003 dB from Gear there (section 44).
+
+## 53. CI over its core-minute budget with the peak bench at every corner
+
+With the stretch rows of the band figures, `signoff run` ran the iip3_peak bench at every corner, and `.ci/run` on a clean clone at commit 02a0d9d was green in 25.0 minutes but took 160.4 core-minutes (user 9540 s, sys 86 s), over the 150 of the budget. The iip3_peak runs took 18.7 of them (197 to 264 s a corner), and the other benches ran up to 37% longer than in the run before at the same settings (iip3 838 against 1145 s over five corners, wake_aperture the same), on a machine loaded with eight runs at once. The wake benches were about half of the total (82 core-minutes with the main job) and the two-tone benches about 45. The wake benches' integration is held by the record of section 44 and was left alone. The two-tone benches settled for 10 ns before their one-period record, where the record needs less: at ss_cold the one-period windows of one 20 ns run, started every 0.5 ns from 2 to 10 ns, read IIP3 within 0.015 dB of each other from 4.5 ns on, both with tones at 5.0/5.1 GHz (-9.872 to -9.885 dBm) and at the gain peak at 5.8/5.9 GHz (-21.864 to -21.871 dBm), while windows from 2 to 3.5 ns read up to 1.4 dB off (runs prof/S1 and prof/S2, extracted). The power and pd benches stepped at 100 ps over 500 ns with no RF tone. Both two-tone benches now settle for 5 ns, and the power and pd benches allow a 1 ns step between the clock edges. At five corners the iip3 bench then read 0.002 to 0.023 dB higher than with 10 ns (-9.877 against -9.884 dBm at ss_cold), iip3_peak within 0.006 dB (runs main/s5_iip3 and main/s5_iip3_peak), power 26.665 mW against 26.665 mW at tt and pd 0.790 against 0.791 uA at ff_hot (runs main/s5_power and main/s5_pd). The band record of datasheet section 6.3 was made with 10 ns of settling and was not rerun.
