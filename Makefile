@@ -14,9 +14,9 @@ LEAVES   := lna_core sf_buffer cgm_bias pd_switch
 NETLISTS := $(LEAVES:%=build/ip/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists seq venv run test pytest seq-test signoff pending opoint clean
+.PHONY: all netlists seq top venv run test pytest seq-test signoff pending opoint clean
 
-all: netlists seq
+all: netlists seq top
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -47,6 +47,15 @@ build/seq/nailna_seq.spice: build/seq/nailna_seq.v build/seq/nailna_seq_raw.spic
 # The RTL runs in sign-off (bench seq); the gate netlist runs here.
 seq-test: build/seq/nailna_seq.v
 	tclsh tb/run_seq.tcl -gates
+
+# ------------------------------------------------------------------------------
+# The top level's analog part, for benches that hold the sequencer static
+# ------------------------------------------------------------------------------
+
+top: build/top/nailna_rf.spice
+
+build/top/nailna_rf.spice: ip/nailna.spice flow/nailna_rf.tcl
+	tclsh flow/nailna_rf.tcl ip/nailna.spice $@
 
 # ------------------------------------------------------------------------------
 # Python environment for the measurement code

@@ -40,15 +40,17 @@
 .csparam record_step   = {record_step}
 .csparam period_points = {floor(10n / record_step + 0.5)}
 
-* supplies, the bench's own cells on vddb
+* supply
 VDD     vdd   0     {vdd}
-VDDB    vddb  0     {vdd}
-VEN     en_s  0     {vdd}
-VRST    rst_s 0     {vdd}
-VCLK    clk_s 0     0
-XBEN    en    en_s  vddb 0 sg13g2_buf_1
-XBRST   rst_n rst_s vddb 0 sg13g2_buf_1
-XICLK   clk   clk_s vddb 0 sg13g2_inv_1
+
+* The sequencer is static through these runs, in its state after wake-up: EN
+* high and the clock still, EN_A high and FC low. The bench therefore drives
+* nailna_rf, the top level without its sequencer (build/top/nailna_rf.spice,
+* made from ip/nailna.spice), from those two levels. With the sequencer's kit
+* cells in the deck, and its flops held by .ic, a run took 2.4 times as long
+* and read IIP3 within 0.001 dB at ss_cold (design failure 53).
+VENA    en_a  0     {vdd}
+VFC     fc    0     0
 
 * two tones in series, differential 50 ohm source, 1 V ac for the sweep
 Vlow    sp    smid  dc 0 ac 1 sin(0 {tone} {tone_low})
@@ -56,19 +58,16 @@ Vhigh   smid  sn    dc 0 sin(0 {tone} {tone_high})
 Rsp     sp    inp   {rsource / 2}
 Rsn     sn    inn   {rsource / 2}
 
-Xdut    vdd 0 inp inn outp outn clk rst_n en ready nailna
+Xdut    vdd 0 inp inn outp outn en_a fc nailna_rf
 
 * mixer input
 CLP     outp  0     200f
 CLN     outn  0     200f
 
-* The transient runs start from the sequencer's state after wake-up. The ac
-* sweep takes no .ic and runs at the ac bench's operating point, where it reads
-* the ac bench's gain.
-.param seq_done = 1
-.include seq_state.spice
+* The ac sweep and the transient runs share one operating point, with FC held
+* low as after wake-up (design failure 49).
 
-.include ../ip/nailna.spice
+.include ../build/top/nailna_rf.spice
 
 .control
 set num_threads=1

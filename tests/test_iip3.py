@@ -428,11 +428,9 @@ def cubic_a3(intercept, a1, rin=RIN):
 
 
 def bench_on(stage, edit=None):
-    """The bench with a stand-in stage for the top level, which has no sequencer to hold."""
-    deck, count = re.subn(r"(?m)^\.include \.\./ip/nailna\.spice$", f".include {stage.name}",
+    """The bench with a stand-in stage for the top level's analog part."""
+    deck, count = re.subn(r"(?m)^\.include \.\./build/top/nailna_rf\.spice$", f".include {stage.name}",
                           BENCH.read_text())
-    assert count == 1
-    deck, count = re.subn(r"(?m)^\.include seq_state\.spice$", "", deck)
     assert count == 1
     return edit(deck) if edit else deck
 
@@ -613,10 +611,13 @@ def test_fifth_order_stage_fails_slope_row(tmp_path, measure, slope):
 # Tone frequencies from one parameter
 # ------------------------------------------------------------------------------
 
-def test_bench_holds_the_sequencer_done():
+def test_bench_holds_the_sequencer_levels():
+    # The analog part runs at the sequencer's levels after wake-up: EN_A high, FC low
     deck = BENCH.read_text()
-    assert re.search(r"(?m)^\.param seq_done = 1$", deck)
-    assert re.search(r"(?m)^\.include seq_state\.spice$", deck)
+    assert re.search(r"(?m)^VENA\s+en_a\s+0\s+\{vdd\}$", deck)
+    assert re.search(r"(?m)^VFC\s+fc\s+0\s+0$", deck)
+    assert re.search(r"(?m)^Xdut\s+vdd 0 inp inn outp outn en_a fc nailna_rf$", deck)
+    assert not re.search(r"(?m)^X\S*\s.*\snailna$", deck)
 
 
 def test_bench_tone_parameter(tmp_path, measure):

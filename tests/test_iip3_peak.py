@@ -15,7 +15,7 @@ from conftest import ROOT, assert_fails, run_ngspice, write_wrdata, deck_levels_
 BENCH = ROOT / "benches" / "iip3_peak.sp"
 CUBIC_STAGE = ROOT / "tests" / "cases" / "cubic_stage.sp"
 NETWORKS = ROOT / "tests" / "cases" / "tank_network.sp"
-DUT_LINE = "Xdut    vdd 0 inp inn outp outn clk rst_n en ready nailna"
+DUT_LINE = "Xdut    vdd 0 inp inn outp outn en_a fc nailna_rf"
 
 RIN = 100.0
 CUBIC_A1 = 10.0
@@ -129,10 +129,8 @@ FINE_STEP = ".param record_step=1p\n"
 
 
 def bench_on(case):
-    deck, count = re.subn(r"(?m)^\.include \.\./ip/nailna\.spice$",
+    deck, count = re.subn(r"(?m)^\.include \.\./build/top/nailna_rf\.spice$",
                           f".include {CUBIC_STAGE.name}\n.include {NETWORKS.name}", BENCH.read_text())
-    assert count == 1
-    deck, count = re.subn(r"(?m)^\.include seq_state\.spice$", "", deck)
     assert count == 1
 
     chain = [f"Xahead   inp inn cinp cinn {case.ahead}"]
@@ -140,7 +138,7 @@ def bench_on(case):
     if case.behind:
         chain.append(f"Xbehind  coutp coutn outp outn {case.behind}")
         outputs = "coutp coutn"
-    chain.append(f"Xdut     vdd 0 cinp cinn {outputs} clk rst_n en ready nailna")
+    chain.append(f"Xdut     vdd 0 cinp cinn {outputs} en_a fc nailna_rf")
     assert deck.count(DUT_LINE) == 1
     deck = deck.replace(DUT_LINE, "\n".join(chain))
     return deck.replace("\n.end\n", f"\n{FINE_STEP}{case.edit}.end\n")
@@ -267,10 +265,9 @@ def test_level_file_from_one_parameter(tmp_path, measure):
 
 def test_flat_gain_has_no_maximum(tmp_path, measure):
     # The cubic stage alone has the same gain at every point of the sweep
-    deck, count = re.subn(r"(?m)^\.include \.\./ip/nailna\.spice$", f".include {CUBIC_STAGE.name}",
+    deck, count = re.subn(r"(?m)^\.include \.\./build/top/nailna_rf\.spice$", f".include {CUBIC_STAGE.name}",
                           BENCH.read_text())
     assert count == 1
-    deck = re.sub(r"(?m)^\.include seq_state\.spice$", "", deck)
     shutil.copy(CUBIC_STAGE, tmp_path / CUBIC_STAGE.name)
     run_ngspice(tmp_path, deck, "iip3_peak.sp")
     assert (tmp_path / "level.txt").read_text().split("\n")[:2] == ["maxima = 0", "pairs = 0"]

@@ -108,7 +108,7 @@ The run behind the figures is listed in the following table. It was made on 2026
 |---|---|
 | ci-467279b | `bash .ci/run`, whose `make test` runs `signoff run signoff/nailna.toml` after `make all layout` |
 
-The iip3 bench runs its deck once at -40 dBm and once at -34 dBm per tone, each time reading one 10 ns period after 5 ns of settling with the sequencer held in its state after wake-up (10 ns before design failure 53), and the row reads the intercept at the lower level. The wake figures come from five benches (section 8). The earlier datasheet runs (sheet-*, 2026-12-23) were made on the design before the RF path was redrawn and the loads were changed. Only sheet-op is still quoted, for the DC levels of section 4.
+The iip3 bench runs its deck once at -40 dBm and once at -34 dBm per tone, each time reading one 10 ns period after 5 ns of settling. It drives the top level without its sequencer (nailna_rf, made from ip/nailna.spice by flow/nailna_rf.tcl) with EN_A high and FC low, the sequencer's static levels after wake-up (before design failure 53 it settled for 10 ns with the sequencer's kit cells in the deck, held in that state), and the row reads the intercept at the lower level. The wake figures come from five benches (section 8). The earlier datasheet runs (sheet-*, 2026-12-23) were made on the design before the RF path was redrawn and the loads were changed. Only sheet-op is still quoted, for the DC levels of section 4.
 
 ### 6.2 Characteristics
 
