@@ -55,7 +55,7 @@ The inputs carry the chokes' DC drop (tens of millivolts) and must be driven thr
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of `.ci/run` at commit 467279b on 2026-12-24 (run ci-467279b: SIGNOFF PASS for `signoff/core.toml` and `signoff/nailna.toml`, 21.5 minutes and 120.4 core-minutes on 8 cores with the main job included, empty HOME), at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at tt and at ss_hot. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the limit.
+The figures below come from the clean-clone CI run of `.ci/run` at commit 45421c9 on 2026-12-24 (run ci-45421c9: SIGNOFF PASS for `signoff/core.toml` and `signoff/nailna.toml`, 24.6 minutes and 146.1 core-minutes on 8 cores with the main job included, empty HOME), at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at tt and at ss_hot. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the limit.
 
 | Row | Specification | Typical | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -63,17 +63,17 @@ The figures below come from the clean-clone CI run of `.ci/run` at commit 467279
 | nf | Noise figure 3.5 to 7 GHz, at most 5.0 dB | 3.81 dB | 4.55 dB | ss_hot | 0.45 dB | met, extracted |
 | nf_mismatch | Noise figure, 20 mismatch samples at tt, at most 5.0 dB | 3.81 to 3.86 dB | 3.86 dB | tt sample 7 | 1.14 dB | met, extracted |
 | s11 | Sdd11 3.5 to 7 GHz, at most -7 dB | -13.5 dB | -12.0 dB | ss_hot | 5.0 dB | met, extracted |
-| iip3 | IIP3, tones of -40 dBm at 5.0 and 5.1 GHz, at least -12 dBm | -7.44 dBm | -9.88 dBm | ss_cold | 2.12 dB | met, extracted |
+| iip3 | IIP3, tones of -40 dBm at 5.0 and 5.1 GHz, at least -12 dBm | -7.43 dBm | -9.88 dBm | ss_cold | 2.12 dB | met, extracted |
 | k_min | Rollett K, 0.1 to 20 GHz, at least 1 | 12.9 | 10.9 | ss_hot | 9.9 | met, extracted |
 | delta_max | abs(Delta), 0.1 to 20 GHz, below 1 | 0.406 | 0.458 | ss_cold | 0.54 | met, extracted |
 | startup | Bias start-up on a supply ramp, at most 1000 ns | 174 ns | 182 ns | ss_cold | 818 ns | met, schematic cgm_bias in the whole circuit |
 | power | Active supply power, tt only, at most 32 mW | 26.7 mW | 26.7 mW | tt | 5.3 mW | met, extracted |
-| ipd | Powered-down current, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.791 uA | ff_hot | 4.2 uA | met, extracted |
+| ipd | Powered-down current, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.790 uA | ff_hot | 4.2 uA | met, extracted |
 | t_ready | Enable to READY, worst clock phase, at most 300 ns | 218.1 ns | 218.4 ns | ss_cold | 81.6 ns | met, extracted |
 | ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.025 dB | 0.110 dB | ss_cold | 0.39 dB | met, extracted |
 | function | 5 GHz gain after READY, transient, at least 11 dB | 23.6 dB | 22.9 dB | ss_hot | 11.9 dB | met, extracted |
 | nf_stretch | Stretch: noise figure, worst corner, at most 4.0 dB | 3.81 dB | 4.55 dB | ss_hot | -0.55 dB | missed (stretch) |
-| ipd_stretch | Stretch: powered-down current, at most 0.5 uA | ff_hot only | 0.791 uA | ff_hot | -0.29 uA | missed (stretch) |
+| ipd_stretch | Stretch: powered-down current, at most 0.5 uA | ff_hot only | 0.790 uA | ff_hot | -0.29 uA | missed (stretch) |
 
 The t_ready and ready_gain rows read the `wake` bench, which holds the two clock-phase extremes (EN just ahead of a clock edge, the shortest fast charge, and just after one, the longest count). The four mode changes of the wake-up have benches of their own and are judged by rows of the project with the specification's limits, in the table below. EN inside the first flop's aperture gives the longest time to READY, 219.3 ns at ss_cold.
 
@@ -83,7 +83,7 @@ The project holds rows of its own in the same run, listed in the following table
 |---|---|---|---|---|---|
 | nf_margin | Noise figure at ss_hot, at most 4.7 dB | 4.55 dB | ss_hot | 0.15 dB | met, extracted |
 | nf_margin_mismatch | Noise figure at ss_hot, 20 mismatch samples, mean plus three sigma at most 5.0 dB | 4.68 dB (samples 4.52 to 4.69 dB) | ss_hot | 0.32 dB | met, extracted |
-| im3_slope | IM3 slope between -40 and -34 dBm per tone, 2.7 to 3.3 | 3.10 to 3.16 | ss_cold | 0.14 | met, extracted |
+| im3_slope | IM3 slope between -40 and -34 dBm per tone, 2.7 to 3.3 | 3.10 to 3.15 | ss_cold | 0.15 | met, extracted |
 | t_ready_aperture, _falling, _burst, _pulse | Enable to READY in each mode change, at most 300 ns | 219.3, 204.7, 189.1, 194.4 ns | ss_cold | 80.7 ns | met, extracted |
 | ready_gain_aperture, _falling, _burst, _pulse | Gain step at READY in each mode change, at most 0.5 dB | 0.031, 0.053, 0.097, 0.026 dB | ss_cold (pulse: tt) | 0.40 dB | met, extracted |
 | startup_current | Settled branch current of the beta multiplier over its design current (derivation, section 10), 0.7 to 1.3 | 0.90 to 1.18 | ff_hot | 0.12 | met, schematic cgm_bias in the whole circuit |
@@ -93,11 +93,11 @@ The project holds rows of its own in the same run, listed in the following table
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures as minimum, typical and maximum over the corners, with their curves, the supply power at every corner and the pins. IIP3 holds at the specification's tones only. With the tones at 5.5 to 6.5 GHz, around the gain peak near 5.8 GHz, it falls below -12 dBm, to -15.7 dBm at tt and -20.7 dBm at ss_cold (`make record-iip3-band`, run iip3-band-trap, datasheet section 6.3).
 
-The figures below judge IIP3 and gain across the band and have no row of the specification yet: the next issue redesigns the core against them. The gain figures come from the ac bench of run ci-467279b. Two stretch rows of the project, printed and gating nothing, hold two of them: iip3_peak_stretch against the specification's -12 dBm, and gain_ripple_stretch against the ripple of at most 6 dB of the architecture's band budget. Both were added after that run. The ripple is the same figure of the same ac bench, and the figures of iip3_peak come from `signoff sim signoff/nailna.toml iip3_peak` at each corner on the same circuit and bench (runs main/trap_iip3_peak_tt and main/peak_CORNER, extracted).
+The figures below judge IIP3 and gain across the band and have no row of the specification yet: the next issue redesigns the core against them. They come from the same sign-off run (ci-45421c9). Two stretch rows of the project, printed and gating nothing, hold two of them: iip3_peak_stretch against the specification's -12 dBm, and gain_ripple_stretch against the ripple of at most 6 dB of the band budget in the architecture document (section 4, Budgets). Both are missed at every corner.
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| iip3_peak_dbm | IIP3, -40 dBm per tone straddling the gain maximum | -16.18 dBm | -21.86 dBm | -19.13 dBm | -13.89 dBm | -14.53 dBm | no row yet: the next issue redesigns the core against it; below the specification's -12 dBm at every corner (stretch row missed) |
+| iip3_peak_dbm | IIP3, -40 dBm per tone straddling the gain maximum | -16.19 dBm | -21.87 dBm | -19.14 dBm | -13.89 dBm | -14.53 dBm | no row yet: the next issue redesigns the core against it; below the specification's -12 dBm at every corner (stretch row missed) |
 | tones of that pair | | 5.8, 5.9 GHz | 5.8, 5.9 GHz | 5.7, 5.8 GHz | 5.9, 6.0 GHz | 5.8, 5.9 GHz | |
 | gain_ripple_db | highest minus lowest gain, 3.5 to 7 GHz at 10 MHz | 14.15 dB | 16.96 dB | 15.50 dB | 12.89 dB | 12.13 dB | no row yet: the next issue redesigns the core against it; above the 6 dB budget at every corner (stretch row missed) |
 | gain_peak_ghz | frequency of the highest gain | 5.85 GHz | 5.80 GHz | 5.77 GHz | 5.90 GHz | 5.82 GHz | no row yet |
@@ -117,7 +117,7 @@ The real-number model (`model/nailna_model.sv`, described in `doc/model.md`) tak
 
 The errors at 3.5 and 7 GHz, which no row judges, are at most 0.003 and 0.097 dB. The four planted faults of the specification are `[[fault]]` entries: the start-up kicker on the wrong node (caught by startup and startup_current at every corner) and the beta multiplier's resistor ten times too long (caught by gain at every corner, -5.1 to 5.6 dB), both in cgm_bias, which stays a schematic; a missing via on VBNC in the drawn core (caught by LVS in `signoff/core.toml`); and READY one clock early in the RTL (caught by seq_bench).
 
-The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (first in `signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s, and again with the same figures in the CI run at 467279b) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
+The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (first in `signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s, and again with the same figures in the CI run at 45421c9) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
 
 | Row | Specification | Slow | Fast | Margin | Status |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The two commands below do the whole set-up on a fresh machine. The first runs th
     make venv run
     make venv test
 
-`make run` builds the netlists, the sequencer and the layouts, then runs every bench of `signoff/nailna.toml` at tt (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples. The short benches start first and the five wake benches last, and each bench's figures, rows and wall time are printed as it ends. It fails if any bench fails or misses a row, after every bench has run. In CI's clean clone at commit 467279b (empty HOME, 8 cores), `make venv run` took about 6 minutes, the build and the Python environment included. The longest benches are iip3 and iip3_peak (about 250 s each) and the five wake benches (163 to 258 s each).
+`make run` builds the netlists, the sequencer and the layouts, then runs every bench of `signoff/nailna.toml` at tt (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples. The short benches start first and the five wake benches last, and each bench's figures, rows and wall time are printed as it ends. It fails if any bench fails or misses a row, after every bench has run. In CI's clean clone at commit 45421c9 (empty HOME, 8 cores), `make venv run` took about 5 minutes, the build and the Python environment included. Every bench but the wake benches had printed within about 2 minutes of the build (iip3 97 s, iip3_peak 96 s), and the five wake benches took 121 to 217 s each.
 
 Some targets stay outside CI. `make record-wake MODEL_RUN=<folder>` runs the sequencer RTL around the model at 2,000 EN phases, on the parameters that a run of the model bench (`signoff sim signoff/nailna.toml model --out <folder>`) left in that folder, and `make record-band` runs the model bench at every corner, supply and temperature and sweeps the model's gain and noise figure across the band there. Their results are recorded in the datasheet, section 13. `make record-iip3-band` runs the iip3 bench on the transistors with its tones at 0.5 GHz steps across the band at tt and ss_cold (datasheet, section 6.3), and `make record-wake-integration` runs every wake scenario at every corner beside a copy on Gear integration at a 5 ps step limit and lists the difference of each gain step at READY (datasheet, section 8), and `make record-esd` runs the noise and sp benches at tt with 100 fF from each input to VSS, as a typical RF ESD pair adds (datasheet, section 11.4). Both list their misses. `make datasheet-plots RUN=<folders>` draws the datasheet's curves into `doc/` from the output folders of `signoff sim --out` or `signoff run` (the datasheet, section 12, gives the commands). `make flow` takes the sequencer through the stock flow in `build/flow` and prints its slacks and violations, as the flow bench does in sign-off, on `NUM_CORES` cores from the environment or on at most four. `make flow-png` then copies the flow's own picture of the routed block to `doc/nailna_seq_layout.png`. `make layout-png` draws `doc/lna_core_layout.png` and `doc/sf_buffer_layout.png` from the layouts. `make rc-record` runs the noise, ac and sp benches at tt and ss_hot on a copy of `signoff/nailna.toml` whose drawn leaves are extracted with wire resistance as well, runs the noise bench on the sign-off configuration beside it, and writes their figures and rows, misses too, into the datasheet, section 10.3. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
 

@@ -98,7 +98,7 @@ No maximum RF input power is given. The process specification gives none, and th
 
 ## 6. Electrical characteristics
 
-Every figure in this section comes from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit 467279b (run ci-467279b), at the five corners and, for the mismatch rows, over 20 fixed-seed samples at tt and at ss_hot. In these runs lna_core and sf_buffer are simulated from their Magic-extracted layouts with capacitance only, every RF finger as its own device, while cgm_bias, pd_switch and the sequencer (as kit cells) stay schematics with estimated wire loads. These figures are labelled "extracted" below. Note that signoff labels every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). Only section 13 holds figures of the real-number model, and they are labelled so.
+Every figure in this section comes from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit 45421c9 (run ci-45421c9), at the five corners and, for the mismatch rows, over 20 fixed-seed samples at tt and at ss_hot. In these runs lna_core and sf_buffer are simulated from their Magic-extracted layouts with capacitance only, every RF finger as its own device, while cgm_bias, pd_switch and the sequencer (as kit cells) stay schematics with estimated wire loads. These figures are labelled "extracted" below. Note that signoff labels every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). Only section 13 holds figures of the real-number model, and they are labelled so.
 
 ### 6.1 Runs
 
@@ -106,7 +106,7 @@ The run behind the figures is listed in the following table. It was made on 2026
 
 | Run | Command |
 |---|---|
-| ci-467279b | `bash .ci/run`, whose `make test` runs `signoff run signoff/nailna.toml` after `make all layout` |
+| ci-45421c9 | `bash .ci/run`, whose `make test` runs `signoff run signoff/nailna.toml` after `make all layout` |
 
 The iip3 bench runs its deck once at -40 dBm and once at -34 dBm per tone, each time reading one 10 ns period after 5 ns of settling. It drives the top level without its sequencer (nailna_rf, made from ip/nailna.spice by flow/nailna_rf.tcl) with EN_A high and FC low, the sequencer's static levels after wake-up (before design failure 53 it settled for 10 ns with the sequencer's kit cells in the deck, held in that state), and the row reads the intercept at the lower level. The wake figures come from five benches (section 8). The earlier datasheet runs (sheet-*, 2026-12-23) were made on the design before the RF path was redrawn and the loads were changed. Only sheet-op is still quoted, for the DC levels of section 4.
 
@@ -116,29 +116,29 @@ The characteristics over the five corners are given in the following table. The 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Worst at | Limit | Label | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Gain, lowest in band | 3.5 to 7 GHz, output across 200 fF over available source voltage | 13.17 | 14.58 | 15.65 | dB | ss_hot | at least 11 | extracted | ci-467279b |
-| Gain, peak | 3.5 to 7 GHz, at 5.77 to 5.90 GHz | 27.46 | 28.73 | 30.41 | dB | | | extracted | ci-467279b |
-| Gain at 5 GHz | small signal | 22.65 | 23.45 | 24.02 | dB | | | extracted | ci-467279b |
-| Noise figure, highest in band | 3.5 to 7 GHz, source at 290 K | 3.16 | 3.81 | 4.55 | dB | ss_hot | at most 5.0 | extracted | ci-467279b |
-| Noise figure at 5 GHz | source at 290 K | 2.97 | 3.60 | 4.25 | dB | | | extracted | ci-467279b |
-| Noise figure with mismatch | tt, 20 fixed-seed samples, highest in band | 3.81 | | 3.86 | dB | tt, sample 7 | at most 5.0 | extracted | ci-467279b |
-| Noise figure with mismatch at ss_hot | 20 fixed-seed samples, highest in band, mean plus three sigma | 4.52 | 4.56 (mean) | 4.69 | dB | 4.68 at 3 sigma | at most 5.0 at 3 sigma | extracted | ci-467279b |
-| Sdd11, highest in band | 3.5 to 7 GHz, 100 ohm differential | -13.48 | -13.48 | -12.05 | dB | ss_hot | at most -7 | extracted | ci-467279b |
-| IIP3 | tones of -40 dBm at 5.0 and 5.1 GHz | -9.88 | -7.44 | -6.35 | dBm | ss_cold | at least -12 | extracted | ci-467279b |
-| IIP3 at the higher level | tones of -34 dBm at 5.0 and 5.1 GHz | -10.32 | -7.74 | -6.67 | dBm | ss_cold | | extracted | ci-467279b |
-| IM3 slope | third-order products from -40 to -34 dBm per tone | 3.101 | 3.108 | 3.156 | dB/dB | ss_cold | 2.7 to 3.3 | extracted | ci-467279b |
-| Rollett K, lowest | 0.1 to 20 GHz, 50 ohm ports | 10.9 | 12.9 | 15.9 | | ss_hot | at least 1 | extracted | ci-467279b |
-| abs(Delta), highest | 0.1 to 20 GHz, 50 ohm ports | 0.378 | 0.406 | 0.458 | | ss_cold | below 1 | extracted | ci-467279b |
-| Supply power, active | clock running, after READY | | 26.66 | | mW | tt | at most 32, at tt only | extracted | ci-467279b |
-| Supply current, powered down | EN low, clock running | | | 0.791 | uA | ff_hot | at most 5, at ff_hot only | extracted | ci-467279b |
-| EN to READY | worst of six EN phases | 218.94 | 219.07 | 219.31 | ns | ss_cold | at most 300 | extracted | ci-467279b |
-| Gain step at READY | 5 GHz, against steady state, worst of six EN phases | 0.019 | 0.030 | 0.110 | dB | ss_cold | at most 0.5 | extracted | ci-467279b |
-| Gain at 5 GHz after READY | transient, 2.5 mV available | 22.86 | 23.59 | 24.12 | dB | ss_hot | at least 11 | extracted | ci-467279b |
-| Bias start-up | supply and EN ramped in 200 ns, branch current within 10% of its settled value and kicker below 1% of it | 168.1 | 174.3 | 181.9 | ns | ss_cold | at most 1000 | extracted | ci-467279b |
+| Gain, lowest in band | 3.5 to 7 GHz, output across 200 fF over available source voltage | 13.17 | 14.58 | 15.65 | dB | ss_hot | at least 11 | extracted | ci-45421c9 |
+| Gain, peak | 3.5 to 7 GHz, at 5.77 to 5.90 GHz | 27.46 | 28.73 | 30.41 | dB | | | extracted | ci-45421c9 |
+| Gain at 5 GHz | small signal | 22.65 | 23.45 | 24.02 | dB | | | extracted | ci-45421c9 |
+| Noise figure, highest in band | 3.5 to 7 GHz, source at 290 K | 3.16 | 3.81 | 4.55 | dB | ss_hot | at most 5.0 | extracted | ci-45421c9 |
+| Noise figure at 5 GHz | source at 290 K | 2.97 | 3.60 | 4.25 | dB | | | extracted | ci-45421c9 |
+| Noise figure with mismatch | tt, 20 fixed-seed samples, highest in band | 3.81 | | 3.86 | dB | tt, sample 7 | at most 5.0 | extracted | ci-45421c9 |
+| Noise figure with mismatch at ss_hot | 20 fixed-seed samples, highest in band, mean plus three sigma | 4.52 | 4.56 (mean) | 4.69 | dB | 4.68 at 3 sigma | at most 5.0 at 3 sigma | extracted | ci-45421c9 |
+| Sdd11, highest in band | 3.5 to 7 GHz, 100 ohm differential | -13.48 | -13.48 | -12.05 | dB | ss_hot | at most -7 | extracted | ci-45421c9 |
+| IIP3 | tones of -40 dBm at 5.0 and 5.1 GHz | -9.88 | -7.43 | -6.33 | dBm | ss_cold | at least -12 | extracted | ci-45421c9 |
+| IIP3 at the higher level | tones of -34 dBm at 5.0 and 5.1 GHz | -10.32 | -7.74 | -6.66 | dBm | ss_cold | | extracted | ci-45421c9 |
+| IM3 slope | third-order products from -40 to -34 dBm per tone | 3.097 | 3.105 | 3.152 | dB/dB | ss_cold | 2.7 to 3.3 | extracted | ci-45421c9 |
+| Rollett K, lowest | 0.1 to 20 GHz, 50 ohm ports | 10.9 | 12.9 | 15.9 | | ss_hot | at least 1 | extracted | ci-45421c9 |
+| abs(Delta), highest | 0.1 to 20 GHz, 50 ohm ports | 0.378 | 0.406 | 0.458 | | ss_cold | below 1 | extracted | ci-45421c9 |
+| Supply power, active | clock running, after READY | | 26.66 | | mW | tt | at most 32, at tt only | extracted | ci-45421c9 |
+| Supply current, powered down | EN low, clock running | | | 0.790 | uA | ff_hot | at most 5, at ff_hot only | extracted | ci-45421c9 |
+| EN to READY | worst of six EN phases | 218.94 | 219.07 | 219.31 | ns | ss_cold | at most 300 | extracted | ci-45421c9 |
+| Gain step at READY | 5 GHz, against steady state, worst of six EN phases | 0.019 | 0.030 | 0.110 | dB | ss_cold | at most 0.5 | extracted | ci-45421c9 |
+| Gain at 5 GHz after READY | transient, 2.5 mV available | 22.86 | 23.59 | 24.12 | dB | ss_hot | at least 11 | extracted | ci-45421c9 |
+| Bias start-up | supply and EN ramped in 200 ns, branch current within 10% of its settled value and kicker below 1% of it | 168.1 | 174.3 | 181.9 | ns | ss_cold | at most 1000 | extracted | ci-45421c9 |
 
 The power and powered-down rows are judged at one corner each by the specification (tt and ff_hot), so the sign-off run holds them there only. The IM3 slope limit and the mismatch row at ss_hot are not the specification's. The project holds the slope at every corner to keep the IIP3 row in the small-signal range, and the noise figure at ss_hot at most 4.7 dB (4.55 dB) and at most 5.0 dB at mean plus three sigma over 20 samples (sigma 0.040 dB), so that the wiring resistance of section 10.3 and the spread keep room. The gain step at READY is worst at ss_cold with EN just ahead of a clock edge (0.110 dB); it is read on the wake benches' chosen integration, which the record of section 8 holds within 0.02 dB of Gear at a 5 ps step limit (design failure 44).
 
-The gain, noise figure, Sdd11 and stability curves at the five corners are shown in the following figures (run ci-467279b, drawn by `make datasheet-plots`). The dashed line is the specification's limit, over the band where it applies.
+The gain, noise figure, Sdd11 and stability curves at the five corners are shown in the following figures (run ci-45421c9, drawn by `make datasheet-plots`). The dashed line is the specification's limit, over the band where it applies.
 
 ![Gain over frequency at the five corners](gain_corners.png)
 
@@ -146,7 +146,7 @@ The gain, noise figure, Sdd11 and stability curves at the five corners are shown
 
 ![Sdd11 over frequency at the five corners](sdd11_corners.png)
 
-The two-tone output spectrum at tt is shown below (run ci-467279b, the 10 ns period of the lower level's transient). With -40 dBm per tone, the third-order products at 4.9 and 5.2 GHz lie about 64 dB below the tones.
+The two-tone output spectrum at tt is shown below (run ci-45421c9, the 10 ns period of the lower level's transient). With -40 dBm per tone, the third-order products at 4.9 and 5.2 GHz lie about 64 dB below the tones.
 
 ![Two-tone output spectrum at tt](two_tone_tt.png)
 
@@ -169,13 +169,13 @@ IIP3 falls below the specification's -12 dBm from about 5.5 to 6.5 GHz, around t
 
 ### 6.4 Gain and IIP3 at the gain maximum
 
-The ac bench reads the gain from 3.5 to 7 GHz at 10 MHz steps, and the iip3_peak bench runs the two-tone test with its tones straddling every gain maximum within 1 dB of the highest. Their figures have no row of the specification yet, because the next issue redesigns the core against them; each is marked "no row yet". The gain figures come from the ac bench of run ci-467279b. Two stretch rows of the project, printed and gating nothing, hold two of them: iip3_peak_stretch against the specification's -12 dBm, and gain_ripple_stretch against the ripple of at most 6 dB of the architecture's band budget. Both were added after that run; the ripple is the same figure of the same ac bench, and the figures of the iip3_peak bench come from `signoff sim signoff/nailna.toml iip3_peak --samples 0 -j 1` at each corner on the same circuit and bench (runs main/trap_iip3_peak_tt and main/peak_ss_cold to main/peak_ff_hot, extracted). They are given in the following table.
+The ac bench reads the gain from 3.5 to 7 GHz at 10 MHz steps, and the iip3_peak bench runs the two-tone test with its tones straddling every gain maximum within 1 dB of the highest. Their figures have no row of the specification yet, because the next issue redesigns the core against them; each is marked "no row yet". Two stretch rows of the project, printed and gating nothing, hold two of them: iip3_peak_stretch against the specification's -12 dBm, and gain_ripple_stretch against the ripple of at most 6 dB of the band budget in the architecture document (section 4, Budgets). The figures come from the same sign-off run (ci-45421c9) and are given in the following table.
 
 | Figure | Condition | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| IIP3 at the gain maximum | -40 dBm per tone, no row yet | -16.18 | -21.86 | -19.13 | -13.89 | -14.53 | dBm |
+| IIP3 at the gain maximum | -40 dBm per tone, no row yet | -16.19 | -21.87 | -19.14 | -13.89 | -14.53 | dBm |
 | Tones of that pair | 100 MHz grid | 5.8, 5.9 | 5.8, 5.9 | 5.7, 5.8 | 5.9, 6.0 | 5.8, 5.9 | GHz |
-| IIP3 there at the higher level | -34 dBm per tone | -16.71 | -21.66 | -19.15 | -14.50 | -14.90 | dBm |
+| IIP3 there at the higher level | -34 dBm per tone | -16.72 | -21.66 | -19.15 | -14.50 | -14.90 | dBm |
 | IM3 slope there | -40 to -34 dBm per tone | 3.17 | 2.79 | 2.93 | 3.20 | 3.11 | dB/dB |
 | Gain maxima within 1 dB of the highest | | 1 | 1 | 1 | 1 | 1 | |
 | Gain ripple | highest minus lowest, 3.5 to 7 GHz, no row yet | 14.15 | 16.96 | 15.50 | 12.89 | 12.13 | dB |
@@ -189,7 +189,7 @@ IIP3 at the gain maximum misses the specification's -12 dBm at every corner, by 
 
 ## 7. Supply power at every corner
 
-The specification states the active supply power at tt only, so the sign-off run holds the power bench at tt. The supply current at every corner is taken from the S-parameter bench's operating point in the same run, whose ports are AC-coupled and which drew within 0.01 mA of the power bench at tt (22.22 against 22.22 mA). The figures are given in the following table (run ci-467279b, extracted).
+The specification states the active supply power at tt only, so the sign-off run holds the power bench at tt. The supply current at every corner is taken from the S-parameter bench's operating point in the same run, whose ports are AC-coupled and which drew within 0.01 mA of the power bench at tt (22.22 against 22.22 mA). The figures are given in the following table (run ci-45421c9, extracted).
 
 | Corner | VDD | Temperature | Supply current | Supply power |
 |---|---|---|---|---|
@@ -203,7 +203,7 @@ The current rises with temperature at both process corners, as a constant-gm bia
 
 ## 8. Power-down and wake-up
 
-With EN low, EN_A is low, the beta multiplier's gates are pulled to the rails, the replica feeds are open, every bias line is clamped and the follower sinks are switched off. The clock gate idles high while EN is low, so the sequencer's flops do not toggle on a running clock. The powered-down current is 0.79 uA at ff_hot (run ci-467279b), the corner at which the specification states it. Over the crossings of the ranges it is 0.15 to 0.68 uA (the project's crossings document).
+With EN low, EN_A is low, the beta multiplier's gates are pulled to the rails, the replica feeds are open, every bias line is clamped and the follower sinks are switched off. The clock gate idles high while EN is low, so the sequencer's flops do not toggle on a running clock. The powered-down current is 0.79 uA at ff_hot (run ci-45421c9), the corner at which the specification states it. Over the crossings of the ranges it is 0.15 to 0.68 uA (the project's crossings document).
 
 The wake-up sequence is listed in the following table, for a 32 MHz clock.
 
@@ -215,7 +215,7 @@ The wake-up sequence is listed in the following table, for a 32 MHz clock.
 | 4 | READY rises | 7th rising CLK edge, 188 to 219 ns |
 | 5 | EN falls, FC and READY fall with it at once, EN_A clamps the bias | asynchronous |
 
-When EN rises on a clock edge, inside the first synchroniser flop's aperture, that edge may or may not be counted, and a synchroniser that resolves late can cost one more period. READY is therefore bounded at 188 to 250 ns after EN at 32 MHz, against the 300 ns limit. Six EN phases are run at every corner, in five benches. The `wake` bench holds EN just ahead of an edge (the shortest fast charge) and just after one (the longest count), and prints the worst of the two for the specification's rows. `wake_aperture` (EN on an edge), `wake_falling` (EN 1 ns before the clock falls), `wake_burst` (a second burst after 53 ns low) and `wake_pulse` (a 10 ns low pulse in mid-count) each hold one mode change, judged by the project's rows with the specification's limits. Each bench judges the 5 GHz amplitude in the 1 ns after READY against its own steady-state reference, an 8 ns record in the same deck that starts enabled, with the sequencer in its state after wake-up and the tone on, so that no scenario is judged against the end of its own record. The figures are given in the following table (run ci-467279b, extracted), as EN to READY and gain step at READY.
+When EN rises on a clock edge, inside the first synchroniser flop's aperture, that edge may or may not be counted, and a synchroniser that resolves late can cost one more period. READY is therefore bounded at 188 to 250 ns after EN at 32 MHz, against the 300 ns limit. Six EN phases are run at every corner, in five benches. The `wake` bench holds EN just ahead of an edge (the shortest fast charge) and just after one (the longest count), and prints the worst of the two for the specification's rows. `wake_aperture` (EN on an edge), `wake_falling` (EN 1 ns before the clock falls), `wake_burst` (a second burst after 53 ns low) and `wake_pulse` (a 10 ns low pulse in mid-count) each hold one mode change, judged by the project's rows with the specification's limits. Each bench judges the 5 GHz amplitude in the 1 ns after READY against its own steady-state reference, an 8 ns record in the same deck that starts enabled, with the sequencer in its state after wake-up and the tone on, so that no scenario is judged against the end of its own record. The figures are given in the following table (run ci-45421c9, extracted), as EN to READY and gain step at READY.
 
 | Corner | ahead and after (`wake`) | aperture | falling | burst | pulse | Gain at 5 GHz after READY |
 |---|---|---|---|---|---|---|
@@ -262,13 +262,13 @@ The wake benches integrate with the trapezoidal rule (trtol=1, 1 ns step limit),
 | ff_hot | burst | -0.0184 | -0.0144 | -0.0040 | pass |
 | ff_hot | pulse | -0.0184 | -0.0141 | -0.0043 | pass |
 
-The wake-up at tt with EN just ahead of a clock edge is shown below (run ci-467279b). The upper panel shows EN, FC and READY, the middle panel the bias lines, and the lower panel the amplitude of the 5 GHz output. The tone is on from 254 ns, about 6 ns ahead of READY, to the end of the record at 262.5 ns.
+The wake-up at tt with EN just ahead of a clock edge is shown below (run ci-45421c9). The upper panel shows EN, FC and READY, the middle panel the bias lines, and the lower panel the amplitude of the 5 GHz output. The tone is on from 254 ns, about 6 ns ahead of READY, to the end of the record at 262.5 ns.
 
 ![Wake-up at tt](wake_tt.png)
 
 ## 9. Stability
 
-The amplifier is unconditionally stable between 50 ohm differential ports from 0.1 to 20 GHz at every corner, with the 200 fF loads in the circuit and the ports AC-coupled. The lowest K and the highest abs(Delta) are given in the following table (run ci-467279b, extracted).
+The amplifier is unconditionally stable between 50 ohm differential ports from 0.1 to 20 GHz at every corner, with the 200 fF loads in the circuit and the ports AC-coupled. The lowest K and the highest abs(Delta) are given in the following table (run ci-45421c9, extracted).
 
 | Corner | K, lowest | abs(Delta), highest | Sdd21 at 5 GHz |
 |---|---|---|---|
@@ -469,7 +469,7 @@ The post script of the sp bench writes the four-port S-parameters of each corner
 
 ## 13. Real-number model and long records
 
-`model/nailna_model.sv` is a real-number SystemVerilog model of gain, noise figure, power state and wake-up, described with its equations in the model's own document. Its parameters are taken at each corner from simulations of the blocks by the model bench (operating-point conductances and 100 MHz capacitance and loss matrices of each RF device at its bias, the passives from the netlists, the bias lines' settling after EN), and never from a gain in the band. The bench compares the model's gain with a small-signal run of the whole circuit, extracted core included, at the same corner, and then wakes the model with the sequencer RTL at 127 EN leads and reads the largest gap between its 5 GHz gain when READY rises and its steady state. Its figures are given in the following table (run ci-467279b of section 6.1; the model_agree row is judged at 5 GHz, and the project's model_ready_gap row holds the gap at READY at most 0.5 dB).
+`model/nailna_model.sv` is a real-number SystemVerilog model of gain, noise figure, power state and wake-up, described with its equations in the model's own document. Its parameters are taken at each corner from simulations of the blocks by the model bench (operating-point conductances and 100 MHz capacitance and loss matrices of each RF device at its bias, the passives from the netlists, the bias lines' settling after EN), and never from a gain in the band. The bench compares the model's gain with a small-signal run of the whole circuit, extracted core included, at the same corner, and then wakes the model with the sequencer RTL at 127 EN leads and reads the largest gap between its 5 GHz gain when READY rises and its steady state. Its figures are given in the following table (run ci-45421c9 of section 6.1; the model_agree row is judged at 5 GHz, and the project's model_ready_gap row holds the gap at READY at most 0.5 dB).
 
 | Corner | Circuit, 5 GHz | Model, 5 GHz | Error, 3.5 GHz | Error, 5 GHz | Error, 7 GHz | Model NF, 5 / 7 GHz | Gap at READY |
 |---|---|---|---|---|---|---|---|

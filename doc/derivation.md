@@ -253,7 +253,7 @@ The figures of the final sizes on the redrawn layout are listed in the following
 | IIP3 at -40 dBm per tone | -7.72 dBm | -10.23 dBm | -10.08 dBm | -6.58 dBm | -8.90 dBm |
 | IM3 slope, -40 to -34 dBm | 3.11 | 3.16 | 3.10 | 3.11 | 3.11 |
 
-The IIP3 figures of this table were read with Gear integration at a 4 ps step. On the trapezoidal rule that the iip3 bench now uses they read 0.22 to 0.35 dB higher, -7.44 dBm at tt and -9.88 dBm at ss_cold (design failure 51, run ci-467279b in the datasheet, section 6.2).
+The IIP3 figures of this table were read with Gear integration at a 4 ps step. On the trapezoidal rule that the iip3 bench now uses they read 0.22 to 0.35 dB higher, -7.44 dBm at tt and -9.88 dBm at ss_cold (design failure 51, CI run ci-467279b; the datasheet, section 6.2, gives the present figures).
 
 
 ## 10. Bias design current
