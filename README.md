@@ -136,7 +136,7 @@ The two commands below do the whole set-up on a fresh machine. The first runs th
     make venv run
     make venv test
 
-`make run` builds the netlists, the sequencer and the layouts, then runs every bench of `signoff/nailna.toml` at tt (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples. The short benches start first and the five wake benches last, and each bench's figures, rows and wall time are printed as it ends. It fails if any bench fails or misses a row, after every bench has run. In CI's clean clone at commit 45421c9 (empty HOME, 8 cores), `make venv run` took about 5 minutes, the build and the Python environment included. Every bench but the wake benches had printed within about 2 minutes of the build (iip3 97 s, iip3_peak 96 s), and the five wake benches took 121 to 217 s each.
+`make run` builds the netlists, the sequencer, the top level without its sequencer for the two-tone benches and the layouts, then runs every bench of `signoff/nailna.toml` at tt (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples. The short benches start first and the five wake benches last, and each bench's figures, rows and wall time are printed as it ends. It fails if any bench fails or misses a row, after every bench has run; a missed stretch row is printed and does not fail it. In CI's clean clone at commit 45421c9 (empty HOME, 8 cores), `make venv run` took about 5 minutes, the build and the Python environment included, and 6.0 minutes in another fresh clone at commit c7b306b with a new HOME. Every bench but the wake benches had printed within about 2 minutes of the build (iip3 97 s, iip3_peak 96 s), and the five wake benches took 121 to 217 s each.
 
 Some targets stay outside CI. `make record-wake MODEL_RUN=<folder>` runs the sequencer RTL around the model at 2,000 EN phases, on the parameters that a run of the model bench (`signoff sim signoff/nailna.toml model --out <folder>`) left in that folder, and `make record-band` runs the model bench at every corner, supply and temperature and sweeps the model's gain and noise figure across the band there. Their results are recorded in the datasheet, section 13. `make record-iip3-band` runs the iip3 bench on the transistors with its tones at 0.5 GHz steps across the band at tt and ss_cold (datasheet, section 6.3), and `make record-wake-integration` runs every wake scenario at every corner beside a copy on Gear integration at a 5 ps step limit and lists the difference of each gain step at READY (datasheet, section 8), and `make record-esd` runs the noise and sp benches at tt with 100 fF from each input to VSS, as a typical RF ESD pair adds (datasheet, section 11.4). Both list their misses. `make datasheet-plots RUN=<folders>` draws the datasheet's curves into `doc/` from the output folders of `signoff sim --out` or `signoff run` (the datasheet, section 12, gives the commands). `make flow` takes the sequencer through the stock flow in `build/flow` and prints its slacks and violations, as the flow bench does in sign-off, on `NUM_CORES` cores from the environment or on at most four. `make flow-png` then copies the flow's own picture of the routed block to `doc/nailna_seq_layout.png`. `make layout-png` draws `doc/lna_core_layout.png` and `doc/sf_buffer_layout.png` from the layouts. `make rc-record` runs the noise, ac and sp benches at tt and ss_hot on a copy of `signoff/nailna.toml` whose drawn leaves are extracted with wire resistance as well, runs the noise bench on the sign-off configuration beside it, and writes their figures and rows, misses too, into the datasheet, section 10.3. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
 
