@@ -14,11 +14,7 @@ if {[llength $argv] < 2 || [llength $argv] > 3} {
 }
 lassign $argv folder capacitance jobs
 source [file join [file dirname [info script]] sim_log.tcl]
-if {$jobs eq ""} { set jobs 4 }
-if {![string is integer -strict $jobs] || $jobs < 1} {
-    puts stderr "esd_record: JOBS must be a whole number of at least 1, not '$jobs'"
-    exit 2
-}
+set jobs [record_jobs esd_record $jobs]
 if {![regexp {^[0-9]+(\.[0-9]+)?f$} $capacitance]} {
     puts stderr "esd_record: CAPACITANCE must be given in fF with its unit, as 100f, not '$capacitance'"
     exit 2

@@ -14,15 +14,8 @@ if {[llength $argv] < 2 || [llength $argv] > 3} {
 }
 lassign $argv folder corners jobs
 source [file join [file dirname [info script]] sim_log.tcl]
-if {$jobs eq ""} { set jobs 4 }
-if {![string is integer -strict $jobs] || $jobs < 1} {
-    puts stderr "iip3_band: JOBS must be a whole number of at least 1, not '$jobs'"
-    exit 2
-}
-if {![regexp {^[a-z_]+(,[a-z_]+)*$} $corners]} {
-    puts stderr "iip3_band: CORNERS must be corner names joined by commas, as tt,ss_cold, not '$corners'"
-    exit 2
-}
+set jobs [record_jobs iip3_band $jobs]
+record_corners iip3_band $corners
 
 # The upper tone sits 100 MHz above the lower, so the 7 GHz point is read with
 # 6.9 and 7.0 GHz to keep both tones in the band.

@@ -14,11 +14,7 @@ if {[llength $argv] < 2 || [llength $argv] > 3} {
 }
 lassign $argv folder datasheet jobs
 source [file join [file dirname [info script]] sim_log.tcl]
-if {$jobs eq ""} { set jobs 4 }
-if {![string is integer -strict $jobs] || $jobs < 1} {
-    puts stderr "rc_record: JOBS must be a whole number of at least 1, not '$jobs'"
-    exit 2
-}
+set jobs [record_jobs rc_record $jobs]
 
 set config     signoff/nailna.toml
 set benches    {noise ac sp}

@@ -2,6 +2,26 @@
 # sim_log.tcl  signoff sim logs and the records made from them
 # ==============================================================================
 
+# Arguments of the record scripts. JOBS, 4 when it is not given, must be a
+# whole number of at least 1, and CORNERS corner names joined by commas. A bad
+# argument ends the script with status 2, its name leading the message.
+proc record_jobs {script jobs} {
+    if {$jobs eq ""} { return 4 }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        puts stderr "$script: JOBS must be a whole number of at least 1, not '$jobs'"
+        exit 2
+    }
+    return $jobs
+}
+
+proc record_corners {script corners} {
+    if {![regexp {^[a-z_]+(,[a-z_]+)*$} $corners]} {
+        puts stderr "$script: CORNERS must be corner names joined by commas, as tt,ss_cold, not '$corners'"
+        exit 2
+    }
+    return $corners
+}
+
 # Entries in the log's order: {row LINE} for each row verdict, and
 # {figures BENCH WHERE VALUES} for each line "BENCH WHERE: NAME=VALUE, ...",
 # VALUES a dict in the printed order. Other lines are skipped.

@@ -15,15 +15,8 @@ if {[llength $argv] < 2 || [llength $argv] > 3} {
 }
 lassign $argv folder corners jobs
 source [file join [file dirname [info script]] sim_log.tcl]
-if {$jobs eq ""} { set jobs 4 }
-if {![string is integer -strict $jobs] || $jobs < 1} {
-    puts stderr "wake_integration: JOBS must be a whole number of at least 1, not '$jobs'"
-    exit 2
-}
-if {![regexp {^[a-z_]+(,[a-z_]+)*$} $corners]} {
-    puts stderr "wake_integration: CORNERS must be corner names joined by commas, as tt,ss_cold, not '$corners'"
-    exit 2
-}
+set jobs [record_jobs wake_integration $jobs]
+record_corners wake_integration $corners
 if {[file pathtype $folder] ne "relative" || [string match ..* $folder]} {
     puts stderr "wake_integration: RUN_FOLDER must lie inside the project, given relative to it, not '$folder'"
     exit 2
