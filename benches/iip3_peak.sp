@@ -43,12 +43,8 @@
 * supply
 VDD     vdd   0     {vdd}
 
-* The sequencer is static through these runs, in its state after wake-up: EN
-* high and the clock still, EN_A high and FC low. The bench therefore drives
-* nailna_rf, the top level without its sequencer (build/top/nailna_rf.spice,
-* made from ip/nailna.spice), from those two levels. With the sequencer's kit
-* cells in the deck, and its flops held by .ic, a run took 2.4 times as long
-* and read IIP3 within 0.001 dB at ss_cold (design failure 53).
+* As in the iip3 bench, the top level without its sequencer, nailna_rf, runs
+* at the sequencer's static levels after wake-up, EN_A high and FC low.
 VENA    en_a  0     {vdd}
 VFC     fc    0     0
 
