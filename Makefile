@@ -80,7 +80,7 @@ venv: .venv/.installed
 # printed after its figures.
 RUN_DIR     := build/run
 RUN_JOBS    ?= 8
-RUN_SHORT   := iip3 iip3_peak startup flow model noise sp ac power pd core_ac buffer_ac seq
+RUN_SHORT   := iip3 iip3_peak startup flow model noise sp ac power pd pd_reset core_ac buffer_ac seq
 RUN_WAKE    := wake wake_aperture wake_burst wake_falling wake_pulse
 RUN_TARGETS := $(RUN_SHORT:%=run-%) $(RUN_WAKE:%=run-%)
 
