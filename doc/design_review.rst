@@ -46,9 +46,10 @@ the finding, its severity, the fix taken into the design and what covers it.
        READY high and no fast charge. A short EN low pulse clamped the bias
        unseen, and READY stayed high for up to three clocks after EN fell.
      - blocks t_ready and ready_gain
-     - Raw EN gates the clock at the first cell. EN low asynchronously clears
-       the synchroniser (D tied high), the counter, FC and READY, and FC and
-       READY are gated with EN so that they fall with it at once.
+     - The clear (EN and RST_N) gates the clock at the first cell. EN low
+       asynchronously clears the synchroniser (D tied high), the counter, FC
+       and READY, and FC and READY are gated with EN so that they fall with it
+       at once.
      - Icarus testbench (pulses of 5 to 30 ns at every count, EN falling
        mid-count, reset while enabled, two bursts), and ``wake_burst`` and
        ``wake_pulse`` with their own rows at every corner
@@ -63,9 +64,11 @@ the finding, its severity, the fix taken into the design and what covers it.
      - A free-running synchroniser and clock gate drew 2 to 3 uA, and each
        follower sink was one off device with 0.9 V across it.
      - uses the powered-down margin
-     - The clock is gated by raw EN at one cell, and each sink has an EN switch
-       in series.
-     - ``pd`` with the clock running and the sequencer as kit transistors
+     - The clock is gated by the clear (EN and RST_N) at one cell, so it stops
+       whether EN or RST_N powers the amplifier down, and each sink has an EN
+       switch in series.
+     - ``pd`` (EN low) and ``pd_reset`` (RST_N low, EN high) at ff_hot, with
+       the clock running and the sequencer as kit transistors
    * - R6
      - No single EN phase is worst for both wake rows. EN just ahead of an edge
        gives the shortest fast charge, EN just after one the latest READY, and
@@ -114,8 +117,8 @@ form.
        rises at 173 ns, shorter than the 94 and 188 ns the bias is designed
        for, and the wake bench never placed EN there.
      - can hide a failing ready_gain row
-     - The gate is CLK or not EN, so the gated clock idles high and EN can
-       never make a rising edge.
+     - The gate is CLK or not the clear (EN and RST_N), so the gated clock
+       idles high and neither EN nor RST_N rising can make a rising edge.
      - Icarus testbench (EN 1 ns before CLK falls) and ``wake_falling``
        (with the tone, own rows at every corner)
 
@@ -470,3 +473,22 @@ without a row.
      - ``make record-wake-integration`` (every corner and scenario within
        0.02 dB of Gear at 5 ps, datasheet section 8), ``tests/test_wake.py``
        (a deck run without the chosen settings fails)
+
+9. Finding in use
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - RST_N low with EN high left the gate on raw EN open: 6.75 uA at
+       ff_hot.
+     - blocks ipd_reset
+     - The gate takes the clear (EN and RST_N).
+     - ``pd_reset`` at ff_hot

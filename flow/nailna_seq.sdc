@@ -13,9 +13,10 @@ set load_pf    0.01
 
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# The flops are clocked through the gate on raw en (gclk = clk | ~en, one
-# cell). A combinational generated clock on its output carries clk through
-# the gate, so the tree is built below it and the gate's delay counts.
+# The flops are clocked through the gate on the clear (gclk = clk | ~clear_n,
+# clear_n = en & rst_n, one cell). A combinational generated clock on its
+# output carries clk through the gate, so the tree is built below it and the
+# gate's delay counts.
 set gate_output [get_pins -of_objects [get_nets gclk] -filter "direction == output"]
 if {[llength $gate_output] != 1} {
   error "nailna_seq.sdc: gclk has [llength $gate_output] drivers, expected the clock gate alone"
@@ -44,8 +45,8 @@ set_output_delay -min $io_min -clock clk [all_outputs]
 
 # en and rst_n are asynchronous to clk and the reset synchroniser takes in
 # their release, so their paths into the clears keep a one-period bound but no
-# hold check, and en's path into the gate, which idles high while en is low,
-# has no gating check.
+# hold check, and the clear's path into the gate, which idles high while the
+# clear is low, has no gating check.
 set clears [all_registers -async_pins]
 set_max_delay $clk_period -ignore_clock_latency -from $data_inputs -to $clears
 set_false_path -hold -from $data_inputs -to $clears

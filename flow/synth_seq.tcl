@@ -133,7 +133,7 @@ yosys select -assert-none {*}{t:sg13g2_dl*}
 
 # Clock gate
 yosys select -assert-count 1 {*}{w:clk %co1 c:* %i}
-yosys select -assert-count 1 {*}{w:clk %co1:+[A_N] w:en %co1:+[B] %i w:gclk %ci1:+[Y] %i t:sg13g2_nand2b_1 %i}
+yosys select -assert-count 1 {*}{w:clk %co1:+[A_N] w:clear_n %co1:+[B] %i w:gclk %ci1:+[Y] %i t:sg13g2_nand2b_1 %i}
 
 # Flops
 yosys select -assert-min 1 {*}{t:sg13g2_df*}
@@ -141,6 +141,9 @@ yosys select -assert-none {*}{t:sg13g2_df* w:gclk %co1:+[CLK] %d}
 yosys select -assert-none {*}{t:sg13g2_df* w:clear_n %co1:+[RESET_B] %d}
 
 # Clear, enable buffer and output gating
+# en and rst_n reach the rest of the sequencer through the clear alone.
+yosys select -assert-count 1 {*}{w:en %co1 c:* %i}
+yosys select -assert-count 1 {*}{w:rst_n %co1 c:* %i}
 yosys select -assert-count 1 {*}{w:clear_n %ci1:+[X] w:en %co1 %i w:rst_n %co1 %i t:sg13g2_and2_* %i}
 yosys select -assert-count 1 {*}{w:en_a %ci1:+[X] w:clear_n %co1:+[A] %i t:sg13g2_buf_* %i}
 yosys select -assert-count 1 {*}{w:fc %ci1 c:* %i w:clear_n %co1:-[RESET_B] %i}

@@ -22,22 +22,23 @@ module nailna_seq (
   logic                   fc_done;
   logic                   ready_q;
 
-  // Clock gate
-  // The gate works on raw en and idles high while en is low. The rise of en
-  // can then never make a rising edge, so the first edge counted is always
-  // the next rising edge of clk.
-  nailna_seq_clock_gate u_clock_gate (
-    .clk  (clk),
-    .en   (en),
-    .gclk (gclk)
-  );
-
   // Clear and analog enable
   assign clear_n = en & rst_n;
 
   nailna_seq_buffer u_enable_buffer (
     .a (clear_n),
     .y (en_a)
+  );
+
+  // Clock gate
+  // The gate works on the clear, so the gated clock idles high while en or
+  // rst_n is low and the flops do not toggle while they are powered down or
+  // held in reset. The rise of the clear can never make a rising edge, so the
+  // first edge counted is always the next rising edge of clk.
+  nailna_seq_clock_gate u_clock_gate (
+    .clk  (clk),
+    .en   (clear_n),
+    .gclk (gclk)
   );
 
   // Reset synchroniser

@@ -254,3 +254,11 @@ Three ways of holding the wake benches' steps small while the tone is on failed 
 With the stretch rows of the band figures, `signoff run` ran the iip3_peak bench at every corner, and `.ci/run` on a clean clone at commit 02a0d9d was green in 25.0 minutes but took 160.4 core-minutes (user 9540 s, sys 86 s), over the 150 of the budget. The iip3_peak runs took 18.7 of them (197 to 264 s a corner), and the other benches ran up to 37% longer than in the run before at the same settings (iip3 838 against 1145 s over five corners, wake_aperture the same), on a machine loaded with eight runs at once. The wake benches were about half of the total (82 core-minutes with the main job) and the two-tone benches about 45. The wake benches' integration is held by the record of section 44 and was left alone. The two-tone benches settled for 10 ns before their one-period record, where the record needs less: at ss_cold the one-period windows of one 20 ns run, started every 0.5 ns from 2 to 10 ns, read IIP3 within 0.015 dB of each other from 4.5 ns on, both with tones at 5.0/5.1 GHz (-9.872 to -9.885 dBm) and at the gain peak at 5.8/5.9 GHz (-21.864 to -21.871 dBm), while windows from 2 to 3.5 ns read up to 1.4 dB off (runs prof/S1 and prof/S2, extracted). The power and pd benches stepped at 100 ps over 500 ns with no RF tone. Both two-tone benches now settle for 5 ns, and the power and pd benches allow a 1 ns step between the clock edges. At five corners the iip3 bench then read 0.002 to 0.023 dB higher than with 10 ns (-9.877 against -9.884 dBm at ss_cold), iip3_peak within 0.006 dB (runs main/s5_iip3 and main/s5_iip3_peak), power 26.665 mW against 26.665 mW at tt and pd 0.790 against 0.791 uA at ff_hot (runs main/s5_power and main/s5_pd). The band record of datasheet section 6.3 was made with 10 ns of settling and was not rerun.
 
 The CI run after that change (clean clone at commit f65ff07) was green in 25.8 minutes but still took 157.0 core-minutes (user 9337 s, sys 85 s): the two-tone and power benches saved 12.5 core-minutes, and the wake benches ran 8.9 core-minutes longer than in the run before with the same decks. A profile of one two-tone run showed where the time goes. With the tones running, the sequencer is static (EN high, the clock still, its flops held in their state after wake-up), yet its kit cells are about half the transistors of the deck, and every one is evaluated at every step. The same ss_cold run with the sequencer replaced by two sources, EN_A at VDD and FC at 0 V, took 61.5 s against 146.1 s, with the same 5049 time points, and read IIP3 within 0.0012 dB at every window start (runs prof/Q0 and prof/Q1). The two-tone benches therefore drive nailna_rf, the top level without its sequencer, which `make top` writes from ip/nailna.spice (flow/nailna_rf.tcl, tests/test_nailna_rf.py), from those two levels. The wake, power and pd benches keep the whole circuit, where the sequencer acts or draws current.
+
+## 54. Powered-down current with RST_N low over the limit
+
+With RST_N low, EN high and the clock running, the whole circuit drew 6.75 uA at ff_hot against the specification's 5 uA (bench pd_reset, run issue22/pd_before, extracted), while EN low drew 0.79 uA. The clock gate worked on raw EN (gclk = clk or not en), so with EN high it stayed open and the gated clock and the seven flops toggled at 32 MHz while RST_N held them in reset. EN_A was low and the analog blocks were off, so the whole excess was the sequencer's switching. The pd bench powers the amplifier down with EN alone, and no bench had powered it down with RST_N. The gate's enable now takes the clear (en and rst_n, the clear_n net that already cleared the flops and drove EN_A), in the same single sg13g2_nand2b_1, and the synthesis script checks that en and rst_n reach the sequencer through the clear alone. With RST_N low the circuit then draws 0.790 uA at ff_hot, and EN low still 0.790 uA (run issue22/pd_after, extracted). The rise of the clear can no more make a rising edge than the rise of EN could, and the wake benches' times to READY moved by about 10 ps, the AND gate's delay now ahead of the clock gate (run issue22/wake_after, every corner).
+
+## 55. Wake decks stopped on the held flops' names after resynthesis
+
+After the clock-gate change of section 54, every wake deck stopped at once with ".ic syntax error" on v(xdut.xseq.x22.net5) (run issue22/wake_after_failed_ic). `benches/seq_state.spice` holds the slave latches of the sync, fc_done and ready_q flops by their instance names, which synthesis numbers afresh, and the enable buffer had taken the name x22 that belonged to ready_q's flop. The instances are now x17, x24, x18 and x23. tests/test_wake.py already compares those names with the flops that drive the four nets in the built netlist, and fails on such a change; the wake decks had been run before that test.
