@@ -34,7 +34,7 @@ The blocks are listed in the following table.
 | sf_buffer | `ip/sf_buffer.sch` | two RF MOS followers, sinks with an EN switch in series |
 | cgm_bias | `ip/cgm_bias.sch` | beta multiplier with rppd, start-up, diode replicas of M1, M5 and the sinks |
 | pd_switch | `ip/pd_switch.sch` | bias-line filters with fast-charge switches, power-down clamps, VCAS driver |
-| nailna_seq | `rtl/nailna_seq.sv` | clock gate on raw EN, reset synchroniser, counter, FC and READY |
+| nailna_seq | `rtl/nailna_seq.sv` | clock gate on the clear (EN and RST_N), reset synchroniser, counter, FC and READY |
 | ind_q10 | `ip/ind_q10.spice` | lumped inductor, series R for Q = 10 at 5 GHz |
 | nailna | `ip/nailna.spice` | top level: the blocks, four inductors, the sequencer as kit cells |
 | layout | `layout/core.tcl` | lna_core and sf_buffer drawn in Magic with the kit's device generators |
@@ -55,7 +55,7 @@ The inputs carry the chokes' DC drop (tens of millivolts) and must be driven thr
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of `.ci/run` at commit 45421c9 on 2026-12-24 (run ci-45421c9: SIGNOFF PASS for `signoff/core.toml` and `signoff/nailna.toml`, 24.6 minutes and 146.1 core-minutes on 8 cores with the main job included, empty HOME), at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at tt and at ss_hot. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the limit.
+The figures below come from the clean-clone CI run of `.ci/run` at commit a4af456 on 2026-12-25 (run ci-a4af456: SIGNOFF PASS for `signoff/core.toml` and `signoff/nailna.toml`, 23.3 minutes and 133.2 core-minutes on 8 cores with the main job included, empty HOME), at the five corners of the specification and, for the noise figure, over 20 fixed-seed mismatch samples at tt and at ss_hot. lna_core and sf_buffer were simulated from their extracted layouts (Magic, capacitance only, every RF finger as its own device), while cgm_bias, pd_switch and the sequencer stayed schematics with estimated wire loads. The RF rows (gain, noise figure, Sdd11, IIP3, K and Delta, wake) are therefore figures of the extracted core. signoff's own table marks every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). No figure in this table comes from a model. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), and the margin is the distance from the worst figure to the limit.
 
 | Row | Specification | Typical | Worst | Worst at | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -68,9 +68,10 @@ The figures below come from the clean-clone CI run of `.ci/run` at commit 45421c
 | delta_max | abs(Delta), 0.1 to 20 GHz, below 1 | 0.406 | 0.458 | ss_cold | 0.54 | met, extracted |
 | startup | Bias start-up on a supply ramp, at most 1000 ns | 174 ns | 182 ns | ss_cold | 818 ns | met, schematic cgm_bias in the whole circuit |
 | power | Active supply power, tt only, at most 32 mW | 26.7 mW | 26.7 mW | tt | 5.3 mW | met, extracted |
-| ipd | Powered-down current, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.790 uA | ff_hot | 4.2 uA | met, extracted |
+| ipd | Powered-down current, EN low, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.790 uA | ff_hot | 4.2 uA | met, extracted |
+| ipd_reset | Powered-down current, RST_N low and EN high, ff_hot only, clock running, at most 5 uA | ff_hot only | 0.790 uA | ff_hot | 4.2 uA | met, extracted |
 | t_ready | Enable to READY, worst clock phase, at most 300 ns | 218.1 ns | 218.4 ns | ss_cold | 81.6 ns | met, extracted |
-| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.025 dB | 0.110 dB | ss_cold | 0.39 dB | met, extracted |
+| ready_gain | 5 GHz gain step when READY rises, at most 0.5 dB | 0.026 dB | 0.103 dB | ss_cold | 0.40 dB | met, extracted |
 | function | 5 GHz gain after READY, transient, at least 11 dB | 23.6 dB | 22.9 dB | ss_hot | 11.9 dB | met, extracted |
 | nf_stretch | Stretch: noise figure, worst corner, at most 4.0 dB | 3.81 dB | 4.55 dB | ss_hot | -0.55 dB | missed (stretch) |
 | ipd_stretch | Stretch: powered-down current, at most 0.5 uA | ff_hot only | 0.790 uA | ff_hot | -0.29 uA | missed (stretch) |
@@ -93,7 +94,7 @@ The project holds rows of its own in the same run, listed in the following table
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures as minimum, typical and maximum over the corners, with their curves, the supply power at every corner and the pins. IIP3 holds at the specification's tones only. With the tones at 5.5 to 6.5 GHz, around the gain peak near 5.8 GHz, it falls below -12 dBm, to -15.7 dBm at tt and -20.7 dBm at ss_cold (`make record-iip3-band`, run iip3-band-trap, datasheet section 6.3).
 
-The figures below judge IIP3 and gain across the band and have no row of the specification yet: the next issue redesigns the core against them. They come from the same sign-off run (ci-45421c9). Two stretch rows of the project, printed and gating nothing, hold two of them: iip3_peak_stretch against the specification's -12 dBm, and gain_ripple_stretch against the ripple of at most 6 dB of the band budget in the architecture document (section 4, Budgets). Both are missed at every corner.
+The figures below judge IIP3 and gain across the band and have no row of the specification yet: the next issue redesigns the core against them. They come from the same sign-off run (ci-a4af456). Two stretch rows of the project, printed and gating nothing, hold two of them: iip3_peak_stretch against the specification's -12 dBm, and gain_ripple_stretch against the ripple of at most 6 dB of the band budget in the architecture document (section 4, Budgets). Both are missed at every corner.
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -117,15 +118,15 @@ The real-number model (`model/nailna_model.sv`, described in `doc/model.md`) tak
 
 The errors at 3.5 and 7 GHz, which no row judges, are at most 0.003 and 0.097 dB. The four planted faults of the specification are `[[fault]]` entries: the start-up kicker on the wrong node (caught by startup and startup_current at every corner) and the beta multiplier's resistor ten times too long (caught by gain at every corner, -5.1 to 5.6 dB), both in cgm_bias, which stays a schematic; a missing via on VBNC in the drawn core (caught by LVS in `signoff/core.toml`); and READY one clock early in the RTL (caught by seq_bench).
 
-The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (first in `signoff sim signoff/nailna.toml flow --corner tt`, run try3 on 2 cores, 63 s, and again with the same figures in the CI run at 45421c9) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
+The sequencer was taken through the stock OpenROAD flow for IHP SG13G2 by the flow bench (in the CI run at a4af456, 52 s on one core) and timed on its final database with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each in its own session, with a 5% derate and clock uncertainty of 0.1 ns. Its figures are listed in the following table.
 
 | Row | Specification | Slow | Fast | Margin | Status |
 |---|---|---|---|---|---|
-| flow_setup | Worst setup slack, at least 0 ns | 16.89 ns | 17.90 ns | 16.89 ns | met |
-| flow_hold | Worst hold slack, at least 0 ns | 0.383 ns | 0.098 ns | 0.098 ns | met |
+| flow_setup | Worst setup slack, at least 0 ns | 16.90 ns | 17.91 ns | 16.90 ns | met |
+| flow_hold | Worst hold slack, at least 0 ns | 0.395 ns | 0.102 ns | 0.102 ns | met |
 | flow_drc | Violations after detailed routing, at most 0 | 0 | 0 | 0 | met |
 
-The routed block holds 43 cells (7 flops and 9 hold delay cells among them) on a 95 x 95 um die, whose size the platform's power grid sets, and is shown in `doc/nailna_seq_layout.png`. The flops are clocked through the clock gate on EN, which the constraints (`flow/nailna_seq.sdc`) carry as a generated clock, so the clock tree is built below the gate. The setup figure is set by the input-to-output paths through the clear, and the hold figure by the counter at the fast corner.
+The routed block holds 45 cells (7 flops and 11 hold delay cells among them) on a 95 x 95 um die, whose size the platform's power grid sets, and is shown in `doc/nailna_seq_layout.png` (`make flow-png` at commit a4af456). The flops are clocked through the clock gate on the clear (EN and RST_N), which the constraints (`flow/nailna_seq.sdc`) carry as a generated clock, so the clock tree is built below the gate. The setup figure is set by the input-to-output paths through the clear, and the hold figure by the counter at the fast corner.
 
 ## 3. Set-up and use
 
@@ -136,7 +137,7 @@ The two commands below do the whole set-up on a fresh machine. The first runs th
     make venv run
     make venv test
 
-`make run` builds the netlists, the sequencer, the top level without its sequencer for the two-tone benches and the layouts, then runs every bench of `signoff/nailna.toml` at tt (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples. The short benches start first and the five wake benches last, and each bench's figures, rows and wall time are printed as it ends. It fails if any bench fails or misses a row, after every bench has run; a missed stretch row is printed and does not fail it. In CI's clean clone at commit 45421c9 (empty HOME, 8 cores), `make venv run` took about 5 minutes, the build and the Python environment included, and 6.0 minutes in another fresh clone at commit c7b306b with a new HOME. Every bench but the wake benches had printed within about 2 minutes of the build (iip3 97 s, iip3_peak 96 s), and the five wake benches took 121 to 217 s each.
+`make run` builds the netlists, the sequencer, the top level without its sequencer for the two-tone benches and the layouts, then runs every bench of `signoff/nailna.toml` at tt (`RUN_JOBS`, default 8), each in its own folder under `build/run/`, without the mismatch samples. The short benches start first and the five wake benches last, and each bench's figures, rows and wall time are printed as it ends. It fails if any bench fails or misses a row, after every bench has run; a missed stretch row is printed and does not fail it. In CI's clean clone at commit a4af456 (empty HOME, 8 cores), `make venv run` took about 5.3 minutes, the build and the Python environment included. Every bench but the wake benches had printed within about 1.5 minutes of the build (iip3 86 s, iip3_peak 86 s), and the five wake benches took 107 to 242 s each.
 
 Some targets stay outside CI. `make record-wake MODEL_RUN=<folder>` runs the sequencer RTL around the model at 2,000 EN phases, on the parameters that a run of the model bench (`signoff sim signoff/nailna.toml model --out <folder>`) left in that folder, and `make record-band` runs the model bench at every corner, supply and temperature and sweeps the model's gain and noise figure across the band there. Their results are recorded in the datasheet, section 13. `make record-iip3-band` runs the iip3 bench on the transistors with its tones at 0.5 GHz steps across the band at tt and ss_cold (datasheet, section 6.3), and `make record-wake-integration` runs every wake scenario at every corner beside a copy on Gear integration at a 5 ps step limit and lists the difference of each gain step at READY (datasheet, section 8), and `make record-esd` runs the noise and sp benches at tt with 100 fF from each input to VSS, as a typical RF ESD pair adds (datasheet, section 11.4). Both list their misses. `make datasheet-plots RUN=<folders>` draws the datasheet's curves into `doc/` from the output folders of `signoff sim --out` or `signoff run` (the datasheet, section 12, gives the commands). `make flow` takes the sequencer through the stock flow in `build/flow` and prints its slacks and violations, as the flow bench does in sign-off, on `NUM_CORES` cores from the environment or on at most four. `make flow-png` then copies the flow's own picture of the routed block to `doc/nailna_seq_layout.png`. `make layout-png` draws `doc/lna_core_layout.png` and `doc/sf_buffer_layout.png` from the layouts. `make rc-record` runs the noise, ac and sp benches at tt and ss_hot on a copy of `signoff/nailna.toml` whose drawn leaves are extracted with wire resistance as well, runs the noise bench on the sign-off configuration beside it, and writes their figures and rows, misses too, into the datasheet, section 10.3. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold at both supplies, fast and hot at 1.08 V, slow transistors with best-case passives and the reverse, sf and fs at both temperatures), and writes the tables of `doc/crossings.md` to `build/crossings/table.md`. `make schematic-png` draws `doc/lna_core.png` and `doc/sf_buffer.png` from the schematics, which needs `rsvg-convert` (Debian librsvg2-bin).
 

@@ -98,15 +98,15 @@ No maximum RF input power is given. The process specification gives none, and th
 
 ## 6. Electrical characteristics
 
-Every figure in this section comes from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit 45421c9 (run ci-45421c9), at the five corners and, for the mismatch rows, over 20 fixed-seed samples at tt and at ss_hot. In these runs lna_core and sf_buffer are simulated from their Magic-extracted layouts with capacitance only, every RF finger as its own device, while cgm_bias, pd_switch and the sequencer (as kit cells) stay schematics with estimated wire loads. These figures are labelled "extracted" below. Note that signoff labels every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). Only section 13 holds figures of the real-number model, and they are labelled so.
+Every figure in this section comes from the clean-clone CI run of `signoff run signoff/nailna.toml` at commit a4af456 (run ci-a4af456), at the five corners and, for the mismatch rows, over 20 fixed-seed samples at tt and at ss_hot. In these runs lna_core and sf_buffer are simulated from their Magic-extracted layouts with capacitance only, every RF finger as its own device, while cgm_bias, pd_switch and the sequencer (as kit cells) stay schematics with estimated wire loads. These figures are labelled "extracted" below. Note that signoff labels every row "on the schematic", because the run mixes extracted and schematic blocks, but the netlists that it simulated carry the extracted leaves (their header reads "extracted by Magic"). Only section 13 holds figures of the real-number model, and they are labelled so.
 
 ### 6.1 Runs
 
-The run behind the figures is listed in the following table. It was made on 2026-12-24 by `.ci/run` in a fresh clone with an empty HOME, and its bench folders are `build/signoff/nailna/spec/BENCH/CORNER/` of that clone.
+The run behind the figures is listed in the following table. It was made on 2026-12-25 by `.ci/run` in a fresh clone with an empty HOME, and its bench folders are `build/signoff/nailna/spec/BENCH/CORNER/` of that clone.
 
 | Run | Command |
 |---|---|
-| ci-45421c9 | `bash .ci/run`, whose `make test` runs `signoff run signoff/nailna.toml` after `make all layout` |
+| ci-a4af456 | `bash .ci/run`, whose `make test` runs `signoff run signoff/nailna.toml` after `make all layout` |
 
 The iip3 bench runs its deck once at -40 dBm and once at -34 dBm per tone, each time reading one 10 ns period after 5 ns of settling. It drives the top level without its sequencer (nailna_rf, made from ip/nailna.spice by flow/nailna_rf.tcl) with EN_A high and FC low, the sequencer's static levels after wake-up (before design failure 53 it settled for 10 ns with the sequencer's kit cells in the deck, held in that state), and the row reads the intercept at the lower level. The wake figures come from five benches (section 8). The earlier datasheet runs (sheet-*, 2026-12-23) were made on the design before the RF path was redrawn and the loads were changed. Only sheet-op is still quoted, for the DC levels of section 4.
 
@@ -116,29 +116,30 @@ The characteristics over the five corners are given in the following table. The 
 
 | Parameter | Condition | Min | Typ | Max | Unit | Worst at | Limit | Label | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Gain, lowest in band | 3.5 to 7 GHz, output across 200 fF over available source voltage | 13.17 | 14.58 | 15.65 | dB | ss_hot | at least 11 | extracted | ci-45421c9 |
-| Gain, peak | 3.5 to 7 GHz, at 5.77 to 5.90 GHz | 27.46 | 28.73 | 30.41 | dB | | | extracted | ci-45421c9 |
-| Gain at 5 GHz | small signal | 22.65 | 23.45 | 24.02 | dB | | | extracted | ci-45421c9 |
-| Noise figure, highest in band | 3.5 to 7 GHz, source at 290 K | 3.16 | 3.81 | 4.55 | dB | ss_hot | at most 5.0 | extracted | ci-45421c9 |
-| Noise figure at 5 GHz | source at 290 K | 2.97 | 3.60 | 4.25 | dB | | | extracted | ci-45421c9 |
-| Noise figure with mismatch | tt, 20 fixed-seed samples, highest in band | 3.81 | | 3.86 | dB | tt, sample 7 | at most 5.0 | extracted | ci-45421c9 |
-| Noise figure with mismatch at ss_hot | 20 fixed-seed samples, highest in band, mean plus three sigma | 4.52 | 4.56 (mean) | 4.69 | dB | 4.68 at 3 sigma | at most 5.0 at 3 sigma | extracted | ci-45421c9 |
-| Sdd11, highest in band | 3.5 to 7 GHz, 100 ohm differential | -13.48 | -13.48 | -12.05 | dB | ss_hot | at most -7 | extracted | ci-45421c9 |
-| IIP3 | tones of -40 dBm at 5.0 and 5.1 GHz | -9.88 | -7.43 | -6.33 | dBm | ss_cold | at least -12 | extracted | ci-45421c9 |
-| IIP3 at the higher level | tones of -34 dBm at 5.0 and 5.1 GHz | -10.32 | -7.74 | -6.66 | dBm | ss_cold | | extracted | ci-45421c9 |
-| IM3 slope | third-order products from -40 to -34 dBm per tone | 3.097 | 3.105 | 3.152 | dB/dB | ss_cold | 2.7 to 3.3 | extracted | ci-45421c9 |
-| Rollett K, lowest | 0.1 to 20 GHz, 50 ohm ports | 10.9 | 12.9 | 15.9 | | ss_hot | at least 1 | extracted | ci-45421c9 |
-| abs(Delta), highest | 0.1 to 20 GHz, 50 ohm ports | 0.378 | 0.406 | 0.458 | | ss_cold | below 1 | extracted | ci-45421c9 |
-| Supply power, active | clock running, after READY | | 26.66 | | mW | tt | at most 32, at tt only | extracted | ci-45421c9 |
-| Supply current, powered down | EN low, clock running | | | 0.790 | uA | ff_hot | at most 5, at ff_hot only | extracted | ci-45421c9 |
-| EN to READY | worst of six EN phases | 218.94 | 219.07 | 219.31 | ns | ss_cold | at most 300 | extracted | ci-45421c9 |
-| Gain step at READY | 5 GHz, against steady state, worst of six EN phases | 0.019 | 0.030 | 0.110 | dB | ss_cold | at most 0.5 | extracted | ci-45421c9 |
-| Gain at 5 GHz after READY | transient, 2.5 mV available | 22.86 | 23.59 | 24.12 | dB | ss_hot | at least 11 | extracted | ci-45421c9 |
-| Bias start-up | supply and EN ramped in 200 ns, branch current within 10% of its settled value and kicker below 1% of it | 168.1 | 174.3 | 181.9 | ns | ss_cold | at most 1000 | extracted | ci-45421c9 |
+| Gain, lowest in band | 3.5 to 7 GHz, output across 200 fF over available source voltage | 13.17 | 14.58 | 15.65 | dB | ss_hot | at least 11 | extracted | ci-a4af456 |
+| Gain, peak | 3.5 to 7 GHz, at 5.77 to 5.90 GHz | 27.46 | 28.73 | 30.41 | dB | | | extracted | ci-a4af456 |
+| Gain at 5 GHz | small signal | 22.65 | 23.45 | 24.02 | dB | | | extracted | ci-a4af456 |
+| Noise figure, highest in band | 3.5 to 7 GHz, source at 290 K | 3.16 | 3.81 | 4.55 | dB | ss_hot | at most 5.0 | extracted | ci-a4af456 |
+| Noise figure at 5 GHz | source at 290 K | 2.97 | 3.60 | 4.25 | dB | | | extracted | ci-a4af456 |
+| Noise figure with mismatch | tt, 20 fixed-seed samples, highest in band | 3.81 | | 3.86 | dB | tt, sample 7 | at most 5.0 | extracted | ci-a4af456 |
+| Noise figure with mismatch at ss_hot | 20 fixed-seed samples, highest in band, mean plus three sigma | 4.52 | 4.56 (mean) | 4.69 | dB | 4.68 at 3 sigma | at most 5.0 at 3 sigma | extracted | ci-a4af456 |
+| Sdd11, highest in band | 3.5 to 7 GHz, 100 ohm differential | -13.48 | -13.48 | -12.05 | dB | ss_hot | at most -7 | extracted | ci-a4af456 |
+| IIP3 | tones of -40 dBm at 5.0 and 5.1 GHz | -9.88 | -7.43 | -6.33 | dBm | ss_cold | at least -12 | extracted | ci-a4af456 |
+| IIP3 at the higher level | tones of -34 dBm at 5.0 and 5.1 GHz | -10.32 | -7.74 | -6.66 | dBm | ss_cold | | extracted | ci-a4af456 |
+| IM3 slope | third-order products from -40 to -34 dBm per tone | 3.097 | 3.105 | 3.152 | dB/dB | ss_cold | 2.7 to 3.3 | extracted | ci-a4af456 |
+| Rollett K, lowest | 0.1 to 20 GHz, 50 ohm ports | 10.9 | 12.9 | 15.9 | | ss_hot | at least 1 | extracted | ci-a4af456 |
+| abs(Delta), highest | 0.1 to 20 GHz, 50 ohm ports | 0.378 | 0.406 | 0.458 | | ss_cold | below 1 | extracted | ci-a4af456 |
+| Supply power, active | clock running, after READY | | 26.66 | | mW | tt | at most 32, at tt only | extracted | ci-a4af456 |
+| Supply current, powered down | EN low, clock running | | | 0.790 | uA | ff_hot | at most 5, at ff_hot only | extracted | ci-a4af456 |
+| Supply current, powered down by RST_N | RST_N low, EN high, clock running | | | 0.790 | uA | ff_hot | at most 5, at ff_hot only | extracted | ci-a4af456 |
+| EN to READY | worst of six EN phases | 218.95 | 219.08 | 219.32 | ns | ss_cold | at most 300 | extracted | ci-a4af456 |
+| Gain step at READY | 5 GHz, against steady state, worst of six EN phases | 0.018 | 0.030 | 0.103 | dB | ss_cold | at most 0.5 | extracted | ci-a4af456 |
+| Gain at 5 GHz after READY | transient, 2.5 mV available | 22.86 | 23.59 | 24.12 | dB | ss_hot | at least 11 | extracted | ci-a4af456 |
+| Bias start-up | supply and EN ramped in 200 ns, branch current within 10% of its settled value and kicker below 1% of it | 168.1 | 174.3 | 181.9 | ns | ss_cold | at most 1000 | extracted | ci-a4af456 |
 
-The power and powered-down rows are judged at one corner each by the specification (tt and ff_hot), so the sign-off run holds them there only. The IM3 slope limit and the mismatch row at ss_hot are not the specification's. The project holds the slope at every corner to keep the IIP3 row in the small-signal range, and the noise figure at ss_hot at most 4.7 dB (4.55 dB) and at most 5.0 dB at mean plus three sigma over 20 samples (sigma 0.040 dB), so that the wiring resistance of section 10.3 and the spread keep room. The gain step at READY is worst at ss_cold with EN just ahead of a clock edge (0.110 dB); it is read on the wake benches' chosen integration, which the record of section 8 holds within 0.02 dB of Gear at a 5 ps step limit (design failure 44).
+The power and powered-down rows are judged at one corner each by the specification (tt and ff_hot), so the sign-off run holds them there only. The IM3 slope limit and the mismatch row at ss_hot are not the specification's. The project holds the slope at every corner to keep the IIP3 row in the small-signal range, and the noise figure at ss_hot at most 4.7 dB (4.55 dB) and at most 5.0 dB at mean plus three sigma over 20 samples (sigma 0.040 dB), so that the wiring resistance of section 10.3 and the spread keep room. The gain step at READY is worst at ss_cold with EN just ahead of a clock edge (0.103 dB); it is read on the wake benches' chosen integration, which the record of section 8 holds within 0.02 dB of Gear at a 5 ps step limit (design failure 44).
 
-The gain, noise figure, Sdd11 and stability curves at the five corners are shown in the following figures (run ci-45421c9, drawn by `make datasheet-plots`). The dashed line is the specification's limit, over the band where it applies.
+The gain, noise figure, Sdd11 and stability curves at the five corners are shown in the following figures (run ci-a4af456, drawn by `make datasheet-plots`). The dashed line is the specification's limit, over the band where it applies.
 
 ![Gain over frequency at the five corners](gain_corners.png)
 
@@ -146,7 +147,7 @@ The gain, noise figure, Sdd11 and stability curves at the five corners are shown
 
 ![Sdd11 over frequency at the five corners](sdd11_corners.png)
 
-The two-tone output spectrum at tt is shown below (run ci-45421c9, the 10 ns period of the lower level's transient). With -40 dBm per tone, the third-order products at 4.9 and 5.2 GHz lie about 64 dB below the tones.
+The two-tone output spectrum at tt is shown below (run ci-a4af456, the 10 ns period of the lower level's transient). With -40 dBm per tone, the third-order products at 4.9 and 5.2 GHz lie about 64 dB below the tones.
 
 ![Two-tone output spectrum at tt](two_tone_tt.png)
 
@@ -169,7 +170,7 @@ IIP3 falls below the specification's -12 dBm from about 5.5 to 6.5 GHz, around t
 
 ### 6.4 Gain and IIP3 at the gain maximum
 
-The ac bench reads the gain from 3.5 to 7 GHz at 10 MHz steps, and the iip3_peak bench runs the two-tone test with its tones straddling every gain maximum within 1 dB of the highest. Their figures have no row of the specification yet, because the next issue redesigns the core against them; each is marked "no row yet". Two stretch rows of the project, printed and gating nothing, hold two of them: iip3_peak_stretch against the specification's -12 dBm, and gain_ripple_stretch against the ripple of at most 6 dB of the band budget in the architecture document (section 4, Budgets). The figures come from the same sign-off run (ci-45421c9) and are given in the following table.
+The ac bench reads the gain from 3.5 to 7 GHz at 10 MHz steps, and the iip3_peak bench runs the two-tone test with its tones straddling every gain maximum within 1 dB of the highest. Their figures have no row of the specification yet, because the next issue redesigns the core against them; each is marked "no row yet". Two stretch rows of the project, printed and gating nothing, hold two of them: iip3_peak_stretch against the specification's -12 dBm, and gain_ripple_stretch against the ripple of at most 6 dB of the band budget in the architecture document (section 4, Budgets). The figures come from the same sign-off run (ci-a4af456) and are given in the following table.
 
 | Figure | Condition | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|---|
@@ -189,7 +190,7 @@ IIP3 at the gain maximum misses the specification's -12 dBm at every corner, by 
 
 ## 7. Supply power at every corner
 
-The specification states the active supply power at tt only, so the sign-off run holds the power bench at tt. The supply current at every corner is taken from the S-parameter bench's operating point in the same run, whose ports are AC-coupled and which drew within 0.01 mA of the power bench at tt (22.22 against 22.22 mA). The figures are given in the following table (run ci-45421c9, extracted).
+The specification states the active supply power at tt only, so the sign-off run holds the power bench at tt. The supply current at every corner is taken from the S-parameter bench's operating point in the same run, whose ports are AC-coupled and which drew within 0.01 mA of the power bench at tt (22.22 against 22.22 mA). The figures are given in the following table (run ci-a4af456, extracted).
 
 | Corner | VDD | Temperature | Supply current | Supply power |
 |---|---|---|---|---|
@@ -203,7 +204,7 @@ The current rises with temperature at both process corners, as a constant-gm bia
 
 ## 8. Power-down and wake-up
 
-With EN low, EN_A is low, the beta multiplier's gates are pulled to the rails, the replica feeds are open, every bias line is clamped and the follower sinks are switched off. The clock gate idles high while EN is low, so the sequencer's flops do not toggle on a running clock. The powered-down current is 0.79 uA at ff_hot (run ci-45421c9), the corner at which the specification states it. Over the crossings of the ranges it is 0.15 to 0.68 uA (the project's crossings document).
+With EN low, EN_A is low, the beta multiplier's gates are pulled to the rails, the replica feeds are open, every bias line is clamped and the follower sinks are switched off. RST_N low powers the amplifier down in the same way, whatever EN is. The clock gate works on the clear (EN and RST_N) and idles high while either is low, so the sequencer's flops do not toggle on a running clock. The powered-down current is 0.79 uA at ff_hot with EN low and 0.79 uA with RST_N low and EN high (run ci-a4af456), the corner at which the specification states it. With EN low, over the crossings of the ranges, it is 0.15 to 0.68 uA (the project's crossings document); RST_N low was not run at the crossings.
 
 The wake-up sequence is listed in the following table, for a 32 MHz clock.
 
@@ -215,19 +216,19 @@ The wake-up sequence is listed in the following table, for a 32 MHz clock.
 | 4 | READY rises | 7th rising CLK edge, 188 to 219 ns |
 | 5 | EN falls, FC and READY fall with it at once, EN_A clamps the bias | asynchronous |
 
-When EN rises on a clock edge, inside the first synchroniser flop's aperture, that edge may or may not be counted, and a synchroniser that resolves late can cost one more period. READY is therefore bounded at 188 to 250 ns after EN at 32 MHz, against the 300 ns limit. Six EN phases are run at every corner, in five benches. The `wake` bench holds EN just ahead of an edge (the shortest fast charge) and just after one (the longest count), and prints the worst of the two for the specification's rows. `wake_aperture` (EN on an edge), `wake_falling` (EN 1 ns before the clock falls), `wake_burst` (a second burst after 53 ns low) and `wake_pulse` (a 10 ns low pulse in mid-count) each hold one mode change, judged by the project's rows with the specification's limits. Each bench judges the 5 GHz amplitude in the 1 ns after READY against its own steady-state reference, an 8 ns record in the same deck that starts enabled, with the sequencer in its state after wake-up and the tone on, so that no scenario is judged against the end of its own record. The figures are given in the following table (run ci-45421c9, extracted), as EN to READY and gain step at READY.
+When EN rises on a clock edge, inside the first synchroniser flop's aperture, that edge may or may not be counted, and a synchroniser that resolves late can cost one more period. READY is therefore bounded at 188 to 250 ns after EN at 32 MHz, against the 300 ns limit. Six EN phases are run at every corner, in five benches. The `wake` bench holds EN just ahead of an edge (the shortest fast charge) and just after one (the longest count), and prints the worst of the two for the specification's rows. `wake_aperture` (EN on an edge), `wake_falling` (EN 1 ns before the clock falls), `wake_burst` (a second burst after 53 ns low) and `wake_pulse` (a 10 ns low pulse in mid-count) each hold one mode change, judged by the project's rows with the specification's limits. Each bench judges the 5 GHz amplitude in the 1 ns after READY against its own steady-state reference, an 8 ns record in the same deck that starts enabled, with the sequencer in its state after wake-up and the tone on, so that no scenario is judged against the end of its own record. The figures are given in the following table (run ci-a4af456, extracted), as EN to READY and gain step at READY.
 
 | Corner | ahead and after (`wake`) | aperture | falling | burst | pulse | Gain at 5 GHz after READY |
 |---|---|---|---|---|---|---|
-| tt | 218.12 ns, 0.025 dB | 219.07 ns, 0.025 dB | 204.42 ns, 0.027 dB | 188.82 ns, 0.030 dB | 194.12 ns, 0.026 dB | 23.59 dB |
-| ss_cold | 218.36 ns, 0.110 dB | 219.31 ns, 0.031 dB | 204.66 ns, 0.053 dB | 189.06 ns, 0.097 dB | 194.36 ns, 0.025 dB | 23.19 dB |
-| ss_hot | 218.34 ns, 0.063 dB | 219.29 ns, 0.021 dB | 204.64 ns, 0.031 dB | 189.04 ns, 0.053 dB | 194.34 ns, 0.020 dB | 22.86 dB |
-| ff_cold | 217.99 ns, 0.019 dB | 218.94 ns, 0.019 dB | 204.29 ns, 0.019 dB | 188.69 ns, 0.018 dB | 193.99 ns, 0.016 dB | 24.12 dB |
-| ff_hot | 218.00 ns, 0.019 dB | 218.95 ns, 0.018 dB | 204.30 ns, 0.018 dB | 188.70 ns, 0.018 dB | 194.00 ns, 0.018 dB | 23.81 dB |
+| tt | 218.13 ns, 0.026 dB | 219.08 ns, 0.025 dB | 204.43 ns, 0.027 dB | 188.83 ns, 0.030 dB | 194.13 ns, 0.026 dB | 23.59 dB |
+| ss_cold | 218.37 ns, 0.103 dB | 219.32 ns, 0.031 dB | 204.67 ns, 0.053 dB | 189.07 ns, 0.097 dB | 194.37 ns, 0.025 dB | 23.19 dB |
+| ss_hot | 218.36 ns, 0.063 dB | 219.31 ns, 0.021 dB | 204.66 ns, 0.031 dB | 189.06 ns, 0.053 dB | 194.36 ns, 0.020 dB | 22.86 dB |
+| ff_cold | 218.00 ns, 0.017 dB | 218.95 ns, 0.017 dB | 204.30 ns, 0.017 dB | 188.70 ns, 0.018 dB | 194.00 ns, 0.017 dB | 24.12 dB |
+| ff_hot | 218.01 ns, 0.019 dB | 218.96 ns, 0.018 dB | 204.31 ns, 0.018 dB | 188.71 ns, 0.018 dB | 194.01 ns, 0.018 dB | 23.81 dB |
 
 The longest time belongs to EN on an edge, where the first edge was not counted at any corner. The real-number model, woken by the sequencer RTL at 127 EN leads on each corner's parameters, reads a gap at READY of 0.002 to 0.293 dB (section 13).
 
-The wake benches integrate with the trapezoidal rule (trtol=1, 1 ns step limit), and a pulse source holds a breakpoint every 25 ps from the tone's start, so that the step stays small only while the tone is on and no step is cut at the clock edge that raises READY (design failure 44). Each run writes its integration settings beside the tone level, and meas.wake refuses a run made with other settings. The settings were chosen against Gear integration at a 5 ps step limit, with each scenario's steady-state reference on the same integration as the scenario. `make record-wake-integration` runs both at every corner and scenario (run wake-integration at commit 66876a6, extracted), and its results are listed in the following table as the signed gain step at READY. Every difference is within 0.02 dB, the largest 0.019 dB at ss_hot.
+The wake benches integrate with the trapezoidal rule (trtol=1, 1 ns step limit), and a pulse source holds a breakpoint every 25 ps from the tone's start, so that the step stays small only while the tone is on and no step is cut at the clock edge that raises READY (design failure 44). Each run writes its integration settings beside the tone level, and meas.wake refuses a run made with other settings. The settings were chosen against Gear integration at a 5 ps step limit, with each scenario's steady-state reference on the same integration as the scenario. `make record-wake-integration` runs both at every corner and scenario (run wake-integration at commit 66876a6, extracted), and its results are listed in the following table as the signed gain step at READY. Every difference is within 0.02 dB, the largest 0.019 dB at ss_hot. The record was made before the clock gate took the clear (design failure 54) and was not run again; on the chosen integration that change moved each gain step at READY by at most 0.008 dB.
 
 | Corner | Scenario | Chosen, dB | Gear 5 ps, dB | Difference, dB | Verdict |
 |---|---|---|---|---|---|
@@ -262,13 +263,13 @@ The wake benches integrate with the trapezoidal rule (trtol=1, 1 ns step limit),
 | ff_hot | burst | -0.0184 | -0.0144 | -0.0040 | pass |
 | ff_hot | pulse | -0.0184 | -0.0141 | -0.0043 | pass |
 
-The wake-up at tt with EN just ahead of a clock edge is shown below (run ci-45421c9). The upper panel shows EN, FC and READY, the middle panel the bias lines, and the lower panel the amplitude of the 5 GHz output. The tone is on from 254 ns, about 6 ns ahead of READY, to the end of the record at 262.5 ns.
+The wake-up at tt with EN just ahead of a clock edge is shown below (run ci-a4af456). The upper panel shows EN, FC and READY, the middle panel the bias lines, and the lower panel the amplitude of the 5 GHz output. The tone is on from 254 ns, about 6 ns ahead of READY, to the end of the record at 262.5 ns.
 
 ![Wake-up at tt](wake_tt.png)
 
 ## 9. Stability
 
-The amplifier is unconditionally stable between 50 ohm differential ports from 0.1 to 20 GHz at every corner, with the 200 fF loads in the circuit and the ports AC-coupled. The lowest K and the highest abs(Delta) are given in the following table (run ci-45421c9, extracted).
+The amplifier is unconditionally stable between 50 ohm differential ports from 0.1 to 20 GHz at every corner, with the 200 fF loads in the circuit and the ports AC-coupled. The lowest K and the highest abs(Delta) are given in the following table (run ci-a4af456, extracted).
 
 | Corner | K, lowest | abs(Delta), highest | Sdd21 at 5 GHz |
 |---|---|---|---|
@@ -413,12 +414,12 @@ The currents were read before the noise-figure redesign, which changed no bias c
 
 ### 10.5 Sequencer
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (`flow/orfs_seq.tcl`, bench flow) on a 95 x 95 um die, whose size the platform's power grid sets, with 43 cells (7 flops and 9 hold delay cells among them). Its timing on the final database, with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate, is given in the following table (run flow-try3, `signoff sim signoff/nailna.toml flow --corner tt` on 2026-12-23, routed layout).
+The sequencer is placed and routed by the kit's stock OpenROAD flow (`flow/orfs_seq.tcl`, bench flow) on a 95 x 95 um die, whose size the platform's power grid sets, with 45 cells (7 flops and 11 hold delay cells among them). Its timing on the final database, with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate, is given in the following table (the flow bench of run ci-a4af456, routed layout). The picture below was drawn by `make flow-png` at the same commit.
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
-| Worst setup slack | 16.89 ns | 17.90 ns | at least 0 ns |
-| Worst hold slack | 0.383 ns | 0.098 ns | at least 0 ns |
+| Worst setup slack | 16.90 ns | 17.91 ns | at least 0 ns |
+| Worst hold slack | 0.395 ns | 0.102 ns | at least 0 ns |
 | Violations after detailed routing | 0 | 0 | 0 |
 
 ![nailna_seq routed by the stock flow](nailna_seq_layout.png)
@@ -457,7 +458,7 @@ The sequencer has no power-on clear. RST_N or EN must be held low until VDD is w
 The figures of sections 6 to 9 come from the runs of section 6.1. Every bench is run at the five corners with its own output folder, one bench at a time with at most two simulations at once. Each bench's curve is left in its folder, under `spec/BENCH/CORNER/`: `ac.txt` (gain), `noise.txt` (input-referred noise), `sp.txt` (single-ended S-parameters), `iip3_low.txt` and `iip3_high.txt` (two-tone transients at the two levels) and, for the wake benches, `wake_*.txt`, `steady.txt` (the steady-state reference) and, in the `wake` bench, `bias_ahead.txt`.
 
     make all layout venv
-    for bench in ac noise sp iip3 power pd wake wake_aperture wake_falling wake_burst wake_pulse startup; do
+    for bench in ac noise sp iip3 power pd pd_reset wake wake_aperture wake_falling wake_burst wake_pulse startup; do
       signoff sim signoff/nailna.toml $bench --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
         --samples 0 -j 2 --out DIR/$bench
     done
@@ -469,7 +470,7 @@ The post script of the sp bench writes the four-port S-parameters of each corner
 
 ## 13. Real-number model and long records
 
-`model/nailna_model.sv` is a real-number SystemVerilog model of gain, noise figure, power state and wake-up, described with its equations in the model's own document. Its parameters are taken at each corner from simulations of the blocks by the model bench (operating-point conductances and 100 MHz capacitance and loss matrices of each RF device at its bias, the passives from the netlists, the bias lines' settling after EN), and never from a gain in the band. The bench compares the model's gain with a small-signal run of the whole circuit, extracted core included, at the same corner, and then wakes the model with the sequencer RTL at 127 EN leads and reads the largest gap between its 5 GHz gain when READY rises and its steady state. Its figures are given in the following table (run ci-45421c9 of section 6.1; the model_agree row is judged at 5 GHz, and the project's model_ready_gap row holds the gap at READY at most 0.5 dB).
+`model/nailna_model.sv` is a real-number SystemVerilog model of gain, noise figure, power state and wake-up, described with its equations in the model's own document. Its parameters are taken at each corner from simulations of the blocks by the model bench (operating-point conductances and 100 MHz capacitance and loss matrices of each RF device at its bias, the passives from the netlists, the bias lines' settling after EN), and never from a gain in the band. The bench compares the model's gain with a small-signal run of the whole circuit, extracted core included, at the same corner, and then wakes the model with the sequencer RTL at 127 EN leads and reads the largest gap between its 5 GHz gain when READY rises and its steady state. Its figures are given in the following table (run ci-a4af456 of section 6.1; the model_agree row is judged at 5 GHz, and the project's model_ready_gap row holds the gap at READY at most 0.5 dB).
 
 | Corner | Circuit, 5 GHz | Model, 5 GHz | Error, 3.5 GHz | Error, 5 GHz | Error, 7 GHz | Model NF, 5 / 7 GHz | Gap at READY |
 |---|---|---|---|---|---|---|---|
@@ -488,6 +489,6 @@ The long records are made by make targets on the model, outside CI, and are list
 | Wake-up at 2,000 EN phases over one clock period, tt parameters | `make record-wake MODEL_RUN=<folder of a model bench run at tt>` | READY 187.5 to 218.8 ns after EN, largest gain step at READY 0.026 dB, no phase above 300 ns or 0.5 dB | model with sequencer RTL |
 | Gain and noise figure from 3.5 to 7 GHz (71 points), five corners at 1.08, 1.20 and 1.32 V and -40, 27 and 85 C | `make record-band` | 43 of 45 points. At fast MOS, 27 C and 1.32 V (listed under ff_cold and ff_hot, the same point) the model bench stopped, because its device deck wrote no value for M5's gate-drain capacitance, and that point has no figures. The cause was not found. Lowest in-band gain 13.17 dB and highest noise figure 4.52 dB, both at slow MOS, 85 C and 1.08 V, and highest supply current 33.2 mA at fast MOS, 85 C and 1.32 V | model |
 
-The wake record was made on 2026-12-24 at commit 1ae69de on the parameters of a model bench run at tt, after the model lost its IIP3. The band record was made at commit ee36a6b (`make record-band BAND_JOBS=8`), before IIP3 was taken out, and was not run again. Its gain and noise-figure parts are unchanged by that. Their tables are left in `build/records/`, which is not kept in the repository.
+The wake record was made on 2026-12-24 at commit 1ae69de on the parameters of a model bench run at tt, after the model lost its IIP3, and made again on 2026-12-25 with the sequencer RTL of commit a4af456, whose clock gate takes the clear, on a new model bench run at tt, with the same figures (run issue22/records). The band record was made at commit ee36a6b (`make record-band BAND_JOBS=8`), before IIP3 was taken out, and was not run again. Its gain and noise-figure parts are unchanged by that. Their tables are left in `build/records/`, which is not kept in the repository.
 
 The wake record runs the sequencer as RTL with zero delays, so EN inside the first flop's aperture is not in it. The `wake_aperture` bench covers that case on transistors (section 8).

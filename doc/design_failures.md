@@ -257,7 +257,7 @@ The CI run after that change (clean clone at commit f65ff07) was green in 25.8 m
 
 ## 54. Powered-down current with RST_N low over the limit
 
-With RST_N low, EN high and the clock running, the whole circuit drew 6.75 uA at ff_hot against the specification's 5 uA (bench pd_reset, run issue22/pd_before, extracted), while EN low drew 0.79 uA. The clock gate worked on raw EN (gclk = clk or not en), so with EN high it stayed open and the gated clock and the seven flops toggled at 32 MHz while RST_N held them in reset. EN_A was low and the analog blocks were off, so the whole excess was the sequencer's switching. The pd bench powers the amplifier down with EN alone, and no bench had powered it down with RST_N. The gate's enable now takes the clear (en and rst_n, the clear_n net that already cleared the flops and drove EN_A), in the same single sg13g2_nand2b_1, and the synthesis script checks that en and rst_n reach the sequencer through the clear alone. With RST_N low the circuit then draws 0.790 uA at ff_hot, and EN low still 0.790 uA (run issue22/pd_after, extracted). The rise of the clear can no more make a rising edge than the rise of EN could, and the wake benches' times to READY moved by about 10 ps, the AND gate's delay now ahead of the clock gate (run issue22/wake_after, every corner).
+With RST_N low, EN high and the clock running, the whole circuit drew 6.75 uA at ff_hot against the specification's 5 uA (bench pd_reset, run issue22/pd_before, extracted), while EN low drew 0.79 uA. The clock gate worked on raw EN (gclk = clk or not en), so with EN high it stayed open and the gated clock and the seven flops toggled at 32 MHz while RST_N held them in reset. EN_A was low and the analog blocks were off, so the whole excess was the sequencer's switching. The pd bench powers the amplifier down with EN alone, and no bench had powered it down with RST_N. The gate's enable now takes the clear (en and rst_n, the clear_n net that already cleared the flops and drove EN_A), in the same single sg13g2_nand2b_1, and the synthesis script checks that en and rst_n reach the sequencer through the clear alone. With RST_N low the circuit then draws 0.790 uA at ff_hot, and EN low still 0.790 uA (run issue22/pd_after, extracted). The rise of the clear can no more make a rising edge than the rise of EN could. At every corner and in every wake scenario the time to READY moved by 0.01 to 0.02 ns and the gain step at READY by at most 0.008 dB, within the 0.02 dB that the wake-integration record allows, and every wake row is met (run issue22/wake_after, extracted; the same figures in the CI run at commit a4af456).
 
 ## 55. Wake decks stopped on the held flops' names after resynthesis
 
